@@ -1,0 +1,90 @@
+* duty: duty cycle of the buffered clock at the flip-flop's clock pin
+*
+* At the highest-frequency point (code 0, VCTRL 0.3 V), where the buffer has
+* the least time to swing. The VCO starts from its settled operating point and
+* a differential kick (as in the tuning bench). Over the 20 clock cycles from
+* 21 ns: duty_pct = 100 x (time above VDD/2) / (time of 20 periods).
+* clk_low_v is the highest of the 20 cycle minima, clk_high_v the lowest of
+* the cycle maxima: a clock that does not reach logic levels is no clock, so
+* duty_pct is printed as 0 (a failing value) unless every cycle goes below
+* 0.1 VDD and above 0.9 VDD, and likewise when a crossing is not found.
+* Trapezoidal, maximum step 2 ps, reltol 1e-4. Under the mismatch run each
+* sample is one run of this deck.
+
+.include $ROOT/spice/vco_core.spice
+.include $ROOT/spice/vco_top.spice
+
+XDUT OUTP OUTN VCTRL VREF IREF EN B0 B1 B2 CLK VDD 0 vco_top
+VSUP VDD 0 {vdd}
+VNOM vnom 0 {vdd}
+VEN EN 0 {vdd}
+VB0 B0 0 0
+VB1 B1 0 0
+VB2 B2 0 0
+VCT vct 0 0.3
+RCT vct VCTRL 10k
+VREF VREF 0 1.2
+VBIAS vbias 0 1.8
+IREF vbias IREF 100u
+IKICK OUTN OUTP PULSE(0 12m 0.2n 10p 10p 100p 1)
+
+.options reltol=1e-4 method=trap
+.save v(clk) v(vnom)
+
+.control
+set num_threads=1
+setplot const
+let duty = 0
+let lowv = -99
+let highv = 99
+let ok = 1
+let thigh = 0
+let tr1 = 0
+tran 2p 32n 0 2p
+let vn = v(vnom)[0]
+let vh = vn/2
+let tra = -1
+meas tran tra when v(clk)=vh rise=1 td=21n
+let const.tr1 = tra
+if tra < 0
+  let const.ok = 0
+end
+let k = 1
+while k <= 20
+  let tf = -1
+  let trb = -1
+  let cmin = 99
+  let cmax = -99
+  if ok = 1
+    meas tran tf when v(clk)=vh fall=1 td=$&tra
+    meas tran trb when v(clk)=vh rise=1 td=$&tf
+    meas tran cmin min v(clk) from=$&tra to=$&trb
+    meas tran cmax max v(clk) from=$&tra to=$&trb
+  end
+  if tf <= tra
+    let const.ok = 0
+  end
+  if trb <= tf
+    let const.ok = 0
+  end
+  let const.thigh = thigh + (tf - tra)
+  let const.lowv = max(lowv, cmin)
+  let const.highv = min(highv, cmax)
+  let tra = trb
+  let k = k + 1
+end
+let const.duty = 100*thigh/(tra - tr1)
+if lowv > 0.1*vn
+  let const.ok = 0
+end
+if highv < 0.9*vn
+  let const.ok = 0
+end
+if ok = 0
+  let const.duty = 0
+end
+echo "clk_low_v = $&lowv"
+echo "clk_high_v = $&highv"
+echo "duty_pct = $&duty"
+.endc
+.end

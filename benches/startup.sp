@@ -1,0 +1,81 @@
+* startup: start-up of arete-vco from enable, at its hardest point
+*
+* The lowest-frequency code (7) at VCTRL 1.5 V: the largest tank capacitance
+* and the inductor's series loss at its worst, so the least net gm.
+* Run 1 (30 ns, no kick): EN rises at 1 ns; bias_ns is the time from EN to
+* 95% of the final supply current of the idle VCO (the tail's 2 mA and the
+* buffers' bias; the tail is most of it).
+* Run 2 (100 ns): the same enable, and a 1 mV differential kick (3.25 fC
+* into ~6.5 pF a side) fired at that 95% point. amp_final_v is the peak
+* differential amplitude over 90-100 ns; settle_ns runs from EN to the first
+* time v(OUTP)-v(OUTN) exceeds 90% of amp_final_v after the kick. It is the
+* run length (100) unless amp_final_v >= 0.3 V and the crossing follows the
+* kick; started is 1 then, else 0.
+* Trapezoidal, maximum step 5 ps (T/90 at 2.25 GHz), reltol 1e-4.
+
+.include $ROOT/spice/vco_core.spice
+.include $ROOT/spice/vco_top.spice
+
+XDUT OUTP OUTN VCTRL VREF IREF EN B0 B1 B2 CLK VDD 0 vco_top
+VSUP VDD 0 {vdd}
+VEN EN 0 PULSE(0 {vdd} 1n 50p 50p 1 2)
+VB0 B0 0 {vdd}
+VB1 B1 0 {vdd}
+VB2 B2 0 {vdd}
+VCT vct 0 1.5
+RCT vct VCTRL 10k
+VREF VREF 0 1.2
+VBIAS vbias 0 1.8
+IREF vbias IREF 100u
+IKICK OUTN OUTP PULSE(0 0 50n 1p 1p 32.5p 1)
+
+.options reltol=1e-4 method=trap
+.save v(outp) v(outn) i(vsup)
+
+.control
+set num_threads=1
+setplot const
+let ten = 1e-9
+let tkick = 0
+let bias = -1
+let settle = 100
+let started = 0
+let afin = 0
+* run 1: bias only
+tran 5p 30n 0 5p
+let idd = -i(vsup)
+let ifin = -1
+let t95 = -1
+meas tran ifin avg idd from=25n to=30n
+let lvl = 0.95*ifin
+meas tran t95 when idd=lvl rise=1 td=1n
+if t95 > ten
+  let const.bias = (t95 - ten)*1e9
+  let const.tkick = t95
+end
+destroy all
+* run 2: enable, kick at 95% of the bias current, 100 ns
+if bias > 0
+  alter @IKICK[pulse] = [ 0 1e-4 $&tkick 1p 1p 32.5p 1 ]
+  tran 5p 100n 0 5p
+  let vd = v(outp) - v(outn)
+  let amax = -1
+  meas tran amax max vd from=90n to=100n
+  let const.afin = amax
+  if amax >= 0.3
+    let lvl = 0.9*amax
+    let t90 = -1
+    meas tran t90 when vd=lvl rise=1 td=$&tkick
+    if t90 > tkick
+      let const.settle = (t90 - ten)*1e9
+      let const.started = 1
+    end
+  end
+  destroy all
+end
+echo "bias_ns = $&bias"
+echo "amp_final_v = $&afin"
+echo "started = $&started"
+echo "settle_ns = $&settle"
+.endc
+.end
