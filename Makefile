@@ -3,7 +3,7 @@
 CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: test test-sizer signoff size kvco cv headroom lock clean
+.PHONY: test test-sizer signoff size kvco cv headroom tank lock clean
 
 # The README's test command (and CI's): the sizer's tests, then the sign-off
 # of every configuration in signoff/, then the list of what is still open.
@@ -44,3 +44,8 @@ lock:
 
 clean:
 	rm -rf build
+
+# One transient of the whole VCO at code 3, VCTRL 0.9 V: the frequency and
+# tank swing from which sizer/settings.tcl takes C_fix and A.
+tank:
+	sim/run_deck.sh $(CORNER) sim/tank_point.sp build/tank/$(CORNER)

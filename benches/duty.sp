@@ -3,7 +3,7 @@
 * At the highest-frequency point (code 0, VCTRL 0.3 V), where the buffer has
 * the least time to swing. The VCO starts from its settled operating point and
 * a differential kick (as in the tuning bench). Over the 20 clock cycles from
-* 21 ns: duty_pct = 100 x (time above VDD/2) / (time of 20 periods).
+* 80 ns (after the bias settling that the tuning bench describes): duty_pct = 100 x (time above VDD/2) / (time of 20 periods).
 * clk_low_v is the highest of the 20 cycle minima, clk_high_v the lowest of
 * the cycle maxima: a clock that does not reach logic levels is no clock, so
 * duty_pct is printed as 0 (a failing value) unless every cycle goes below
@@ -40,11 +40,11 @@ let highv = 99
 let ok = 1
 let thigh = 0
 let tr1 = 0
-tran 2p 32n 0 2p
+tran 2p 100n 0 2p
 let vn = v(vnom)[0]
 let vh = vn/2
 let tra = -1
-meas tran tra when v(clk)=vh rise=1 td=21n
+meas tran tra when v(clk)=vh rise=1 td=80n
 let const.tr1 = tra
 if tra < 0
   let const.ok = 0

@@ -11,7 +11,7 @@
 * half the time step and a tenth of reltol, and the change of their frequency
 * difference, in MHz. A run with no settled frequency makes mhz_per_v and
 * step_err_mhz 999.
-* Frequency as in the tuning bench (20-period mean from 21 ns, amplitude
+* Frequency as in the tuning bench (20-period mean from 80 ns, amplitude
 * before and after agreeing within 1%); trapezoidal, 2 ps, reltol 1e-4.
 
 .include $ROOT/spice/vco_core.spice
@@ -95,18 +95,18 @@ foreach pass 0 1
             alter VB2 dc = $&x2
             if $pass = 1
               option reltol=1e-5
-              tran 1p 32n 0 1p
+              tran 1p 100n 0 1p
             else
               option reltol=1e-4
-              tran 2p 32n 0 2p
+              tran 2p 100n 0 2p
             end
             let vd = v(outp) - v(outn)
             let tp = -1
             let a1 = -1
             let a2 = -1
-            meas tran tp trig vd val=0 rise=1 td=21n targ vd val=0 rise=21 td=21n
-            meas tran a1 pp vd from=15n to=21n
-            meas tran a2 pp vd from=25n to=31n
+            meas tran tp trig vd val=0 rise=1 td=80n targ vd val=0 rise=21 td=80n
+            meas tran a1 pp vd from=70n to=80n
+            meas tran a2 pp vd from=90n to=100n
             let const.fr = -1
             if tp > 0
               if a1 > 0.1

@@ -10,8 +10,14 @@
 * Each run starts from the settled operating point (all biases, varactor gates
 * included) and is set oscillating near its final amplitude by a differential
 * charge kick of 1.2 pC into the tank at 0.2 ns. Frequency: the mean of 20
-* periods of v(OUTP)-v(OUTN) from 21 ns, valid only when the peak-to-peak
-* amplitude before (15-21 ns) and after (25-31 ns) that window agree within 1%.
+* periods of v(OUTP)-v(OUTN) from 80 ns, valid only when the peak-to-peak
+* amplitude before (70-80 ns) and after (90-100 ns) that window agree within
+* 1%. The wait: once the tank swings, the varactors' nonlinear charge moves
+* their gates' mean off the taps, and it returns through R_b with a time
+* constant of ~20-25 ns (the control node, through 10 kOhm and its
+* decoupling, alike); at 80 ns the frequency is within ~0.3 MHz of its final
+* value (a 100 ns probe at tt, code 3: -6.4 MHz from 5 to 88 ns, 0.04 MHz/ns
+* at the end).
 * Accuracy: trapezoidal integration, maximum step 2 ps (T/200 at 2.5 GHz),
 * reltol 1e-4; the kvco bench shows the error of a frequency difference by
 * repeating a step at half the step and a tenth of reltol.
@@ -66,14 +72,14 @@ foreach b2 0 1
       alter VB2 dc = $&x2
       foreach vc 0.3 1.5
         alter VCT dc = $vc
-        tran 2p 32n 0 2p
+        tran 2p 100n 0 2p
         let vd = v(outp) - v(outn)
         let tp = -1
         let a1 = -1
         let a2 = -1
-        meas tran tp trig vd val=0 rise=1 td=21n targ vd val=0 rise=21 td=21n
-        meas tran a1 pp vd from=15n to=21n
-        meas tran a2 pp vd from=25n to=31n
+        meas tran tp trig vd val=0 rise=1 td=80n targ vd val=0 rise=21 td=80n
+        meas tran a1 pp vd from=70n to=80n
+        meas tran a2 pp vd from=90n to=100n
         let const.fr = -1
         if tp > 0
           if a1 > 0.1

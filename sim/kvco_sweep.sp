@@ -2,7 +2,7 @@
 *
 * The full sweep behind `make kvco` (sim/kvco_sweep.sh runs it once per code,
 * setting sw_b0..sw_b2). Runs as the kvco bench: settled operating point,
-* differential kick, the mean of 20 periods from 21 ns, valid only when the
+* differential kick, the mean of 20 periods from 80 ns, valid only when the
 * amplitude before and after agrees within 1% (else -1); trapezoidal, maximum
 * step 2 ps, reltol 1e-4. Prints f_pt0..f_pt12 in GHz.
 .param sw_b0=0 sw_b1=0 sw_b2=0
@@ -32,14 +32,14 @@ let fr = 0
 let k = 0
 foreach vc 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5
   alter VCT dc = $vc
-  tran 2p 32n 0 2p
+  tran 2p 100n 0 2p
   let vd = v(outp) - v(outn)
   let tp = -1
   let a1 = -1
   let a2 = -1
-  meas tran tp trig vd val=0 rise=1 td=21n targ vd val=0 rise=21 td=21n
-  meas tran a1 pp vd from=15n to=21n
-  meas tran a2 pp vd from=25n to=31n
+  meas tran tp trig vd val=0 rise=1 td=80n targ vd val=0 rise=21 td=80n
+  meas tran a1 pp vd from=70n to=80n
+  meas tran a2 pp vd from=90n to=100n
   let const.fr = -1
   if tp > 0
     if a1 > 0.1

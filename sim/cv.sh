@@ -1,0 +1,123 @@
+#!/usr/bin/env bash
+# sim/cv.sh: the varactor unit's C-V table (finding R1; `make cv`).
+#
+#   sim/cv.sh CORNER FLAVOUR OUTDIR [WELL]
+#                                     one table: OUTDIR/cv_FLAVOUR_CORNER.csv
+#                                     with the n-well on the corner's VDD
+#                                     (WELL vdd, the default), or
+#                                     OUTDIR/cv_FLAVOUR_wellvc_CORNER.csv with
+#                                     it on VCTRL (WELL vctrl: the array's
+#                                     lowest units, settings::well_vctrl)
+#   sim/cv.sh [all [OUTDIR]]          all four corners x both flavours, well
+#                                     on VDD, and the lvt unit with its well on
+#                                     VCTRL (default OUTDIR build/cv), then the
+#                                     reach summary and the plot in runs/cv/
+#   sim/cv.sh run DECK CORNER [OUTDIR]  a block deck, sim/DECK.sp, with the
+#                                     array and the band bank included:
+#                                     cv_array (the array's per-side C and loss
+#                                     against VCTRL), bandbank_ac (the bank's
+#                                     per-side C and Q per code), bandbank_dc
+#                                     (the switches' terminal voltages)
+#
+# CORNER: tt ss_1v62_100 ss_1v62_m20 ff_1v98_m20.  FLAVOUR: 01v8 or 01v8_lvt
+# (sky130_fd_pr__pfet_FLAVOUR). The unit's size (W_u, L, fingers) comes from
+# sizer/settings.tcl, so the table is the sizer's own unit. The deck is
+# sim/cv_unit.sp; one ngspice process per table, at most two at a time.
+# Exit non-zero if any table is missing or short: a sweep that can't run fails.
+set -eu
+here=$(cd "$(dirname "$0")" && pwd)
+root=$(cd "$here/.." && pwd)
+corners="tt ss_1v62_100 ss_1v62_m20 ff_1v98_m20"
+flavours="01v8 01v8_lvt"
+rows_expected=$((89 * 65))
+
+one() {   # one CORNER FLAVOUR OUTDIR [WELL]
+  local corner=$1 flavour=$2 out=$3 well=${4:-vdd} name
+  case " $flavours " in *" $flavour "*) ;; *)
+    echo "cv.sh: unknown flavour '$flavour' (known: $flavours)" >&2; return 2 ;; esac
+  case $well in
+    vdd)   name=cv_${flavour}_${corner} ;;
+    vctrl) name=cv_${flavour}_wellvc_${corner} ;;
+    *) echo "cv.sh: unknown well '$well' (known: vdd vctrl)" >&2; return 2 ;;
+  esac
+  mkdir -p "$out"
+  local run; run=$(mktemp -d "$out/run_${name#cv_}.XXXX")
+  "$here/header.sh" "$corner" > "$run/header.spice" || { rm -rf "$run"; return 2; }
+  # the n-well: the corner's VDD (.param vdd of the header), or VCTRL
+  if [ "$well" = vdd ]; then
+    echo "Vw vw 0 dc {vdd}" > "$run/cv_well.spice"
+  else
+    echo "Vw vw vc dc 0" > "$run/cv_well.spice"
+  fi
+  # unit geometry from the sizer's settings (one source for both)
+  read -r wu lu nfu < <(cd "$root" && tclsh <<'TCL'
+source sizer/settings.tcl
+puts "$settings::wu $settings::lu $settings::nfu"
+TCL
+)
+  # AS/AD/PS/PD as the kit's layout gives them: 0.29 um diffusions, nf fingers
+  awk -v f="$flavour" -v w="$wu" -v l="$lu" -v nf="$nfu" 'BEGIN{
+    wf = w/nf; nd = int((nf+1)/2); ns = int((nf+2)/2);
+    printf ".subckt cvunit d g s b\n";
+    printf "XM d g s b sky130_fd_pr__pfet_%s w=%g l=%g nf=%d ad=%g as=%g pd=%g ps=%g\n", \
+      f, w, l, nf, nd*wf*0.29, ns*wf*0.29, 2*nd*(wf+0.29), 2*ns*(wf+0.29);
+    printf ".ends cvunit\n" }' > "$run/cv_device.spice"
+  ( cd "$run" && ngspice -b "$here/cv_unit.sp" > ngspice.log 2>&1 ) || {
+    echo "cv.sh: ngspice failed for $name (log: $run/ngspice.log)" >&2; return 1; }
+  local n; n=$(($(wc -l < "$run/cv_table.csv") - 1))
+  if [ "$n" -ne "$rows_expected" ] || grep -qi "nan\|inf" "$run/cv_table.csv"; then
+    echo "cv.sh: $name gave $n of $rows_expected points or a non-finite value (log: $run/ngspice.log)" >&2
+    return 1
+  fi
+  mv "$run/cv_table.csv" "$out/$name.csv"
+  rm -rf "$run"
+  echo "cv.sh: $out/$name.csv ($n points)"
+}
+
+if [ $# -eq 0 ] || [ "${1:-}" = all ]; then
+  out=${2:-$root/build/cv}
+  pids=(); fail=0
+  for c in $corners; do
+    for fw in 01v8:vdd 01v8_lvt:vdd 01v8_lvt:vctrl; do
+      one "$c" "${fw%%:*}" "$out" "${fw##*:}" & pids+=($!)
+      if [ ${#pids[@]} -ge 2 ]; then wait "${pids[0]}" || fail=1; pids=("${pids[@]:1}"); fi
+    done
+  done
+  for p in "${pids[@]}"; do wait "$p" || fail=1; done
+  [ $fail -eq 0 ] || { echo "cv.sh: a sweep failed" >&2; exit 1; }
+  # reach per corner and flavour (the sizer's own C_eff), small CSVs, the plot
+  (cd "$root" && tclsh sim/cv_reach.tcl "$out" "$root/runs/cv") || exit 1
+  python3 "$here/cv_plot.py" "$root/runs/cv" || exit 1
+  exit 0
+fi
+
+if [ "${1:-}" = run ]; then
+  # a block deck: sim/DECK.sp at CORNER, from a folder holding header.spice
+  # and dut.spice (.include of the array and the band bank); its CSVs land in
+  # OUTDIR as NAME_CORNER.csv
+  deck=${2:?usage: sim/cv.sh run DECK CORNER [OUTDIR]}; corner=${3:?usage: sim/cv.sh run DECK CORNER [OUTDIR]}
+  out=${4:-$root/build/cv}
+  [ -f "$here/$deck.sp" ] || { echo "cv.sh: no deck sim/$deck.sp" >&2; exit 2; }
+  mkdir -p "$out"
+  run=$(mktemp -d "$out/run_${deck}_${corner}.XXXX")
+  "$here/header.sh" "$corner" > "$run/header.spice" || { rm -rf "$run"; exit 2; }
+  printf '.include %s\n.include %s\n' "$root/spice/vco_varactor_array.spice" \
+    "$root/spice/vco_band_bank.spice" > "$run/dut.spice"
+  ( cd "$run" && ngspice -b "$here/$deck.sp" > ngspice.log 2>&1 ) || {
+    echo "cv.sh: ngspice failed on $deck at $corner (log: $run/ngspice.log)" >&2; exit 1; }
+  n=0
+  for f in "$run"/*.csv; do
+    [ -s "$f" ] || continue
+    if grep -qi "nan\|inf\|fail" "$f"; then
+      echo "cv.sh: $deck at $corner: $(basename "$f") has a failed or non-finite value (log: $run/ngspice.log)" >&2; exit 1
+    fi
+    b=$(basename "$f" .csv); mv "$f" "$out/${b}_$corner.csv"; n=$((n + 1))
+    echo "cv.sh: $out/${b}_$corner.csv"
+  done
+  [ $n -gt 0 ] || { echo "cv.sh: $deck at $corner wrote no table (log: $run/ngspice.log)" >&2; exit 1; }
+  rm -rf "$run"
+  exit 0
+fi
+
+[ $# -eq 3 ] || [ $# -eq 4 ] || { echo "usage: sim/cv.sh CORNER FLAVOUR OUTDIR [WELL] | sim/cv.sh [all [OUTDIR]] | sim/cv.sh run DECK CORNER [OUTDIR]" >&2; exit 2; }
+one "$@"

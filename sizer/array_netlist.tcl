@@ -1,0 +1,180 @@
+# sizer/array_netlist.tcl: the writer of vco_varactor_array's sized section.
+# Definitions only: sourcing writes nothing.
+#
+#   arraynet::sizes TAPS WIDTHS       drawn sizes (5 nm grid) for taps (V) and
+#                                     unit widths (um): a dict per unit and
+#                                     per ladder segment, with realised taps
+#   arraynet::lines TAPS WIDTHS ?NOTE?  the literal lines of the sized section
+#   arraynet::markers FILE            the two marker lines' indices; an error
+#                                     if a marker is missing, doubled or out
+#                                     of order
+#   arraynet::replace FILE LINES      put LINES between the two marker lines
+#                                     of FILE, nothing else changed (markers
+#                                     checked as above)
+#
+# Each unit i, on both sides (P on OUTP, N on OUTN):
+#   XVP<i>   the pfet: W_i in nf fingers of ~settings::finger_w, L = settings::lu,
+#            AS/AD/PS/PD of 0.29 um diffusions (source and drain both VCTRL);
+#            its body (n-well) on VDD, or on VCTRL for the lowest
+#            settings::well_vctrl units (settings::well)
+#   XCP<i>   its Cc, cap_mim_m3_1 square: >= cc_ratio x its largest C
+#            (settings::cmax_of its well, x W_i); c0 (top plate) on the gate,
+#            c1 on the tank
+#   XRBP<i>  R_b, res_high_po_0p35, settings::r_b with its head counted
+# Ladder XRL0 (VSS-t0) .. XRL<N> (t<N-1>-VREF), res_high_po of ladder_w, each
+# segment's length from its share of r_ladder with its head counted.
+
+source [file join [file dirname [info script]] settings.tcl]
+
+namespace eval arraynet {
+    variable begin_marker "* --- begin sized section: written by make size (sizer/size.tcl); do not edit by hand ---"
+    variable end_marker   "* --- end sized section ---"
+}
+
+# round up / to nearest on the 5 nm grid
+proc arraynet::grid_up {x} { expr {ceil($x / 0.005 - 1e-6) * 0.005} }
+proc arraynet::grid {x} { expr {round($x / 0.005) * 0.005} }
+proc arraynet::fmt {x} { format %.3f $x }
+
+# the mosfet's sizes for total width w: dict nf wf w ad as pd ps
+proc arraynet::mos {w} {
+    set nf [expr {max(1, int(round($w / $settings::finger_w)))}]
+    set wf [grid [expr {$w / $nf}]]
+    set nd [expr {($nf + 1) / 2}]; set ns [expr {($nf + 2) / 2}]
+    dict create nf $nf wf $wf w [expr {$nf * $wf}] \
+        ad [expr {$nd * $wf * 0.29}] as [expr {$ns * $wf * 0.29}] \
+        pd [expr {2 * $nd * ($wf + 0.29)}] ps [expr {2 * $ns * ($wf + 0.29)}]
+}
+
+# a square cap_mim_m3_1 of at least c farads: 2 fF/um2 over (s + 0.15)^2
+proc arraynet::mim {c} {
+    set s [grid_up [expr {sqrt($c / 2e-15) - 0.15}]]
+    if {$s < 2.0} { set s 2.0 }
+    if {$s > 30.0} { error "arraynet: Cc of [format %.3g $c] F needs a side of $s um, over the MIM's 30 um" }
+    dict create side $s c [expr {2e-15 * ($s + 0.15) ** 2}]
+}
+
+# drawn sizes from taps and widths
+proc arraynet::sizes {taps widths} {
+    set N $settings::N
+    if {[llength $taps] != $N || [llength $widths] != $N} {
+        error "arraynet: need $N taps and $N widths, got [llength $taps] and [llength $widths]"
+    }
+    set prev 0.0
+    foreach t $taps {
+        if {$t <= $prev} { error "arraynet: taps must rise from above 0 V: {$taps}" }
+        set prev $t
+    }
+    if {$prev >= $settings::VREF} { error "arraynet: the top tap $prev V is not below VREF" }
+    set units {}
+    set i 0
+    foreach t $taps w $widths {
+        set m [mos $w]
+        set well [settings::well $i]
+        set cc [mim [expr {$settings::cc_ratio * [settings::cmax_of $well] * [dict get $m w]}]]
+        lappend units [dict merge $m [dict create tap $t cc_side [dict get $cc side] cc [dict get $cc c] well $well]]
+        incr i
+    }
+    # ladder segments: each segment's resistance is its share of r_ladder
+    set segs {}; set prev 0.0
+    foreach t [concat $taps $settings::VREF] {
+        set r [expr {($t - $prev) / $settings::VREF * $settings::r_ladder}]
+        set l [grid [settings::res_length $settings::ladder_w $r]]
+        if {$l < $settings::res_lmin - 1e-9} {
+            error "arraynet: ladder segment from [fmt $prev] to [fmt $t] V is [fmt $l] um, under the shortest drawable $settings::res_lmin um"
+        }
+        lappend segs [dict create l $l r [settings::res_high_po $settings::ladder_w $l]]
+        set prev $t
+    }
+    # realised taps from the drawn lengths
+    set rsum 0.0
+    foreach s $segs { set rsum [expr {$rsum + [dict get $s r]}] }
+    set acc 0.0; set rtaps {}
+    foreach s [lrange $segs 0 end-1] {
+        set acc [expr {$acc + [dict get $s r]}]
+        lappend rtaps [expr {$settings::VREF * $acc / $rsum}]
+    }
+    set rb_l [grid [settings::res_length $settings::rb_w $settings::r_b]]
+    dict create units $units segs $segs taps $rtaps rb_l $rb_l \
+        rb [settings::res_high_po $settings::rb_w $rb_l] r_ladder $rsum
+}
+
+# the sized section's lines (without the markers)
+proc arraynet::lines {taps widths {note "sizes by hand"}} {
+    set s [sizes $taps $widths]
+    set dev $settings::device
+    set rbw [string map {. p} [format %.2f $settings::rb_w]]
+    set lw  [string map {. p} [format %.2f $settings::ladder_w]]
+    set out {}
+    lappend out "* $note"
+    lappend out [format "* %d units a side on %s, L = %s um; Cc >= %.1f x the unit's Cmax (%.2f fF/um of W);" \
+        $settings::N $dev $settings::lu $settings::cc_ratio [expr {$settings::cmax_per_um * 1e15}]]
+    set nv $settings::well_vctrl
+    if {$nv > 0} {
+        set which [expr {$nv == 1 ? "unit 0" : "units 0-[expr {$nv - 1}]"}]
+        lappend out [format "* n-well on VCTRL (body = source = drain): %s (Cmax %.2f fF/um of W); the others' on VDD" \
+            $which [expr {$settings::cmax_per_um_wellvc * 1e15}]]
+    } else {
+        lappend out "* n-well on VDD: every unit"
+    }
+    lappend out [format "* R_b = %.0f Ohm (res_high_po %s um, head counted); ladder %.0f Ohm from VREF = %.2f V" \
+        [dict get $s rb] $settings::rb_w [dict get $s r_ladder] $settings::VREF]
+    set i 0
+    foreach u [dict get $s units] rt [dict get $s taps] {
+        dict with u {}
+        set body [expr {$well eq "vctrl" ? "VCTRL" : "VDD"}]
+        lappend out [format "* unit %d: tap t%d = %.3f V, W = %d x %s um, Cc = %.1f fF (%s um square), n-well on %s" \
+            $i $i $rt $nf [fmt $wf] [expr {$cc * 1e15}] [fmt $cc_side] $body]
+        set geo [format "w=%s l=%s nf=%d ad=%s as=%s pd=%s ps=%s" [fmt $w] $settings::lu $nf \
+            [fmt $ad] [fmt $as] [fmt $pd] [fmt $ps]]
+        foreach side {P N} g [list gp$i gn$i] {
+            lappend out "XV$side$i VCTRL $g VCTRL $body $dev $geo"
+        }
+        foreach side {P N} tank {OUTP OUTN} g [list gp$i gn$i] {
+            lappend out "XC$side$i $g $tank sky130_fd_pr__cap_mim_m3_1 w=[fmt $cc_side] l=[fmt $cc_side]"
+        }
+        foreach side {P N} g [list gp$i gn$i] {
+            lappend out "XRB$side$i $g t$i VSS sky130_fd_pr__res_high_po_$rbw l=[fmt [dict get $s rb_l]]"
+        }
+        incr i
+    }
+    lappend out "* ladder: segment k from t(k-1) (VSS for k = 0) to t(k) (VREF for k = N)"
+    set k 0
+    set nodes [list VSS]
+    for {set j 0} {$j < $settings::N} {incr j} { lappend nodes t$j }
+    lappend nodes VREF
+    foreach seg [dict get $s segs] {
+        set a [lindex $nodes $k]; set b [lindex $nodes [expr {$k + 1}]]
+        lappend out [format "XRL%d %s %s VSS sky130_fd_pr__res_high_po_%s l=%s" $k $a $b $lw [fmt [dict get $seg l]]]
+        incr k
+    }
+    # the segments' resistances, as a comment after them
+    set rs {}
+    foreach seg [dict get $s segs] { lappend rs [format %.0f [dict get $seg r]] }
+    lappend out "* ladder segments (Ohm, tt): [join $rs { }]"
+    return $out
+}
+
+# the line indices {begin end} of the two markers in FILE's lines; an error
+# if either is missing or doubled, or they are out of order
+proc arraynet::markers {file} {
+    variable begin_marker; variable end_marker
+    set fh [open $file r]; set all [split [read $fh] \n]; close $fh
+    set b [lsearch -all -exact $all $begin_marker]
+    set e [lsearch -all -exact $all $end_marker]
+    if {[llength $b] != 1 || [llength $e] != 1} {
+        error "arraynet: $file needs each marker exactly once (begin [llength $b], end [llength $e])"
+    }
+    if {$e <= $b} { error "arraynet: in $file the end marker comes before the begin marker" }
+    list [lindex $b 0] [lindex $e 0]
+}
+
+# replace the lines between the markers of FILE by LINES
+proc arraynet::replace {file lines} {
+    lassign [markers $file] b e
+    set fh [open $file r]; set all [split [read $fh] \n]; close $fh
+    set new [concat [lrange $all 0 $b] $lines [lrange $all $e end]]
+    set tmp $file.tmp
+    set fh [open $tmp w]; puts -nonewline $fh [join $new \n]; close $fh
+    file rename -force $tmp $file
+}

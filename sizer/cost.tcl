@@ -1,0 +1,402 @@
+# sizer/cost.tcl: the varactor array's cost for EB-PSO (architecture, "Sizer";
+# finding R4). Definitions only: sourcing runs nothing; ngspice runs only
+# when varcost::sweep is called.
+#
+#   source sizer/cost.tcl
+#   varcost::prepare CORNER       one ngspice C-V sweep of the unit at CORNER
+#                                 (sim/cv.sh), kept in memory for the run,
+#                                 then the series-capacitance table; a
+#                                 second sweep with the n-well on VCTRL when
+#                                 settings::well_vctrl > 0
+#   varcost::cost CORNER X        X = {gap_0 .. gap_N-1 width_0 .. width_N-1}
+#   varcost::cost all X           the worst over settings::corners
+#   varcost::bounds               the BOUNDS list for ebpso::minimize
+#   varcost::evaluate CORNER TAPS WIDTHS   the terms for given taps and widths
+#   varcost::accumulation CORNER TAP ?VC?   the well-on-VCTRL unit's side
+#                                 above VCTRL at tap TAP, control VC (0.3 V)
+# Without ngspice (tests): varcost::load_csv CORNER FILE, then
+# varcost::tabulate CORNER, then cost/terms/evaluate as above; with
+# settings::well_vctrl > 0 also varcost::load_csv CORNER FILE2 vctrl and
+# varcost::tabulate CORNER vctrl (the unit with its n-well on VCTRL).
+#
+# The model (R4):
+#   C(vg, vc)          the unit's small-signal gate capacitance, from a 2-D
+#                      sweep: gate bias vg x VCTRL vc, well at the corner's VDD
+#                      or, for the lowest settings::well_vctrl units, its own
+#                      table with the well on VCTRL (gate above VCTRL too:
+#                      the accumulation side)
+#   C_eff(V, vc; a)    = (2/pi) Int_0^pi C(V + a cos t, vc) sin^2 t dt, the
+#                      first-harmonic capacitance under a gate swing a
+#   a_i                = A Cc_i/(Cc_i + C_i): each unit's own swing, solved
+#                      with its own C_i (fixed point)
+#   C_i                = (W_i/W_u) C_eff(V_i, vc; a_i); Cc_i = cc_ratio
+#                      Cmax W_i mim_scale(corner), Cmax of the unit's well
+#                      (settings::cmax_of)
+#   C_var,diff         = 1/2 sum_i Cc_i C_i/(Cc_i + C_i)  (one side's units,
+#                      the differential share is half)
+#   f                  = 1/(2 pi sqrt(L (C_fix + C_var,diff)))
+#   cost               = max|KVCO|/min|KVCO| over the 12 steps of 0.1 V across
+#                      0.3-1.5 V (99 if KVCO changes sign or is zero)
+#                      + range_weight (range_min - R)/range_min if the code
+#                      range R = f(0.3) - f(1.5) is under range_min
+#                      + 100 + 100 (excess/V) if the taps leave the last
+#                      ladder segment shorter than the floor
+# Since Cc_i and C_i both scale with W_i, Cc_i C_i/(Cc_i + C_i) = (W_i/W_u)
+# S_u(V_i, vc), with S_u the unit's series capacitance: prepare tabulates S_u
+# once per corner and well on a 5 mV tap grid, and a cost call only
+# interpolates it. A non-finite result is returned as Inf.
+
+namespace eval varcost {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    # tables are kept by key: CORNER for the unit with its n-well on VDD,
+    # CORNER/wellvc with it on VCTRL (varcost::key)
+    # tab(KEY) = dict: vg0 dvg ng vc0 dvc nc c (flat list, index jc*ng+kg,
+    # in F)
+    variable tab
+    # ser(KEY) = dict: v0 dv nv (tap grid), rows (one list a control
+    # point: S_u in F at each tap)
+    variable ser
+    variable tgrid_step 0.005
+    variable nint 32           ;# points of the C_eff integral (midpoint rule)
+    variable fixiter 3         ;# fixed-point passes for a_i
+}
+
+source [file join $varcost::root sizer settings.tcl]
+
+# ---- the C-V table ------------------------------------------------------------
+
+# the key of a corner's table for a unit with its n-well on WELL (vdd, vctrl)
+proc varcost::key {corner {well vdd}} {
+    switch -- $well {
+        vdd     { return $corner }
+        vctrl   { return $corner/wellvc }
+        default { error "varcost: unknown well '$well' (known: vdd vctrl)" }
+    }
+}
+
+# read a table written by sim/cv_unit.sp (vg_v,vctrl_v,c_ff; vg fastest) into
+# tab(KEY) (KEY: CORNER for WELL vdd, CORNER/wellvc for vctrl); errors on a
+# malformed or irregular table
+proc varcost::load_csv {corner file {well vdd}} {
+    variable tab
+    set corner [key $corner $well]
+    set fh [open $file r]
+    set lines [split [string trim [read $fh]] \n]
+    close $fh
+    if {[string trim [lindex $lines 0]] ne "vg_v,vctrl_v,c_ff"} {
+        error "varcost: $file is not a C-V table (header '[lindex $lines 0]')"
+    }
+    set vgs {}; set vcs {}; set cs {}
+    foreach line [lrange $lines 1 end] {
+        lassign [split $line ,] vg vc c
+        foreach v [list $vg $vc $c] {
+            if {![string is double -strict $v] || [catch {expr {$v - $v}}]} {
+                error "varcost: $file has a non-numeric or non-finite entry: '$line'"
+            }
+        }
+        lappend vgs $vg; lappend vcs $vc; lappend cs [expr {$c * 1e-15}]
+    }
+    # the gate runs fastest: ng points until the control first changes
+    set vc0 [lindex $vcs 0]
+    set ng [lsearch -exact -not $vcs $vc0]
+    if {$ng < 2} { error "varcost: $file has fewer than two gate points" }
+    set n [llength $cs]
+    if {$n % $ng != 0} { error "varcost: $file is not a full grid ($n points, $ng a row)" }
+    set nc [expr {$n / $ng}]
+    set vg0 [lindex $vgs 0]
+    set dvg [expr {([lindex $vgs [expr {$ng - 1}]] - $vg0) / ($ng - 1)}]
+    set dvc [expr {([lindex $vcs end] - $vc0) / max($nc - 1, 1)}]
+    # regular grid check
+    for {set j 0} {$j < $nc} {incr j} {
+        for {set k 0} {$k < $ng} {incr k} {
+            set i [expr {$j * $ng + $k}]
+            if {abs([lindex $vgs $i] - ($vg0 + $k * $dvg)) > 1e-6
+                    || abs([lindex $vcs $i] - ($vc0 + $j * $dvc)) > 1e-6} {
+                error "varcost: $file is not a regular grid at line [expr {$i + 2}]"
+            }
+        }
+    }
+    set tab($corner) [dict create vg0 $vg0 dvg $dvg ng $ng vc0 $vc0 dvc $dvc nc $nc c $cs]
+    return $tab($corner)
+}
+
+# run the unit's C-V sweep at CORNER with its n-well on WELL (sim/cv.sh, one
+# ngspice process) unless the table is already in memory; DIR keeps the table
+# (default: build/size)
+proc varcost::sweep {corner {dir ""} {well vdd}} {
+    variable tab; variable root
+    set k [key $corner $well]
+    if {[info exists tab($k)]} { return $tab($k) }
+    if {$corner ni $settings::corners} {
+        error "varcost: unknown corner '$corner' (known: $settings::corners)"
+    }
+    if {$dir eq ""} { set dir [file join $root build size] }
+    file mkdir $dir
+    if {[catch {exec [file join $root sim cv.sh] $corner $settings::flavour $dir $well 2>@1} msg]} {
+        error "varcost: the C-V sweep at $corner (n-well on [string toupper $well]) failed: $msg"
+    }
+    set name [expr {$well eq "vdd" ? "cv_$settings::flavour\_$corner" : "cv_$settings::flavour\_wellvc_$corner"}]
+    load_csv $corner [file join $dir $name.csv] $well
+}
+
+# small-signal C (F) at gate vg, control vc: bilinear, clamped at the edges
+# (CORNER: a table's key, varcost::key)
+proc varcost::cv {corner vg vc} {
+    variable tab
+    if {![info exists tab($corner)]} {
+        error "varcost: no C-V table '$corner': load or sweep it first"
+    }
+    dict with tab($corner) {}
+    set x [expr {($vg - $vg0) / $dvg}]
+    set y [expr {($vc - $vc0) / $dvc}]
+    if {$x < 0} { set x 0.0 } elseif {$x > $ng - 1} { set x [expr {$ng - 1.0}] }
+    if {$y < 0} { set y 0.0 } elseif {$y > $nc - 1} { set y [expr {$nc - 1.0}] }
+    set k [expr {min(int($x), $ng - 2)}]; set fx [expr {$x - $k}]
+    set j [expr {min(int($y), $nc - 2)}]; set fy [expr {$y - $j}]
+    set i [expr {$j * $ng + $k}]
+    set c00 [lindex $c $i]; set c01 [lindex $c [expr {$i + 1}]]
+    set c10 [lindex $c [expr {$i + $ng}]]; set c11 [lindex $c [expr {$i + $ng + 1}]]
+    expr {(1 - $fy) * ((1 - $fx) * $c00 + $fx * $c01) + $fy * ((1 - $fx) * $c10 + $fx * $c11)}
+}
+
+# C_eff = (2/pi) Int_0^pi C(v + a cos t, vc) sin^2 t dt, midpoint rule with
+# nint points (exact for a = 0: (2/n) sum sin^2 = 1)
+proc varcost::ceff {corner v vc a} {
+    variable nint
+    set s 0.0
+    set pi [expr {acos(-1)}]
+    for {set m 0} {$m < $nint} {incr m} {
+        set t [expr {($m + 0.5) * $pi / $nint}]
+        set st [expr {sin($t)}]
+        set s [expr {$s + [cv $corner [expr {$v + $a * cos($t)}] $vc] * $st * $st}]
+    }
+    expr {2.0 * $s / $nint}
+}
+
+# the unit's (width W_u, n-well on WELL) C_eff at tap v and control vc with
+# its own swing a = A Cc/(Cc + C), and its series capacitance Cc C/(Cc + C);
+# returns {C_eff S a}
+proc varcost::unit_series {corner v vc {well vdd}} {
+    variable fixiter
+    set k [key $corner $well]
+    set cc [expr {$settings::cc_ratio * [settings::cmax_of $well] * $settings::wu
+                  * [dict get $settings::mim_scale $corner]}]
+    set a [expr {$settings::A * $settings::cc_ratio / ($settings::cc_ratio + 1.0)}]
+    for {set it 0} {$it < $fixiter} {incr it} {
+        set c [ceff $k $v $vc $a]
+        set a [expr {$settings::A * $cc / ($cc + $c)}]
+    }
+    set c [ceff $k $v $vc $a]
+    list $c [expr {$cc * $c / ($cc + $c)}] $a
+}
+
+# The accumulation side of a unit with its n-well on VCTRL, tap TAP, control
+# VC (default settings::vctrl_lo): its own swing a (as unit_series), the
+# gate's peak above VCTRL (TAP + a - VC, V), the share of the cycle that the
+# gate spends above VCTRL, the small-signal C per W_u there (at the peak),
+# C_eff (F per W_u) and C_eff with the table's C above VCTRL held at its
+# value at gate = VCTRL (the accumulation side's change left out).
+# Returns a dict: a above frac c_peak ceff ceff_noacc
+proc varcost::accumulation {corner tap {vc ""}} {
+    variable nint
+    if {$vc eq ""} { set vc $settings::vctrl_lo }
+    set k [key $corner vctrl]
+    lassign [unit_series $corner $tap $vc vctrl] ce s a
+    set pi [expr {acos(-1)}]
+    set c_at_vc [cv $k $vc $vc]
+    set s0 0.0
+    for {set m 0} {$m < $nint} {incr m} {
+        set t [expr {($m + 0.5) * $pi / $nint}]
+        set st [expr {sin($t)}]
+        set vg [expr {$tap + $a * cos($t)}]
+        set c [expr {$vg > $vc ? $c_at_vc : [cv $k $vg $vc]}]
+        set s0 [expr {$s0 + $c * $st * $st}]
+    }
+    set above [expr {$tap + $a - $vc}]
+    # the gate is above VCTRL while cos(t) > (vc - tap)/a
+    set u [expr {($vc - $tap) / $a}]
+    set frac [expr {$u >= 1 ? 0.0 : ($u <= -1 ? 1.0 : acos($u) / $pi)}]
+    dict create a $a above $above frac $frac c_peak [cv $k [expr {$tap + $a}] $vc] \
+        ceff $ce ceff_noacc [expr {2.0 * $s0 / $nint}]
+}
+
+# the control points 0.3 .. 1.5 V
+proc varcost::vctrl_points {} {
+    set n [expr {round(($settings::vctrl_hi - $settings::vctrl_lo) / $settings::vctrl_step)}]
+    set pts {}
+    for {set j 0} {$j <= $n} {incr j} {
+        lappend pts [expr {$settings::vctrl_lo + $j * $settings::vctrl_step}]
+    }
+    return $pts
+}
+
+# tabulate S_u of the unit with its n-well on WELL over taps 0 .. VREF
+# (tgrid_step) at each control point
+proc varcost::tabulate {corner {well vdd}} {
+    variable ser; variable tgrid_step
+    set nv [expr {int(round($settings::VREF / $tgrid_step)) + 1}]
+    set rows {}
+    foreach vc [vctrl_points] {
+        set row {}
+        for {set k 0} {$k < $nv} {incr k} {
+            lappend row [lindex [unit_series $corner [expr {$k * $tgrid_step}] $vc $well] 1]
+        }
+        lappend rows $row
+    }
+    set ser([key $corner $well]) [dict create v0 0.0 dv $tgrid_step nv $nv rows $rows]
+}
+
+# the wells the array uses: vdd, and vctrl if settings::well_vctrl > 0
+proc varcost::wells {} {
+    expr {$settings::well_vctrl > 0 ? {vdd vctrl} : {vdd}}
+}
+
+# sweep (if needed) and tabulate one corner, or every corner for "all", for
+# each well the array uses
+proc varcost::prepare {corner {dir ""}} {
+    variable ser
+    set list [expr {$corner eq "all" ? $settings::corners : [list $corner]}]
+    foreach c $list {
+        if {$c ni $settings::corners} {
+            error "varcost: unknown corner '$c' (known: $settings::corners all)"
+        }
+        foreach well [wells] {
+            if {![info exists ser([key $c $well])]} {
+                sweep $c $dir $well
+                tabulate $c $well
+            }
+        }
+    }
+}
+
+# ---- the sizes ------------------------------------------------------------
+
+# taps from gaps: t_i = sum of gaps 0..i, each gap raised to the floor
+proc varcost::taps {gaps} {
+    set floor [settings::floor_gap]
+    set t 0.0; set taps {}
+    foreach g $gaps {
+        set t [expr {$t + max($g, $floor)}]
+        lappend taps $t
+    }
+    return $taps
+}
+
+# ladder segment voltages: VSS-t0, t0-t1, ..., t_N-1-VREF
+proc varcost::segments {taps} {
+    set prev 0.0; set segs {}
+    foreach t $taps { lappend segs [expr {$t - $prev}]; set prev $t }
+    lappend segs [expr {$settings::VREF - $prev}]
+    return $segs
+}
+
+# one unit's series capacitance (F, one side) at each control point: tap t
+# (V), width w (um), n-well on WELL
+proc varcost::unit_caps {corner t w {well vdd}} {
+    variable ser
+    set k [key $corner $well]
+    if {![info exists ser($k)]} {
+        if {$well eq "vdd"} {
+            error "varcost: no capacitance table at corner '$corner': call varcost::prepare $corner first"
+        }
+        error "varcost: no capacitance table with the n-well on VCTRL at corner '$corner' (settings::well_vctrl = $settings::well_vctrl): call varcost::prepare $corner, or varcost::load_csv $corner FILE vctrl and varcost::tabulate $corner vctrl"
+    }
+    dict with ser($k) {}
+    set x [expr {($t - $v0) / $dv}]
+    if {$x < 0} { set x 0.0 } elseif {$x > $nv - 1} { set x [expr {$nv - 1.0}] }
+    set j [expr {min(int($x), $nv - 2)}]; set fx [expr {$x - $j}]
+    set out {}
+    foreach row $rows {
+        set s [expr {(1 - $fx) * [lindex $row $j] + $fx * [lindex $row [expr {$j + 1}]]}]
+        lappend out [expr {$w / $settings::wu * $s}]
+    }
+    return $out
+}
+
+# frequencies (Hz) at the control points for taps and widths (um); unit i
+# (0 = the lowest tap) takes the table of its well, settings::well
+proc varcost::freqs {corner taps widths} {
+    set twopi [expr {2 * acos(-1)}]
+    set sum {}
+    set i 0
+    foreach t $taps w $widths {
+        set cs [unit_caps $corner $t $w [settings::well $i]]
+        if {$i == 0} { set sum $cs } else { set sum [lmap a $sum b $cs {expr {$a + $b}}] }
+        incr i
+    }
+    set fs {}
+    foreach c $sum {
+        set cvar [expr {0.5 * $c}]
+        lappend fs [expr {1.0 / ($twopi * sqrt($settings::L_tank * ($settings::C_fix + $cvar)))}]
+    }
+    return $fs
+}
+
+# KVCO (Hz/V) of each step
+proc varcost::kvco {fs} {
+    set ks {}
+    foreach a [lrange $fs 0 end-1] b [lrange $fs 1 end] {
+        lappend ks [expr {($b - $a) / $settings::vctrl_step}]
+    }
+    return $ks
+}
+
+# max/min |KVCO|; 99 if KVCO changes sign or is zero anywhere
+proc varcost::ratio {fs} {
+    set ks [kvco $fs]
+    set neg 0; set pos 0; set mx 0.0; set mn Inf
+    foreach k $ks {
+        if {$k < 0} { incr neg } elseif {$k > 0} { incr pos } else { return 99.0 }
+        set m [expr {abs($k)}]
+        if {$m > $mx} { set mx $m }
+        if {$m < $mn} { set mn $m }
+    }
+    if {$neg && $pos} { return 99.0 }
+    expr {$mx / $mn}
+}
+
+# the terms of the cost at one corner for X (gaps, then widths):
+# dict ratio range penalty cost freqs taps
+proc varcost::terms {corner x} {
+    set N $settings::N
+    if {[llength $x] != 2 * $N} { error "varcost: expected [expr {2 * $N}] values, got [llength $x]" }
+    evaluate $corner [taps [lrange $x 0 [expr {$N - 1}]]] [lrange $x $N end]
+}
+
+# the same for given taps (V) and widths (um), e.g. the drawn ones
+proc varcost::evaluate {corner taps widths} {
+    set fs [freqs $corner $taps $widths]
+    set r [ratio $fs]
+    set range [expr {[lindex $fs 0] - [lindex $fs end]}]
+    set pen 0.0
+    if {$range < $settings::range_min} {
+        set pen [expr {$settings::range_weight * ($settings::range_min - $range) / $settings::range_min}]
+    }
+    set last [lindex [segments $taps] end]
+    set floor [settings::floor_gap]
+    # (1e-9 V: segments are differences of sums, equal to the floor to ~1e-16)
+    if {$last < $floor - 1e-9} { set pen [expr {$pen + 100.0 + 100.0 * ($floor - $last)}] }
+    dict create ratio $r range $range penalty $pen cost [expr {$r + $pen}] freqs $fs taps $taps
+}
+
+# the cost: one corner, or the worst of settings::corners for "all"
+proc varcost::cost {corner x} {
+    set list [expr {$corner eq "all" ? $settings::corners : [list $corner]}]
+    set worst -Inf
+    foreach c $list {
+        # an error (no table, a wrong X) is passed on; a non-finite number is +Inf
+        set v [dict get [terms $c $x] cost]
+        if {![string is double -strict $v] || [catch {expr {$v - $v}}]} { return Inf }
+        if {$v > $worst} { set worst $v }
+    }
+    return $worst
+}
+
+# the BOUNDS list for ebpso::minimize: N gaps, then N widths
+proc varcost::bounds {} {
+    set b {}
+    set floor [settings::floor_gap]
+    for {set i 0} {$i < $settings::N} {incr i} { lappend b [list gap$i $floor $settings::gap_hi] }
+    for {set i 0} {$i < $settings::N} {incr i} { lappend b [list w$i $settings::w_lo $settings::w_hi] }
+    return $b
+}

@@ -1,0 +1,144 @@
+# sizer/size.tcl ?-wellvc K? CORNER ?NETLIST?: `make size CORNER=...`
+#
+# Sizes vco_varactor_array by EB-PSO (sizer/ebpso.tcl) on the cost of
+# sizer/cost.tcl at CORNER (tt, ss_1v62_100, ss_1v62_m20, ff_1v98_m20, or all:
+# the worst of the four), with the options and seed of sizer/settings.tcl.
+# Prints the best cost and the predicted KVCO ratio and code range at every
+# corner, which units have their n-well on VCTRL, the accumulation check of
+# those units, and each Cc over its unit's largest C at every corner; then
+# rewrites the sized section of NETLIST (default spice/vco_varactor_array.spice)
+# through sizer/array_netlist.tcl.
+# -wellvc K: K of the lowest units with their n-well on VCTRL for this run
+# (default settings::well_vctrl; for trials on a copy of the netlist: the
+# project's array follows sizer/settings.tcl).
+# An unknown corner or a K outside 0..N is refused (exit 2); a failed sweep
+# or search exits 1. The unit's C-V tables are kept under build/size/.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here settings.tcl]
+
+set usage "usage: tclsh sizer/size.tcl ?-wellvc K? CORNER ?NETLIST?  (CORNER: [join $settings::corners {, }] or all; K: 0..$settings::N)"
+if {[lindex $argv 0] eq "-wellvc"} {
+    set k [lindex $argv 1]
+    if {![string is integer -strict $k] || $k < 0 || $k > $settings::N} {
+        puts stderr "size.tcl: -wellvc takes 0..$settings::N units, not '$k'"
+        exit 2
+    }
+    set wellvc_opt $k
+    set argv [lrange $argv 2 end]
+}
+if {[llength $argv] < 1 || [llength $argv] > 2} { puts stderr $usage; exit 2 }
+set corner [lindex $argv 0]
+if {$corner ni [concat $settings::corners all]} {
+    puts stderr "size.tcl: unknown corner '$corner'; known: [join $settings::corners {, }] and all"
+    exit 2
+}
+set netlist [expr {[llength $argv] == 2 ? [lindex $argv 1]
+                   : [file join $root spice vco_varactor_array.spice]}]
+if {![file writable $netlist]} { puts stderr "size.tcl: can't write $netlist"; exit 2 }
+
+source [file join $here ebpso.tcl]
+source [file join $here cost.tcl]
+source [file join $here array_netlist.tcl]
+# (after the sources: each of them reads settings.tcl again)
+if {[info exists wellvc_opt]} { set settings::well_vctrl $wellvc_opt }
+
+if {[catch {arraynet::markers $netlist} msg]} { puts stderr "size.tcl: $msg"; exit 2 }
+
+if {[catch {
+    # every corner's table: the search uses CORNER's, the report all four
+    varcost::prepare all [file join $root build size]
+    set r [ebpso::minimize [list varcost::cost $corner] [varcost::bounds] $settings::pso_options]
+} msg]} {
+    puts stderr "size.tcl: $msg"
+    exit 1
+}
+
+set N $settings::N
+set best [dict get $r best]
+set taps [varcost::taps [lrange $best 0 [expr {$N - 1}]]]
+set widths [lrange $best $N end]
+# predict from the drawn (gridded) sizes, as written
+set drawn [arraynet::sizes $taps $widths]
+set dtaps [dict get $drawn taps]
+set dwidths [lmap u [dict get $drawn units] {dict get $u w}]
+
+set nv $settings::well_vctrl
+puts [format "size.tcl: CORNER=%s, EB-PSO %d x %d (seed %s), %d cost calls" $corner \
+    [dict get $settings::pso_options -population] [dict get $r iterations] \
+    [dict get $settings::pso_options -seed] [dict get $r evaluations]]
+puts [format "best cost %.4f (converged at iteration %d)" [dict get $r cost] [dict get $r converged]]
+puts "taps (V):    [lmap t $dtaps {format %.3f $t}]"
+puts "widths (um): [lmap w $dwidths {format %.3f $w}]"
+puts "n-well:      [lmap i [lsearch -all [lrepeat $N x] x] {string toupper [settings::well $i]}]  (well_vctrl = $nv)"
+puts [format "%-12s %8s %10s %10s %10s %s" corner ratio range/MHz f0.3/GHz f1.5/GHz "KVCO (MHz/V) of the 12 steps"]
+puts [format "(range_min %.2f MHz; KVCO < 0 throughout, or the ratio reads 99)" [expr {$settings::range_min / 1e6}]]
+foreach c $settings::corners {
+    set t [varcost::evaluate $c $dtaps $dwidths]
+    set fs [dict get $t freqs]
+    set ks [lmap k [varcost::kvco $fs] {format %.0f [expr {$k / 1e6}]}]
+    puts [format "%-12s %8.3f %10.1f %10.4f %10.4f %s" $c [dict get $t ratio] \
+        [expr {[dict get $t range] / 1e6}] [expr {[lindex $fs 0] / 1e9}] [expr {[lindex $fs end] / 1e9}] $ks]
+}
+
+# the accumulation side of each unit with its well on VCTRL: at VCTRL 0.3 V
+# its gate may swing above VCTRL; C_eff holds that part of the cycle (acc:
+# C_eff less C_eff with the table's C above VCTRL held at gate = VCTRL).
+# steps_up: of the 12 KVCO steps, those in which the unit's own capacitance
+# falls as VCTRL rises (against the array's KVCO < 0)
+if {$nv > 0} {
+    puts "accumulation check (a: the gate's swing; above: its peak over VCTRL; t_above: share of the"
+    puts "  cycle above VCTRL; Cpk: C at that peak; acc: C_eff less C_eff with C above VCTRL held at"
+    puts "  gate = VCTRL; steps_up: KVCO steps in which this unit's C falls as VCTRL rises)"
+}
+for {set i 0} {$i < $nv} {incr i} {
+    set t [lindex $dtaps $i]; set w [lindex $dwidths $i]
+    puts [format "unit %d (n-well on VCTRL, tap %.3f V): at VCTRL %.1f V" $i $t $settings::vctrl_lo]
+    puts [format "  %-12s %6s %9s %7s %9s %9s %8s %s" corner a/V above/V t_above Cpk/fF Ceff/fF acc/fF steps_up]
+    foreach c $settings::corners {
+        set x [varcost::accumulation $c $t]
+        set cs [varcost::unit_caps $c $t $w vctrl]
+        set up 0
+        foreach a [lrange $cs 0 end-1] b [lrange $cs 1 end] { if {$b < $a} { incr up } }
+        set s [expr {1e15 * $w / $settings::wu}]
+        puts [format "  %-12s %6.3f %9.3f %6.0f%% %9.2f %9.2f %8.3f %d" $c [dict get $x a] [dict get $x above] \
+            [expr {100 * [dict get $x frac]}] [expr {[dict get $x c_peak] * $s}] [expr {[dict get $x ceff] * $s}] \
+            [expr {([dict get $x ceff] - [dict get $x ceff_noacc]) * $s}] $up]
+    }
+}
+
+# Cc over its unit's largest small-signal C at every corner (gate
+# -0.45..1.65 V, VCTRL 0.3..1.5 V of the corner's table for the unit's well):
+# at least 4 (settings::cc_ratio with the MIM's corner)
+set worst_cc Inf
+foreach c $settings::corners {
+    foreach well [varcost::wells] {
+        set k [varcost::key $c $well]
+        set m 0.0
+        for {set jc 12} {$jc <= 60} {incr jc} {
+            for {set kg 0} {$kg <= 84} {incr kg} {
+                set m [expr {max($m, [varcost::cv $k [expr {-0.45 + 0.025 * $kg}] [expr {0.025 * $jc}]])}]
+            }
+        }
+        set cmax($k) [expr {$m / $settings::wu}]
+    }
+    set i 0
+    foreach u [dict get $drawn units] {
+        set k [varcost::key $c [dict get $u well]]
+        set q [expr {[dict get $u cc] * [dict get $settings::mim_scale $c] / ($cmax($k) * [dict get $u w])}]
+        if {$q < $worst_cc} { set worst_cc $q; set worst_at "unit $i at $c" }
+        incr i
+    }
+}
+puts [format "Cc / Cmax: at least %.2f (%s); the rule is >= 4" $worst_cc $worst_at]
+if {$worst_cc < 4.0} { puts stderr "size.tcl: Cc is under 4 x Cmax ($worst_at)"; exit 1 }
+
+set wnote [expr {$nv > 0 ? ", n-well on VCTRL: [expr {$nv == 1 ? {unit 0} : "units 0-[expr {$nv - 1}]"}]" : ""}]
+set note [format "sizes by make size CORNER=%s (EB-PSO seed %s, cost %.4f%s)" $corner \
+    [dict get $settings::pso_options -seed] [dict get $r cost] $wnote]
+if {[catch {arraynet::replace $netlist [arraynet::lines $taps $widths $note]} msg]} {
+    puts stderr "size.tcl: $msg"
+    exit 1
+}
+puts "size.tcl: wrote the sized section of $netlist"

@@ -1,0 +1,58 @@
+#!/usr/bin/env tclsh
+# tests/run.tcl -- the sizer's test runner: tclsh tests/run.tcl
+#
+# Sources every tests/test_*.tcl, each in a fresh interpreter started in the
+# checkout's root, where `case NAME BODY` runs one case and `check`,
+# `check_error` (tests/assert.tcl) state what must hold. A case passes when
+# its body finishes without an error; any error, including a missing file or
+# proc of the code under test, is a failure (there is no skip). Prints one
+# line a case, the failed cases again, and as its last line alone
+# "N passed, N failed"; exits 1 if any case failed.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+set passed 0
+set failed 0
+set misses {}
+
+proc case {interp name body} {
+    global passed failed misses
+    set t0 [clock milliseconds]
+    set bad [catch {$interp eval $body} msg]
+    set ms [expr {[clock milliseconds] - $t0}]
+    if {$bad} {
+        incr failed
+        lappend misses $name
+        puts "FAIL $name ($ms ms): $msg"
+    } else {
+        incr passed
+        puts "ok   $name ($ms ms)"
+    }
+    flush stdout
+}
+
+set files [lsort [glob -nocomplain -directory [file join $root tests] test_*.tcl]]
+if {[llength $files] == 0} {
+    puts "FAIL no test files under tests/"
+    incr failed
+}
+foreach f $files {
+    puts "-- [file tail $f]"
+    set i [interp create]
+    $i eval [list set ::root $root]
+    $i eval [list cd $root]
+    interp alias $i case {} case $i
+    if {[catch {$i eval [list source [file join $root tests assert.tcl]]
+                $i eval [list source $f]} msg]} {
+        incr failed
+        lappend misses "[file tail $f] (outside a case)"
+        puts "FAIL [file tail $f] (outside a case): $msg"
+    }
+    interp delete $i
+    cd $root
+}
+if {$failed} {
+    puts "missed: [join $misses {; }]"
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed ? 1 : 0}]

@@ -1,0 +1,204 @@
+# tests/test_ebpso.tcl -- cases of the EB-PSO algorithm (sizer/ebpso.tcl).
+# No ngspice: every cost here is a Tcl proc.
+
+source sizer/ebpso.tcl
+
+proc sq {x} { expr {[lindex $x 0] ** 2} }
+
+# A cost that answers from a queue, whatever the point, and records each
+# point it was asked about: with it a case decides which cost arrives first.
+proc queued {x} {
+    global queue asked
+    lappend asked $x
+    set c [lindex $queue 0]
+    set queue [lrange $queue 1 end]
+    return $c
+}
+# Runs the swarm on queued costs; returns {result asked}.
+proc run_queued {costs options} {
+    global queue asked
+    set queue $costs; set asked {}
+    set r [ebpso::minimize queued {{x -5 5} {y 0 1}} $options]
+    return [list $r $asked]
+}
+
+# the specification's: x squared on [-5, 5] to within 1e-3 of its minimum
+case "x squared on \[-5, 5\] reaches within 1e-3 of its minimum" {
+    set r [ebpso::minimize sq {{x -5 5}}]
+    set x [lindex [dict get $r best] 0]
+    check {abs($x) <= 1e-3} "best x = $x, more than 1e-3 from the minimum at 0"
+    check {[dict get $r cost] <= 1e-3} "best cost [dict get $r cost] above 1e-3"
+    check {[dict get $r iterations] == 100} "ran [dict get $r iterations] iterations, not 100"
+    check {[llength [dict get $r history]] == 101} "history has [llength [dict get $r history]] entries, not 101"
+    check {[dict get $r evaluations] == 35 * 101} "[dict get $r evaluations] cost calls, not 35 x 101"
+}
+
+# the specification's: a missing bound fails, with a clear message naming it
+case "a missing bound fails with a message naming the variable" {
+    check_error {ebpso::minimize sq {{a -1 1} {width 2}}} *'width'* {*both bounds*}
+    check_error {ebpso::minimize sq {{gap0 {} 3}}} *'gap0'* {*both bounds*}
+    check_error {ebpso::minimize sq {{w1 1 {}}}} *'w1'* {*both bounds*}
+    check_error {ebpso::minimize sq {{w2}}} *'w2'* {*both bounds*}
+    check_error {ebpso::minimize sq {{w3 0 high}}} *'w3'* {*both bounds*}
+    check_error {ebpso::minimize sq {{w4 2 1}}} *'w4'* *below*
+    check_error {ebpso::minimize sq {}} *BOUNDS*
+}
+
+# the specification's: two unequal costs, either order, the same best point
+case "two unequal costs pick the same best point in either order" {
+    # in the initial swarm: two particles, no iteration
+    foreach costs {{1.0 2.0} {2.0 1.0}} {
+        lassign [run_queued $costs {-population 2 -iterations 0}] r asked
+        set low [lindex $asked [lsearch -exact $costs 1.0]]
+        check {[dict get $r best] eq $low} "costs in order {$costs}: best [dict get $r best], not the point of cost 1.0 ($low)"
+        check {[dict get $r cost] == 1.0} "costs in order {$costs}: best cost [dict get $r cost]"
+    }
+    # in the iteration loop: one particle, one iteration
+    foreach costs {{1.0 2.0} {2.0 1.0}} {
+        lassign [run_queued $costs {-population 1 -iterations 1}] r asked
+        check {[lindex $asked 0] ne [lindex $asked 1]} "the particle did not move"
+        set low [lindex $asked [lsearch -exact $costs 1.0]]
+        check {[dict get $r best] eq $low} "loop, costs in order {$costs}: best [dict get $r best], not $low"
+    }
+    # equal costs keep the first (gbest moves only on a strictly lower cost)
+    lassign [run_queued {1.0 1.0} {-population 2 -iterations 0}] r asked
+    check {[dict get $r best] eq [lindex $asked 0]} "an equal cost replaced gbest"
+}
+
+# R4(e): a NaN or a non-numeric cost counts as +Inf and does not freeze gbest
+proc first_bad {x} {
+    global calls bad
+    if {[incr calls] == 1} { return $bad }
+    return [sq $x]
+}
+proc half_nan {x} {
+    if {[lindex $x 0] > 0} { return NaN }
+    return [sq $x]
+}
+case "a NaN or non-numeric cost counts as +Inf and does not freeze gbest" {
+    foreach b {NaN nan -Inf Inf abc {} 1e999} {
+        set ::calls 0; set ::bad $b
+        set r [ebpso::minimize first_bad {{x -5 5}}]
+        set x [lindex [dict get $r best] 0]
+        check {abs($x) <= 1e-3} "first cost '$b': best x = $x, gbest frozen"
+        check {[string is double -strict [dict get $r cost]] && [dict get $r cost] < 1e-3} "first cost '$b': best cost [dict get $r cost]"
+    }
+    set r [ebpso::minimize half_nan {{x -5 5}}]
+    check {abs([lindex [dict get $r best] 0]) <= 1e-3} "NaN on half the range: best [dict get $r best]"
+    foreach h [dict get $r history] {
+        check {[string is double -strict $h] && [ebpso::AsCost $h] eq $h || $h == Inf} "history holds '$h'"
+        check {![string equal -nocase $h nan]} "a NaN entered the history"
+    }
+}
+
+proc all_nan {x} { return NaN }
+case "every cost non-finite is an error, not a best point" {
+    check_error {ebpso::minimize all_nan {{x -5 5}} {-population 3 -iterations 2}} *non-finite* {*no best point*}
+}
+
+case "the same seed gives the same result twice" {
+    set b {{a -5 5} {b 0 10} {c 1 2}}
+    proc bowl {x} { lassign $x a b c; expr {($a - 1)**2 + ($b - 3)**2 + 10 * ($c - 1.5)**2} }
+    set r1 [ebpso::minimize bowl $b {-seed 7 -iterations 30}]
+    set r2 [ebpso::minimize bowl $b {-seed 7 -iterations 30}]
+    check {$r1 eq $r2} "two runs at seed 7 differ"
+    # and the seed is what sets it (Tcl's rand() is not used)
+    expr {srand(99)}
+    set r3 [ebpso::minimize bowl $b {-seed 7 -iterations 30}]
+    check {$r1 eq $r3} "Tcl's rand() state changed the run"
+    set r4 [ebpso::minimize bowl $b {-seed 8 -iterations 30}]
+    check {[dict get $r1 history] ne [dict get $r4 history]} "seeds 7 and 8 gave the same run"
+}
+
+case "plain PSO is the same swarm with zeta1 = zeta2 = 1" {
+    set r [ebpso::minimize sq {{x -5 5}} {-zeta1 {1 1} -zeta2 {1 1}}]
+    check {abs([lindex [dict get $r best] 0]) <= 1e-3} "plain PSO best [dict get $r best]"
+    set e [ebpso::minimize sq {{x -5 5}}]
+    check {[dict get $r history] ne [dict get $e history]} "plain and EB-PSO ran the same swarm"
+    # the same initial swarm (same seed): equal history at element 0
+    check {[lindex [dict get $r history] 0] == [lindex [dict get $e history] 0]} "initial swarms differ"
+}
+
+case "the result dict: history, converged, named, monotone gbest" {
+    set r [ebpso::minimize sq {{x -5 5}} {-iterations 40}]
+    set h [dict get $r history]
+    check {[llength $h] == 41}
+    for {set i 1} {$i < [llength $h]} {incr i} {
+        check {[lindex $h $i] <= [lindex $h [expr {$i - 1}]]} "gbest rose at iteration $i"
+    }
+    set k [dict get $r converged]
+    check {$k >= 0 && $k <= 40} "converged = $k"
+    set fin [dict get $r cost]
+    foreach v [lrange $h $k end] { check {abs($v - $fin) <= 1e-6} "history after converged moves by more than 1e-6" }
+    if {$k > 0} {
+        check {abs([lindex $h [expr {$k - 1}]] - $fin) > 1e-6} "converged is not the first such index"
+    }
+    check {[dict get [dict get $r named] x] == [lindex [dict get $r best] 0]}
+}
+
+case "positions stay inside the bounds" {
+    proc edge {x} {
+        global outside
+        foreach v $x l {0 -1} h {1 3} { if {$v < $l || $v > $h} { lappend outside $x } }
+        # minimum at the corner (1, -1): the swarm presses on both walls
+        expr {-[lindex $x 0] + [lindex $x 1]}
+    }
+    set ::outside {}
+    set r [ebpso::minimize edge {{p 0 1} {q -1 3}} {-iterations 30}]
+    check {[llength $::outside] == 0} "points outside the bounds: [lrange $::outside 0 3]"
+    check {abs([lindex [dict get $r best] 0] - 1) < 1e-9 && abs([lindex [dict get $r best] 1] + 1) < 1e-9} "best [dict get $r best], not the corner"
+}
+
+case "options: unknown key and bad values are refused" {
+    check_error {ebpso::minimize sq {{x -5 5}} {-populaton 10}} {*unknown option*-populaton*}
+    check_error {ebpso::minimize sq {{x -5 5}} {-zeta1 {1 0.1}}} *-zeta1*
+    check_error {ebpso::minimize sq {{x -5 5}} {-population 0}} *-population*
+}
+
+proc boom {x} { error "simulator died" }
+case "an error of the cost command is passed on with the point" {
+    check_error {ebpso::minimize boom {{x -5 5}}} {*cost command failed*} {*simulator died*}
+}
+
+# eq. (7) as decided (architecture, "Sizer"), at the defaults and in plain mode
+case "zeta1 and zeta2 follow eq. 7; {1 1} bounds give plain PSO" {
+    set d {0.1 1.0 0.0 1.0 0.01 0.05}
+    proc near {a b} { expr {abs($a - $b) < 1e-12} }
+    # far from gbest: z2 = z2max e^(-k/N), z1 = z1min
+    lassign [ebpso::Zeta 0.5 0.2 30 100 {*}$d] z1 z2
+    check {[near $z1 0.1] && [near $z2 [expr {exp(-0.3)}]]} "global branch gave $z1 $z2"
+    # near gbest, far from pbest: z1 = z1max - (z1max - z1min) e^(-k/N), z2 = z2min
+    lassign [ebpso::Zeta 0.02 0.04 30 100 {*}$d] z1 z2
+    check {[near $z1 [expr {1 - 0.9 * exp(-0.3)}]] && [near $z2 0]} "local branch gave $z1 $z2"
+    # near both: z1 = z1max, z2 = z2min
+    lassign [ebpso::Zeta 0.005 0.04 30 100 {*}$d] z1 z2
+    check {[near $z1 1] && [near $z2 0]} "settled branch gave $z1 $z2"
+    # the thresholds are strict (|e| > alpha)
+    lassign [ebpso::Zeta 0.01 0.05 0 100 {*}$d] z1 z2
+    check {[near $z1 1] && [near $z2 0]} "at the thresholds: $z1 $z2"
+    # plain PSO: every branch gives 1, 1
+    foreach {e1 e2 k} {0.5 0.2 0  0.5 0.2 99  0.02 0.04 50  0.0 0.0 10} {
+        lassign [ebpso::Zeta $e1 $e2 $k 100 1 1 1 1 0.01 0.05] z1 z2
+        check {[near $z1 1] && [near $z2 1]} "plain mode at e1 $e1 e2 $e2 k $k gave $z1 $z2"
+    }
+}
+
+proc walk {x} {
+    global path
+    lappend path $x
+    expr {([lindex $x 0] - 4) ** 2 + ([lindex $x 1] + 90) ** 2}
+}
+case "a step never exceeds 0.2 of the span" {
+    # calls come particle by particle: particle j made calls j, j+P, j+2P, ...
+    set ::path {}; set P 5
+    ebpso::minimize walk {{a -5 5} {b -100 100}} [list -population $P -iterations 40 -w 1 -wdamp 1]
+    set big 0
+    for {set i $P} {$i < [llength $::path]} {incr i} {
+        foreach p [lindex $::path [expr {$i - $P}]] q [lindex $::path $i] s {10 200} {
+            set r [expr {abs($q - $p) / $s}]
+            if {$r > $big} { set big $r }
+        }
+    }
+    check {$big <= 0.2 + 1e-12} "a step of [format %.3f $big] of the span"
+    check {$big > 0.1} "the particles hardly moved ($big): the case shows nothing"
+}

@@ -3,3 +3,123 @@
 Each design failure met while building the VCO: what failed, its cause, its fix.
 Each figure names the run that made it (a make target or a `signoff sim` call,
 with its corner); recorded results lie under `runs/`.
+
+## Decisions of the design review's first runs
+
+**R1, the varactor unit: pfet_01v8_lvt.** `make cv` (sim/cv.sh: a 2-D
+small-signal C-V sweep of a 10/0.35 um unit, gate bias x VCTRL, n-well on
+the corner's VDD, at the four corners, both flavours; runs/cv/). From a tap
+at 0 V with 0.25 V of gate swing, the lowest VCTRL at which the unit's
+large-signal capacitance has moved by 10% of its range (runs/cv/reach.csv):
+
+| corner | pfet_01v8 | pfet_01v8_lvt |
+|---|---|---|
+| tt | 0.774 V | 0.473 V |
+| ss_1v62_100 | 0.629 V | 0.410 V |
+| ss_1v62_m20 | 0.850 V | 0.638 V |
+| ff_1v98_m20 | 0.868 V | 0.479 V |
+
+The specified pfet_01v8 can't reach VCTRL 0.3 V at any corner, so the array
+uses pfet_01v8_lvt, the same inversion-mode device in its low-threshold
+flavour, as R1 rules. The lvt unit misses 0.3 V too, by less: the lowest
+KVCO step rests on the lowest unit's tail (see the KVCO ratio below).
+
+**R2, headroom: the pairs stay pfet_01v8 / nfet_01v8.** `make headroom`
+(sim/headroom.sp, vco_gm on vco_tail at the balanced point, runs/headroom/):
+
+| corner | V(TAIL) | tail current | gm_n / gm_p | loop gain, R_p 200 Ohm |
+|---|---|---|---|---|
+| tt | 0.353 V | 2.009 mA | 17.6 / 14.2 mS | 3.18 |
+| ss_1v62_100 | 0.269 V | 2.014 mA | 16.2 / 11.8 mS | 2.81 |
+| ss_1v62_m20 | 0.046 V | 1.105 mA (starved) | 11.7 / 9.8 mS | 2.15 |
+| ff_1v98_m20 | 0.510 V | 2.034 mA | 20.6 / 16.3 mS | 3.69 |
+
+The budget, (gm_n + gm_p)/2 >= 2/R_p at ss_1v62_100, holds (2.81 x 1/R_p).
+At ss_1v62_m20 the tail is starved at the balanced point, as R2 expected;
+oscillating, the two blocks draw 2.0 mA there and start from a 1 mV kick
+(sim/gm_osc.sp with the inductor and 6.5 pF a side: 10 ns). No recorded run
+shows a binding row lost at a slow corner, so the pairs keep the specified
+flavours.
+
+## Design failures
+
+**Tail mirror ratio.** A plain diode-connected 1:20 mirror of 80/1 um units
+gave 20 x 0.95-0.98 at the output's working V_DS (0.24-0.5 V) and 0.91 at
+0.15 V (scratch sweeps at the four corners). Cause: past the knee the
+current still rises ~6% per 0.3 V (DIBL), at L = 1 and 2 um alike, and the
+reference sat at V_DS = V_GS. Fix: RDS, 3.45 kOhm of res_high_po in the
+diode connection, sets the reference's V_DS to 0.26-0.33 V, next to the
+outputs'; the tail is then within +0.4 to +1.7% of 2.0 mA at the three
+saturated corners (sim/headroom.sp).
+
+**Tail overshoot at enable (open).** With EN low the output units sit at
+V_DS = 0; when the switch closes their channel charge kicks the mirror gate
+up 70-80 mV, and the tail peaks at 3.7-5.1 mA, within 5% of 2 mA only 18-25
+ns after EN (sim/headroom.sp: tail_peak_ma, settle5_ns). It speeds start-up
+and 95% of the current is reached within 0.02 ns of EN. A ~0.5 pF capacitor
+driven by the inverted EN left a 3 mA peak and a dip to 1.3 mA (a scratch
+run, not kept). Not fixed yet.
+
+**R_b too small.** 20 kOhm bias resistors cost 3.1% of the tank's loss at
+VCTRL 0.3 V, tt (sim/cv.sh run cv_array tt), over the 3% budget: a unit that
+is off passes ~0.97 of the tank swing to its gate, not the 0.83 first
+assumed. Fix: 25 kOhm (2.5% at tt, 2.9% at ff_1v98_m20).
+
+**Band-bank switch Q.** A 105 um LSB switch gave Q 37 at ss_1v62_100 (sim/cv.sh
+run bandbank_ac), under the 40 of the budget. Fix: 135 um (Q >= 47.8 at every
+corner), doubled per bit; the LSB step then fell to 281 fF a side, and the
+unit MIM grew from 12.89 to 13.08 um to bring it back to 291 fF (65.5 MHz at
+2.25 GHz).
+
+**Ladder width.** A 0.35 um ladder's shortest drawable segment (0.5 um) is 88
+mV of tap, which kept the lowest tap far from 0 V (the KVCO ratio of a unit
+at 46 mV was ~12.6 against ~7.6 at 0 V, tt, in the sizer's model). Fix: the
+ladder is res_high_po 1.41 um wide: its shortest segment is 24 mV.
+
+**Fixed tank capacitance.** The fixed MIM pair's first estimate (1.89 pF a
+side) put code 3 at VCTRL 0.9 V at 2.12 GHz on the whole VCO at tt (a probe
+of sim/tank_point.sp): the gm pairs give ~1.85 pF a side at full swing, more
+than the estimate. Trimmed to 1.31 pF a side, the eight codes covered
+1.966-2.482 GHz at tt (`signoff sim signoff/vco.toml tuning --corner tt`),
+centred 1.3% low; trimmed again to 1.18 pF a side.
+
+**Frequency read too early.** The benches' first cut read the frequency
+from 21 ns of 32 ns runs; at tt every run failed its own validity test (the
+peak-to-peak before and after the window differed by ~2%). Cause: once the
+tank swings, the varactors' nonlinear charge moves their gates' mean off the
+taps, and it returns through R_b with a time constant of ~20-25 ns (the
+control node, through 10 kOhm and its 1.8 pF decoupling, alike). A 100 ns
+probe at tt, code 3, VCTRL 0.9 V showed the frequency falling 6.4 MHz from
+5 to 88 ns, 0.04 MHz/ns at the end. Fix: runs of 100 ns, the 20-period mean
+read from 80 ns, the amplitude windows at 70-80 and 90-100 ns.
+
+**KVCO ratio: the lowest units' n-well on VCTRL.** With every n-well on VDD
+the array's gain ratio stayed far above 2.0: no unit responds below VCTRL
+~0.4 V from a 0 V tap (0.64 V at ss_1v62_m20), so the first 0.1 V step gets
+only the lowest unit's tail. Cause: lvt's threshold plus ~0.15 V of body
+effect from the well on VDD, and taps can't go below 0 V. Records (three
+attempts, in order):
+1. hand sizes, wells on VDD: `signoff sim signoff/vco.toml kvco --corner tt`
+   gave a ratio of 3.63 at tt (steps -30 to -110 MHz/V);
+2. EB-PSO sizes (`make size CORNER=tt`, wells on VDD, runs/size/wellvc0_tt.txt):
+   predicted 2.44 tt, 1.98 ss_1v62_100, 14.7 ss_1v62_m20, 2.74 ff_1v98_m20;
+3. the two lowest units with body on source and drain (VCTRL), sized by
+   EB-PSO at tt (runs/size/final_tt.txt): predicted 1.19 tt, 1.30
+   ss_1v62_100, 2.73 ss_1v62_m20, 1.35 ff_1v98_m20. From a 0 V tap those
+   units respond at VCTRL 0.23-0.28 V (0.49 V at ss_1v62_m20;
+   runs/cv/reach_wellvc.csv).
+What stays: at ss_1v62_m20 the first step is -38 MHz/V against -103 at most
+(lvt's threshold at -20 C; taps can't go below 0 V). The costs of the change:
+the n-well junction to the substrate sits on VCTRL (its leakage comes from the
+control source; the kit's models carry no n-well diode, so extraction will
+show it), C_min rises from 0.51 to 0.79 fF/um, and at VCTRL 0.3 V those gates
+rise 0.14-0.18 V above VCTRL for 27-30% of the cycle (towards accumulation:
+0.09-0.44 fF of 56-153 fF; each unit's C still rises with VCTRL at all 12
+steps, so KVCO keeps one sign).
+
+**Sizer settings overwritten on source.** The first `size.tcl -wellvc` run
+changed nothing: each sourced file reloaded settings.tcl and reset the value.
+Fix: the override is applied after all the sources.
+
+**`make cv` without a corner.** It called sim/cv.sh with no argument, which
+printed its usage and exited 2. Fix: no argument means all corners.

@@ -1,0 +1,15 @@
+# runs: recorded results
+
+Every file here is generated; this page names the generator of each. None is
+read by a bench or by sign-off: they are the records that the design notes
+and the datasheet cite.
+
+| file | made by | what it holds |
+|---|---|---|
+| `cv/reach.csv`, `cv/reach_wellvc.csv` | `make cv` (sim/cv.sh, sim/cv_reach.tcl) | per corner and flavour (and n-well), the lowest VCTRL at which a unit on a 0 V tap moves its large-signal capacitance by 10% of its range (design review R1) |
+| `cv/ceff_tap0.csv`, `cv/cv_gate0.csv`, `cv/cv_unit.png` | `make cv` (sim/cv.sh, sim/cv_plot.py) | the unit's large-signal and small-signal C against VCTRL at a 0 V tap, both flavours, four corners |
+| `cv/cv_array_CORNER.csv`, `cv/cv_array_check.txt` | `sim/cv.sh run cv_array CORNER` | the array's small-signal capacitance and loss per side against VCTRL, and its comparison with the sizer's cost model |
+| `headroom/*.txt` | `make headroom` (sim/headroom.sp), sim/gm_osc.sp, sim/gm_push.sp | design review R2: tail V_DS and current, gm, loop gain; the gm cell with the tail oscillating on ideal capacitors |
+| `size/*.txt` | `make size` (sizer/size.tcl; each file's first line is its command) | the sizer's reports: best cost, taps, widths, predicted KVCO ratio per corner |
+| `sizer/convergence.txt` | `tclsh sizer/compare.tcl runs/sizer/convergence.txt` | EB-PSO against the same swarm with zeta1 = zeta2 = 1 |
+| `kvco/CORNER.csv` | `make kvco CORNER=...` (sim/kvco_sweep.sh) | frequency and KVCO, 8 codes x 13 control points |
