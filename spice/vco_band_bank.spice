@@ -3,7 +3,7 @@
 * with an nfet_01v8 switch XSW<k> between sa<k> and sb<k>. B<k> = 1 switches
 * the pair in (more capacitance, lower frequency: code 7 is the lowest band).
 * Bias (finding R3): sa<k>/sb<k> are held through 50 kOhm from m<k>, a
-* 40k/60k divider on the bit's complement bb<k> (one inverter per bit):
+* 320k/480k divider on the bit's complement bb<k> (one inverter per bit):
 *   on:  B<k> = VDD, bb<k> = 0, m<k> = 0 V:     V_GS = VDD
 *   off: B<k> = 0,   bb<k> = VDD, m<k> = 0.6 VDD (0.97-1.19 V): junctions
 *        reverse-biased and, with the tank's ~0.3 V a side on top, no
@@ -41,32 +41,38 @@ XC2N0 sb2 OUTN sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08
 XC2N1 sb2 OUTN sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08
 XC2N2 sb2 OUTN sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08
 XC2N3 sb2 OUTN sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08
-* ---- bias, per bit: inverter (bb = not B), divider bb-m-VSS 40k/60k, 50k to each switch node ----
+* ---- bias, per bit: inverter (bb = not B), divider bb-m-VSS 320k/480k, 50k to each switch node ----
+* The divider only holds m<k> against junction leakage: 800 kOhm draws
+* 2.25 uA a bit that is off at 1.8 V (2.9 uA at ff_1v98_m20, res low), so
+* the whole VCO draws under 10 uA with EN low at any code. (40k/60k drew
+* 18 uA a bit: the current bench's disabled state read 17.8 uA at tt.)
 XIP0 bb0 B0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIN0 bb0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRT0 bb0 m0 VSS sky130_fd_pr__res_high_po_0p35 l=39.175
-XRD0 m0 VSS VSS sky130_fd_pr__res_high_po_0p35 l=59.245
+XRT0 bb0 m0 VSS sky130_fd_pr__res_high_po_0p35 l=320.165
+XRD0 m0 VSS VSS sky130_fd_pr__res_high_po_0p35 l=480.735
 XRA0 m0 sa0 VSS sky130_fd_pr__res_high_po_0p35 l=49.21
 XRB0 m0 sb0 VSS sky130_fd_pr__res_high_po_0p35 l=49.21
 XIP1 bb1 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIN1 bb1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRT1 bb1 m1 VSS sky130_fd_pr__res_high_po_0p35 l=39.175
-XRD1 m1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=59.245
+XRT1 bb1 m1 VSS sky130_fd_pr__res_high_po_0p35 l=320.165
+XRD1 m1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=480.735
 XRA1 m1 sa1 VSS sky130_fd_pr__res_high_po_0p35 l=49.21
 XRB1 m1 sb1 VSS sky130_fd_pr__res_high_po_0p35 l=49.21
 XIP2 bb2 B2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIN2 bb2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRT2 bb2 m2 VSS sky130_fd_pr__res_high_po_0p35 l=39.175
-XRD2 m2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=59.245
+XRT2 bb2 m2 VSS sky130_fd_pr__res_high_po_0p35 l=320.165
+XRD2 m2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=480.735
 XRA2 m2 sa2 VSS sky130_fd_pr__res_high_po_0p35 l=49.21
 XRB2 m2 sb2 VSS sky130_fd_pr__res_high_po_0p35 l=49.21
 * ---- fixed MIM pair (R6): completes the tank ----
-* Two 12.16 um squares, 0.296 pF each, across the tank in opposite
-* orientation (symmetric bottom plates): 0.591 pF differential, 1.18 pF a
-* side. Trimmed on the whole VCO at tt (the tuning bench): with the first
-* estimate (15.22 um, 1.89 pF a side) code 3 at VCTRL 0.9 V ran at 2.12 GHz;
-* with 12.80 um (1.31 pF a side) the codes covered 1.966-2.482 GHz, centred
-* 1.3% under the plan's 1.98-2.53 GHz; 0.13 pF a side less centres it.
-XCFP OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=12.16 l=12.16
-XCFN OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=12.16 l=12.16
+* Two 11.37 um squares, 0.259 pF each, across the tank in opposite
+* orientation (symmetric bottom plates): 0.517 pF differential, 1.03 pF a
+* side. Trimmed on the whole VCO at tt (the tuning bench), towards the
+* plan's tt coverage of 1.98-2.53 GHz: with the first estimate (15.22 um,
+* 1.89 pF a side) code 3 at VCTRL 0.9 V ran at 2.12 GHz; at 12.80 um the
+* codes covered 1.966-2.482 GHz; at 12.16 um, with the array of make size
+* CORNER=tt (0.1 pF more a side at VCTRL 0.3 V), 1.961-2.478 GHz, centred
+* 1.5% low: 0.15 pF a side less centres it.
+XCFP OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=11.37 l=11.37
+XCFN OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=11.37 l=11.37
 .ends vco_band_bank

@@ -37,11 +37,9 @@
 .subckt vco_buffer IN OUT EN VDD VSS
 
 * ---- coupling: 4 x 4 um MIM, 32 fF (2 fF/um2); c0 (top plate) on b, the
-* bottom plate on the tank, whose M3 to substrate (~12 aF/um2 and 41 aF/um
-* of edge over a 4.4 um plate) is carried here as a wire load until
-* extraction
+* bottom plate on the tank: its M3 to substrate (~1 fF) is counted in the
+* tank's wire loads (spice/vco_wireload.spice)
 XCC b IN sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-CBP IN VSS 1.0f
 * b to VSS, 2.5 x 2.5 um MIM, 12.5 fF: balances INV1's pfet gate, which ties
 * b to VDD; without it b follows a 1 ns supply ramp to 14 % over its final
 * value (design-note "buffer bias overshoot on a fast supply ramp")

@@ -100,14 +100,22 @@ only the lowest unit's tail. Cause: lvt's threshold plus ~0.15 V of body
 effect from the well on VDD, and taps can't go below 0 V. Records (three
 attempts, in order):
 1. hand sizes, wells on VDD: `signoff sim signoff/vco.toml kvco --corner tt`
-   gave a ratio of 3.63 at tt (steps -30 to -110 MHz/V);
-2. EB-PSO sizes (`make size CORNER=tt`, wells on VDD, runs/size/wellvc0_tt.txt):
-   predicted 2.44 tt, 1.98 ss_1v62_100, 14.7 ss_1v62_m20, 2.74 ff_1v98_m20;
+   measured 3.63 at tt (steps -30 to -110 MHz/V; the sizer's model, with the
+   first estimate A = 0.27 V, had predicted 8.8);
+2. EB-PSO sizes, wells on VDD (`make size CORNER=tt` after C_fix and A came
+   from `make tank`; runs/size/wellvc0_tt.txt): predicted 2.44 tt, 1.98
+   ss_1v62_100, 14.7 ss_1v62_m20, 2.74 ff_1v98_m20; the `kvco` bench on a
+   scratch copy with these sizes measured 3.07 at tt (steps -42 to -128
+   MHz/V);
 3. the two lowest units with body on source and drain (VCTRL), sized by
    EB-PSO at tt (runs/size/final_tt.txt): predicted 1.19 tt, 1.30
-   ss_1v62_100, 2.73 ss_1v62_m20, 1.35 ff_1v98_m20. From a 0 V tap those
-   units respond at VCTRL 0.23-0.28 V (0.49 V at ss_1v62_m20;
-   runs/cv/reach_wellvc.csv).
+   ss_1v62_100, 2.73 ss_1v62_m20, 1.35 ff_1v98_m20; the `kvco` bench
+   measured 1.40 at tt (code 2, steps -75 to -105 MHz/V), under the stretch
+   row's 1.5. From a 0 V tap those units respond at VCTRL 0.23-0.28 V (0.49
+   V at ss_1v62_m20; runs/cv/reach_wellvc.csv).
+The sizer's model reads low against the bench (2.44 against 3.07, 1.19
+against 1.40): it takes one swing A and one C_fix for every point, and a
+small-signal table averaged over the swing.
 What stays: at ss_1v62_m20 the first step is -38 MHz/V against -103 at most
 (lvt's threshold at -20 C; taps can't go below 0 V). The costs of the change:
 the n-well junction to the substrate sits on VCTRL (its leakage comes from the
@@ -123,3 +131,55 @@ Fix: the override is applied after all the sources.
 
 **`make cv` without a corner.** It called sim/cv.sh with no argument, which
 printed its usage and exited 2. Fix: no argument means all corners.
+
+**Band-bank bias current with EN low.** The `current` bench's disabled state
+read 17.8 uA at tt (`signoff sim signoff/vco.toml current --corner tt`),
+over the project's 10 uA row: each bit that is off drew 18 uA through its
+40k/60k bias divider, whatever EN. Fix: a 320k/480k divider (the same 0.6
+VDD off level; it only holds the switch nodes against leakage): 2.3 uA at tt.
+
+**Buffer gain at ss_1v62_m20: low-threshold devices (a decision).** With
+nfet_01v8 2 um / pfet_01v8 4 um, a self-biased inverter at its trip point
+drew 3.8 uA with a gain of 0.75 at 2.25 GHz at ss_1v62_m20 (a scratch
+small-signal deck of one inverter): the standard thresholds at 1.62 V and
+-20 C leave too little overdrive, and the clock would not reach logic
+levels at the top of the band. The buffer uses nfet_01v8_lvt and
+pfet_01v8_lvt (gain 3.7 at 2.25 GHz, 19 uA for 1/2 um in the same deck). The
+specification names no device for the buffer; the choice stands here and in
+the block's header.
+
+**Buffer duty 46% at tt (first cut).** An enable switch in series with the
+first inverter only moved its trip point away from the second's. Fix: the
+enable left the signal path (b is pulled to VSS and the feedback opened by
+a transmission gate when EN is low).
+
+**Buffer duty moved with amplitude.** A three-stage buffer with a 128 fF
+coupling cap gave 51.3 / 48.9 / 46.2% at 0.18 / 0.25 / 0.35 V peak
+(ss_1v62_m20, sim/buffer_check.sp). Cause: the first inverter, overdriven,
+clipped, and its clipped output moved the self-bias point; a one-transistor
+switch in the feedback added an offset. Fix: a 32 fF coupling cap (the
+input node swings ~0.3 of the tank), four stages, a transmission gate in the
+feedback, sizes searched over the corners and 0.22-0.38 V of input.
+
+**nfet_01v8_lvt model error at ff_1v98_m20.** A 4 um nfet_01v8_lvt in two
+fingers stopped ngspice (Pclm < 0) at ff_1v98_m20. Fix: one finger.
+
+**Buffer bias overshoot on a fast supply ramp.** 13.5% at tt and 11.1% at
+ss_1v62_m20 after a 1 ns ramp (sim/buffer_start.sp), over the 10% row.
+Cause: the first inverter's pfet gate couples b to VDD. Fix: a 12.5 fF MIM
+from b to VSS (2.9% at tt in the `bufstart` bench).
+
+**Clock overshoot past the rails (open).** The clock pin rings up to 0.28 V
+past the rails (2.26 V at ff_1v98_m20, -0.14 V at ss_1v62_m20;
+sim/buffer_check.sp), from the last inverter's gate-drain coupling into the
+~3 fF of its output node. No row covers it; it is above 1.98 V at the flop's
+gates. Not fixed yet.
+
+**EB-PSO is no faster than plain PSO here (a finding, not a failure).**
+`tclsh sizer/compare.tcl runs/sizer/convergence.txt`: on x squared (seeds
+1-20) the mean converged iteration is 29.4 for EB-PSO against 26.4 for the
+same swarm with zeta1 = zeta2 = 1 (medians 27.0 and 27.5); on the varactor
+cost at tt (seeds 1-5) 92.6 against 94.0, with best costs 1.18-1.24 for
+both. The paper's faster convergence did not reproduce in these runs. The
+algorithm's choices where the paper is loose are in the header of
+sizer/ebpso.tcl.

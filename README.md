@@ -1,0 +1,116 @@
+# arete-vco
+
+arete-vco is a 2.1 to 2.4 GHz LC voltage-controlled oscillator on SKY130 for
+the clock PLL of a processor core. Its main figure is gain linearity: a
+cross-coupled VCO with one MOS varactor sees its KVCO swing several-fold
+across control, which moves the PLL's bandwidth and damping. Here the
+varactor is split into six units a side, AC-coupled to the tank and biased
+at staggered DC offsets from a resistor ladder, so that each unit turns on
+over its own part of the control range. The offsets and unit widths are
+found by an Error-Bound PSO sizer (`sizer/`), whose velocity update weights
+the local and global errors by zeta1 and zeta2, varied exponentially between
+their bounds.
+
+```
+ IREF 100uA -->[vco_tail 1:20]--TAIL--+
+ EN ----------^                       |
+                              +--[vco_gm: PMOS pair / NMOS pair]--+
+                        OUTP  o====[ 2 nH, Q 10 (outside core) ]==o  OUTN
+ VCTRL -[10k source]->--------+--[vco_varactor_array, 6 units/side]+<- VREF 1.2 V
+ B2 B1 B0 (static) ---------->+--[vco_band_bank 4C 2C C + fixed C]-+
+                        [vco_buffer]->CLK->dfxtp_1 CLK   [replica]->equal load
+ core = gm + tail + varactor array + band bank; buffers, inductor, flop stay schematic
+```
+
+KVCO is negative: frequency falls as VCTRL rises, and code 7 is the lowest
+band. Supply 1.62-1.98 V, -20 to 100 C.
+
+## Results
+
+Every binding row of the specification, transistor level (blocks from their
+hand-written SPICE with estimated wire loads; the core is not drawn yet),
+from one bench at one corner each: `signoff sim signoff/vco.toml BENCH
+--corner CORNER` on the sources of this commit (2026-12-25). The locked
+corners: tt (1.8 V, 27 C), ss_1v62_100, ss_1v62_m20, ff_1v98_m20 (slow with
+res and cap high, fast with low).
+
+| Row | Limit | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 | Bench |
+|---|---|---|---|---|---|---|
+| 1 Lowest frequency, eight codes | <= 2.1 GHz | 1.985 | 1.900 | 1.921 | 2.069 | `tuning` |
+| 1 Highest frequency | >= 2.4 GHz | 2.520 | 2.440 | 2.507 | 2.585 | `tuning` |
+| 1 Least overlap of adjacent codes | >= 20% | 42.1 | 35.7 | 29.7 | 48.6 | `tuning` |
+| 2 KVCO ratio, code nearest 2.25 GHz | <= 2.0 (stretch 1.5) | 1.40 | 1.34 | **3.63, unmet** | 1.44 | `kvco` |
+| 3 Start-up to 90% | <= 50 ns at ss_1v62_100 | 2.7 | 3.9 | 9.8 | 2.1 | `startup` |
+| 4 Duty at the flop's clock pin | 45-55% | 49.8 | 49.8 | 50.9 | 49.5 | `duty` |
+| 5 Pushing, worst code | <= 60 MHz/V | 30.9 (before the last trim of the fixed tank cap) | 37.5 | 46.8 | 26.1 | `pushing` |
+| 6 Supply current | <= 6 mA at tt | 3.06 | 2.74 | 2.51 | 3.70 | `current` |
+| 7 Model against transistors | <= 1% | not built yet | | | | `model` |
+| Buffer bias start-up | <= 50 ns | 1.45 | | | 1.65 | `bufstart` |
+| Buffer bias overshoot | <= 10% | 2.9 | | | 6.4 | `bufstart` |
+| Phase noise at 1 MHz (stretch) | <= -115 dBc/Hz | not built yet | | | | `pnoise` |
+
+Start-up runs at code 7 and VCTRL 1.5 V, the hardest start; duty at code 0
+and VCTRL 0.3 V, the highest frequency. At ss_1v62_100 and ss_1v62_m20 the
+buffer's bias settles without passing its final value, and those two runs of
+the first `bufstart` deck gave no figure (a measure of the overshoot found
+nothing); the bench now lists that measure as one that may find nothing.
+The duty over the 30-sample mismatch run at tt read 49.07-50.29% (one run of
+`signoff sim signoff/vco.toml duty --corner tt`, before the tank's last trim).
+The KVCO ratio at ss_1v62_m20 is the one binding row not met: see
+`signoff/pending` and the design notes.
+
+RESULTS_CI
+
+## Set-up on a fresh machine
+
+The machine needs ngspice, the SKY130 kit under `$PDK_ROOT` (`/opt/pdk`),
+tclsh with tcllib, make, and `signoff`. Then:
+
+```
+make kvco CORNER=tt     # the full sweep: 8 codes x 13 control points, frequency and KVCO
+make test               # the sizer's tests, then signoff run on every configuration in signoff/
+```
+
+`make test` is the test command; CI (`.ci/run`) installs the Debian packages
+it uses and runs it.
+
+## Sign-off
+
+`signoff` is a tool that the project needs: it is installed on this kind of
+machine and is not part of this repository. `signoff run signoff/vco.toml`
+runs the benches at the four locked corners (typical; slow at 1.62 V and
+100 C; slow at 1.62 V and -20 C; fast at 1.98 V and -20 C), the duty cycle
+over a 30-sample fixed-seed mismatch run, and the planted faults, and holds
+each figure to the specification. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending`, each row with its reason and best
+figure; rows whose key has no colon are parts of the specification not
+built yet. The specification's limits are locked: `signoff/vco.limits.toml`
+is an equal copy of the shared lock, and `signoff run` compares the two.
+
+## Daily targets
+
+| Target | What it does |
+|---|---|
+| `make test` | `tclsh tests/run.tcl` (the sizer's tests; last line `N passed, N failed`), then `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
+| `make size CORNER=tt` | EB-PSO sizing of the varactor array at a corner (`CORNER=all`: the worst of the four); rewrites only the marked lines of `spice/vco_varactor_array.spice` |
+| `make kvco CORNER=...` | the full sweep, into `runs/kvco/CORNER.csv` |
+| `make cv` | the unit varactor's C-V at the four corners, both flavours (design review R1) |
+| `make headroom` | tail V_DS and current, pair gm and loop gain at the balanced point (R2) |
+| `make tank CORNER=tt` | one transient of the whole VCO, from which the sizer takes C_fix and the swing |
+
+## Where things are
+
+- `spice/`: one block a file (`vco_gm`, `vco_tail`, `vco_varactor_array`,
+  `vco_band_bank`, `vco_buffer`, `vco_inductor`, `vco_wireload`), and the
+  hierarchy `vco_core`, `vco_top`.
+- `benches/`: the sign-off benches (plain ngspice decks); `sim/`: the decks
+  and scripts of the make targets.
+- `sizer/`: the EB-PSO algorithm (`ebpso.tcl`), the varactor cost, the
+  netlist writer, `size.tcl`; `tests/`: its tests; `tests/faults/`: the
+  planted faults.
+- `signoff/`: the configuration, the locked limits, the pending list.
+- `docs/design-notes.md`: each design failure, its cause and its fix, and
+  the decisions of the design review's runs; `docs/review.md`: the review
+  table (findings R1-R11 of the first review, cases 1-4 of the second).
+- `runs/`: recorded results, each named with its generator (`runs/README.md`).

@@ -1,0 +1,36 @@
+# arete-vco: review table
+
+The project's own table of the findings of its design reviews: each finding,
+the bench, test or run that covers it, and its result. "Open" names the part
+that will bring it. Figures name the run that made them; a `signoff sim`
+figure is one bench at one corner, a `signoff run` figure the whole
+configuration (see the README for the last whole run).
+
+## First review of the plan (findings R1-R11)
+
+| ID | Finding | Covered by | Result |
+|---|---|---|---|
+| R1 | The specified pfet_01v8 varactor can't respond below VCTRL ~0.7 V: the KVCO ratio fails | `make cv` (runs/cv/reach.csv); the `kvco` bench | pfet_01v8 reaches only 0.63-0.87 V, pfet_01v8_lvt 0.41-0.64 V: the array uses pfet_01v8_lvt (design notes). lvt alone still missed 0.3 V; the two lowest units' n-well on VCTRL reaches 0.23-0.28 V (0.49 V at ss_1v62_m20). The ratio row: see `kvco` in the README's table and `signoff/pending` |
+| R2 | Headroom: the tail leaves saturation at ss_1v62_m20 | `make headroom` (runs/headroom/headroom.txt); `startup` and `tuning` at the slow corners | Tail V_DS 0.27 V and 2.01 mA at ss_1v62_100, loop gain 2.81 at R_p 200 Ohm; starved at ss_1v62_m20 (0.05 V, 1.1 mA at balance) but oscillating and starting there (sim/gm_osc.sp, 10 ns). Pairs stay pfet_01v8/nfet_01v8. The benches at the slow corners come with the next issue's corner runs |
+| R3 | Band-bank switch bias: a pull-up leaves the switch off; >1.95 V across an off switch | `tuning` (row `band_order`: eight distinct, ordered codes); `sim/cv.sh run bandbank_dc ff_1v98_m20` | Complement-code bias through a divider: on V_GS = VDD; off, worst terminal pair 1.418 V at ff_1v98_m20 with 0.3 V a side of swing; junctions reverse-biased by >= 0.92 V. `band_order` met at tt |
+| R4 | Sizer cost: half differential share, per-unit Cc and swing, 2-D table, worst corner, drawable offsets, NaN | `tests/run.tcl` (NaN cost, equal-offset floor, missing bound, x^2, order, `nokit`, marked lines); `make size CORNER=all`; the sizer's predicted ratio against the `kvco` bench | The cost is the architecture's (sizer/cost.tcl); the tests pass (see the README). Prediction against the bench at tt: see the design notes |
+| R5 | Start-up bench: kick decays before the tail is on; a dead tank passes | `startup` bench; the planted fault `tests/faults/gm_cross_coupling.patch` | The kick fires at 95% of the idle supply current; a dead tank prints the run length. Start-up 2.75 ns at tt. The fault is run by `signoff run` (faults check) |
+| R6 | Tank budget: ~3 pF a side had no block; cap corners move frequency +-5.5% | `tuning` at every corner | Fixed MIM pair in the band bank, trimmed on the whole VCO at tt (design notes). Coverage at tt: see the README. The other corners come with the next issue |
+| R7 | Pushing bench stepped the supply outside 1.62-1.98 V | `pushing` bench | Steps inside the range (+0.1 V at 1.62 V, -0.1 V at 1.98 V, -+50 mV at 1.8 V); each supply value its own run (second review, case 3) |
+| R8 | CI time | CI's wall time, in the README | Runs of 100 ns (not the plan's <= 100 ns runs of ~30 ns: the varactor bias needs ~80 ns to settle, design notes); each deck loops in one ngspice process |
+| R9 | Phase-noise estimate misses FM noise of the bias resistors | `pnoise` bench | Open: comes with the model and the phase-noise estimate (`signoff/pending`) |
+| R10 | Buffer idles mid-rail with EN low | `current` bench, rows `disabled_current` and `disabled_clock_low`; `bufstart` | With EN low: 2.3 uA from VDD and the clock pin at 7.5 uV at tt |
+| R11 | Layout fault invisible to LVS | the `lvs` check of `signoff/vco_core.toml` | Open: comes with the drawn core (`signoff/pending`) |
+
+## Second review of the plan (cases 1-4)
+
+Cases found by reading the plan and the specification; each was checked by
+the shortest simulation that shows it and kept as a row of the project's
+own configuration (`signoff/vco.toml`).
+
+| Case | What held | Covered by | Result |
+|---|---|---|---|
+| 1 | Start-up was tested at one unnamed code and one hot corner, while every other bench starts the tank swinging: a VCO that can't start by itself would pass | `startup` bench at code 7 (the lowest band) and VCTRL 1.5 V, the hardest start; row `startup_every_corner` (`startup.started`) at every corner, beside the locked 50 ns row at ss_1v62_100 | Met at tt (2.75 ns). The other corners run in `signoff run` |
+| 2 | A frequency read to 0.05% (~1.1 MHz) can't judge a 9 MHz KVCO step or a 6 MHz pushing difference | `kvco` and `pushing` print `step_err_mhz`: the step of smallest gain (the ratio's denominator) and the worst pushing code run again at half the time step and a tenth of reltol; rows `kvco_step_accuracy` and `pushing_step_accuracy` (<= 0.1 MHz) | 0.0015 MHz at tt for `kvco` |
+| 3 | Pushing read while the varactor gate biases still recover from a supply step | `pushing`: each supply value is its own run from its own operating point, read after 80 ns | The bench has no step in it |
+| 4 | The duty row passes a clock that never reaches logic levels | `duty` at code 0, VCTRL 0.3 V (the highest frequency); `duty_pct` prints 0 unless every one of the 20 cycles goes below 0.1 VDD and above 0.9 VDD | At tt the clock swings -0.10 to 2.11 V; duty 49.8% |
