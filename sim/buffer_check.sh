@@ -28,7 +28,7 @@ lib=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky1
 prepare() {
     local d=$1 c=$2 mm=${3:-} seed=${4:-}
     mkdir -p "$d" || return 2
-    "$here/header.sh" "$c" $mm > "$d/header.spice" || return 2
+    "$here/rundir.sh" "$c" "$d" $mm || return 2
     awk '/^\.subckt sky130_fd_sc_hd__dfxtp_1 /,/^\.ends/' "$lib" > "$d/dfxtp_1.spice"
     grep -q '^\.ends' "$d/dfxtp_1.spice" || { echo "buffer_check.sh: no dfxtp_1 in $lib" >&2; return 2; }
     if [ -n "$seed" ]; then

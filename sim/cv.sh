@@ -42,7 +42,7 @@ one() {   # one CORNER FLAVOUR OUTDIR [WELL]
   esac
   mkdir -p "$out"
   local run; run=$(mktemp -d "$out/run_${name#cv_}.XXXX")
-  "$here/header.sh" "$corner" > "$run/header.spice" || { rm -rf "$run"; return 2; }
+  "$here/rundir.sh" "$corner" "$run" || { rm -rf "$run"; return 2; }
   # the n-well: the corner's VDD (.param vdd of the header), or VCTRL
   if [ "$well" = vdd ]; then
     echo "Vw vw 0 dc {vdd}" > "$run/cv_well.spice"
@@ -100,7 +100,7 @@ if [ "${1:-}" = run ]; then
   [ -f "$here/$deck.sp" ] || { echo "cv.sh: no deck sim/$deck.sp" >&2; exit 2; }
   mkdir -p "$out"
   run=$(mktemp -d "$out/run_${deck}_${corner}.XXXX")
-  "$here/header.sh" "$corner" > "$run/header.spice" || { rm -rf "$run"; exit 2; }
+  "$here/rundir.sh" "$corner" "$run" || { rm -rf "$run"; exit 2; }
   printf '.include %s\n.include %s\n' "$root/spice/vco_varactor_array.spice" \
     "$root/spice/vco_band_bank.spice" > "$run/dut.spice"
   ( cd "$run" && ngspice -b "$here/$deck.sp" > ngspice.log 2>&1 ) || {

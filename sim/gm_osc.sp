@@ -1,7 +1,7 @@
 * gm_osc: quick oscillation check of vco_gm + vco_tail on the tank inductor, one corner a run.
 *
 * Run (the corner comes from the header in the current directory):
-*   cd RUNDIR && /work/main/sim/header.sh CORNER > header.spice && ngspice -b /work/main/sim/gm_osc.sp
+*   sim/rundir.sh CORNER RUNDIR && cd RUNDIR && ngspice -b CHECKOUT/sim/gm_osc.sp
 *
 * Circuit: vco_gm, vco_tail (IREF = 100 uA from a bench node), vco_inductor (2 nH + 2.83 Ohm)
 * and an ideal capacitor CEXT from each side to ground in place of the varactor array, band

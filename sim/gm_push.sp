@@ -1,7 +1,7 @@
 * gm_push: frequency pushing of vco_gm + vco_tail alone (ideal tank capacitors), one corner a run.
 *
 * Run (the corner comes from the header in the current directory):
-*   cd RUNDIR && /work/main/sim/header.sh CORNER > header.spice && ngspice -b /work/main/sim/gm_push.sp
+*   sim/rundir.sh CORNER RUNDIR && cd RUNDIR && ngspice -b CHECKOUT/sim/gm_push.sp
 *
 * The gm_osc circuit with CEXT = 4.5 pF a side, oscillating in steady state, run twice with VDD
 * held at two values: +0.1 V at 1.62 V, -0.1 V at 1.98 V, -50/+50 mV at 1.8 V (the steps of

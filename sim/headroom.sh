@@ -8,7 +8,7 @@ status=0
 for c in tt ss_1v62_100 ss_1v62_m20 ff_1v98_m20; do
   out=$root/build/headroom/$c
   mkdir -p "$out"
-  "$root/sim/header.sh" "$c" > "$out/header.spice"
+  "$root/sim/rundir.sh" "$c" "$out"
   echo "[$c]"
   if ! (cd "$out" && ngspice -b "$root/sim/headroom.sp" > run.log 2>&1); then
     echo "headroom.sh: the run at $c failed; see $out/run.log" >&2; status=1

@@ -1,7 +1,7 @@
 * headroom: vco_gm on vco_tail at the balanced point, one corner a run (R2).
 *
 * Run (the corner comes from the header in the current directory):
-*   cd RUNDIR && /work/main/sim/header.sh CORNER > header.spice && ngspice -b /work/main/sim/headroom.sp
+*   sim/rundir.sh CORNER RUNDIR && cd RUNDIR && ngspice -b CHECKOUT/sim/headroom.sp
 *
 * Balanced point: OUTP = OUTN through RSH (1 mOhm, the inductor as a short), IREF = 100 uA
 * from a bench node, EN at VDD.  Prints

@@ -10,7 +10,8 @@ set -eu
 corner=$1; deck=$2; out=$3; mm=${4:-}
 root=$(cd "$(dirname "$0")/.." && pwd)
 mkdir -p "$out"
-"$root/sim/header.sh" "$corner" $mm > "$out/header.spice"
+out=$(cd "$out" && pwd)
+"$root/sim/rundir.sh" "$corner" "$out" $mm
 {
   head -n 1 "$root/$deck"
   echo ".include $out/header.spice"

@@ -14,7 +14,7 @@ namespace eval settings {
     # ---- the varactor unit (finding R1: see runs/cv/reach.csv) -----------
     # From a 0 V tap with 0.25 V of swing, pfet_01v8 first moves its C_eff
     # by 10% of its range at VCTRL 0.63-0.87 V over the four corners, lvt at
-    # 0.41-0.64 V (make cv): the array uses the low-threshold flavour. Neither
+    # 0.40-0.63 V (make cv): the array uses the low-threshold flavour. Neither
     # reaches 0.3 V with its well on VDD (see well_vctrl below).
     variable flavour 01v8_lvt
     variable device  sky130_fd_pr__pfet_$flavour
@@ -31,7 +31,7 @@ namespace eval settings {
     # attempts 1 and 2) have their n-well on VCTRL, tied to source and drain,
     # instead of on VDD. Such a unit has no body effect, so from a 0 V tap it
     # reaches 0.15-0.21 V of VCTRL earlier (make cv, runs/cv/reach_wellvc.csv:
-    # 0.279 against 0.473 V at tt, 0.493 against 0.638 V at ss_1v62_m20). It
+    # 0.265 against 0.463 V at tt, 0.478 against 0.627 V at ss_1v62_m20). It
     # costs a higher C_min (a thinner depletion layer: 0.79 against 0.51
     # fF/um at tt), the n-well's junction to the substrate on VCTRL, and,
     # where its gate swings above VCTRL, the surface's way to accumulation:
@@ -42,6 +42,9 @@ namespace eval settings {
     # ff_1v98_m20 2.74 / 1.40 / 1.35. Two units: the best at every corner
     # but ss_1v62_m20, where sizing for all four (2.70) gives away the other
     # three; a third unit changes nothing (1.18 / 1.21 / 2.72 / 1.33).
+    # (These predictions were made before the make targets used the kit's
+    # ngspice start-up file; with it, two units: 1.17 / 1.29 / 2.57 / 1.31,
+    # runs/size/final_tt.txt.)
     variable well_vctrl 2
 
     # ---- tank ---------------------------------------------------------------
@@ -52,7 +55,9 @@ namespace eval settings {
     # code 3, VCTRL 0.9 V): 2.259 GHz, so C_diff = 1/(w^2 L) = 2.482 pF, of
     # which the array gives 0.190 pF (this cost model at VCTRL 0.9 V with the
     # first hand sizes): C_fix = 2.29 pF; v(OUTP) 0.905 V peak-to-peak, so
-    # A = 0.45 V. (First estimates were 2.31 pF and 0.27 V.)
+    # A = 0.45 V. (First estimates were 2.31 pF and 0.27 V. That run was made
+    # before the kit's ngspice start-up file was used, and the tank has been
+    # re-centred since; these stay the sizer's given values.)
     variable C_fix 2.29e-12
     variable A     0.45
 

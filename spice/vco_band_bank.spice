@@ -17,7 +17,8 @@
 * so the LSB step is 0.291 pF a side at tt (sim/cv.sh run bandbank_ac tt).
 * Switch: L 0.15 um; R_on W = 1.11 kOhm um at ss_1v62_100 (V_GS 1.62 V, hot).
 * 105 um gave Q 37 there (added C over added loss, LSB); 135 um in 27
-* fingers of 5 um gives >= 47.8 at every corner, doubled per bit.
+* fingers of 5 um gives >= 48.4 at every corner (sim/cv.sh run bandbank_ac, with
+* the kit's ngspice start-up file), doubled per bit.
 * MIM bottom plates (c1) on the tank side: their parasitic is fixed tank
 * capacitance, not switched.
 .subckt vco_band_bank OUTP OUTN B0 B1 B2 VDD VSS
@@ -65,14 +66,17 @@ XRD2 m2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=480.735
 XRA2 m2 sa2 VSS sky130_fd_pr__res_high_po_0p35 l=49.21
 XRB2 m2 sb2 VSS sky130_fd_pr__res_high_po_0p35 l=49.21
 * ---- fixed MIM pair (R6): completes the tank ----
-* Two 11.37 um squares, 0.259 pF each, across the tank in opposite
-* orientation (symmetric bottom plates): 0.517 pF differential, 1.03 pF a
-* side. Trimmed on the whole VCO at tt (the tuning bench), towards the
-* plan's tt coverage of 1.98-2.53 GHz: with the first estimate (15.22 um,
+* Two 10.74 um squares, 0.231 pF each, across the tank in opposite
+* orientation (symmetric bottom plates): 0.462 pF differential, 0.92 pF a
+* side. Trimmed on the whole VCO at tt (the tuning bench; make tank), towards
+* the plan's tt coverage of 1.98-2.53 GHz: with the first estimate (15.22 um,
 * 1.89 pF a side) code 3 at VCTRL 0.9 V ran at 2.12 GHz; at 12.80 um the
 * codes covered 1.966-2.482 GHz; at 12.16 um, with the array of make size
 * CORNER=tt (0.1 pF more a side at VCTRL 0.3 V), 1.961-2.478 GHz, centred
-* 1.5% low: 0.15 pF a side less centres it.
-XCFP OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=11.37 l=11.37
-XCFN OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=11.37 l=11.37
+* 1.5% low; at 11.37 um, 1.985-2.520 GHz. The array sized again with the
+* kit's ngspice start-up file (make size CORNER=tt) put code 3 at VCTRL 0.9 V
+* at 2.2255 GHz against 2.2509 (make tank): 57 fF differential less, so
+* 10.74 um.
+XCFP OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=10.74 l=10.74
+XCFN OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=10.74 l=10.74
 .ends vco_band_bank

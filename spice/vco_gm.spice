@@ -16,12 +16,12 @@
 *   Loop gain  (gm_n + gm_p)/2 >= 2/R_p at ss_1v62_100 at the balanced point, 1 mA in each
 *              device.  R_p is taken as 200 Ohm differential (the low end of "~200-220 Ohm with
 *              everything else"; the inductor alone gives 283 Ohm), so the budget is 10 mS.
-*              Met: 14.0 mS, loop gain 2.81 (3.97 at 283 Ohm; 2.63 counting the cell's own
+*              Met: 13.7 mS, loop gain 2.75 (3.89 at 283 Ohm; 2.59 counting the cell's own
 *              g_ds as tank loss) - sim/headroom.sp at ss_1v62_100.
-*   Headroom   V_GS(n) + V_SG(p) at 1 mA each is what the tail is left with: 1.35 V at
-*              ss_1v62_100 (tail V_DS 0.27 V), 1.45 V at tt (0.35 V), 1.47 V at ff_1v98_m20
-*              (0.51 V).  At ss_1v62_m20 the tail is starved at the balanced point (0.05 V,
-*              1.1 mA) as R2 expects; oscillating, the cell draws 2.0 mA there (sim/gm_osc.sp).
+*   Headroom   V_GS(n) + V_SG(p) at 1 mA each is what the tail is left with: 1.37 V at
+*              ss_1v62_100 (tail V_DS 0.25 V), 1.47 V at tt (0.33 V), 1.47 V at ff_1v98_m20
+*              (0.51 V).  At ss_1v62_m20 the tail is starved at the balanced point (0.04 V,
+*              0.97 mA) as R2 expects; oscillating, the cell draws 2.0 mA there (sim/gm_osc.sp).
 *   Capacitance  tank capacitance (R6): 2.18 pF per side (single-ended differential-mode
 *              equivalent, small signal at 2.25 GHz, 2.17-2.19 pF over the four corners);
 *              1.77-1.89 pF large-signal at 0.75-0.8 V peak differential (from the frequency in
@@ -33,10 +33,10 @@
 *
 * Sizes and their reasons (1 mA per device at balance; sim/headroom.sp, ss_1v62_100 / tt):
 *   nfet 2 x 200/0.15 per side = 400 um: 2.5 uA/um, moderate inversion (gm/I_D = 16 /V,
-*        weak inversion's limit ~24 /V at 100 C); gm_n 16.2 / 17.6 mS, g_ds 0.75 / 1.1 mS,
-*        V_GS 0.70 / 0.71 V with its source on TAIL; C_gg 0.25 pF a device.
+*        weak inversion's limit ~24 /V at 100 C); gm_n 15.8 / 18.9 mS, g_ds 0.65 / 0.99 mS,
+*        V_GS 0.72 / 0.73 V with its source on TAIL; C_gg 0.25 pF a device.
 *   pfet 2 x 400/0.15 per side = 800 um: 1.25 uA/um (a third of the nfet's mobility, so
-*        twice the width); gm_p 11.8 / 14.2 mS, g_ds 1.07 / 1.8 mS, V_SG 0.65 / 0.73 V;
+*        twice the width); gm_p 11.7 / 14.1 mS, g_ds 0.97 / 1.64 mS, V_SG 0.66 / 0.74 V;
 *        C_gg 0.63-0.66 pF a device, the larger share of the cell's capacitance.  Wider buys
 *        little V_SG (-17 mV at 1000 um) for +0.15 pF a side.
 

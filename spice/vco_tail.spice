@@ -14,12 +14,13 @@
 *
 * Budget (architecture.md, R2, R5)
 *   TAIL = 2.0 mA +-5% where saturated, ratio 1:20 unit for unit; on within 5 ns of EN.
-*   sim/headroom.sp (balanced point, IREF 100 uA): 2.009 mA at tt (V(TAIL) 0.35 V), 2.014 at
-*   ss_1v62_100 (0.27 V), 2.034 at ff_1v98_m20 (0.51 V); 1.11 mA at ss_1v62_m20, where the
-*   pairs leave 0.05 V and the tail is starved (R2).  95% of the current is reached with EN's
+*   sim/headroom.sp (balanced point, IREF 100 uA): 2.003 mA at tt (V(TAIL) 0.33 V), 2.005 at
+*   ss_1v62_100 (0.25 V), 2.032 at ff_1v98_m20 (0.51 V); 0.97 mA at ss_1v62_m20, where the
+*   pairs leave 0.04 V and the tail is starved (R2).  95% of the current is reached with EN's
 *   edge itself (within 0.02 ns of EN's 50% point); see "Turn-on" below for the overshoot.
 *
-* Sizes and their reasons (sim/headroom.sp and one-device sweeps, tt / ss_1v62_100)
+* Sizes and their reasons (sim/headroom.sp, tt / ss_1v62_100; and one-device sweeps, made
+* before the make targets used the kit's ngspice start-up file: see the design notes)
 *   XMR, XMO  80/1 um, nf = 4 x 20 um: 1.25 uA/um at L = 1 um, moderate inversion
 *        (gm/I_D 16 /V, V_GS 0.67 / 0.65 V), V_dsat 0.10 / 0.13 V: saturated from a V_DS of
 *        ~0.15 V; C_gg 0.41 pF a unit, 8.6 pF on IREF in all.  L = 1 um (>= 1 um) for matching
@@ -27,8 +28,8 @@
 *        hence RDS.
 *   RDS  res_high_po 0.35 x 2.5 um, 3.45 kOhm at tt (3.9 at ss_1v62_100): drops 0.35-0.39 V
 *        at 100 uA, so XMR sits at V_DS = V_GS - I R = 0.32 / 0.26 V, next to the output's
-*        0.34 / 0.24 V.  A plain diode (V_DS = V_GS) gave 20 x 0.95-0.98 at the outputs'
-*        V_DS (and 20 x 0.91 at 0.15 V); with RDS the tail is within +0.4 to +1.7% of 2.0 mA at
+*        0.32 / 0.23 V (mirror V_DS).  A plain diode (V_DS = V_GS) gave 20 x 0.95-0.98 at the outputs'
+*        V_DS (and 20 x 0.91 at 0.15 V); with RDS the tail is within +0.1 to +1.6% of 2.0 mA at
 *        the three saturated corners.  Its +-14% moves
 *        V_DS(ref) by ~0.05 V, the current by ~1%.  Its noise reaches the current only
 *        through XMR's g_ds.
@@ -39,7 +40,7 @@
 * Turn-on (found in sim/headroom.sp, a design note): with EN low the outputs sit at V_DS = 0
 * (triode, full channel); when XMSW closes they go to saturation and give their channel
 * charge back to the gate net, which rises 70-80 mV and recovers with C_gate/gm(XMR) ~5.5 ns.
-* The tail peaks at 3.7 mA (ss_1v62_100) to 5.1 mA (ff_1v98_m20) and is within 5% of its
+* The tail peaks at 3.5 mA (ss_1v62_100) to 5.1 mA (ff_1v98_m20) and is within 5% of its
 * current 18-25 ns after EN.  It speeds start-up (at tt the amplitude overshoots by ~50% and
 * is within 1% of final by ~40 ns, sim/gm_osc.sp).  A gate decoupling capacitor would need
 * several times the 8.6 pF of gate to matter (an estimate, not run); an EN-bar capacitor of

@@ -64,7 +64,10 @@ RESULTS_CI
 ## Set-up on a fresh machine
 
 The machine needs ngspice, the SKY130 kit under `$PDK_ROOT` (`/opt/pdk`),
-tclsh with tcllib, make, and `signoff`. Then:
+tclsh with tcllib, make, and `signoff`. `make cv` also draws its plot with Python 3 and
+matplotlib (`python3 -m pip install matplotlib`). The make targets run
+ngspice in folders made by `sim/rundir.sh`, with the kit's own ngspice
+start-up file, as `signoff` does. Then:
 
 ```
 make kvco CORNER=tt     # the full sweep: 8 codes x 13 control points, frequency and KVCO

@@ -10,14 +10,17 @@ with its corner); recorded results lie under `runs/`.
 small-signal C-V sweep of a 10/0.35 um unit, gate bias x VCTRL, n-well on
 the corner's VDD, at the four corners, both flavours; runs/cv/). From a tap
 at 0 V with 0.25 V of gate swing, the lowest VCTRL at which the unit's
-large-signal capacitance has moved by 10% of its range (runs/cv/reach.csv):
+large-signal capacitance has moved by 10% of its range (runs/cv/reach.csv); these
+figures are from the second recording, with the kit's ngspice start-up
+file, see "Make targets outside the kit's ngspice mode" below; the first
+differed by at most 11 mV):
 
 | corner | pfet_01v8 | pfet_01v8_lvt |
 |---|---|---|
-| tt | 0.774 V | 0.473 V |
-| ss_1v62_100 | 0.629 V | 0.410 V |
-| ss_1v62_m20 | 0.850 V | 0.638 V |
-| ff_1v98_m20 | 0.868 V | 0.479 V |
+| tt | 0.774 V | 0.463 V |
+| ss_1v62_100 | 0.627 V | 0.400 V |
+| ss_1v62_m20 | 0.850 V | 0.627 V |
+| ff_1v98_m20 | 0.868 V | 0.471 V |
 
 The specified pfet_01v8 can't reach VCTRL 0.3 V at any corner, so the array
 uses pfet_01v8_lvt, the same inversion-mode device in its low-threshold
@@ -25,23 +28,48 @@ flavour, as R1 rules. The lvt unit misses 0.3 V too, by less: the lowest
 KVCO step rests on the lowest unit's tail (see the KVCO ratio below).
 
 **R2, headroom: the pairs stay pfet_01v8 / nfet_01v8.** `make headroom`
-(sim/headroom.sp, vco_gm on vco_tail at the balanced point, runs/headroom/):
+(sim/headroom.sp, vco_gm on vco_tail at the balanced point, runs/headroom/;
+second recording, with the kit's ngspice start-up file):
 
 | corner | V(TAIL) | tail current | gm_n / gm_p | loop gain, R_p 200 Ohm |
 |---|---|---|---|---|
-| tt | 0.353 V | 2.009 mA | 17.6 / 14.2 mS | 3.18 |
-| ss_1v62_100 | 0.269 V | 2.014 mA | 16.2 / 11.8 mS | 2.81 |
-| ss_1v62_m20 | 0.046 V | 1.105 mA (starved) | 11.7 / 9.8 mS | 2.15 |
-| ff_1v98_m20 | 0.510 V | 2.034 mA | 20.6 / 16.3 mS | 3.69 |
+| tt | 0.332 V | 2.003 mA | 18.9 / 14.1 mS | 3.30 |
+| ss_1v62_100 | 0.248 V | 2.005 mA | 15.8 / 11.7 mS | 2.75 |
+| ss_1v62_m20 | 0.039 V | 0.970 mA (starved) | 11.0 / 8.6 mS | 1.96 |
+| ff_1v98_m20 | 0.507 V | 2.032 mA | 23.7 / 16.3 mS | 4.00 |
 
-The budget, (gm_n + gm_p)/2 >= 2/R_p at ss_1v62_100, holds (2.81 x 1/R_p).
+The budget, (gm_n + gm_p)/2 >= 2/R_p at ss_1v62_100, holds (2.75 x 1/R_p).
 At ss_1v62_m20 the tail is starved at the balanced point, as R2 expected;
-oscillating, the two blocks draw 2.0 mA there and start from a 1 mV kick
-(sim/gm_osc.sp with the inductor and 6.5 pF a side: 10 ns). No recorded run
+oscillating, the two blocks draw 1.95 mA there and start from a 1 mV kick
+(sim/gm_osc.sp with the inductor and 6.5 pF a side: 10.1 ns;
+runs/headroom/gm_osc.txt). No recorded run
 shows a binding row lost at a slow corner, so the pairs keep the specified
 flavours.
 
 ## Design failures
+
+**Make targets outside the kit's ngspice mode.** `make kvco CORNER=tt` read
+2.5247 GHz at code 0, VCTRL 0.3 V, where the `tuning` bench of the whole CI
+run read 2.5204 GHz on the same netlists: every point 0.1-0.2% apart, more
+than the benches' 0.1 MHz step accuracy allows between two tools. Cause:
+`signoff` runs ngspice with the kit's start-up settings (ngbehavior=hsa: W
+is a multi-finger device's total width, and the model bin is chosen per
+finger), and the decks of the make targets (sim/run_deck.sh, sim/cv.sh,
+sim/headroom.sh, sim/buffer_check.sh) ran without them, so every nf > 1
+device (the gm pairs, the tail, the band-bank switches, the 2-finger
+varactor unit of the sizer's C-V table) was modelled from other bins. One
+deck run both ways in a scratch folder gave 2.52472 and 2.52035 GHz. Fix:
+sim/rundir.sh makes each run folder with the corner's header and the kit's
+own start-up file (libs.tech/ngspice/spinit) as .spiceinit, and all four
+scripts use it. Recorded again with it: `make cv` (R1; reach moved by at
+most 11 mV), `make headroom` and the gm_osc / gm_push records (R2; loop
+gain at ss_1v62_100 2.81 to 2.75), `make kvco CORNER=tt`, and `make size
+CORNER=tt`, which from the corrected C-V table returned a different array
+(see "KVCO ratio" below), re-centred by the fixed MIM pair. `make tank`
+failed on a relative run folder (the header's include path); run_deck.sh
+now makes the folder absolute. The records under runs/size other than
+final_tt.txt were made before this fix.
+
 
 **Tail mirror ratio.** A plain diode-connected 1:20 mirror of 80/1 um units
 gave 20 x 0.95-0.98 at the output's working V_DS (0.24-0.5 V) and 0.91 at
@@ -54,7 +82,7 @@ saturated corners (sim/headroom.sp).
 
 **Tail overshoot at enable (open).** With EN low the output units sit at
 V_DS = 0; when the switch closes their channel charge kicks the mirror gate
-up 70-80 mV, and the tail peaks at 3.7-5.1 mA, within 5% of 2 mA only 18-25
+up 70-80 mV, and the tail peaks at 3.5-5.1 mA, within 5% of 2 mA only 18-25
 ns after EN (sim/headroom.sp: tail_peak_ma, settle5_ns). It speeds start-up
 and 95% of the current is reached within 0.02 ns of EN. A ~0.5 pF capacitor
 driven by the inverted EN left a 3 mA peak and a dip to 1.3 mA (a scratch
@@ -81,7 +109,10 @@ side) put code 3 at VCTRL 0.9 V at 2.12 GHz on the whole VCO at tt (a probe
 of sim/tank_point.sp): the gm pairs give ~1.85 pF a side at full swing, more
 than the estimate. Trimmed to 1.31 pF a side, the eight codes covered
 1.966-2.482 GHz at tt (`signoff sim signoff/vco.toml tuning --corner tt`),
-centred 1.3% low; trimmed again to 1.18 pF a side.
+centred 1.3% low; trimmed again to 1.18 pF a side. The array sized again with the
+kit's ngspice start-up file (see above) put code 3 at VCTRL 0.9 V at 2.2255
+GHz against 2.2509 (`make tank CORNER=tt`): the pair went from 11.37 to
+10.74 um squares (57 fF differential less), and `make tank` read 2.2494 GHz.
 
 **Frequency read too early.** The benches' first cut read the frequency
 from 21 ns of 32 ns runs; at tt every run failed its own validity test (the
@@ -95,10 +126,12 @@ read from 80 ns, the amplitude windows at 70-80 and 90-100 ns.
 
 **KVCO ratio: the lowest units' n-well on VCTRL.** With every n-well on VDD
 the array's gain ratio stayed far above 2.0: no unit responds below VCTRL
-~0.4 V from a 0 V tap (0.64 V at ss_1v62_m20), so the first 0.1 V step gets
+~0.4 V from a 0 V tap (0.63 V at ss_1v62_m20), so the first 0.1 V step gets
 only the lowest unit's tail. Cause: lvt's threshold plus ~0.15 V of body
 effect from the well on VDD, and taps can't go below 0 V. Records (three
-attempts, in order):
+attempts, in order; the sizer's predictions of 1-3 come from C-V tables made
+before the make targets used the kit's ngspice start-up file, the bench
+figures from `signoff sim`, which always did):
 1. hand sizes, wells on VDD: `signoff sim signoff/vco.toml kvco --corner tt`
    measured 3.63 at tt (steps -30 to -110 MHz/V; the sizer's model, with the
    first estimate A = 0.27 V, had predicted 8.8);
@@ -108,22 +141,37 @@ attempts, in order):
    scratch copy with these sizes measured 3.07 at tt (steps -42 to -128
    MHz/V);
 3. the two lowest units with body on source and drain (VCTRL), sized by
-   EB-PSO at tt (runs/size/final_tt.txt): predicted 1.19 tt, 1.30
+   EB-PSO at tt (runs/size/attempt3_tt.txt): predicted 1.19 tt, 1.30
    ss_1v62_100, 2.73 ss_1v62_m20, 1.35 ff_1v98_m20; the `kvco` bench
-   measured 1.40 at tt (code 2, steps -75 to -105 MHz/V), under the stretch
-   row's 1.5. From a 0 V tap those units respond at VCTRL 0.23-0.28 V (0.49
-   V at ss_1v62_m20; runs/cv/reach_wellvc.csv).
-The sizer's model reads low against the bench (2.44 against 3.07, 1.19
-against 1.40): it takes one swing A and one C_fix for every point, and a
-small-signal table averaged over the swing.
-What stays: at ss_1v62_m20 the first step is -38 MHz/V against -103 at most
+   measured 1.40 at tt (code 3, steps -74 to -103 MHz/V), 1.34 at
+   ss_1v62_100, 1.44 at ff_1v98_m20 and 3.63 at ss_1v62_m20 (code 2, first
+   step -31 MHz/V against -112 at most): the whole CI run of commit f5251dd.
+Then the same sizing again, from the C-V table made with the kit's start-up
+file (`make size CORNER=tt`, runs/size/final_tt.txt; the array of this
+commit): predicted 1.17 tt, 1.29 ss_1v62_100, 2.57 ss_1v62_m20, 1.31
+ff_1v98_m20. With the fixed MIM pair re-centred, `signoff sim signoff/vco.toml
+kvco --corner C` at each corner measured 1.43 tt, 1.38 ss_1v62_100, 1.35
+ff_1v98_m20 and 4.61 ss_1v62_m20 (code 3, first step -28 MHz/V against -128 at most).
+The new array has ~20% more range per code (129 against 108 MHz at tt in the
+model), so its largest step grew while the first step at ss_1v62_m20 did not:
+that corner's ratio rose from 3.63 to 4.61. The array stays the sizer's
+output, so that `make size CORNER=tt` reproduces it; 3.63 is the best figure
+measured, with attempt 3's sizes. `make size CORNER=all` (the worst corner,
+runs in a scratch copy, not kept) predicted 2.40 at ss_1v62_m20 but 1.54 tt
+and 1.84 ff_1v98_m20, over the stretch row where tt sizing stays under it.
+The sizer's model reads low against the bench (2.44 against 3.07, 1.17
+against 1.43, 2.57 against 4.61 at ss_1v62_m20): it takes one swing A and
+one C_fix for every point, and a small-signal table averaged over the swing,
+and the first step at ss_1v62_m20 rests on the edge of the lowest unit's
+turn-on, where those simplifications weigh most.
+What stays: at ss_1v62_m20 the first step is -28 MHz/V against -128 at most
 (lvt's threshold at -20 C; taps can't go below 0 V). The costs of the change:
 the n-well junction to the substrate sits on VCTRL (its leakage comes from the
 control source; the kit's models carry no n-well diode, so extraction will
 show it), C_min rises from 0.51 to 0.79 fF/um, and at VCTRL 0.3 V those gates
 rise 0.14-0.18 V above VCTRL for 27-30% of the cycle (towards accumulation:
-0.09-0.44 fF of 56-153 fF; each unit's C still rises with VCTRL at all 12
-steps, so KVCO keeps one sign).
+0.07-0.63 fF of 97-149 fF in the sizer's check; each unit's C still rises
+with VCTRL at all 12 steps, so KVCO keeps one sign).
 
 **Sizer settings overwritten on source.** The first `size.tcl -wellvc` run
 changed nothing: each sourced file reloaded settings.tcl and reset the value.

@@ -10,8 +10,8 @@ configuration (see the README for the last whole run).
 
 | ID | Finding | Covered by | Result |
 |---|---|---|---|
-| R1 | The specified pfet_01v8 varactor can't respond below VCTRL ~0.7 V: the KVCO ratio fails | `make cv` (runs/cv/reach.csv); the `kvco` bench | pfet_01v8 reaches only 0.63-0.87 V, pfet_01v8_lvt 0.41-0.64 V: the array uses pfet_01v8_lvt (design notes). lvt alone still missed 0.3 V; the two lowest units' n-well on VCTRL reaches 0.23-0.28 V (0.49 V at ss_1v62_m20). The ratio row: see `kvco` in the README's table and `signoff/pending` |
-| R2 | Headroom: the tail leaves saturation at ss_1v62_m20 | `make headroom` (runs/headroom/headroom.txt); `startup` and `tuning` at the slow corners | Tail V_DS 0.27 V and 2.01 mA at ss_1v62_100, loop gain 2.81 at R_p 200 Ohm; starved at ss_1v62_m20 (0.05 V, 1.1 mA at balance) but oscillating and starting there (sim/gm_osc.sp, 10 ns). Pairs stay pfet_01v8/nfet_01v8. The benches at the slow corners come with the next issue's corner runs |
+| R1 | The specified pfet_01v8 varactor can't respond below VCTRL ~0.7 V: the KVCO ratio fails | `make cv` (runs/cv/reach.csv); the `kvco` bench | pfet_01v8 reaches only 0.63-0.87 V, pfet_01v8_lvt 0.40-0.63 V: the array uses pfet_01v8_lvt (design notes). lvt alone still missed 0.3 V; the two lowest units' n-well on VCTRL reaches 0.21-0.27 V (0.48 V at ss_1v62_m20). The ratio row: see `kvco` in the README's table and `signoff/pending` |
+| R2 | Headroom: the tail leaves saturation at ss_1v62_m20 | `make headroom` (runs/headroom/headroom.txt); `startup` and `tuning` at the slow corners | Tail V_DS 0.25 V and 2.005 mA at ss_1v62_100, loop gain 2.75 at R_p 200 Ohm; starved at ss_1v62_m20 (0.04 V, 0.97 mA at balance) but oscillating and starting there (sim/gm_osc.sp, 10.1 ns at 6.5 pF a side). Pairs stay pfet_01v8/nfet_01v8. `startup` and `tuning` at both slow corners: see the README's table |
 | R3 | Band-bank switch bias: a pull-up leaves the switch off; >1.95 V across an off switch | `tuning` (row `band_order`: eight distinct, ordered codes); `sim/cv.sh run bandbank_dc ff_1v98_m20` | Complement-code bias through a divider: on V_GS = VDD; off, worst terminal pair 1.418 V at ff_1v98_m20 with 0.3 V a side of swing; junctions reverse-biased by >= 0.92 V. `band_order` met at tt |
 | R4 | Sizer cost: half differential share, per-unit Cc and swing, 2-D table, worst corner, drawable offsets, NaN | `tests/run.tcl` (NaN cost, equal-offset floor, missing bound, x^2, order, `nokit`, marked lines); `make size CORNER=all`; the sizer's predicted ratio against the `kvco` bench | The cost is the architecture's (sizer/cost.tcl); the tests pass (see the README). Prediction against the bench at tt: see the design notes |
 | R5 | Start-up bench: kick decays before the tail is on; a dead tank passes | `startup` bench; the planted fault `tests/faults/gm_cross_coupling.patch` | The kick fires at 95% of the idle supply current; a dead tank prints the run length. Start-up 2.75 ns at tt. The fault is run by `signoff run` (faults check) |

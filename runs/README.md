@@ -2,7 +2,9 @@
 
 Every file here is generated; this page names the generator of each. None is
 read by a bench or by sign-off: they are the records that the design notes
-and the datasheet cite.
+and the datasheet cite. Every ngspice run behind them was made in a folder from
+`sim/rundir.sh` (the corner's models and the kit's own ngspice start-up
+file), as `signoff` runs, except where a row says otherwise.
 
 | file | made by | what it holds |
 |---|---|---|
@@ -10,6 +12,7 @@ and the datasheet cite.
 | `cv/ceff_tap0.csv`, `cv/cv_gate0.csv`, `cv/cv_unit.png` | `make cv` (sim/cv.sh, sim/cv_plot.py) | the unit's large-signal and small-signal C against VCTRL at a 0 V tap, both flavours, four corners |
 | `cv/cv_array_CORNER.csv`, `cv/cv_array_check.txt` | `sim/cv.sh run cv_array CORNER` | the array's small-signal capacitance and loss per side against VCTRL, and its comparison with the sizer's cost model |
 | `headroom/*.txt` | `make headroom` (sim/headroom.sp), sim/gm_osc.sp, sim/gm_push.sp | design review R2: tail V_DS and current, gm, loop gain; the gm cell with the tail oscillating on ideal capacitors |
-| `size/*.txt` | `make size` (sizer/size.tcl; each file's first line is its command) | the sizer's reports: best cost, taps, widths, predicted KVCO ratio per corner |
+| `size/final_tt.txt` | `make size CORNER=tt` (sizer/size.tcl; its first line is its command) | the sizer's report behind the array of this commit: best cost, taps, widths, predicted KVCO ratio per corner |
+| `size/attempt3_tt.txt`, `size/wellvc*.txt` | `make size` (each file's first line is its command), before the make targets used the kit's ngspice start-up file | the earlier sizings that the design notes cite ("KVCO ratio"); not the array of this commit |
 | `sizer/convergence.txt` | `tclsh sizer/compare.tcl runs/sizer/convergence.txt` | EB-PSO against the same swarm with zeta1 = zeta2 = 1 |
 | `kvco/CORNER.csv` | `make kvco CORNER=...` (sim/kvco_sweep.sh) | frequency and KVCO, 8 codes x 13 control points |
