@@ -6,7 +6,7 @@
 * Circuit: vco_gm, vco_tail (IREF = 100 uA from a bench node), vco_inductor (2 nH + 2.83 Ohm)
 * and an ideal capacitor CEXT from each side to ground in place of the varactor array, band
 * bank and buffers.  Loops over CEXT = 4.5 pF and 6.5 pF a side (the tank's middle and its
-* largest, architecture.md R6).  Each CEXT takes two transients:
+* largest; the architecture, design review R6).  Each CEXT takes two transients:
 *   1. EN steps at 2 ns, no kick, 12 ns: finds t95, the tail current's first crossing of
 *      95% of its value at 12 ns;
 *   2. the same with a 1 mV differential kick fired at t95 (a 50 ps current pulse between

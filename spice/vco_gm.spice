@@ -12,7 +12,7 @@
 *            the drain inside (nf/2 drain strips, nf/2+1 source strips), 0.29 um strips:
 *            AD = nf/2 Wf 0.29, AS = (nf/2+1) Wf 0.29, PD = nf (Wf+0.29), PS = (nf+2)(Wf+0.29).
 *
-* Budget (architecture.md, R2, R6)
+* Budget (the architecture; design review R2, R6)
 *   Loop gain  (gm_n + gm_p)/2 >= 2/R_p at ss_1v62_100 at the balanced point, 1 mA in each
 *              device.  R_p is taken as 200 Ohm differential (the low end of "~200-220 Ohm with
 *              everything else"; the inductor alone gives 283 Ohm), so the budget is 10 mS.

@@ -12,7 +12,7 @@
 *            or low, so the mirror gate (~10 pF) stays biased while disabled and the tail is on
 *            as soon as XMSW turns on (R5); the gate never has to be recharged by 100 uA.
 *
-* Budget (architecture.md, R2, R5)
+* Budget (the architecture; design review R2, R5)
 *   TAIL = 2.0 mA +-5% where saturated, ratio 1:20 unit for unit; on within 5 ns of EN.
 *   sim/headroom.sp (balanced point, IREF 100 uA): 2.003 mA at tt (V(TAIL) 0.33 V), 2.005 at
 *   ss_1v62_100 (0.25 V), 2.032 at ff_1v98_m20 (0.51 V); 0.97 mA at ss_1v62_m20, where the
