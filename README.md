@@ -29,37 +29,48 @@ band. Supply 1.62-1.98 V, -20 to 100 C.
 
 Every binding row of the specification, transistor level (blocks from their
 hand-written SPICE with estimated wire loads; the core is not drawn yet),
-from one bench at one corner each: `signoff sim signoff/vco.toml BENCH
---corner CORNER` on the sources of this commit (2026-12-25). The locked
-corners: tt (1.8 V, 27 C), ss_1v62_100, ss_1v62_m20, ff_1v98_m20 (slow with
-res and cap high, fast with low).
+from the whole CI run of commit c4bd4fa (`.ci/run` on a clean clone with an
+empty HOME, 2026-12-25: `make test`, whose `signoff run signoff/vco.toml`
+ran every bench at the four locked corners). The locked corners: tt (1.8 V,
+27 C), ss_1v62_100, ss_1v62_m20, ff_1v98_m20 (slow with res and cap high,
+fast with low).
 
 | Row | Limit | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 | Bench |
 |---|---|---|---|---|---|---|
-| 1 Lowest frequency, eight codes | <= 2.1 GHz | 1.985 | 1.900 | 1.921 | 2.069 | `tuning` |
-| 1 Highest frequency | >= 2.4 GHz | 2.520 | 2.440 | 2.507 | 2.585 | `tuning` |
-| 1 Least overlap of adjacent codes | >= 20% | 42.1 | 35.7 | 29.7 | 48.6 | `tuning` |
-| 2 KVCO ratio, code nearest 2.25 GHz | <= 2.0 (stretch 1.5) | 1.40 | 1.34 | **3.63, unmet** | 1.44 | `kvco` |
-| 3 Start-up to 90% | <= 50 ns at ss_1v62_100 | 2.7 | 3.9 | 9.8 | 2.1 | `startup` |
+| 1 Lowest frequency, eight codes | <= 2.1 GHz | 1.974 | 1.891 | 1.914 | 2.055 | `tuning` |
+| 1 Highest frequency | >= 2.4 GHz | 2.534 | 2.455 | 2.525 | 2.596 | `tuning` |
+| 1 Least overlap of adjacent codes | >= 20% | 53.8 | 48.8 | 43.6 | 59.0 | `tuning` |
+| 2 KVCO ratio, code nearest 2.25 GHz | <= 2.0 (stretch 1.5) | 1.43 | 1.38 | **4.61, unmet** | 1.35 | `kvco` |
+| 3 Start-up to 90% | <= 50 ns at ss_1v62_100 | 2.74 | 3.92 | 10.4 | 2.13 | `startup` |
 | 4 Duty at the flop's clock pin | 45-55% | 49.8 | 49.8 | 50.9 | 49.5 | `duty` |
-| 5 Pushing, worst code | <= 60 MHz/V | 30.9 (before the last trim of the fixed tank cap) | 37.5 | 46.8 | 26.1 | `pushing` |
-| 6 Supply current | <= 6 mA at tt | 3.06 | 2.74 | 2.51 | 3.70 | `current` |
+| 4 Duty, 30 mismatch samples at tt | 45-55% | 49.10-50.31 | | | | `duty` |
+| 5 Pushing, worst code | <= 60 MHz/V | 35.3 | 41.0 | 53.9 | 29.3 | `pushing` |
+| 6 Supply current | <= 6 mA at tt | 3.07 | 2.74 | 2.55 | 3.71 | `current` |
 | 7 Model against transistors | <= 1% | not built yet | | | | `model` |
-| Buffer bias start-up | <= 50 ns | 1.45 | | | 1.65 | `bufstart` |
-| Buffer bias overshoot | <= 10% | 2.9 | | | 6.4 | `bufstart` |
+| Buffer bias start-up | <= 50 ns | 1.45 | 1.63 | 1.60 | 1.65 | `bufstart` |
+| Buffer bias overshoot | <= 10% | 2.88 | 0.01 | 0.04 | 6.39 | `bufstart` |
 | Phase noise at 1 MHz (stretch) | <= -115 dBc/Hz | not built yet | | | | `pnoise` |
 
-Start-up runs at code 7 and VCTRL 1.5 V, the hardest start; duty at code 0
-and VCTRL 0.3 V, the highest frequency. At ss_1v62_100 and ss_1v62_m20 the
-buffer's bias settles without passing its final value, and those two runs of
-the first `bufstart` deck gave no figure (a measure of the overshoot found
-nothing); the bench now lists that measure as one that may find nothing.
-The duty over the 30-sample mismatch run at tt read 49.07-50.29% (one run of
-`signoff sim signoff/vco.toml duty --corner tt`, before the tank's last trim).
+Start-up runs at code 7 and VCTRL 1.5 V, the hardest start, and the
+project's row `startup_every_corner` holds it at all four corners (the
+locked limit names ss_1v62_100; the other three figures are the same
+bench's, from that run's logs); duty runs at code 0 and VCTRL 0.3 V, the
+highest frequency, and reads 0 unless the clock goes below 0.1 VDD and above
+0.9 VDD in every cycle (it swung -0.10 to 2.11 V at tt). Supply current is a
+limit at tt only; the other corners' figures are the same bench's. The
+project's own rows (band order, step accuracy of `kvco` and `pushing` at
+most 0.0036 MHz, current with EN low at most 2.94 uA, the clock pin with EN
+low at most 37 uV) were met at every corner in the same run, and the planted
+fault (the cross-coupling wired straight) was caught by the start-up row.
 The KVCO ratio at ss_1v62_m20 is the one binding row not met: see
-`signoff/pending` and the design notes.
+`signoff/pending` and the design notes ("KVCO ratio"; the best figure
+measured there is 3.63, with an earlier sizing of the array).
 
-RESULTS_CI
+The same CI run: the sizer's tests 16 passed, 0 failed; `signoff run` ended
+`SIGNOFF OPEN vco (not signed off)`, 16 of 18 specification items passed,
+the two open ones listed in `signoff/pending` (the KVCO ratio above, and the
+model's row, not built yet); wall time 1363 s (22.7 min) on this 8-core
+machine.
 
 ## Set-up on a fresh machine
 
