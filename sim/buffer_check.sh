@@ -5,8 +5,9 @@
 #
 # Runs sim/buffer_check.sp (or sim/buffer_start.sp) with ngspice, one process
 # at a time, each in its own folder under DIR (default build/buffer): the
-# corner's header (sim/header.sh), the kit's dfxtp_1 subcircuit copied from
-# $PDK_ROOT (never into the checkout) and buffer_opts.spice. Prints each
+# corner's header and the kit's ngspice start-up file (sim/rundir.sh), the
+# kit's dfxtp_1 subcircuit copied from $PDK_ROOT (never into the checkout)
+# and buffer_opts.spice. Prints each
 # deck's result lines, prefixed by the corner (or the sample), then a summary
 # against the budgets of the architecture:
 #   duty 50 +-2 % at every corner, amplitude and frequency (45-55 % over the

@@ -33,7 +33,9 @@
 * Sizes: um (the kit's scale). AS/AD/PS/PD: 0.29 um diffusions, shared drain
 * for nf = 2. Checked by sim/buffer_check.sh (sim/buffer_check.sp,
 * sim/buffer_start.sp) at the four corners, input 0.2-0.4 V peak,
-* 1.98-2.53 GHz, and over 30 fixed-seed mismatch samples at tt.
+* 1.98-2.53 GHz, and over 30 fixed-seed mismatch samples at tt; the four
+* corners again with the kit's ngspice start-up file (sim/rundir.sh): duty
+* 49.4-50.9%, every budget of the script met.
 .subckt vco_buffer IN OUT EN VDD VSS
 
 * ---- coupling: 4 x 4 um MIM, 32 fF (2 fF/um2); c0 (top plate) on b, the

@@ -22,13 +22,14 @@
 *              ss_1v62_100 (tail V_DS 0.25 V), 1.47 V at tt (0.33 V), 1.47 V at ff_1v98_m20
 *              (0.51 V).  At ss_1v62_m20 the tail is starved at the balanced point (0.04 V,
 *              0.97 mA) as R2 expects; oscillating, the cell draws 2.0 mA there (sim/gm_osc.sp).
-*   Capacitance  tank capacitance (R6): 2.18 pF per side (single-ended differential-mode
-*              equivalent, small signal at 2.25 GHz, 2.17-2.19 pF over the four corners);
-*              1.77-1.89 pF large-signal at 0.75-0.8 V peak differential (from the frequency in
-*              sim/gm_osc.sp).  dC/dVDD per side -34 to -45 fF/V where the tail is saturated:
+*   Capacitance  tank capacitance (R6): 2.20 pF per side (single-ended differential-mode
+*              equivalent, small signal at 2.25 GHz, 2.17-2.20 pF over the four corners);
+*              1.78-1.92 pF large-signal at 0.54-0.80 V peak differential (from the frequency in
+*              sim/gm_osc.sp).  dC/dVDD per side -39 to -46 fF/V where the tail is saturated:
 *              OUTP/OUTN ride VDD - V_SG, so the nfet drain junctions and the nfets' bias move
-*              with VDD (zeroing the nfet AD/PD in a scratch run left -26 of -40 fF/V at tt).
-*              The cell's and tail's share of pushing is +10 to +20 MHz/V at 2 GHz
+*              with VDD (zeroing the nfet AD/PD in a scratch run, before the kit's
+*              start-up file, left -26 of -40 fF/V at tt).
+*              The cell's and tail's share of pushing is +12 to +21 MHz/V at 2 GHz
 *              (sim/gm_push.sp).
 *
 * Sizes and their reasons (1 mA per device at balance; sim/headroom.sp, ss_1v62_100 / tt):
