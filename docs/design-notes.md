@@ -227,7 +227,8 @@ gates. Not fixed yet.
 `tclsh sizer/compare.tcl runs/sizer/convergence.txt`: on x squared (seeds
 1-20) the mean converged iteration is 29.4 for EB-PSO against 26.4 for the
 same swarm with zeta1 = zeta2 = 1 (medians 27.0 and 27.5); on the varactor
-cost at tt (seeds 1-5) 92.6 against 94.0, with best costs 1.18-1.24 for
-both. The paper's faster convergence did not reproduce in these runs. The
+cost at tt (seeds 1-5) 95.2 against 95.2, with best costs 1.155-1.171
+for both (the second recording, on the C-V table made with the kit's
+ngspice start-up file; the first read 92.6 against 94.0). The paper's faster convergence did not reproduce in these runs. The
 algorithm's choices where the paper is loose are in the header of
 sizer/ebpso.tcl.
