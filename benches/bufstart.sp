@@ -7,8 +7,9 @@
 * inverter's input, v(XBUF.b). final is its mean over 180-200 ns.
 * settle_ns runs from the start of the ramp to the last time the bias leaves
 * 1% of final; overshoot_pct is how far its peak passes final, in % of final
-* (0 when it never does). A bias that does not settle (final below 0.1 V, or
-* a crossing not found) prints settle_ns 200 and overshoot_pct 100.
+* (0 when it never does). A bias that does not settle (final below 0.1 V, no
+* crossing of either band edge, or no peak found) prints settle_ns 200 and
+* overshoot_pct 100.
 * Trapezoidal, maximum step 20 ps, reltol 1e-4.
 
 XBUF IN CLK VDD VDD 0 vco_buffer
@@ -35,13 +36,19 @@ if fin > 0.1
   let loband = 0.99*fin
   let vmax = -1
   meas tran vmax max vb from=0.5n to=200n
-  * the last time the bias crosses either edge of the band
-  let thi = 0
-  let tlo = 0
+  * the last time the bias crosses either edge of the band; a bias that
+  * rises from 0 V crosses the lower edge at least once, so no crossing at
+  * all (or no peak) leaves the failing values
+  let thi = -1
+  let tlo = -1
   meas tran thi when vb=hiband cross=last
   meas tran tlo when vb=loband cross=last
-  let const.settle = (max(thi, tlo) - 0.5e-9)*1e9
-  let const.over = max(0, 100*(vmax - fin)/fin)
+  if max(thi, tlo) > 0
+    if vmax > 0
+      let const.settle = (max(thi, tlo) - 0.5e-9)*1e9
+      let const.over = max(0, 100*(vmax - fin)/fin)
+    end
+  end
 end
 echo "bias_final_v = $&vf"
 echo "overshoot_pct = $&over"
