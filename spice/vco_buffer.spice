@@ -47,9 +47,11 @@ XCC b IN sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * value (design-note "buffer bias overshoot on a fast supply ramp")
 XCB b VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
-* ---- INV1, self-biased at its trip point (XM1N in one finger: the kit's
-* nfet_01v8_lvt bin for 2 fingers of 2 um has Pclm < 0 at ff_1v98_m20, a
-* fatal model check in ngspice)
+* ---- INV1, self-biased at its trip point (XM1N in one finger: 2 fingers of
+* 2 um once stopped ngspice at ff_1v98_m20 with Pclm < 0, a fatal model
+* check, in a run made without the kit's ngspice start-up file; with it, 2
+* fingers run too (sim/buffer_check.sh ff_1v98_m20 on a scratch copy). One
+* finger is kept, as signed off)
 XM1N o1 b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM1P o1 b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.35 nf=2 ad=1.856 as=3.712 pd=13.38 ps=26.76
 * feedback: res_high_po 0.35 x 50 um, ~51 kOhm with its head. With b's

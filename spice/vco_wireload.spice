@@ -8,11 +8,12 @@
 * substrate 12.4 aF/um2 and 41 aF/um of edge; met4 8.4 aF/um2, 37 aF/um):
 .subckt vco_wireload OUTP OUTN VCTRL VSS
 * MIM bottom plates (met3) on the tank side, per side: the varactor coupling
-* caps, ~2800 um2 and ~460 um of edge (53 fF at the sizes of make size
-* CORNER=tt); the band bank and the fixed pair, ~1430 um2 and ~420 um of
+* caps, ~3420 um2 and ~550 um of edge (65 fF at the sizes of make size
+* CORNER=tt); the band bank and the fixed pair, ~1415 um2 and ~415 um of
 * edge (35 fF); the buffer's coupling cap (1 fF); tank routing on met4/met5,
 * ~300 um of 3 um line (30 fF); gm-cell drain and gate straps on met1/met2
-* (~50 fF, a guess until the layout): 170 fF, rounded up to 180 fF.
+* (~50 fF, a guess until the layout): 181 fF, taken as 180 fF (the first
+* array's coupling caps gave 170 fF, rounded up to the same 180 fF).
 CWP OUTP VSS 180f
 CWN OUTN VSS 180f
 * control line across the array (~100 um of met2): small beside the on-chip

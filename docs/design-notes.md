@@ -210,7 +210,11 @@ input node swings ~0.3 of the tank), four stages, a transmission gate in the
 feedback, sizes searched over the corners and 0.22-0.38 V of input.
 
 **nfet_01v8_lvt model error at ff_1v98_m20.** A 4 um nfet_01v8_lvt in two
-fingers stopped ngspice (Pclm < 0) at ff_1v98_m20. Fix: one finger.
+fingers stopped ngspice (Pclm < 0) at ff_1v98_m20. Fix: one finger. Found later: with the kit's
+ngspice start-up file the two-finger device runs at ff_1v98_m20
+(sim/buffer_check.sh on a scratch copy), so the failing run was one made
+without it (see "Make targets outside the kit's ngspice mode"). One finger
+stays.
 
 **Buffer bias overshoot on a fast supply ramp.** 13.5% at tt and 11.1% at
 ss_1v62_m20 after a 1 ns ramp (sim/buffer_start.sp), over the 10% row.
