@@ -29,7 +29,7 @@ band. Supply 1.62-1.98 V, -20 to 100 C.
 
 Every binding row of the specification, transistor level (blocks from their
 hand-written SPICE with estimated wire loads; the core is not drawn yet),
-from the whole CI run of commit c4bd4fa (`.ci/run` on a clean clone with an
+from the whole CI run of commit 9101db3 (`.ci/run` on a clean clone with an
 empty HOME, 2026-12-25: `make test`, whose `signoff run signoff/vco.toml`
 ran every bench at the four locked corners). The locked corners: tt (1.8 V,
 27 C), ss_1v62_100, ss_1v62_m20, ff_1v98_m20 (slow with res and cap high,
@@ -69,7 +69,7 @@ measured there is 3.63, with an earlier sizing of the array).
 The same CI run: the sizer's tests 16 passed, 0 failed; `signoff run` ended
 `SIGNOFF OPEN vco (not signed off)`, 16 of 18 specification items passed,
 the two open ones listed in `signoff/pending` (the KVCO ratio above, and the
-model's row, not built yet); wall time 1363 s (22.7 min) on this 8-core
+model's row, not built yet); wall time 1399 s (23.3 min) on this 8-core
 machine.
 
 ## Set-up on a fresh machine

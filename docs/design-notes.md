@@ -225,7 +225,7 @@ from b to VSS (2.9% at tt in the `bufstart` bench).
 past the rails (2.26 V at ff_1v98_m20, -0.14 V at ss_1v62_m20;
 sim/buffer_check.sp), from the last inverter's gate-drain coupling into the
 ~3 fF of its output node; in the `duty` bench of the whole CI run of commit
-c4bd4fa every cycle's peak at ff_1v98_m20 was at least 2.28 V. No row covers it; it is above 1.98 V at the flop's
+9101db3 every cycle's peak at ff_1v98_m20 was at least 2.28 V. No row covers it; it is above 1.98 V at the flop's
 gates. Not fixed yet.
 
 **EB-PSO is no faster than plain PSO here (a finding, not a failure).**
