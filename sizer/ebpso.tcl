@@ -20,6 +20,10 @@
 #          -w 1  -wdamp 0.995  -zeta1 {0.1 1}  -zeta2 {0 1}
 #          -alpha1 0.01  -alpha2 0.05  -vmax 0.2 (share of each span)
 #          -seed 1  -tol 1e-6 (for "converged", below)
+#          -zeta2near text (zeta2 once |e2| <= alpha2: "text", z2max, as
+#          the abstract and Section III's last paragraph; "algorithm",
+#          z2min, as Algorithm 1 and eq. 7; finding T8, chosen by the
+#          comparison of sizer/readings.tcl, runs/size/readings.txt)
 #
 # Returns a dict:
 #   best        values of the best point found (gbest), in BOUNDS order
@@ -33,13 +37,15 @@
 #               the iteration after which gbest no longer changed by more
 #               than that tolerance (0 = the initial swarm already had it)
 #   evaluations number of cost calls
+#   near        velocity updates made with |e2| <= alpha2 (zeta2 = z2near)
 #
 # Decisions where the paper is loose (architecture, section "Sizer"):
 #   - e1 = pbest - x and e2 = gbest - x per particle, each component divided
 #     by its variable's span (hi - lo); |e| is the largest component.
 #   - if |e2| > alpha2:      z2 = z2max e^(-k/N), z1 = z1min
-#     else if |e1| > alpha1: z1 = z1max - (z1max - z1min) e^(-k/N), z2 = z2min
-#     else:                  z1 = z1max, z2 = z2min
+#     else if |e1| > alpha1: z1 = z1max - (z1max - z1min) e^(-k/N), z2 = z2near
+#     else:                  z1 = z1max, z2 = z2near
+#     z2near = z2min ("algorithm") or z2max ("text"), option -zeta2near
 #     k counts the velocity updates from 0 (the first one) to N-1. Each zeta
 #     is then held inside its own [min, max], as the paper's abstract says
 #     ("vary exponentially, within the bounds"); at the defaults this never
@@ -70,7 +76,7 @@ namespace eval ebpso {
     variable defaults [dict create \
         -population 35 -iterations 100 -c1 3.0 -c2 1.0 -w 1.0 -wdamp 0.995 \
         -zeta1 {0.1 1.0} -zeta2 {0.0 1.0} -alpha1 0.01 -alpha2 0.05 \
-        -vmax 0.2 -seed 1 -tol 1e-6]
+        -vmax 0.2 -seed 1 -tol 1e-6 -zeta2near text]
     variable rngState 0
 }
 
@@ -156,6 +162,9 @@ proc ebpso::CheckOptions {options} {
         }
     }
     if {[dict get $o -vmax] <= 0} { Fail "option -vmax must be above 0" }
+    if {[dict get $o -zeta2near] ni {algorithm text}} {
+        Fail "option -zeta2near must be algorithm or text, got '[dict get $o -zeta2near]'"
+    }
     foreach k {-zeta1 -zeta2} {
         set v [dict get $o $k]
         if {[llength $v] != 2} { Fail "option $k must be {min max}, got {$v}" }
@@ -192,18 +201,20 @@ proc ebpso::Cost {costcmd x} {
 }
 
 # zeta1 and zeta2 (eq. 7, as decided in the header) for normalised errors
-# e1, e2 at velocity update k of N; returns {z1 z2}
-proc ebpso::Zeta {e1 e2 k N z1min z1max z2min z2max alpha1 alpha2} {
+# e1, e2 at velocity update k of N; READING: zeta2 near gbest (-zeta2near);
+# returns {z1 z2}
+proc ebpso::Zeta {e1 e2 k N z1min z1max z2min z2max alpha1 alpha2 reading} {
     set decay [expr {exp(-double($k) / max($N, 1))}]
+    set z2near [expr {$reading eq "text" ? $z2max : $z2min}]
     if {$e2 > $alpha2} {
         set z2 [expr {$z2max * $decay}]
         set z1 $z1min
     } elseif {$e1 > $alpha1} {
         set z1 [expr {$z1max - ($z1max - $z1min) * $decay}]
-        set z2 $z2min
+        set z2 $z2near
     } else {
         set z1 $z1max
-        set z2 $z2min
+        set z2 $z2near
     }
     return [list [Clamp $z1 $z1min $z1max] [Clamp $z2 $z2min $z2max]]
 }
@@ -219,6 +230,7 @@ proc ebpso::minimize {costcmd bounds {options {}}} {
     lassign ${-zeta1} z1min z1max
     lassign ${-zeta2} z2min z2max
     set alpha1 ${-alpha1}; set alpha2 ${-alpha2}; set tol ${-tol}
+    set reading ${-zeta2near}
     set span {}; set vlim {}
     foreach l $lo h $hi {
         lappend span [expr {$h - $l}]
@@ -227,7 +239,7 @@ proc ebpso::minimize {costcmd bounds {options {}}} {
     Seed ${-seed}
 
     # initial swarm (Algorithm 1, lines 3-9)
-    set gbest {}; set gcost Inf; set evals 0
+    set gbest {}; set gcost Inf; set evals 0; set near 0
     for {set j 0} {$j < $P} {incr j} {
         set x {}; set v {}
         foreach l $lo s $span vm $vlim {
@@ -247,7 +259,8 @@ proc ebpso::minimize {costcmd bounds {options {}}} {
             # errors e1, e2 (eq. 3, 4), normalised, largest component
             set e1 [Err $pb $x $span]
             set e2 [expr {$gcost == Inf ? Inf : [Err $gbest $x $span]}]
-            lassign [Zeta $e1 $e2 $k $N $z1min $z1max $z2min $z2max $alpha1 $alpha2] z1 z2
+            if {$e2 <= $alpha2} { incr near }
+            lassign [Zeta $e1 $e2 $k $N $z1min $z1max $z2min $z2max $alpha1 $alpha2 $reading] z1 z2
             # velocity (eq. 6) and position (eq. 2); with no gbest yet (every
             # cost so far non-finite) the social term is left out
             set gb [expr {$gcost == Inf ? $x : $gbest}]
@@ -286,5 +299,5 @@ proc ebpso::minimize {costcmd bounds {options {}}} {
     set named [dict create]
     foreach n $names b $gbest { dict set named $n $b }
     return [dict create best $gbest named $named cost $gcost iterations $N \
-                history $history converged $converged evaluations $evals]
+                history $history converged $converged evaluations $evals near $near]
 }

@@ -161,24 +161,24 @@ case "an error of the cost command is passed on with the point" {
 }
 
 # eq. (7) as decided (architecture, "Sizer"), at the defaults and in plain mode
-case "zeta1 and zeta2 follow eq. 7; {1 1} bounds give plain PSO" {
+case "zeta1 and zeta2 follow eq. 7 (algorithm reading); {1 1} bounds give plain PSO" {
     set d {0.1 1.0 0.0 1.0 0.01 0.05}
     proc near {a b} { expr {abs($a - $b) < 1e-12} }
     # far from gbest: z2 = z2max e^(-k/N), z1 = z1min
-    lassign [ebpso::Zeta 0.5 0.2 30 100 {*}$d] z1 z2
+    lassign [ebpso::Zeta 0.5 0.2 30 100 {*}$d algorithm] z1 z2
     check {[near $z1 0.1] && [near $z2 [expr {exp(-0.3)}]]} "global branch gave $z1 $z2"
     # near gbest, far from pbest: z1 = z1max - (z1max - z1min) e^(-k/N), z2 = z2min
-    lassign [ebpso::Zeta 0.02 0.04 30 100 {*}$d] z1 z2
+    lassign [ebpso::Zeta 0.02 0.04 30 100 {*}$d algorithm] z1 z2
     check {[near $z1 [expr {1 - 0.9 * exp(-0.3)}]] && [near $z2 0]} "local branch gave $z1 $z2"
     # near both: z1 = z1max, z2 = z2min
-    lassign [ebpso::Zeta 0.005 0.04 30 100 {*}$d] z1 z2
+    lassign [ebpso::Zeta 0.005 0.04 30 100 {*}$d algorithm] z1 z2
     check {[near $z1 1] && [near $z2 0]} "settled branch gave $z1 $z2"
     # the thresholds are strict (|e| > alpha)
-    lassign [ebpso::Zeta 0.01 0.05 0 100 {*}$d] z1 z2
+    lassign [ebpso::Zeta 0.01 0.05 0 100 {*}$d algorithm] z1 z2
     check {[near $z1 1] && [near $z2 0]} "at the thresholds: $z1 $z2"
     # plain PSO: every branch gives 1, 1
     foreach {e1 e2 k} {0.5 0.2 0  0.5 0.2 99  0.02 0.04 50  0.0 0.0 10} {
-        lassign [ebpso::Zeta $e1 $e2 $k 100 1 1 1 1 0.01 0.05] z1 z2
+        lassign [ebpso::Zeta $e1 $e2 $k 100 1 1 1 1 0.01 0.05 algorithm] z1 z2
         check {[near $z1 1] && [near $z2 1]} "plain mode at e1 $e1 e2 $e2 k $k gave $z1 $z2"
     }
 }
@@ -201,4 +201,34 @@ case "a step never exceeds 0.2 of the span" {
     }
     check {$big <= 0.2 + 1e-12} "a step of [format %.3f $big] of the span"
     check {$big > 0.1} "the particles hardly moved ($big): the case shows nothing"
+}
+
+# finding T8: zeta2 near gbest, both readings of the paper (-zeta2near)
+case "-zeta2near: z2min (algorithm) or z2max (text) near gbest, bad values refused" {
+    set d {0.1 1.0 0.0 1.0 0.01 0.05}
+    proc near {a b} { expr {abs($a - $b) < 1e-12} }
+    # near gbest, far from pbest; near both: z2 is z2max in the text reading
+    lassign [ebpso::Zeta 0.02 0.04 30 100 {*}$d text] z1 z2
+    check {[near $z1 [expr {1 - 0.9 * exp(-0.3)}]] && [near $z2 1]} "text, local branch gave $z1 $z2"
+    lassign [ebpso::Zeta 0.005 0.04 30 100 {*}$d text] z1 z2
+    check {[near $z1 1] && [near $z2 1]} "text, settled branch gave $z1 $z2"
+    lassign [ebpso::Zeta 0.005 0.04 30 100 {*}$d algorithm] z1 z2
+    check {[near $z1 1] && [near $z2 0]} "algorithm, settled branch gave $z1 $z2"
+    # far from gbest both readings decay from z2max
+    lassign [ebpso::Zeta 0.5 0.2 30 100 {*}$d text] z1 z2
+    check {[near $z1 0.1] && [near $z2 [expr {exp(-0.3)}]]} "text, global branch gave $z1 $z2"
+    # through minimize: the readings differ, and both still solve x squared
+    set a [ebpso::minimize sq {{x -5 5}} {-zeta2near algorithm}]
+    set t [ebpso::minimize sq {{x -5 5}} {-zeta2near text}]
+    check {[dict get $a history] ne [dict get $t history]} "both readings ran the same swarm"
+    check {[dict get $t cost] <= 1e-3} "text reading: best cost [dict get $t cost]"
+    check {[dict get $t near] > 0} "no velocity update came near gbest: the case shows nothing"
+    # the default is the sizer's chosen reading
+    set s [ebpso::minimize sq {{x -5 5}}]
+    set dflt [dict get $ebpso::defaults -zeta2near]
+    set same [expr {$dflt eq "text" ? $t : $a}]
+    check {[dict get $s history] eq [dict get $same history]} "the default is not -zeta2near $dflt"
+    # a bad reading fails with a message naming the option and the readings
+    check_error {ebpso::minimize sq {{x -5 5}} {-zeta2near max}} *-zeta2near* *algorithm* *text* *'max'*
+    check_error {ebpso::minimize sq {{x -5 5}} {-zeta2near {}}} *-zeta2near*
 }
