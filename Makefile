@@ -45,7 +45,8 @@ lock:
 clean:
 	rm -rf build
 
-# One transient of the whole VCO at code 3, VCTRL 0.9 V: the frequency and
-# tank swing from which sizer/settings.tcl takes C_fix and A.
+# Three settled transients of the whole VCO at code 3, VCTRL 0.3 / 0.9 /
+# 1.5 V: the frequency and tank swing from which sizer/settings.tcl takes
+# each corner's C_fix and A (recorded in runs/tank/).
 tank:
 	sim/run_deck.sh $(CORNER) sim/tank_point.sp build/tank/$(CORNER)

@@ -9,6 +9,8 @@
 #                                 second sweep with the n-well on VCTRL when
 #                                 settings::well_vctrl > 0
 #   varcost::cost CORNER X        X = {gap_0 .. gap_N-1 width_0 .. width_N-1}
+#                                 (gap_1 .. with unit 0's tap on VSS,
+#                                 settings::tap0_vss)
 #   varcost::cost all X           the worst over settings::corners
 #   varcost::bounds               the BOUNDS list for ebpso::minimize
 #   varcost::evaluate CORNER TAPS WIDTHS   the terms for given taps and widths
@@ -28,13 +30,15 @@
 #   C_eff(V, vc; a)    = (2/pi) Int_0^pi C(V + a cos t, vc) sin^2 t dt, the
 #                      first-harmonic capacitance under a gate swing a
 #   a_i                = A Cc_i/(Cc_i + C_i): each unit's own swing, solved
-#                      with its own C_i (fixed point)
+#                      with its own C_i (fixed point); A, the tank's swing a
+#                      side at the corner and control (settings::amp)
 #   C_i                = (W_i/W_u) C_eff(V_i, vc; a_i); Cc_i = cc_ratio
 #                      Cmax W_i mim_scale(corner), Cmax of the unit's well
 #                      (settings::cmax_of)
 #   C_var,diff         = 1/2 sum_i Cc_i C_i/(Cc_i + C_i)  (one side's units,
 #                      the differential share is half)
-#   f                  = 1/(2 pi sqrt(L (C_fix + C_var,diff)))
+#   f                  = 1/(2 pi sqrt(L (C_fix + C_var,diff))), C_fix of
+#                      the corner (varcost::cfix, from make tank)
 #   cost               = max|KVCO|/min|KVCO| over the 12 steps of 0.1 V across
 #                      0.3-1.5 V (99 if KVCO changes sign or is zero)
 #                      + range_weight (range_min - R)/range_min if the code
@@ -59,6 +63,7 @@ namespace eval varcost {
     variable tgrid_step 0.005
     variable nint 32           ;# points of the C_eff integral (midpoint rule)
     variable fixiter 3         ;# fixed-point passes for a_i
+    variable cfix_of           ;# C_fix by corner (varcost::cfix)
 }
 
 source [file join $varcost::root sizer settings.tcl]
@@ -181,10 +186,11 @@ proc varcost::unit_series {corner v vc {well vdd}} {
     set k [key $corner $well]
     set cc [expr {$settings::cc_ratio * [settings::cmax_of $well] * $settings::wu
                   * [dict get $settings::mim_scale $corner]}]
-    set a [expr {$settings::A * $settings::cc_ratio / ($settings::cc_ratio + 1.0)}]
+    set A [settings::amp $corner $vc]
+    set a [expr {$A * $settings::cc_ratio / ($settings::cc_ratio + 1.0)}]
     for {set it 0} {$it < $fixiter} {incr it} {
         set c [ceff $k $v $vc $a]
-        set a [expr {$settings::A * $cc / ($cc + $c)}]
+        set a [expr {$A * $cc / ($cc + $c)}]
     }
     set c [ceff $k $v $vc $a]
     list $c [expr {$cc * $c / ($cc + $c)}] $a
@@ -269,12 +275,45 @@ proc varcost::prepare {corner {dir ""}} {
     }
 }
 
+# C_fix at CORNER (F): the mean over the tank's controls of 1/(w^2 L), w
+# from settings::tank_f, less C_var,diff of settings::tank_array there (the
+# array of those runs, each unit with its own Cc and swing); kept per corner
+proc varcost::cfix {corner} {
+    variable cfix_of
+    if {[info exists cfix_of($corner)]} { return $cfix_of($corner) }
+    if {![dict exists $settings::tank_f $corner]} {
+        error "varcost: no tank frequency at corner '$corner' (settings::tank_f)"
+    }
+    set twopi [expr {2 * acos(-1)}]
+    set taps [dict get $settings::tank_array taps]
+    set widths [dict get $settings::tank_array widths]
+    set sum 0.0
+    foreach vc $settings::tank_vc f [dict get $settings::tank_f $corner] {
+        set cvar 0.0; set i 0
+        foreach t $taps w $widths {
+            set s [lindex [unit_series $corner $t $vc [settings::well $i]] 1]
+            set cvar [expr {$cvar + 0.5 * $w / $settings::wu * $s}]
+            incr i
+        }
+        set sum [expr {$sum + 1.0 / (($twopi * $f * 1e9) ** 2 * $settings::L_tank) - $cvar}]
+    }
+    set cfix_of($corner) [expr {$sum / [llength $settings::tank_vc]}]
+}
+
 # ---- the sizes ------------------------------------------------------------
 
-# taps from gaps: t_i = sum of gaps 0..i, each gap raised to the floor
+# the number of gap variables: N, or N - 1 with unit 0's tap on VSS
+# (settings::tap0_vss)
+proc varcost::ngaps {} {
+    expr {$settings::N - ($settings::tap0_vss ? 1 : 0)}
+}
+
+# taps from gaps: t_i = sum of the gaps up to unit i, each gap raised to the
+# floor; with settings::tap0_vss, t_0 = 0 (VSS) and the gaps start at unit 1
 proc varcost::taps {gaps} {
     set floor [settings::floor_gap]
-    set t 0.0; set taps {}
+    set t 0.0
+    set taps [expr {$settings::tap0_vss ? {0.0} : {}}]
     foreach g $gaps {
         set t [expr {$t + max($g, $floor)}]
         lappend taps $t
@@ -317,6 +356,7 @@ proc varcost::unit_caps {corner t w {well vdd}} {
 # (0 = the lowest tap) takes the table of its well, settings::well
 proc varcost::freqs {corner taps widths} {
     set twopi [expr {2 * acos(-1)}]
+    set cfix [cfix $corner]
     set sum {}
     set i 0
     foreach t $taps w $widths {
@@ -327,7 +367,7 @@ proc varcost::freqs {corner taps widths} {
     set fs {}
     foreach c $sum {
         set cvar [expr {0.5 * $c}]
-        lappend fs [expr {1.0 / ($twopi * sqrt($settings::L_tank * ($settings::C_fix + $cvar)))}]
+        lappend fs [expr {1.0 / ($twopi * sqrt($settings::L_tank * ($cfix + $cvar)))}]
     }
     return $fs
 }
@@ -358,9 +398,10 @@ proc varcost::ratio {fs} {
 # the terms of the cost at one corner for X (gaps, then widths):
 # dict ratio range penalty cost freqs taps
 proc varcost::terms {corner x} {
-    set N $settings::N
-    if {[llength $x] != 2 * $N} { error "varcost: expected [expr {2 * $N}] values, got [llength $x]" }
-    evaluate $corner [taps [lrange $x 0 [expr {$N - 1}]]] [lrange $x $N end]
+    set g [ngaps]
+    set n [expr {$g + $settings::N}]
+    if {[llength $x] != $n} { error "varcost: expected $n values, got [llength $x]" }
+    evaluate $corner [taps [lrange $x 0 [expr {$g - 1}]]] [lrange $x $g end]
 }
 
 # the same for given taps (V) and widths (um), e.g. the drawn ones
@@ -392,11 +433,14 @@ proc varcost::cost {corner x} {
     return $worst
 }
 
-# the BOUNDS list for ebpso::minimize: N gaps, then N widths
+# the BOUNDS list for ebpso::minimize: the gaps (gap<i>: from the tap below
+# unit i, or from VSS, to unit i's), then N widths
 proc varcost::bounds {} {
     set b {}
     set floor [settings::floor_gap]
-    for {set i 0} {$i < $settings::N} {incr i} { lappend b [list gap$i $floor $settings::gap_hi] }
+    for {set i [expr {$settings::N - [ngaps]}]} {$i < $settings::N} {incr i} {
+        lappend b [list gap$i $floor $settings::gap_hi]
+    }
     for {set i 0} {$i < $settings::N} {incr i} { lappend b [list w$i $settings::w_lo $settings::w_hi] }
     return $b
 }

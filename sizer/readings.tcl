@@ -7,7 +7,7 @@
 # with the sizer's options, seeds 1-10, 100 iterations, on: x squared on
 # [-5, 5]; Rosenbrock in 10 variables on [-2, 2]; a shifted ellipsoid in 12
 # variables (condition 1e4); and, with -varactor, the varactor cost at
-# CORNER (tables from build/size, or one sweep each). Prints per case and
+# CORNER, seeds 1-5 (tables from build/size, or one sweep each). Prints per case and
 # reading (and plain PSO, for reference): median and worst final cost, seeds
 # on target, mean "converged" iteration, seeds still improving after
 # iteration 90, share of velocity updates near gbest.
@@ -105,7 +105,8 @@ compare "shifted ellipsoid, 12 variables on \[-5, 5\], condition 1e4" ellip $b 1
 if {$vcorner ne ""} {
     source [file join $here cost.tcl]
     varcost::prepare $vcorner [file join $root build size]
-    compare "varactor cost at $vcorner (12 variables: 6 gaps, 6 widths)" \
+    set nb [llength [varcost::bounds]]; set ng [varcost::ngaps]
+    compare "varactor cost at $vcorner ($nb variables: $ng gaps, [expr {$nb - $ng}] widths)" \
         [list varcost::cost $vcorner] [varcost::bounds] 1.5 {1 2 3 4 5}
 }
 if {$out ne "stdout"} { close $out }

@@ -26,40 +26,58 @@ namespace eval settings {
     variable nfu 2
     # the writer splits a unit into fingers of about this width
     variable finger_w 5.0
+    # the units with their n-well on VCTRL (well_vctrl, below): 1 um fingers
+    # (their table's unit: W_u in 10). Narrow fingers have a lower |V_th|
+    # (0.562 against 0.586 V at 5 um, ss_1v62_m20; runs/cv/vth_geometry.txt),
+    # and at ss_1v62_m20 the first KVCO step rests on these units' turn-on:
+    # from a 0 V tap the unit's own max/first step ratio there is 1.59
+    # against 2.05 with 5 um fingers (runs/cv/fingers.txt)
+    variable finger_w_wellvc 1.0
+    variable nfu_wellvc 10
     variable N 6                 ;# units a side (4-8 allowed)
-    # well_vctrl: how many of the lowest units (0 .. N; 0 is the array of
-    # attempts 1 and 2) have their n-well on VCTRL, tied to source and drain,
-    # instead of on VDD. Such a unit has no body effect, so from a 0 V tap it
-    # reaches 0.15-0.21 V of VCTRL earlier (make cv, runs/cv/reach_wellvc.csv:
-    # 0.265 against 0.463 V at tt, 0.478 against 0.627 V at ss_1v62_m20). It
-    # costs a higher C_min (a thinner depletion layer: 0.79 against 0.51
-    # fF/um at tt), the n-well's junction to the substrate on VCTRL, and,
-    # where its gate swings above VCTRL, the surface's way to accumulation:
-    # its own C-V table (sim/cv.sh CORNER FLAVOUR DIR vctrl) holds that side,
-    # and sizer/size.tcl prints it. Predicted KVCO ratio, sized at tt, for
-    # 0 / 1 / 2 units (runs/size/wellvc*_tt.txt): tt 2.44 / 1.47 / 1.19,
-    # ss_1v62_100 1.98 / 1.37 / 1.30, ss_1v62_m20 14.7 / 3.78 / 2.73,
-    # ff_1v98_m20 2.74 / 1.40 / 1.35. Two units: the best at every corner
-    # but ss_1v62_m20, where sizing for all four (2.70) gives away the other
-    # three; a third unit changes nothing (1.18 / 1.21 / 2.72 / 1.33).
-    # (These predictions were made before the make targets used the kit's
-    # ngspice start-up file; with it, two units: 1.17 / 1.29 / 2.57 / 1.31,
-    # runs/size/final_tt.txt.)
+    # well_vctrl: how many of the lowest units have their n-well on VCTRL,
+    # tied to source and drain, instead of on VDD: no body effect, so from a
+    # 0 V tap they reach 0.17-0.42 V of VCTRL, not 0.40-0.63 V (make cv,
+    # runs/cv/reach_wellvc.csv), for a higher C_min (0.79 against 0.51 fF/um
+    # at tt) and the n-well's junction on VCTRL; their own C-V table holds
+    # the gate's excursions above VCTRL (accumulation side; make size prints
+    # it). Two: the design notes, "KVCO ratio"
     variable well_vctrl 2
+    # tap0_vss: unit 0's R_b returns to VSS (tap 0 V, no ladder segment
+    # under it) instead of a ladder tap at least one floor gap (24 mV) up.
+    # At ss_1v62_m20 the lowest unit's first KVCO step is its own slope at
+    # the tail of its turn-on: 0 V against 24 mV brings the unit's own
+    # max/first step ratio from 1.75 to 1.59 (runs/cv/fingers.txt)
+    variable tap0_vss 1
 
     # ---- tank ---------------------------------------------------------------
     variable L_tank 2e-9         ;# vco_inductor
-    # C_fix: the differential tank capacitance other than the array, at the
-    # code nearest 2.25 GHz; A: the tank's peak swing a side. From one tt
-    # transient of the whole VCO, `make tank CORNER=tt` (sim/tank_point.sp,
-    # code 3, VCTRL 0.9 V): 2.259 GHz, so C_diff = 1/(w^2 L) = 2.482 pF, of
-    # which the array gives 0.190 pF (this cost model at VCTRL 0.9 V with the
-    # first hand sizes): C_fix = 2.29 pF; v(OUTP) 0.905 V peak-to-peak, so
-    # A = 0.45 V. (First estimates were 2.31 pF and 0.27 V. That run was made
-    # before the kit's ngspice start-up file was used, and the tank has been
-    # re-centred since; these stay the sizer's given values.)
-    variable C_fix 2.29e-12
-    variable A     0.45
+    # The tank at each corner, settled: `make tank CORNER=C` (sim/tank_point.sp,
+    # code 3, VCTRL 0.3 / 0.9 / 1.5 V, 400 ns each, read from 381 ns;
+    # runs/tank/C.txt).
+    # tank_f: frequency (GHz); tank_A: swing a side (V, half of v(OUTP)'s
+    # peak-to-peak) at the three controls; tank_array: the array of those
+    # runs (taps in V, widths in um). The cost takes A at each control point
+    # by linear interpolation, and C_fix (the differential tank capacitance
+    # other than the array) as the mean over the three controls of
+    # 1/(w^2 L) less this model's C_var,diff of tank_array (varcost::cfix).
+    variable tank_vc {0.3 0.9 1.5}
+    variable tank_f {
+        tt          {2.31056 2.24495 2.17812}
+        ss_1v62_100 {2.22314 2.16281 2.1006}
+        ss_1v62_m20 {2.26957 2.21064 2.13914}
+        ff_1v98_m20 {2.38678 2.31722 2.24788}
+    }
+    variable tank_A {
+        tt          {0.46122 0.449647 0.434212}
+        ss_1v62_100 {0.415079 0.403115 0.388155}
+        ss_1v62_m20 {0.455011 0.444514 0.421362}
+        ff_1v98_m20 {0.489533 0.478138 0.463681}
+    }
+    variable tank_array {
+        taps   {0.026 0.053 0.512 0.630 0.718 1.137}
+        widths {114.31 111.98 70.49 9.74 96.14 67.62}
+    }
 
     # ---- goals --------------------------------------------------------------
     # band step S ~ 65 MHz at 2.25 GHz; the code range R >= 1.65 S (R6)
@@ -115,6 +133,10 @@ namespace eval settings {
     # VCTRL decoupling MIM (VCTRL to VSS): 30 x 30 um, 1.82 pF
     variable cdec_w 30.0
 
+    # the oxide rule (finding T1): no gate-source, gate-drain or drain-source
+    # voltage above the top of the supply range plus 0.1 V
+    variable v_oxide 2.08
+
     # ---- search space -----------------------------------------------------
     # variables: N gaps (tap i = sum of gaps 0..i; each gap >= floor, the
     # shortest drawable segment in volts, set by settings::floor_gap) and N
@@ -128,7 +150,7 @@ namespace eval settings {
     # ---- the sizer ------------------------------------------------------------
     variable pso_options {-population 35 -iterations 100 -c1 3 -c2 1 -w 1
         -wdamp 0.995 -zeta1 {0.1 1} -zeta2 {0 1} -alpha1 0.01 -alpha2 0.05
-        -vmax 0.2 -seed 1}
+        -vmax 0.2 -seed 1 -zeta2near text}
 }
 
 # resistance of a res_high_po of drawn w x l at tt, as the kit's model sums it:
@@ -164,6 +186,44 @@ proc settings::cmax_of {well} {
     switch -- $well {
         vdd     { return $settings::cmax_per_um }
         vctrl   { return $settings::cmax_per_um_wellvc }
+        default { error "settings: unknown well '$well' (known: vdd vctrl)" }
+    }
+}
+
+# the tank's swing a side (V) at CORNER and control VC: tank_A, linear
+# between the tank's controls, held beyond them
+proc settings::amp {corner vc} {
+    variable tank_vc; variable tank_A
+    if {![dict exists $tank_A $corner]} {
+        error "settings: no tank swing at corner '$corner' (known: [dict keys $tank_A])"
+    }
+    set as [dict get $tank_A $corner]
+    if {$vc <= [lindex $tank_vc 0]} { return [lindex $as 0] }
+    if {$vc >= [lindex $tank_vc end]} { return [lindex $as end] }
+    for {set i 1} {$i < [llength $tank_vc]} {incr i} {
+        set v1 [lindex $tank_vc $i]
+        if {$vc <= $v1} {
+            set v0 [lindex $tank_vc [expr {$i - 1}]]
+            set a0 [lindex $as [expr {$i - 1}]]; set a1 [lindex $as $i]
+            return [expr {$a0 + ($a1 - $a0) * ($vc - $v0) / ($v1 - $v0)}]
+        }
+    }
+}
+
+# the writer's finger width for a unit with its n-well on WELL
+proc settings::finger_of {well} {
+    switch -- $well {
+        vdd     { return $settings::finger_w }
+        vctrl   { return $settings::finger_w_wellvc }
+        default { error "settings: unknown well '$well' (known: vdd vctrl)" }
+    }
+}
+
+# fingers of the C-V table's unit with its n-well on WELL (vdd or vctrl)
+proc settings::nf_of {well} {
+    switch -- $well {
+        vdd     { return $settings::nfu }
+        vctrl   { return $settings::nfu_wellvc }
         default { error "settings: unknown well '$well' (known: vdd vctrl)" }
     }
 }

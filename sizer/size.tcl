@@ -57,8 +57,9 @@ if {[catch {
 
 set N $settings::N
 set best [dict get $r best]
-set taps [varcost::taps [lrange $best 0 [expr {$N - 1}]]]
-set widths [lrange $best $N end]
+set ng [varcost::ngaps]
+set taps [varcost::taps [lrange $best 0 [expr {$ng - 1}]]]
+set widths [lrange $best $ng end]
 # predict from the drawn (gridded) sizes, as written
 set drawn [arraynet::sizes $taps $widths]
 set dtaps [dict get $drawn taps]
@@ -107,6 +108,33 @@ for {set i 0} {$i < $nv} {incr i} {
             [expr {([dict get $x ceff] - [dict get $x ceff_noacc]) * $s}] $up]
     }
 }
+
+# the oxide window (finding T1): each unit's source and drain sit on VCTRL,
+# so its largest gate-source voltage is VCTRL - tap + a, at VCTRL 1.5 V
+# (vsg_max, steady state: the gate's mean is its tap); room: 2.08 V less it,
+# what a transient below the tap (the enable step) may add. reach: the
+# gate's peak V_SG at VCTRL 0.3 V, against the unit's threshold
+puts [format "oxide window (steady state; rule: V_GS, V_GD <= %.2f V): per unit, vsg_max / room at VCTRL %.1f V, reach at %.1f V" \
+    $settings::v_oxide $settings::vctrl_hi $settings::vctrl_lo]
+puts [format "  %-12s %s" corner [join [lmap i [lsearch -all [lrepeat $N x] x] {format "%-20s" "unit $i"}] ""]]
+set worst_room Inf
+foreach c $settings::corners {
+    set row {}
+    set i 0
+    foreach t $dtaps {
+        set well [settings::well $i]
+        set ahi [lindex [varcost::unit_series $c $t $settings::vctrl_hi $well] 2]
+        set alo [lindex [varcost::unit_series $c $t $settings::vctrl_lo $well] 2]
+        set vmax [expr {$settings::vctrl_hi - $t + $ahi}]
+        set room [expr {$settings::v_oxide - $vmax}]
+        if {$room < $worst_room} { set worst_room $room; set worst_unit "unit $i at $c" }
+        lappend row [format "%5.3f/%5.3f %5.3f  " $vmax $room [expr {$settings::vctrl_lo - $t + $alo}]]
+        incr i
+    }
+    puts [format "  %-12s %s" $c [join $row ""]]
+}
+puts [format "oxide room: at least %.3f V (%s)" $worst_room $worst_unit]
+if {$worst_room < 0} { puts stderr "size.tcl: a unit's gate-source voltage exceeds $settings::v_oxide V in steady state ($worst_unit)"; exit 1 }
 
 # Cc over its unit's largest small-signal C at every corner (gate
 # -0.45..1.65 V, VCTRL 0.3..1.5 V of the corner's table for the unit's well):
