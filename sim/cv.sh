@@ -1,13 +1,15 @@
 #!/usr/bin/env bash
 # sim/cv.sh: the varactor unit's C-V table (finding R1; `make cv`).
 #
-#   sim/cv.sh CORNER FLAVOUR OUTDIR [WELL]
+#   sim/cv.sh CORNER FLAVOUR OUTDIR [WELL [NF]]
 #                                     one table: OUTDIR/cv_FLAVOUR_CORNER.csv
 #                                     with the n-well on the corner's VDD
 #                                     (WELL vdd, the default), or
 #                                     OUTDIR/cv_FLAVOUR_wellvc_CORNER.csv with
 #                                     it on VCTRL (WELL vctrl: the array's
-#                                     lowest units, settings::well_vctrl)
+#                                     lowest units, settings::well_vctrl);
+#                                     NF: the unit's fingers, for a trial
+#                                     (default: the settings' for WELL)
 #   sim/cv.sh [all [OUTDIR]]          all four corners x both flavours, well
 #                                     on VDD, and the lvt unit with its well on
 #                                     VCTRL (default OUTDIR build/cv), then the
@@ -31,8 +33,8 @@ corners="tt ss_1v62_100 ss_1v62_m20 ff_1v98_m20"
 flavours="01v8 01v8_lvt"
 rows_expected=$((89 * 65))
 
-one() {   # one CORNER FLAVOUR OUTDIR [WELL]
-  local corner=$1 flavour=$2 out=$3 well=${4:-vdd} name
+one() {   # one CORNER FLAVOUR OUTDIR [WELL [NF]]
+  local corner=$1 flavour=$2 out=$3 well=${4:-vdd} nf=${5:-} name
   case " $flavours " in *" $flavour "*) ;; *)
     echo "cv.sh: unknown flavour '$flavour' (known: $flavours)" >&2; return 2 ;; esac
   case $well in
@@ -50,11 +52,15 @@ one() {   # one CORNER FLAVOUR OUTDIR [WELL]
     echo "Vw vw vc dc 0" > "$run/cv_well.spice"
   fi
   # unit geometry from the sizer's settings (one source for both)
-  read -r wu lu nfu < <(cd "$root" && tclsh <<'TCL'
+  read -r wu lu nfu < <(cd "$root" && CV_WELL=$well tclsh <<'TCL'
 source sizer/settings.tcl
-puts "$settings::wu $settings::lu $settings::nfu"
+puts "$settings::wu $settings::lu [settings::nf_of $env(CV_WELL)]"
 TCL
 )
+  if [ -n "$nf" ]; then
+    case $nf in ''|*[!0-9]*|0) echo "cv.sh: NF must be a whole number above 0, not '$nf'" >&2; return 2 ;; esac
+    nfu=$nf
+  fi
   # AS/AD/PS/PD as the kit's layout gives them: 0.29 um diffusions, nf fingers
   awk -v f="$flavour" -v w="$wu" -v l="$lu" -v nf="$nfu" 'BEGIN{
     wf = w/nf; nd = int((nf+1)/2); ns = int((nf+2)/2);
@@ -119,5 +125,5 @@ if [ "${1:-}" = run ]; then
   exit 0
 fi
 
-[ $# -eq 3 ] || [ $# -eq 4 ] || { echo "usage: sim/cv.sh CORNER FLAVOUR OUTDIR [WELL] | sim/cv.sh [all [OUTDIR]] | sim/cv.sh run DECK CORNER [OUTDIR]" >&2; exit 2; }
+[ $# -ge 3 ] && [ $# -le 5 ] || { echo "usage: sim/cv.sh CORNER FLAVOUR OUTDIR [WELL [NF]] | sim/cv.sh [all [OUTDIR]] | sim/cv.sh run DECK CORNER [OUTDIR]" >&2; exit 2; }
 one "$@"

@@ -13,16 +13,19 @@
 #                                     checked as above)
 #
 # Each unit i, on both sides (P on OUTP, N on OUTN):
-#   XVP<i>   the pfet: W_i in nf fingers of ~settings::finger_w, L = settings::lu,
+#   XVP<i>   the pfet: W_i in nf fingers of ~settings::finger_w (finger_w_wellvc
+#            with the n-well on VCTRL), L = settings::lu,
 #            AS/AD/PS/PD of 0.29 um diffusions (source and drain both VCTRL);
 #            its body (n-well) on VDD, or on VCTRL for the lowest
 #            settings::well_vctrl units (settings::well)
 #   XCP<i>   its Cc, cap_mim_m3_1 square: >= cc_ratio x its largest C
 #            (settings::cmax_of its well, x W_i); c0 (top plate) on the gate,
 #            c1 on the tank
-#   XRBP<i>  R_b, res_high_po_0p35, settings::r_b with its head counted
+#   XRBP<i>  R_b, res_high_po_0p35, settings::r_b with its head counted, to
+#            tap t<i>, or to VSS for unit 0 with settings::tap0_vss
 # Ladder XRL0 (VSS-t0) .. XRL<N> (t<N-1>-VREF), res_high_po of ladder_w, each
-# segment's length from its share of r_ladder with its head counted.
+# segment's length from its share of r_ladder with its head counted; with
+# settings::tap0_vss there is no XRL0 and XRL1 runs from VSS to t1.
 
 source [file join [file dirname [info script]] settings.tcl]
 
@@ -36,9 +39,10 @@ proc arraynet::grid_up {x} { expr {ceil($x / 0.005 - 1e-6) * 0.005} }
 proc arraynet::grid {x} { expr {round($x / 0.005) * 0.005} }
 proc arraynet::fmt {x} { format %.3f $x }
 
-# the mosfet's sizes for total width w: dict nf wf w ad as pd ps
-proc arraynet::mos {w} {
-    set nf [expr {max(1, int(round($w / $settings::finger_w)))}]
+# the mosfet's sizes for total width w, n-well on WELL (its finger width,
+# settings::finger_of): dict nf wf w ad as pd ps
+proc arraynet::mos {w {well vdd}} {
+    set nf [expr {max(1, int(round($w / [settings::finger_of $well])))}]
     set wf [grid [expr {$w / $nf}]]
     set nd [expr {($nf + 1) / 2}]; set ns [expr {($nf + 2) / 2}]
     dict create nf $nf wf $wf w [expr {$nf * $wf}] \
@@ -60,8 +64,13 @@ proc arraynet::sizes {taps widths} {
     if {[llength $taps] != $N || [llength $widths] != $N} {
         error "arraynet: need $N taps and $N widths, got [llength $taps] and [llength $widths]"
     }
+    # unit 0's tap on VSS (settings::tap0_vss): exactly 0 V, no segment
+    set vss $settings::tap0_vss
+    if {$vss && [lindex $taps 0] != 0} {
+        error "arraynet: settings::tap0_vss puts unit 0's tap on VSS, not at [lindex $taps 0] V"
+    }
     set prev 0.0
-    foreach t $taps {
+    foreach t [lrange $taps $vss end] {
         if {$t <= $prev} { error "arraynet: taps must rise from above 0 V: {$taps}" }
         set prev $t
     }
@@ -69,15 +78,15 @@ proc arraynet::sizes {taps widths} {
     set units {}
     set i 0
     foreach t $taps w $widths {
-        set m [mos $w]
         set well [settings::well $i]
+        set m [mos $w $well]
         set cc [mim [expr {$settings::cc_ratio * [settings::cmax_of $well] * [dict get $m w]}]]
         lappend units [dict merge $m [dict create tap $t cc_side [dict get $cc side] cc [dict get $cc c] well $well]]
         incr i
     }
     # ladder segments: each segment's resistance is its share of r_ladder
     set segs {}; set prev 0.0
-    foreach t [concat $taps $settings::VREF] {
+    foreach t [concat [lrange $taps $vss end] $settings::VREF] {
         set r [expr {($t - $prev) / $settings::VREF * $settings::r_ladder}]
         set l [grid [settings::res_length $settings::ladder_w $r]]
         if {$l < $settings::res_lmin - 1e-9} {
@@ -89,7 +98,7 @@ proc arraynet::sizes {taps widths} {
     # realised taps from the drawn lengths
     set rsum 0.0
     foreach s $segs { set rsum [expr {$rsum + [dict get $s r]}] }
-    set acc 0.0; set rtaps {}
+    set acc 0.0; set rtaps [expr {$vss ? {0.0} : {}}]
     foreach s [lrange $segs 0 end-1] {
         set acc [expr {$acc + [dict get $s r]}]
         lappend rtaps [expr {$settings::VREF * $acc / $rsum}]
@@ -133,18 +142,20 @@ proc arraynet::lines {taps widths {note "sizes by hand"}} {
         foreach side {P N} tank {OUTP OUTN} g [list gp$i gn$i] {
             lappend out "XC$side$i $g $tank sky130_fd_pr__cap_mim_m3_1 w=[fmt $cc_side] l=[fmt $cc_side]"
         }
+        set tn [expr {$i == 0 && $settings::tap0_vss ? "VSS" : "t$i"}]
         foreach side {P N} g [list gp$i gn$i] {
-            lappend out "XRB$side$i $g t$i VSS sky130_fd_pr__res_high_po_$rbw l=[fmt [dict get $s rb_l]]"
+            lappend out "XRB$side$i $g $tn VSS sky130_fd_pr__res_high_po_$rbw l=[fmt [dict get $s rb_l]]"
         }
         incr i
     }
-    lappend out "* ladder: segment k from t(k-1) (VSS for k = 0) to t(k) (VREF for k = N)"
-    set k 0
+    lappend out "* ladder: segment k from t(k-1) (VSS for the lowest) to t(k) (VREF for k = N)"
+    set k $settings::tap0_vss
     set nodes [list VSS]
-    for {set j 0} {$j < $settings::N} {incr j} { lappend nodes t$j }
+    for {set j $k} {$j < $settings::N} {incr j} { lappend nodes t$j }
     lappend nodes VREF
     foreach seg [dict get $s segs] {
-        set a [lindex $nodes $k]; set b [lindex $nodes [expr {$k + 1}]]
+        set a [lindex $nodes [expr {$k - $settings::tap0_vss}]]
+        set b [lindex $nodes [expr {$k - $settings::tap0_vss + 1}]]
         lappend out [format "XRL%d %s %s VSS sky130_fd_pr__res_high_po_%s l=%s" $k $a $b $lw [fmt [dict get $seg l]]]
         incr k
     }

@@ -66,17 +66,13 @@ XRD2 m2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=480.735
 XRA2 m2 sa2 VSS sky130_fd_pr__res_high_po_0p35 l=49.21
 XRB2 m2 sb2 VSS sky130_fd_pr__res_high_po_0p35 l=49.21
 * ---- fixed MIM pair (R6): completes the tank ----
-* Two 10.74 um squares, 0.231 pF each, across the tank in opposite
-* orientation (symmetric bottom plates): 0.462 pF differential, 0.92 pF a
-* side. Trimmed on the whole VCO at tt (the tuning bench; make tank), towards
-* the plan's tt coverage of 1.98-2.53 GHz: with the first estimate (15.22 um,
-* 1.89 pF a side) code 3 at VCTRL 0.9 V ran at 2.12 GHz; at 12.80 um the
-* codes covered 1.966-2.482 GHz; at 12.16 um, with the array of make size
-* CORNER=tt (0.1 pF more a side at VCTRL 0.3 V), 1.961-2.478 GHz, centred
-* 1.5% low; at 11.37 um, 1.985-2.520 GHz. The array sized again with the
-* kit's ngspice start-up file (make size CORNER=tt) put code 3 at VCTRL 0.9 V
-* at 2.2255 GHz against 2.2509 (make tank): 57 fF differential less, so
-* 10.74 um.
-XCFP OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=10.74 l=10.74
-XCFN OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=10.74 l=10.74
+* Two 11.10 um squares, 0.253 pF each, across the tank in opposite
+* orientation (symmetric bottom plates): 0.506 pF differential. Size: code 3
+* at VCTRL 0.9 V at tt where the tank read 2.245 GHz (make tank), between
+* the corners' coverage limits; the array of make size CORNER=all gives 32
+* fF differential less there than the one before it (the sizer's model), so
+* 10.74 um became 11.10 um (history: the design notes, "Fixed tank
+* capacitance").
+XCFP OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=11.10 l=11.10
+XCFN OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=11.10 l=11.10
 .ends vco_band_bank

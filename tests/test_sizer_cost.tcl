@@ -61,21 +61,27 @@ proc load_cost {} {
 case "the varactor cost's offsets respect the floor when the swarm pushes them equal" {
     load_cost
     set N $settings::N
+    set G [varcost::ngaps]
+    # with unit 0's tap on VSS it sits at exactly 0 V, the others a floor up
+    set v0 [expr {$settings::tap0_vss ? 1 : 0}]
+    check {$G == $N - $v0} "[varcost::ngaps] gaps for N = $N, tap0_vss $v0"
     set floor [settings::floor_gap]
     check {$floor > 0} "floor gap $floor V"
     # every gap's lower bound is the floor (the swarm clamps there: equal gaps)
     set b [varcost::bounds]
-    check {[llength $b] == 2 * $N} "[llength $b] bounds for N = $N"
-    foreach g [lrange $b 0 [expr {$N - 1}]] {
+    check {[llength $b] == $G + $N} "[llength $b] bounds for N = $N"
+    foreach g [lrange $b 0 [expr {$G - 1}]] {
         check {abs([lindex $g 1] - $floor) < 1e-12} "gap bound {$g}: lower bound is not the floor $floor"
     }
     # gaps pushed to 0, below the floor, or all equal at the floor: taps
     # still rise by at least the floor, and every segment can be drawn
-    foreach gaps [list [lrepeat $N 0.0] [lrepeat $N -0.3] [lrepeat $N $floor] \
-                       [lrepeat $N [expr {$floor / 2}]]] {
+    foreach gaps [list [lrepeat $G 0.0] [lrepeat $G -0.3] [lrepeat $G $floor] \
+                       [lrepeat $G [expr {$floor / 2}]]] {
         set taps [varcost::taps $gaps]
+        check {[llength $taps] == $N} "gaps {$gaps}: [llength $taps] taps"
+        if {$v0} { check {[lindex $taps 0] == 0} "unit 0's tap [lindex $taps 0] V, not VSS" }
         set prev 0.0
-        foreach t $taps {
+        foreach t [lrange $taps $v0 end] {
             check {$t - $prev >= $floor - 1e-12} "gaps {$gaps}: taps {$taps} closer than the floor $floor"
             set prev $t
         }
@@ -94,14 +100,14 @@ case "the varactor cost's offsets respect the floor when the swarm pushes them e
     # a swarm on the cost never hands it taps closer than the floor
     set ::seen {}
     proc watched {x} {
-        lappend ::seen [varcost::taps [lrange $x 0 [expr {$settings::N - 1}]]]
+        lappend ::seen [varcost::taps [lrange $x 0 [expr {[varcost::ngaps] - 1}]]]
         varcost::cost tt $x
     }
     source sizer/ebpso.tcl
     set r [ebpso::minimize watched [varcost::bounds] {-population 8 -iterations 6 -seed 2}]
     foreach taps $::seen {
         set prev 0.0
-        foreach t $taps {
+        foreach t [lrange $taps $v0 end] {
             check {$t - $prev >= $floor - 1e-12} "the swarm's taps {$taps} are closer than the floor"
             set prev $t
         }
@@ -145,7 +151,8 @@ case "make size rewrites only the marked lines" {
     set fh [open $copy r]; set old [split [read $fh] \n]; close $fh
     lassign [arraynet::markers $copy] b e
     set N $settings::N
-    set taps {}; for {set i 1} {$i <= $N} {incr i} { lappend taps [expr {0.15 * $i}] }
+    set v0 [expr {$settings::tap0_vss ? 1 : 0}]
+    set taps {}; for {set i [expr {1 - $v0}]} {$i <= $N - $v0} {incr i} { lappend taps [expr {0.15 * $i}] }
     set new [arraynet::lines $taps [lrepeat $N 24.0] "sizes of the test"]
     arraynet::replace $copy $new
     set fh [open $copy r]; set got [split [read $fh] \n]; close $fh
@@ -169,6 +176,28 @@ case "make size rewrites only the marked lines" {
     set two [file join $::scratch twomarkers.spice]
     set fh [open $two w]; puts -nonewline $fh [join [linsert $old $b [lindex $old $b]] \n]; close $fh
     check_error {arraynet::replace $two $new} *marker*
+}
+
+# unit 0's tap on VSS (settings::tap0_vss): R_b to VSS, no segment under it
+case "tap0_vss: unit 0's R_b on VSS, the ladder from VSS to t1, other taps refused" {
+    need sizer/array_netlist.tcl
+    source sizer/array_netlist.tcl
+    set keep $settings::tap0_vss
+    set settings::tap0_vss 1
+    set N $settings::N
+    set taps [list 0.0]; for {set i 1} {$i < $N} {incr i} { lappend taps [expr {0.15 * $i}] }
+    set lines [arraynet::lines $taps [lrepeat $N 24.0] "test"]
+    check {[lsearch -glob $lines "XRBP0 gp0 VSS VSS *"] >= 0} "unit 0's R_b does not return to VSS"
+    check {[lsearch -glob $lines "XRL0 *"] < 0} "a ladder segment under unit 0"
+    check {[lsearch -glob $lines "XRL1 VSS t1 VSS *"] >= 0} "the ladder does not start at VSS to t1"
+    check {[lsearch -regexp [lsearch -all -inline -not -glob $lines {[*]*}] {\mt0\M}] < 0} "a node t0 is left"
+    check {[lsearch -glob $lines "XRL$N t[expr {$N - 1}] VREF VSS *"] >= 0} "the ladder does not end at VREF"
+    set s [arraynet::sizes $taps [lrepeat $N 24.0]]
+    check {[lindex [dict get $s taps] 0] == 0} "realised tap 0 [lindex [dict get $s taps] 0]"
+    check {[llength [dict get $s taps]] == $N && [llength [dict get $s segs]] == $N} "taps or segments miscounted"
+    # unit 0 off VSS while tap0_vss is set: refused
+    check_error {arraynet::sizes [lreplace $taps 0 0 0.03] [lrepeat $N 24.0]} *tap0_vss*
+    set settings::tap0_vss $keep
 }
 
 file delete -force $scratch
