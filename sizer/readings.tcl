@@ -17,6 +17,7 @@ set root [file dirname $here]
 source [file join $here ebpso.tcl]
 source [file join $here settings.tcl]
 
+set cmdline [join $argv { }]
 set vcorner ""
 if {[lindex $argv 0] eq "-varactor"} {
     set vcorner [lindex $argv 1]
@@ -83,7 +84,7 @@ proc compare {name cmd bounds target seeds} {
 }
 
 puts $out "# zeta2 near gbest: Algorithm 1 / eq. (7) (z2min) against the abstract and"
-puts $out "# Section III (z2max); made by: tclsh sizer/readings.tcl [join $::argv { }]"
+puts $out "# Section III (z2max); made by: tclsh sizer/readings.tcl $cmdline"
 puts $out "# options: sizer/settings.tcl pso_options (population 35, 100 iterations,"
 puts $out "#   c1 3, c2 1, w 1 x 0.995, zeta1 \[0.1, 1\], zeta2 \[0, 1\], alpha1 0.01,"
 puts $out "#   alpha2 0.05, vmax 0.2 span); seeds 1-10"
