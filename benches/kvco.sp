@@ -1,210 +1,90 @@
-* kvco: gain linearity of arete-vco at the code nearest 2.25 GHz
-*
-* Finds by bisection the code whose frequency at VCTRL 0.9 V is nearest
-* 2.25 GHz (codes fall in frequency as the code rises), then sweeps VCTRL
-* 0.3 to 1.5 V in 0.1 V steps at that code (13 points, 12 steps).
-* Prints ratio (max over min |KVCO| of the 12 steps; 99 if KVCO changes sign
-* or a step is zero), code, kvco_min_mhz_per_v and kvco_max_mhz_per_v
-* (magnitudes), the 13 frequencies and the 12 gains, and step_err_mhz: the
-* step of smallest |KVCO| (the ratio's denominator) run again at half the
-* time step and a tenth of reltol, and the change of its frequency difference,
-* in MHz. A run that gives no settled frequency makes ratio 99 and
-* step_err_mhz 99.
-*
-* Runs: as the tuning bench (settled operating point, differential kick,
-* 20-period mean from 80 ns, amplitude agreeing within 1% before and after);
-* trapezoidal, maximum step 2 ps, reltol 1e-4; the check runs at 1 ps, 1e-5.
+* ----------------------------------------------------------------------
+* kvco: gain linearity at the code nearest 2.25 GHz
+* ----------------------------------------------------------------------
+* Reads the 8 codes at VCTRL 0.9 V, takes the code nearest 2.25 GHz,
+* sweeps VCTRL 0.3-1.5 V in 0.1 V steps there (13 points, 12 steps).
+* Prints ratio (max over min |KVCO|; 99 when KVCO changes sign or a step
+* is zero), code, kvco_min_mhz_per_v and kvco_max_mhz_per_v (magnitudes),
+* f_pt0-12 (GHz), kvco_step0-11 (MHz/V), f09_cN (the codes at 0.9 V), and
+* for the step of least |KVCO| (the ratio's denominator):
+*   settle_err_mhz  its two readings after twice the settling time, the
+*                   change of their difference (MHz)
+*   step_err_mhz    the same at half the time step and a tenth of
+*                   reltol, the change of their difference (MHz)
+* Each frequency: benches/reading.inc, settled for 35 ns. A reading that
+* does not settle makes ratio, settle_err_mhz and step_err_mhz 99.
+* Trapezoidal, maximum step 5 ps, reltol 1e-4 (fine: 2.5 ps, 1e-5).
 
 .include $ROOT/spice/vco_core.spice
-.include $ROOT/spice/vco_top.spice
-
-XDUT OUTP OUTN VCTRL VREF IREF EN B0 B1 B2 CLK VDD 0 vco_top
-VSUP VDD 0 {vdd}
-VNOM vnom 0 {vdd}
-VEN EN 0 {vdd}
-VB0 B0 0 0
-VB1 B1 0 0
-VB2 B2 0 0
-VCT vct 0 0.9
-RCT vct VCTRL 10k
-VREF VREF 0 1.2
-VBIAS vbias 0 1.8
-IREF vbias IREF 100u
-IKICK OUTN OUTP PULSE(0 12m 0.2n 10p 10p 100p 1)
-
-.options reltol=1e-4 method=trap
-.save v(outp) v(outn) v(vnom)
+.include $ROOT/benches/tank_dut.inc
 
 .control
 set num_threads=1
 setplot const
+let tset = 35
 let vn = 0
-let fr = 0
-let x0 = 0
-let x1 = 0
-let x2 = 0
-* f09: frequency at 0.9 V by code (-2: not run); fs: the sweep; ff: the check
-let f09 = vector(8)*0 - 2
-let fs = vector(13)
-let ff = vector(2)
-let phase = 1
-let lo = 0
-let hi = 8
-let cc = 4
-let vcv = 0.9
-let fine = 0
-let idx = 0
-let sub = 0
-let code = 0
-let kmin = 0
-let failed = 0
-let job = 1
 op
-let const.vn = v(vnom)
+let const.vn = v(vdd)
 destroy all
-* phase 1: bisection; 2: the neighbour codes; 3: the sweep; 4: the check
-while phase < 5
-  let const.x2 = floor(cc/4)
-  let const.x1 = floor((cc - 4*x2)/2)
-  let const.x0 = cc - 4*x2 - 2*x1
-  let const.x0 = x0*vn
-  let const.x1 = x1*vn
-  let const.x2 = x2*vn
-  alter VB0 dc = $&x0
-  alter VB1 dc = $&x1
-  alter VB2 dc = $&x2
-  alter VCT dc = $&vcv
-  if fine = 1
-    option reltol=1e-5
-    tran 1p 100n 0 1p
-  else
-    option reltol=1e-4
-    tran 2p 100n 0 2p
-  end
-  let vd = v(outp) - v(outn)
-  let tp = -1
-  let a1 = -1
-  let a2 = -1
-  meas tran tp trig vd val=0 rise=1 td=80n targ vd val=0 rise=21 td=80n
-  meas tran a1 pp vd from=70n to=80n
-  meas tran a2 pp vd from=90n to=100n
-  let const.fr = -1
-  if tp > 0
-    if a1 > 0.1
-      if abs(a2/a1 - 1) < 0.01
-        let const.fr = 20/tp/1e9
-      end
-    end
-  end
-  destroy all
-  if fr <= 0
-    let const.failed = 1
-  end
-  * keep the result of the run just made (job: 1 at 0.9 V, 3 the sweep, 4 the check)
-  if job = 1
-    let const.f09[cc] = fr
-  end
-  if job = 3
-    let const.fs[idx] = fr
-  end
-  if job = 4
-    let const.ff[sub] = fr
-  end
-  * then choose the next run
-  let decided = 0
-  if phase = 1
-    if fr < 2.25
-      let const.hi = cc
-    else
-      let const.lo = cc + 1
-    end
-    if lo < hi
-      let const.cc = floor((lo + hi)/2)
-      let decided = 1
-    else
-      let const.phase = 2
-    end
-  end
-  if phase = 2
-    * the two codes that bracket 2.25 GHz: lo - 1 (above) and lo (below)
-    if lo < 8
-      if f09[lo] = -2
-        let const.cc = lo
-        let decided = 1
-      end
-    end
-  end
-  if decided = 0
-    if phase = 2
-      if lo > 0
-        if f09[lo - 1] = -2
-          let const.cc = lo - 1
-          let decided = 1
-        end
-      end
-    end
-  end
-  if decided = 0
-    if phase = 2
-      let const.code = 7
-      if lo < 8
-        let const.code = lo
-      end
-      if lo > 0
-        if lo > 7
-          let const.code = 7
-        else
-          if abs(f09[lo - 1] - 2.25) <= abs(f09[lo] - 2.25)
-            let const.code = lo - 1
-          end
-        end
-      end
-      let const.cc = code
-      let const.idx = 0
-      let const.vcv = 0.3
-      let const.job = 3
-      let const.phase = 3
-      let decided = 1
-    end
-  end
-  if decided = 0
-    if phase = 3
-      let const.idx = idx + 1
-      if idx = 6
-        let const.fs[6] = f09[code]
-        let const.idx = 7
-      end
-      let const.vcv = 0.3 + 0.1*idx
-      if idx > 12
-        * the step of smallest gain is run again finely
-        let k = 0
-        let const.kmin = 0
-        while k < 12
-          if abs(fs[k + 1] - fs[k]) < abs(fs[kmin + 1] - fs[kmin])
-            let const.kmin = k
-          end
-          let k = k + 1
-        end
-        let const.vcv = 0.3 + 0.1*kmin
-        let const.fine = 1
-        let const.sub = 0
-        let const.job = 4
-        let const.phase = 4
-      end
-      let decided = 1
-    end
-  end
-  if decided = 0
-    if phase = 4
-      let const.sub = sub + 1
-      let const.vcv = 0.3 + 0.1*(kmin + 1)
-      if sub > 1
-        let const.phase = 5
-      end
-    end
-  end
+* ---- queue: jobs 0-7 the codes at 0.9 V
+let njob = 8
+let jnext = 0
+let cmguess = 0
+let cmvs = 0
+let jc = vector(32)
+let jv = vector(32)*0 + 0.9
+let js = vector(32)*0 + vn
+let jt = vector(32)*0 + tset
+let jf = vector(32)*0
+let jfr = vector(32)*0 - 1
+let ja = vector(32)*0
+let jcm = vector(32)*0
+let jres = vector(32)*0
+let jsrc = vector(32)*0 - 1
+let icst = vector(320)
+let cmst = vector(32)
+let k = 0
+while k < 8
+  let jc[k] = k
+  let k = k + 1
 end
-* gains in MHz/V: (f(v + 0.1) - f(v))/0.1
+.endc
+.include $ROOT/benches/reading.inc
+.control
+* ---- the code nearest 2.25 GHz; jobs 8-19 its other 12 points
+let code = 0
+let k = 1
+while k < 8
+  if abs(jfr[k] - 2.25) < abs(jfr[code] - 2.25)
+    let code = k
+  end
+  let k = k + 1
+end
+* point p (VCTRL 0.3 + 0.1 p) is job ip[p]
+let ip = vector(13)
+let k = 0
+let p = 0
+while p < 13
+  if p = 6
+    let ip[p] = code
+  else
+    let ip[p] = 8 + k
+    let jc[8 + k] = code
+    let jv[8 + k] = 0.3 + 0.1*p
+    let k = k + 1
+  end
+  let p = p + 1
+end
+let njob = 20
+.endc
+.include $ROOT/benches/reading.inc
+.control
+let fs = vector(13)
+let p = 0
+while p < 13
+  let fs[p] = jfr[ip[p]]
+  let p = p + 1
+end
 let kv = vector(12)
 let k = 0
 while k < 12
@@ -212,6 +92,41 @@ while k < 12
   let k = k + 1
 end
 let kmag = abs(kv)
+let kmin = 0
+let k = 0
+while k < 12
+  if kmag[k] < kmag[kmin]
+    let kmin = k
+  end
+  let k = k + 1
+end
+* ---- jobs 20-21: that step settled twice as long; 22-23: finely
+let k = 0
+while k < 4
+  let jc[20 + k] = code
+  let jv[20 + k] = 0.3 + 0.1*(kmin + k - 2*floor(k/2))
+  let k = k + 1
+end
+let jsrc[20] = ip[kmin]
+let jsrc[21] = ip[kmin + 1]
+let jsrc[22] = ip[kmin]
+let jsrc[23] = ip[kmin + 1]
+let jt[20] = 2*tset
+let jt[21] = 2*tset
+let jf[22] = 1
+let jf[23] = 1
+let njob = 24
+.endc
+.include $ROOT/benches/reading.inc
+.control
+let failed = 0
+let k = 0
+while k < 24
+  if jfr[k] <= 0
+    let failed = 1
+  end
+  let k = k + 1
+end
 let ratio = vecmax(kmag)/vecmin(kmag)
 if vecmax(kv) > 0
   if vecmin(kv) < 0
@@ -223,10 +138,19 @@ if vecmin(kmag) = 0
 end
 let kvmin = vecmin(kmag)
 let kvmax = vecmax(kmag)
-let err = 1000*abs((ff[1] - ff[0]) - (fs[kmin + 1] - fs[kmin]))
+let dstep = fs[kmin + 1] - fs[kmin]
+let serr = 1000*abs((jfr[21] - jfr[20]) - dstep)
+let err = 1000*abs((jfr[23] - jfr[22]) - dstep)
 if failed = 1
   let ratio = 99
+  let serr = 99
   let err = 99
+end
+let k = 0
+while k < 8
+  let fshow = jfr[k]
+  echo "f09_c$&k = $&fshow"
+  let k = k + 1
 end
 let k = 0
 while k < 13
@@ -240,9 +164,23 @@ while k < 12
   echo "kvco_step$&k = $&kshow"
   let k = k + 1
 end
+let k = 0
+while k < 24
+  let q1 = jc[k]
+  let q2 = jv[k]
+  let q3 = jt[k]
+  let q4 = ja[k]
+  let q5 = jcm[k]
+  let q6 = jres[k]
+  let q7 = jfr[k]
+  let q8 = jf[k]
+  echo "job $&k: code $&q1, VCTRL $&q2 V, settled $&q3 ns, fine $&q8: $&q7 GHz, amplitude $&q4 V pp, common mode $&q5 V, residual $&q6 mV"
+  let k = k + 1
+end
 echo "code = $&code"
 echo "kvco_min_mhz_per_v = $&kvmin"
 echo "kvco_max_mhz_per_v = $&kvmax"
+echo "settle_err_mhz = $&serr"
 echo "step_err_mhz = $&err"
 echo "ratio = $&ratio"
 .endc

@@ -12,8 +12,7 @@ out=$root/build/kvco/$corner
 mkdir -p "$out" "$root/runs/kvco"
 for c in 0 1 2 3 4 5 6 7; do
   mkdir -p "$out/c$c"
-  sed "s/^\.param sw_b0=0 sw_b1=0 sw_b2=0/.param sw_b0=$((c & 1)) sw_b1=$(((c >> 1) & 1)) sw_b2=$(((c >> 2) & 1))/" \
-    "$root/sim/kvco_sweep.sp" > "$out/c$c/deck.sp"
+  sed "s/^\.param sw_code=0/.param sw_code=$c/" "$root/sim/kvco_sweep.sp" > "$out/c$c/deck.sp"
 done
 printf '%s\n' 0 1 2 3 4 5 6 7 | xargs -P 4 -I{} sh -c \
   "cd '$root' && sim/run_deck.sh '$corner' 'build/kvco/$corner/c{}/deck.sp' '$out/c{}' > '$out/c{}/figures.txt'"

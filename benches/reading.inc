@@ -1,0 +1,243 @@
+* ----------------------------------------------------------------------
+* reading: settled frequency of each queued job
+* ----------------------------------------------------------------------
+* Included by tuning, kvco and pushing after their circuit and queue;
+* each include runs the jobs queued since the last one.
+* Queue (const vectors of the bench): jc code, jv control (V), js supply
+* (V), jt settling time (ns), jf fine (1: half step, tenth reltol); njob
+* queued, jnext next to run; cmguess and cmvs (0 at the start); jsrc
+* (-1, or the job whose starting state a repeat takes: the settling and
+* step checks read the same start again), icst (10 a job) and cmst.
+* Results: jfr frequency (GHz; -1 when not settled), ja differential
+* peak-to-peak (V), jcm tank common mode (V), jres largest slow-node
+* residual of the last refining pass (mV).
+* Method (design notes, "Settled readings"): each slow node (varactor
+* gates, band-switch nodes, VCTRL, the tail mirror's gate) starts where
+* its mean will be, so no R_b (Cc + C) ~ 50 ns wait is needed.
+*   op         targets: each slow node's DC (a gate's is its tap)
+*   pass 0     first job at a supply: the tank's common mode
+*   passes 1-3 15 ns each: each slow node's mean over whole periods
+*              from 5.5 ns; its start moved by kc (target - mean); stop
+*              once every residual is under 0.5 mV
+*   reading    jt + 11.5 ns: 20 periods from jt, amplitude before and
+*              after within 1% (a repeat: this pass alone)
+* The tank starts at the same common mode in every pass of a job.
+
+.control
+setplot const
+* slow nodes: 0-5 gate pairs, 6-8 switch-node pairs, 9 VCTRL
+let tgt = vector(10)
+let icn = vector(10)
+let icp = vector(10)
+let mp = vector(10)
+let mn = vector(10)
+let k = 0
+let vs = 0
+let cc = 0
+let x0 = 0
+let x1 = 0
+let x2 = 0
+let vcv = 0
+let tgi = 0
+let ici = 0
+let tgm = vector(3)
+let pass = 0
+let res = 0
+if cmvs = 0
+  let cmguess = 0.7*js[jnext]
+end
+while jnext < njob
+  let const.k = jnext
+  let const.vs = js[k]
+  let const.cc = jc[k]
+  let const.x2 = floor(cc/4)
+  let const.x1 = floor((cc - 4*x2)/2)
+  let const.x0 = (cc - 4*x2 - 2*x1)*vs
+  let const.x1 = x1*vs
+  let const.x2 = x2*vs
+  let const.vcv = jv[k]
+  alterparam vsup = $&vs
+  alterparam b0v = $&x0
+  alterparam b1v = $&x1
+  alterparam b2v = $&x2
+  alterparam vcv = $&vcv
+  reset
+  * ---- targets: the DC of each slow node
+  op
+  let i = 0
+  while i < 6
+    let const.tgt[i] = v(xcore.xvar.t$&i)
+    let i = i + 1
+  end
+  let const.tgt[6] = v(xcore.xbank.sa0)
+  let const.tgt[7] = v(xcore.xbank.sa1)
+  let const.tgt[8] = v(xcore.xbank.sa2)
+  let const.tgt[9] = v(vctrl)
+  let const.tgi = v(iref)
+  let const.ici = tgi
+  let i = 0
+  while i < 3
+    let const.tgm[i] = v(xcore.xbank.m$&i)
+    let i = i + 1
+  end
+  destroy all
+  let const.pass = 1
+  if vs <> cmvs
+    let const.pass = 0
+  end
+  let const.cmvs = vs
+  let const.icn = tgt
+  * ---- a job that repeats job jsrc starts where that one did
+  let src = jsrc[k]
+  if src >= 0
+    let i = 0
+    while i < 10
+      let const.icn[i] = icst[10*src + i]
+      let i = i + 1
+    end
+    let const.cmguess = cmst[src]
+    let const.pass = 5
+  end
+  * ---- pass 0 (maybe), refining passes 1-4, then the reading (pass 5)
+  while pass < 6
+    let icm = cmguess
+    alterparam icm = $&icm
+    alterparam iir = $&ici
+    let i = 0
+    while i < 3
+      let v1 = tgm[i]
+      alterparam im$&i = $&v1
+      let i = i + 1
+    end
+    let i = 0
+    while i < 10
+      let v1 = icn[i]
+      if i < 6
+        alterparam ig$&i = $&v1
+      else
+        if i < 9
+          let i6 = i - 6
+          alterparam is$&i6 = $&v1
+        else
+          alterparam ivc = $&v1
+        end
+      end
+      let i = i + 1
+    end
+    reset
+    if pass = 5
+      let i = 0
+      while i < 10
+        let const.icst[10*k + i] = icn[i]
+        let i = i + 1
+      end
+      let const.cmst[k] = icm
+    end
+    if pass < 5
+      option reltol=1e-4
+      tran 10p 25n 0 10p
+    else
+      let tstop = (jt[k] + 11.5)*1e-9
+      if jf[k] = 1
+        option reltol=1e-5
+        tran 2.5p $&tstop 0 2.5p
+      else
+        option reltol=1e-4
+        tran 5p $&tstop 0 5p
+      end
+    end
+    let vd = v(outp) - v(outn)
+    if pass < 5
+      let ta = -1
+      let tb = -1
+      meas tran ta when vd=0 rise=1 td=14n
+      meas tran tb when vd=0 rise=15 td=14n
+      let const.res = 99
+      if ta > 0
+        if tb > ta
+          if pass = 0
+            let vcm = (v(outp) + v(outn))/2
+            meas tran mcm avg vcm from=$&ta to=$&tb
+            let const.cmguess = mcm
+          else
+            let i = 0
+            while i < 10
+              if i < 6
+                let vnode = (v(xcore.xvar.gp$&i) + v(xcore.xvar.gn$&i))/2
+              else
+                if i < 9
+                  let i6 = i - 6
+                  let vnode = (v(xcore.xbank.sa$&i6) + v(xcore.xbank.sb$&i6))/2
+                else
+                  let vnode = v(vctrl)
+                end
+              end
+              meas tran mw avg vnode from=$&ta to=$&tb
+              let const.mn[i] = mw
+              let i = i + 1
+            end
+            let const.res = 1000*vecmax(abs(tgt - mn))
+            * the tank's common mode starts at its window mean; the mirror
+            * gate (its mean under swing is not its DC) so that its mean
+            * over 3-8 ns meets that of the window
+            let vcm = (v(outp) + v(outn))/2
+            meas tran mcm avg vcm from=$&ta to=$&tb
+            let const.cmguess = mcm
+            meas tran mi avg v(iref) from=$&ta to=$&tb
+            meas tran me avg v(iref) from=3n to=8n
+            let const.ici = ici + (mi - me)
+            * next start: secant on each node's slope (first pass: slope 1)
+            let i = 0
+            while i < 10
+              let sl = 1
+              if pass > 1
+                if abs(icn[i] - icp[i]) > 1e-5
+                  let sl = (mn[i] - mp[i])/(icn[i] - icp[i])
+                end
+              end
+              let sl = max(0.3, min(1.2, sl))
+              let const.icp[i] = icn[i]
+              let const.mp[i] = mn[i]
+              let const.icn[i] = icn[i] + (tgt[i] - mn[i])/sl
+              let i = i + 1
+            end
+          end
+        end
+      end
+      let const.jres[k] = res
+      if pass > 0
+        if res < 0.5
+          let const.pass = 4
+        end
+      end
+    else
+      let tread = jt[k]*1e-9
+      let tp = -1
+      let a1 = -1
+      let a2 = -1
+      let t1 = tread - 5n
+      let t2 = tread + 6.5n
+      let t3 = tread + 11.5n
+      meas tran tp trig vd val=0 rise=1 td=$&tread targ vd val=0 rise=21 td=$&tread
+      meas tran a1 pp vd from=$&t1 to=$&tread
+      meas tran a2 pp vd from=$&t2 to=$&t3
+      let const.jfr[k] = -1
+      let const.ja[k] = a2
+      if tp > 0
+        if a1 > 0.1
+          if abs(a2/a1 - 1) < 0.01
+            let const.jfr[k] = 20/tp/1e9
+          end
+        end
+      end
+      let vcm = (v(outp) + v(outn))/2
+      meas tran mcm avg vcm from=$&t2 to=$&t3
+      let const.jcm[k] = mcm
+      let const.cmguess = mcm
+    end
+    destroy all
+    let const.pass = pass + 1
+  end
+  let const.jnext = jnext + 1
+end
+.endc

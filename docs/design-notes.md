@@ -46,6 +46,69 @@ runs/headroom/gm_osc.txt). No recorded run
 shows a binding row lost at a slow corner, so the pairs keep the specified
 flavours.
 
+## Settled readings (findings T3, P5)
+
+Every frequency that `tuning`, `kvco`, `pushing` and `make kvco` print comes
+from benches/reading.inc: one procedure, one reading a job.
+
+- The slow nodes are the varactor gates (R_b (Cc + C) ~ 50 ns for units 0
+  and 1), the band-switch nodes and their bias midpoints (hundreds of ns),
+  VCTRL (10 kOhm against the decoupling and the units' channels, ~70 ns) and
+  the tail mirror's gate (~8 ns). A gate's mean under swing is its tap (no DC
+  path but R_b), a switch node's and VCTRL's their DC: `op` gives every
+  target.
+- Each node starts (`.ic`, parameters changed by `alterparam` and `reset`)
+  so that its mean over 14 whole periods from 14 ns of a 25 ns pass equals
+  its target; the start is moved by a secant on the node's own slope, up to
+  four passes, stopping once every node is within 0.5 mV. The tank's common
+  mode starts at its window mean; the mirror gate so that its mean over 3-8
+  ns meets that of the window (its mean under swing is not its DC).
+- The reading: 20 periods from 35 ns, amplitude before and after within 1%.
+  The deciding reading of each bench is taken again from the same start
+  after 70 ns (`settle_err_mhz`), and at half the time step and a tenth of
+  reltol (`step_err_mhz`).
+- The DUT of the frequency benches is the core, inductor and wire loads with
+  each buffer's input as a 2.85 um MIM (16.2 fF); design review R8 allows it.
+  Against the whole VCO (runs/settle/, `sim/run_deck.sh CORNER
+  runs/settle/load_{core,top}_{tt,ss}.sp`): the core reads 0.2-0.3 MHz high
+  at ss_1v62_m20 and 0.5-0.7 MHz high at tt, code 3's KVCO within 0.1%, code
+  0's pushing within 1.2 MHz/V.
+
+Failures met on the way (scratch decks, 2 to 6 readings each):
+- **Starting at the targets is not settled.** Once the tank swings, the
+  varactors' nonlinear charge moves each gate's mean by several mV; it then
+  returns with R_b (Cc + C). Fix: start each node off its target by the
+  measured shift.
+- **A common mode that changed between passes.** With the tank's start taken
+  from one pass and used in the next, the Cc-coupled step differed between
+  the pass that measured the shift and the reading: at ss_1v62_m20 (1.8 V
+  supply) code 3 read 0.29-0.53 MHz apart at 35 and 70 ns. Fix: every pass of
+  a job starts at the same common mode.
+- **An early window sees the start-up transient.** The mirror gate is bumped
+  ~1.4 mV by the onset of oscillation and recovers in ~8 ns; the amplitude
+  and the common mode follow it, so gates matched to their taps over 5.5-12
+  ns sat 1-4 mV off by 20 ns (ss_1v62_100, code 0, VCTRL 0.3 V: 0.10 MHz
+  between 35 and 70 ns). Fix: a window from 14 ns and the mirror gate's start
+  matched as above; the same reading then moves 0.01 MHz from 35 to 60 ns.
+
+Figures (`signoff sim signoff/vco.toml BENCH --corner C`, this procedure,
+the array of commit ccf565f):
+
+| | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 |
+|---|---|---|---|---|
+| `tuning` settle_err_mhz | 0.051 | 0.045 | (run with CI) | (run with CI) |
+| `kvco` settle_err_mhz | 0.0004 | 0.0008 | 0.0054 | 0.0042 |
+| `kvco` ratio (code) | 1.256 (3) | 1.300 (2) | **2.588** (2) | 1.276 (4) |
+| `pushing` settle_err_mhz | 0.0046 (tt, before the mirror-gate start) | | 0.0036 | |
+
+The KVCO ratio of the same array read 1.43 / 1.38 / 4.61 / 1.35 with the
+old readings (100 ns from the operating point, read at 80 ns): at
+ss_1v62_m20 the unsettled gates had made the first steps -28 and -59
+MHz/V; settled they are -51.6 and -82.0 MHz/V, and the ratio misses 2.0 by
+less (runs/kvco/settled_before.txt, recorded before any other change).
+CPU: one corner's `tuning`, `kvco` and `pushing` take 130, 190-200 and
+145-160 s (about 8 minutes a corner for the three, against 45-55 before).
+
 ## Design failures
 
 **Make targets outside the kit's ngspice mode.** `make kvco CORNER=tt` read
