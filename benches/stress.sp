@@ -49,7 +49,7 @@ IKICK OUTN OUTP PULSE(0 1m 1.5n 1p 1p 32.5p 1)
 
 .options reltol=1e-4 method=trap
 .save v(outp) v(outn) v(vctrl) v(vdd) v(vss) v(en) v(iref) v(b0) v(b1) v(b2)
-.save v(xdut.xcore.tail) v(xdut.xcore.xtail.d) v(xdut.xcore.xtail.dref)
+.save v(xdut.xcore.tail) v(xdut.xcore.xtail.d) v(xdut.xcore.xtail.dref) v(xdut.xcore.xtail.enb)
 .save v(xdut.xcore.xvar.gp0) v(xdut.xcore.xvar.gp1) v(xdut.xcore.xvar.gp2)
 .save v(xdut.xcore.xvar.gp3) v(xdut.xcore.xvar.gp4) v(xdut.xcore.xvar.gp5)
 .save v(xdut.xcore.xvar.gn0) v(xdut.xcore.xvar.gn1) v(xdut.xcore.xvar.gn2)
@@ -70,6 +70,9 @@ set dv = ( $dv xgm.xm2na-b outn outp tail vss 1 )
 set dv = ( $dv xtail.xmr dref iref vss vss 1 )
 set dv = ( $dv xtail.xmo01-20 d iref vss vss 1 )
 set dv = ( $dv xtail.xmsw tail en d vss 1 )
+set dv = ( $dv xtail.xmd1-4 enb iref enb vss 1 )
+set dv = ( $dv xtail.xip enb en vdd vdd -1 )
+set dv = ( $dv xtail.xin enb en vss vss 1 )
 * varactor units: wells of 0-1 on VCTRL
 set dv = ( $dv xvar.xvp0 vctrl gp0 vctrl vctrl -1 )
 set dv = ( $dv xvar.xvn0 vctrl gn0 vctrl vctrl -1 )
@@ -137,6 +140,7 @@ foreach code 0 7
       let tail = v(xdut.xcore.tail)
       let d = v(xdut.xcore.xtail.d)
       let dref = v(xdut.xcore.xtail.dref)
+      let enb = v(xdut.xcore.xtail.enb)
       let gp0 = v(xdut.xcore.xvar.gp0)
       let gp1 = v(xdut.xcore.xvar.gp1)
       let gp2 = v(xdut.xcore.xvar.gp2)

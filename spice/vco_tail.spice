@@ -37,15 +37,18 @@
 *        5 Ohm at ff_1v98_m20: a V_DS cost of 17 / 25 / 10 mV at 2 mA; gate 0.15 pF on EN.
 *   Disabled: no VDD current but leakage (23 pA at tt); IREF keeps flowing in XMR.
 *
-* Turn-on (found in sim/headroom.sp, a design note): with EN low the outputs sit at V_DS = 0
-* (triode, full channel); when XMSW closes they go to saturation and give their channel
-* charge back to the gate net, which rises 70-80 mV and recovers with C_gate/gm(XMR) ~5.5 ns.
-* The tail peaks at 3.5 mA (ss_1v62_100) to 5.1 mA (ff_1v98_m20) and is within 5% of its
-* current 18-25 ns after EN.  It speeds start-up (at tt the amplitude overshoots by ~50% and
-* is within 1% of final by ~40 ns, sim/gm_osc.sp).  A gate decoupling capacitor would need
-* several times the 8.6 pF of gate to matter (an estimate, not run); an EN-bar capacitor of
-* ~0.5 pF cancelling the charge left a 3 mA peak and an undershoot to 1.3 mA at tt (tried in
-* a scratch run, not kept).
+* Turn-on: with EN low the outputs sit at V_DS = 0 (triode, full channel); at enable they
+* give ~1/3 of their channel charge back to the gate net.  XMD1-XMD4, four units as MOS
+* capacitors on ENB, form their channels on the same edge and take it back, tracking
+* C_ox W L (V_GS - V_th) over corners: tail peak 2.01 / 2.14 / 2.08 mA at tt / ss_1v62_100 /
+* ff_1v98_m20, within 5% of its current 0.5-1.1 ns after EN (`make headroom`;
+* the history is in the design notes).
+*   XMD  4 x 80/1 um, equal to XMO: count from one scratch run of the whole VCO with the
+*        tank held near its running level while disabled (the mirror gate's kick at
+*        ff_1v98_m20 from +75 to +14 mV).  With the tank at VDD while disabled (as now)
+*        the tail's drain rises further at enable, and the kick is +48 to +54 mV (`stress`).
+*   XIP/XIN  20/10 um inverter: ENB falls through ~3 pF of XMD in ~0.3 ns, well inside
+*        the gate net's ~5.5 ns; 30 fF more on EN.
 
 .subckt vco_tail TAIL IREF EN VDD VSS
 
@@ -77,5 +80,14 @@ XMO20 D IREF VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=81
 
 * enable switch: TAIL side as drain (the inner strips)
 XMSW TAIL EN D VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+
+* charge cancel: units as MOS capacitors, source and drain on ENB
+XMD1 ENB IREF ENB VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
+XMD2 ENB IREF ENB VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
+XMD3 ENB IREF ENB VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
+XMD4 ENB IREF ENB VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.74
+* ENB driver
+XIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.16 ps=21.74
 
 .ends vco_tail

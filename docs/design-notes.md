@@ -80,13 +80,90 @@ diode connection, sets the reference's V_DS to 0.26-0.33 V, next to the
 outputs'; the tail is then within +0.4 to +1.7% of 2.0 mA at the three
 saturated corners (sim/headroom.sp).
 
-**Tail overshoot at enable (open).** With EN low the output units sit at
+**Tail overshoot at enable (T5).** With EN low the output units sit at
 V_DS = 0; when the switch closes their channel charge kicks the mirror gate
-up 70-80 mV, and the tail peaks at 3.5-5.1 mA, within 5% of 2 mA only 18-25
-ns after EN (sim/headroom.sp: tail_peak_ma, settle5_ns). It speeds start-up
-and 95% of the current is reached within 0.02 ns of EN. A ~0.5 pF capacitor
-driven by the inverted EN left a 3 mA peak and a dip to 1.3 mA (a scratch
-run, not kept). Not fixed yet.
+up 70-80 mV, and the tail peaked at 3.5-5.1 mA, within 5% of 2 mA only 18-25
+ns after EN (`make headroom`: tail_peak_ma 4.38 / 3.47 / 1.01 / 5.09 at tt /
+ss_1v62_100 / ss_1v62_m20 / ff_1v98_m20, settle5_ns 19.7 / 25.0 / 0.7 /
+17.8). It swelled the tank's swing at enable (+0.19 V at unit 0's gate, tt,
+`stress`). A ~0.5 pF capacitor driven by the inverted EN left a 3 mA peak
+and a dip to 1.3 mA (a scratch run, not kept): a linear capacitor does not
+track the channel charge. Fix: four units equal to the output units, as MOS
+capacitors with source and drain on an inverted EN (20/10 um inverter in
+the tail), take the charge back on the same edge: tail_peak_ma 2.01 / 2.14 /
+0.97 / 2.08, settle5_ns 0.5-1.1 (`make headroom`, runs/headroom/headroom.txt).
+The 40-50 ns mean reads 1.997 / 1.982 / 0.967 / 2.030 mA against 2.003 /
+2.005 / 0.970 / 2.032 before (the gate net now carries the units' ~2.7 pF of
+channel more). In the whole VCO the mirror gate's kick at enable fell from
++75 to +14 mV at ff_1v98_m20 with the tank held near its running level
+(scratch run, see "The enable step: window"), and to +48 to +54 mV with the
+tank at VDD while disabled, as now (`stress`), where the tail's drain rises
+further at enable. Unit 0 at tt then reads 2.114 V against 2.302 V. What
+the overshoot bought is given back in start-up: 6.88 / 8.77 / 15.7 / 5.11 ns
+against 2.74 / 3.92 / 10.4 / 2.13 ns (`signoff sim signoff/vco.toml startup
+--corner C`; the row is 50 ns); `current` is met at the four corners (idle
+2.57-3.71 mA, disabled 1.88-2.94 uA).
+
+**Device stress through enable (open; T1, T5, P1, P2).** The `stress`
+bench fails at all four corners as the design stands (runs/stress/before.txt:
+`signoff sim signoff/vco.toml stress --corner C`, commit 0a0b50c):
+
+| corner | vmax_v | set by | vfwd_v | unit 0, enable / held | band switch at code 7, enable / held |
+|---|---|---|---|---|---|
+| tt | 2.303 V | XSW2 V_GS, code 7 | 0.503 V | 2.302 / 1.802 V | 2.303 / 1.800 V |
+| ss_1v62_100 | 2.284 V | unit 0 V_SG, code 0 | 0.453 V | 2.284 / 1.801 V | 2.073 / 1.620 V |
+| ss_1v62_m20 | 2.274 V | unit 0 V_SG, code 0 | 0.498 V | 2.274 / 1.880 V | 2.118 / 1.620 V |
+| ff_1v98_m20 | 2.477 V | XSW2 V_GD, code 7 | 0.497 V | 2.298 / 1.818 V | 2.477 / 1.980 V |
+
+Cause: with EN low the tank sits at 1.52-1.96 V (VDD less a leakage drop);
+running, its common mode is 0.89-1.42 V, so enable drops it by 0.49-0.63 V
+within ~5 ns while the tail overshoots. The MIMs carry the drop onto every
+varactor gate (they recover through R_b in ~50 ns) and onto the band bank's
+switch nodes, which at code 7 are clamped at -0.45 to -0.50 V by their
+junctions and recover in ~0.6 us (an estimate: ~200 kOhm, ~2.8 pF at bit
+2). Held (EN high from the operating point), every figure is within 1.98 V
+and no junction is forward by more than 12 mV. With the tail's overshoot fixed
+(see above; runs/stress/tailfix.txt, the same commands) the figures are
+2.265 / 2.092 / 2.137 / 2.441 V and 0.465 / 0.422 / 0.490 / 0.461 V (tt /
+ss_1v62_100 / ss_1v62_m20 / ff_1v98_m20): the step alone still breaks both
+rows.
+Fix: proposed, not built (see "The enable step: window" below).
+
+**The enable step: window (T1, P1).** From the `stress` logs of
+runs/stress/before.txt (the bias nodes' excursions), per unit and switch:
+- Units 0 and 1 (taps 26 and 53 mV) carry the rule. At VCTRL 1.5 V a gate
+  may go 0.58 V plus its tap below its tap. The steady swing below the gate's
+  mean (held case) is 0.39-0.48 V at code 0, 0.27-0.33 V at code 7; the
+  enable case takes the gates 1.04-1.15 V below their taps at VCTRL 1.5 V
+  (~0.87 of the step through Cc, and the overshoot's larger swing); VCTRL dips
+  through the decoupling, so the units read 2.25-2.30 V against 1.77-1.88 V
+  held. Settled, unit 0 reads about 1.88-1.94 V (an estimate: midway
+  between the two cases' ends), 0.14 V (ss_1v62_m20) to 0.20 V under the
+  limit.
+- Units 2-5 (taps 0.51-1.13 V) read at most 1.82 V in the enable case and
+  1.63 V held (unit 5 at VCTRL 0.3 V, gate above the channel): inside the
+  window at every corner, enable step included.
+- Band switches, code 7 (on): sources and drains at 0 V; any drop of the
+  switch nodes adds to V_GS = VDD, so at ff_1v98_m20 a drop of 0.1 V breaks
+  the rule and one of 0.3 V forward-biases the junctions. Code 0 (off): the
+  nodes sit on 0.6 VDD; the step pulls them down (less stress), an upward
+  step of 0.2 V (the held case) reads 1.52-1.82 V.
+What each lever buys: removing the step brings the enable figures to the
+held ones (unit 0 <= 1.88 V, switches <= VDD), and is the only lever for the
+switches at code 7 short of a low-resistance path on their nodes. The
+tail's overshoot adds ~0.2 V of gate excursion at enable (the remaining
+excess once the step is gone, below). The settled margin of units 0 and 1
+(0.14-0.20 V at VCTRL 1.5 V) is what the bottom of the array may spend on
+more swing at its gates (reach at VCTRL 0.3 V moves ~1:1 with it); taps
+can't go lower (tap 0 is 26 mV), and threshold levers (channel length,
+well) move reach without oxide cost.
+Scratch runs of the proposed hold (header on the pfet pair's sources, the
+tank held at a replica of its running level while disabled; a copy of the
+netlists under build/, run with sim/run_deck.sh): ss_1v62_m20 1.953 V /
+0.119 V with a 4/2 um ENB inverter; ff_1v98_m20 2.361 / 0.381 V with it,
+2.153 / 0.173 V with a 40/20 um one, 2.081 / 0.101 V with the header switched
+before the tail; there unit 0 reads 2.038 V against 1.818 V held, the tail
+overshoot's share.
 
 **R_b too small.** 20 kOhm bias resistors cost 3.1% of the tank's loss at
 VCTRL 0.3 V, tt (sim/cv.sh run cv_array tt), over the 3% budget: a unit that
