@@ -93,8 +93,8 @@ capacitors with source and drain on an inverted EN (20/10 um inverter in
 the tail), take the charge back on the same edge: tail_peak_ma 2.01 / 2.14 /
 0.97 / 2.08, settle5_ns 0.5-1.1 (`make headroom`, runs/headroom/headroom.txt).
 The 40-50 ns mean reads 1.997 / 1.982 / 0.967 / 2.030 mA against 2.003 /
-2.005 / 0.970 / 2.032 before (the gate net now carries the units' ~2.7 pF of
-channel more). In the whole VCO the mirror gate's kick at enable fell from
+2.005 / 0.970 / 2.032 before (-0.3 to -1.1%, inside the tail's +-5%; its
+cause is not found yet). In the whole VCO the mirror gate's kick at enable fell from
 +75 to +14 mV at ff_1v98_m20 with the tank held near its running level
 (scratch run, see "The enable step: window"), and to +48 to +54 mV with the
 tank at VDD while disabled, as now (`stress`), where the tail's drain rises
@@ -163,7 +163,11 @@ netlists under build/, run with sim/run_deck.sh): ss_1v62_m20 1.953 V /
 0.119 V with a 4/2 um ENB inverter; ff_1v98_m20 2.361 / 0.381 V with it,
 2.153 / 0.173 V with a 40/20 um one, 2.081 / 0.101 V with the header switched
 before the tail; there unit 0 reads 2.038 V against 1.818 V held, the tail
-overshoot's share.
+overshoot's share. With the tail's charge-cancelling units added as well:
+1.881 / 0.081 V (tt), 1.881 / 0.115 V (ss_1v62_100), 1.865 / 0.055 V
+(ss_1v62_m20), 2.052 / 0.072 V (ff_1v98_m20, the code-7 switch: VDD plus a
+72 mV dip of its nodes). The change is a new block and bias path, so it
+waits for the design review before it is built.
 
 **R_b too small.** 20 kOhm bias resistors cost 3.1% of the tank's loss at
 VCTRL 0.3 V, tt (sim/cv.sh run cv_array tt), over the 3% budget: a unit that
