@@ -46,6 +46,69 @@ runs/headroom/gm_osc.txt). No recorded run
 shows a binding row lost at a slow corner, so the pairs keep the specified
 flavours.
 
+## Settled readings (findings T3, P5)
+
+Every frequency that `tuning`, `kvco`, `pushing` and `make kvco` print comes
+from benches/reading.inc: one procedure, one reading a job.
+
+- The slow nodes are the varactor gates (R_b (Cc + C) ~ 50 ns for units 0
+  and 1), the band-switch nodes and their bias midpoints (hundreds of ns),
+  VCTRL (10 kOhm against the decoupling and the units' channels, ~70 ns) and
+  the tail mirror's gate (~8 ns). A gate's mean under swing is its tap (no DC
+  path but R_b), a switch node's and VCTRL's their DC: `op` gives every
+  target.
+- Each node starts (`.ic`, parameters changed by `alterparam` and `reset`)
+  so that its mean over 14 whole periods from 14 ns of a 25 ns pass equals
+  its target; the start is moved by a secant on the node's own slope, up to
+  four passes, stopping once every node is within 0.5 mV. The tank's common
+  mode starts at its window mean; the mirror gate so that its mean over 3-8
+  ns meets that of the window (its mean under swing is not its DC).
+- The reading: 20 periods from 35 ns, amplitude before and after within 1%.
+  The deciding reading of each bench is taken again from the same start
+  after 70 ns (`settle_err_mhz`), and at half the time step and a tenth of
+  reltol (`step_err_mhz`).
+- The DUT of the frequency benches is the core, inductor and wire loads with
+  each buffer's input as a 2.85 um MIM (16.2 fF); design review R8 allows it.
+  Against the whole VCO (runs/settle/, `sim/run_deck.sh CORNER
+  runs/settle/load_{core,top}_{tt,ss}.sp`): the core reads 0.2-0.3 MHz high
+  at ss_1v62_m20 and 0.5-0.7 MHz high at tt, code 3's KVCO within 0.1%, code
+  0's pushing within 1.2 MHz/V.
+
+Failures met on the way (scratch decks, 2 to 6 readings each):
+- **Starting at the targets is not settled.** Once the tank swings, the
+  varactors' nonlinear charge moves each gate's mean by several mV; it then
+  returns with R_b (Cc + C). Fix: start each node off its target by the
+  measured shift.
+- **A common mode that changed between passes.** With the tank's start taken
+  from one pass and used in the next, the Cc-coupled step differed between
+  the pass that measured the shift and the reading: at ss_1v62_m20 (1.8 V
+  supply) code 3 read 0.29-0.53 MHz apart at 35 and 70 ns. Fix: every pass of
+  a job starts at the same common mode.
+- **An early window sees the start-up transient.** The mirror gate is bumped
+  ~1.4 mV by the onset of oscillation and recovers in ~8 ns; the amplitude
+  and the common mode follow it, so gates matched to their taps over 5.5-12
+  ns sat 1-4 mV off by 20 ns (ss_1v62_100, code 0, VCTRL 0.3 V: 0.10 MHz
+  between 35 and 70 ns). Fix: a window from 14 ns and the mirror gate's start
+  matched as above; the same reading then moves 0.01 MHz from 35 to 60 ns.
+
+Figures (`signoff sim signoff/vco.toml BENCH --corner C`, this procedure,
+the array of commit ccf565f):
+
+| | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 |
+|---|---|---|---|---|
+| `tuning` settle_err_mhz | 0.051 | 0.045 | (run with CI) | (run with CI) |
+| `kvco` settle_err_mhz | 0.0004 | 0.0008 | 0.0054 | 0.0042 |
+| `kvco` ratio (code) | 1.256 (3) | 1.300 (2) | **2.588** (2) | 1.276 (4) |
+| `pushing` settle_err_mhz | 0.0046 (tt, before the mirror-gate start) | | 0.0036 | |
+
+The KVCO ratio of the same array read 1.43 / 1.38 / 4.61 / 1.35 with the
+old readings (100 ns from the operating point, read at 80 ns): at
+ss_1v62_m20 the unsettled gates had made the first steps -28 and -59
+MHz/V; settled they are -51.6 and -82.0 MHz/V, and the ratio misses 2.0 by
+less (runs/kvco/settled_before.txt, recorded before any other change).
+CPU: one corner's `tuning`, `kvco` and `pushing` take 130, 190-200 and
+145-160 s (about 8 minutes a corner for the three, against 45-55 before).
+
 ## Design failures
 
 **Make targets outside the kit's ngspice mode.** `make kvco CORNER=tt` read
@@ -80,13 +143,94 @@ diode connection, sets the reference's V_DS to 0.26-0.33 V, next to the
 outputs'; the tail is then within +0.4 to +1.7% of 2.0 mA at the three
 saturated corners (sim/headroom.sp).
 
-**Tail overshoot at enable (open).** With EN low the output units sit at
+**Tail overshoot at enable (T5).** With EN low the output units sit at
 V_DS = 0; when the switch closes their channel charge kicks the mirror gate
-up 70-80 mV, and the tail peaks at 3.5-5.1 mA, within 5% of 2 mA only 18-25
-ns after EN (sim/headroom.sp: tail_peak_ma, settle5_ns). It speeds start-up
-and 95% of the current is reached within 0.02 ns of EN. A ~0.5 pF capacitor
-driven by the inverted EN left a 3 mA peak and a dip to 1.3 mA (a scratch
-run, not kept). Not fixed yet.
+up 70-80 mV, and the tail peaked at 3.5-5.1 mA, within 5% of 2 mA only 18-25
+ns after EN (`make headroom`: tail_peak_ma 4.38 / 3.47 / 1.01 / 5.09 at tt /
+ss_1v62_100 / ss_1v62_m20 / ff_1v98_m20, settle5_ns 19.7 / 25.0 / 0.7 /
+17.8). It swelled the tank's swing at enable (+0.19 V at unit 0's gate, tt,
+`stress`). A ~0.5 pF capacitor driven by the inverted EN left a 3 mA peak
+and a dip to 1.3 mA (a scratch run, not kept): a linear capacitor does not
+track the channel charge. Fix: four units equal to the output units, as MOS
+capacitors with source and drain on an inverted EN (20/10 um inverter in
+the tail), take the charge back on the same edge: tail_peak_ma 2.01 / 2.14 /
+0.97 / 2.08, settle5_ns 0.5-1.1 (`make headroom`, runs/headroom/headroom.txt).
+The 40-50 ns mean reads 1.997 / 1.982 / 0.967 / 2.030 mA against 2.003 /
+2.005 / 0.970 / 2.032 before (-0.3 to -1.1%, inside the tail's +-5%; its
+cause is not found yet). In the whole VCO the mirror gate's kick at enable fell from
++75 to +14 mV at ff_1v98_m20 with the tank held near its running level
+(scratch run, see "The enable step: window"), and to +48 to +54 mV with the
+tank at VDD while disabled, as now (`stress`), where the tail's drain rises
+further at enable. Unit 0 at tt then reads 2.114 V against 2.302 V. What
+the overshoot bought is given back in start-up: 6.88 / 8.77 / 15.7 / 5.11 ns
+against 2.74 / 3.92 / 10.4 / 2.13 ns (`signoff sim signoff/vco.toml startup
+--corner C`; the row is 50 ns); `current` is met at the four corners (idle
+2.57-3.71 mA, disabled 1.88-2.94 uA).
+
+**Device stress through enable (open; T1, T5, P1, P2).** The `stress`
+bench fails at all four corners as the design stands (runs/stress/before.txt:
+`signoff sim signoff/vco.toml stress --corner C`, commit 0a0b50c):
+
+| corner | vmax_v | set by | vfwd_v | unit 0, enable / held | band switch at code 7, enable / held |
+|---|---|---|---|---|---|
+| tt | 2.303 V | XSW2 V_GS, code 7 | 0.503 V | 2.302 / 1.802 V | 2.303 / 1.800 V |
+| ss_1v62_100 | 2.284 V | unit 0 V_SG, code 0 | 0.453 V | 2.284 / 1.801 V | 2.073 / 1.620 V |
+| ss_1v62_m20 | 2.274 V | unit 0 V_SG, code 0 | 0.498 V | 2.274 / 1.880 V | 2.118 / 1.620 V |
+| ff_1v98_m20 | 2.477 V | XSW2 V_GD, code 7 | 0.497 V | 2.298 / 1.818 V | 2.477 / 1.980 V |
+
+Cause: with EN low the tank sits at 1.52-1.96 V (VDD less a leakage drop);
+running, its common mode is 0.89-1.42 V, so enable drops it by 0.49-0.63 V
+within ~5 ns while the tail overshoots. The MIMs carry the drop onto every
+varactor gate (they recover through R_b in ~50 ns) and onto the band bank's
+switch nodes, which at code 7 are clamped at -0.45 to -0.50 V by their
+junctions and recover in ~0.6 us (an estimate: ~200 kOhm, ~2.8 pF at bit
+2). Held (EN high from the operating point), every figure is within 1.98 V
+and no junction is forward by more than 12 mV. With the tail's overshoot fixed
+(see above; runs/stress/tailfix.txt, the same commands) the figures are
+2.265 / 2.092 / 2.137 / 2.441 V and 0.465 / 0.422 / 0.490 / 0.461 V (tt /
+ss_1v62_100 / ss_1v62_m20 / ff_1v98_m20): the step alone still breaks both
+rows.
+Fix: proposed, not built (see "The enable step: window" below).
+
+**The enable step: window (T1, P1).** From the `stress` logs of
+runs/stress/before.txt (the bias nodes' excursions), per unit and switch:
+- Units 0 and 1 (taps 26 and 53 mV) carry the rule. At VCTRL 1.5 V a gate
+  may go 0.58 V plus its tap below its tap. The steady swing below the gate's
+  mean (held case) is 0.39-0.48 V at code 0, 0.27-0.33 V at code 7; the
+  enable case takes the gates 1.04-1.15 V below their taps at VCTRL 1.5 V
+  (~0.87 of the step through Cc, and the overshoot's larger swing); VCTRL dips
+  through the decoupling, so the units read 2.25-2.30 V against 1.77-1.88 V
+  held. Settled, unit 0 reads about 1.88-1.94 V (an estimate: midway
+  between the two cases' ends), 0.14 V (ss_1v62_m20) to 0.20 V under the
+  limit.
+- Units 2-5 (taps 0.51-1.13 V) read at most 1.82 V in the enable case and
+  1.63 V held (unit 5 at VCTRL 0.3 V, gate above the channel): inside the
+  window at every corner, enable step included.
+- Band switches, code 7 (on): sources and drains at 0 V; any drop of the
+  switch nodes adds to V_GS = VDD, so at ff_1v98_m20 a drop of 0.1 V breaks
+  the rule and one of 0.3 V forward-biases the junctions. Code 0 (off): the
+  nodes sit on 0.6 VDD; the step pulls them down (less stress), an upward
+  step of 0.2 V (the held case) reads 1.52-1.82 V.
+What each lever buys: removing the step brings the enable figures to the
+held ones (unit 0 <= 1.88 V, switches <= VDD), and is the only lever for the
+switches at code 7 short of a low-resistance path on their nodes. The
+tail's overshoot adds ~0.2 V of gate excursion at enable (the remaining
+excess once the step is gone, below). The settled margin of units 0 and 1
+(0.14-0.20 V at VCTRL 1.5 V) is what the bottom of the array may spend on
+more swing at its gates (reach at VCTRL 0.3 V moves ~1:1 with it); taps
+can't go lower (tap 0 is 26 mV), and threshold levers (channel length,
+well) move reach without oxide cost.
+Scratch runs of the proposed hold (header on the pfet pair's sources, the
+tank held at a replica of its running level while disabled; a copy of the
+netlists under build/, run with sim/run_deck.sh): ss_1v62_m20 1.953 V /
+0.119 V with a 4/2 um ENB inverter; ff_1v98_m20 2.361 / 0.381 V with it,
+2.153 / 0.173 V with a 40/20 um one, 2.081 / 0.101 V with the header switched
+before the tail; there unit 0 reads 2.038 V against 1.818 V held, the tail
+overshoot's share. With the tail's charge-cancelling units added as well:
+1.881 / 0.081 V (tt), 1.881 / 0.115 V (ss_1v62_100), 1.865 / 0.055 V
+(ss_1v62_m20), 2.052 / 0.072 V (ff_1v98_m20, the code-7 switch: VDD plus a
+72 mV dip of its nodes). The change is a new block and bias path, so it
+waits for the design review before it is built.
 
 **R_b too small.** 20 kOhm bias resistors cost 3.1% of the tank's loss at
 VCTRL 0.3 V, tt (sim/cv.sh run cv_array tt), over the 3% budget: a unit that
