@@ -66,7 +66,8 @@ while jnext < njob
   op
   let i = 0
   while i < 6
-    let const.tgt[i] = v(xcore.xvar.t$&i)
+    * a gate's DC is its tap (no DC current in R_b); unit 0's tap is VSS
+    let const.tgt[i] = v(xcore.xvar.gp$&i)
     let i = i + 1
   end
   let const.tgt[6] = v(xcore.xbank.sa0)

@@ -42,7 +42,6 @@ IKICK OUTN OUTP PULSE(0 {ikick} 0.2n 10p 10p 100p 1)
 + v(xcore.xbank.m0)={im0} v(xcore.xbank.m1)={im1} v(xcore.xbank.m2)={im2}
 .options reltol=1e-4 method=trap noinit
 .save v(outp) v(outn) v(vctrl) v(iref) v(vdd)
-.save v(xcore.xvar.t0) v(xcore.xvar.t1) v(xcore.xvar.t2) v(xcore.xvar.t3) v(xcore.xvar.t4) v(xcore.xvar.t5)
 .save v(xcore.xvar.gp0) v(xcore.xvar.gp1) v(xcore.xvar.gp2) v(xcore.xvar.gp3) v(xcore.xvar.gp4) v(xcore.xvar.gp5)
 .save v(xcore.xvar.gn0) v(xcore.xvar.gn1) v(xcore.xvar.gn2) v(xcore.xvar.gn3) v(xcore.xvar.gn4) v(xcore.xvar.gn5)
 .save v(xcore.xbank.sa0) v(xcore.xbank.sa1) v(xcore.xbank.sa2) v(xcore.xbank.sb0) v(xcore.xbank.sb1) v(xcore.xbank.sb2)

@@ -1,17 +1,29 @@
 # ----------------------------------------------------------------------
 # sizer/predict.tcl: the cost model's KVCO for a written array
 # ----------------------------------------------------------------------
-#   tclsh sizer/predict.tcl ?NETLIST?
+#   tclsh sizer/predict.tcl ?-bench FILE? ?-tables DIR? ?NETLIST?
 # Reads the taps and widths that make size wrote into NETLIST's sized
 # section (default spice/vco_varactor_array.spice; its "* unit i: tap ..."
-# lines), and prints, at each corner, the model's 13 frequencies, 12 KVCO
-# steps, ratio and code range: the prediction set against the kvco bench.
-# C-V tables from build/size (one sweep each when missing).
+# lines) and prints, at each corner, the model's 13 frequencies, 12 KVCO
+# steps, ratio and code range. With -bench FILE, a record of the kvco bench
+# (runs/kvco/: a section "## CORNER" a corner, holding the figures that
+# `signoff sim signoff/vco.toml kvco --corner CORNER` printed, NAME = VALUE):
+# the model is then taken at the bench's code (C_fix moved by the bench's own
+# 1/(w^2 L) at VCTRL 0.9 V between that code and code 3, the code of make
+# tank) and the bench's ratio and steps are printed under it, with the
+# prediction's error. C-V tables from DIR (default build/size; one sweep
+# each when missing).
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here cost.tcl]
 
+set bench ""
+set tables [file join $root build size]
+while {[lindex $argv 0] in {-bench -tables}} {
+    if {[lindex $argv 0] eq "-bench"} { set bench [lindex $argv 1] } else { set tables [lindex $argv 1] }
+    set argv [lrange $argv 2 end]
+}
 set netlist [expr {[llength $argv] ? [lindex $argv 0] : [file join $root spice vco_varactor_array.spice]}]
 set fh [open $netlist r]; set text [read $fh]; close $fh
 set taps {}; set widths {}
@@ -24,13 +36,56 @@ foreach line [split $text \n] {
 if {[llength $taps] != $settings::N} {
     puts stderr "predict.tcl: found [llength $taps] units in $netlist, not $settings::N"; exit 1
 }
-varcost::prepare all [file join $root build size]
-puts "# predict.tcl $netlist: taps (V) {$taps}, widths (um) {[lmap w $widths {format %.3f $w}]}"
-puts [format "%-12s %7s %9s %9s %s" corner ratio range/MHz C_fix/pF "f (GHz) at 0.3 .. 1.5 V; KVCO (MHz/V) of the 12 steps"]
+
+# the kvco record's figures by corner: dict CORNER -> dict NAME -> VALUE
+proc bench_figures {file} {
+    set fh [open $file r]; set t [read $fh]; close $fh
+    set d [dict create]; set corner ""
+    foreach line [split $t \n] {
+        if {[regexp {^## (\S+)} $line -> corner]} { dict set d $corner [dict create]; continue }
+        if {$corner eq "" || [string match "row *" $line]} { continue }
+        foreach {all n v} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*) = (-?[0-9][0-9.eE+-]*)} $line] {
+            dict set d $corner $n $v
+        }
+    }
+    foreach c $settings::corners {
+        foreach n {code ratio f09_c3 f_pt0 f_pt12 kvco_step0 kvco_step11} {
+            if {![dict exists $d $c $n]} { error "predict.tcl: $file has no figure $n at $c" }
+        }
+    }
+    return $d
+}
+if {$bench ne ""} {
+    if {[catch {bench_figures $bench} figs]} { puts stderr $figs; exit 1 }
+}
+
+varcost::prepare all $tables
+puts "# predict.tcl [expr {$bench ne "" ? "-bench $bench " : ""}]-tables $tables $netlist"
+puts "# taps (V) {$taps}, widths (um) {[lmap w $widths {format %.3f $w}]}"
+puts [format "%-12s %4s %7s %9s %9s  %s" corner code ratio range/MHz C_fix/pF "KVCO (MHz/V) of the 12 steps, 0.3 .. 1.5 V"]
+set twopi [expr {2 * acos(-1)}]
 foreach c $settings::corners {
+    set code 3
+    set keep [varcost::cfix $c]
+    if {$bench ne ""} {
+        set b [dict get $figs $c]
+        set code [dict get $b code]
+        set fc [dict get $b f09_c$code]; set f3 [dict get $b f09_c3]
+        set shift [expr {1.0 / (($twopi * $fc * 1e9) ** 2 * $settings::L_tank)
+                         - 1.0 / (($twopi * $f3 * 1e9) ** 2 * $settings::L_tank)}]
+        set varcost::cfix_of($c) [expr {$keep + $shift}]
+    }
     set t [varcost::evaluate $c $taps $widths]
     set fs [dict get $t freqs]
-    puts [format "%-12s %7.3f %9.1f %9.4f %s" $c [dict get $t ratio] [expr {[dict get $t range] / 1e6}] \
-        [expr {[varcost::cfix $c] * 1e12}] [lmap f $fs {format %.5f [expr {$f / 1e9}]}]]
-    puts [format "%-12s %s" "" [lmap k [varcost::kvco $fs] {format %.1f [expr {$k / 1e6}]}]]
+    puts [format "%-12s %4s %7.3f %9.1f %9.4f  %s" $c $code [dict get $t ratio] [expr {[dict get $t range] / 1e6}] \
+        [expr {[varcost::cfix $c] * 1e12}] [lmap k [varcost::kvco $fs] {format %.1f [expr {$k / 1e6}]}]]
+    if {$bench ne ""} {
+        set ks {}
+        for {set k 0} {$k < 12} {incr k} { lappend ks [format %.1f [dict get $b kvco_step$k]] }
+        set br [dict get $b ratio]
+        puts [format "%-12s %4s %7.3f %9.1f %9s  %s" "  bench" $code $br \
+            [expr {1000 * ([dict get $b f_pt0] - [dict get $b f_pt12])}] "" $ks]
+        puts [format "%-12s prediction / bench - 1: %+.1f%%" "" [expr {100.0 * ([dict get $t ratio] / $br - 1)}]]
+        set varcost::cfix_of($c) $keep
+    }
 }
