@@ -257,6 +257,9 @@ centred 1.3% low; trimmed again to 1.18 pF a side. The array sized again with th
 kit's ngspice start-up file (see above) put code 3 at VCTRL 0.9 V at 2.2255
 GHz against 2.2509 (`make tank CORNER=tt`): the pair went from 11.37 to
 10.74 um squares (57 fF differential less), and `make tank` read 2.2494 GHz.
+The array of attempt 4 (below) gives 32 fF differential less at VCTRL 0.9 V,
+tt, in the sizer's model: the pair grew to 11.10 um squares, to hold code 3
+at VCTRL 0.9 V where the settled `make tank CORNER=tt` read 2.245 GHz.
 
 **Frequency read too early.** The benches' first cut read the frequency
 from 21 ns of 32 ns runs; at tt every run failed its own validity test (the
@@ -316,6 +319,106 @@ show it), C_min rises from 0.51 to 0.79 fF/um, and at VCTRL 0.3 V those gates
 rise 0.14-0.18 V above VCTRL for 27-30% of the cycle (towards accumulation:
 0.07-0.63 fF of 97-149 fF in the sizer's check; each unit's C still rises
 with VCTRL at all 12 steps, so KVCO keeps one sign).
+
+**KVCO ratio, attempt 4: the window at the bottom of the array (T1, T2).**
+The window. A unit's source and drain sit on VCTRL and its gate swings a_i
+about its tap t_i; in steady state the gate's mean is its tap (R_b carries
+no DC: `make tank CORNER=tt`, runs/tank/tt.txt, unit 0's gate mean 27.8 mV
+against its 26 mV tap at VCTRL 0.3 V). So its largest gate-source voltage is
+VCTRL - t_i + a_i, at VCTRL 1.5 V at most 2.08 V (a_i - t_i <= 0.58 V), and
+its reach, the gate's peak V_SG at VCTRL 0.3 V, is 0.3 - t_i + a_i: both ends
+are set by d_i = a_i - t_i. Taps are >= 0 V and a_i <= A, the tank's swing a
+side (0.39-0.49 V over the corners and controls, runs/tank/), so d_i <= 0.49
+V: in steady state the oxide end holds for every unit at every corner, and
+the reach end binds, at ss_1v62_m20 only. `make size CORNER=all`'s oxide
+window (runs/size/attempt4_all.txt), unit 0 (the nearest the rule):
+
+| corner | V_SG max at 1.5 V | room to 2.08 V | peak V_SG at 0.3 V |
+|---|---|---|---|
+| tt | 1.863 V | 0.217 V | 0.721 V |
+| ss_1v62_100 | 1.830 V | 0.250 V | 0.681 V |
+| ss_1v62_m20 | 1.858 V | 0.222 V | 0.730 V |
+| ff_1v98_m20 | 1.879 V | 0.201 V | 0.741 V |
+
+The room is what a transient below the tap may add. If the enable step
+stays (0.54 V at ff_1v98_m20, carried by Cc onto every gate, recovering with
+R_b (Cc + C) ~ 50 ns), unit 0 reaches ~2.42 V; to take it, units 0-1 would
+need taps >= ~0.34 V, which delays their reach by as much and gives up the
+first steps at ss_1v62_m20: the step has to go (the enable part of this
+issue), or shrink under 0.20 V. The band-bank switches' window (their
+sources and drains pulled below VSS at enable) belongs to that part too.
+The levers, each with its run:
+- Channel length (runs/cv/vth_geometry.txt, `sim/run_deck.sh CORNER
+  sim/vth_geometry.sp DIR`; |V_SG| at 100 nA x W/L, body on source): at
+  ss_1v62_m20 0.586 V at L = 0.35 um, 0.649 at 0.5, 0.672 at 1.0; at tt
+  0.399 / 0.469 / 0.504. In this kit's lvt model the longer channel has the
+  higher threshold, so L stays 0.35 um (also the least series resistance).
+- Finger width (same record): 0.562 V at 1 um against 0.586 V at 5 um
+  (ss_1v62_m20). With the unit's own model, from a 0 V tap at ss_1v62_m20,
+  its largest 0.1 V step over its first is 1.59 with 1 um fingers against
+  2.05 with 5 um, 1.49 with 0.5 um (runs/cv/fingers.txt, `tclsh
+  sim/cv_fingers.tcl DIR 2 DIR 10 DIR 20` on tables of `sim/cv.sh CORNER
+  01v8_lvt DIR vctrl NF`). Taken for units 0-1: 1 um, a bin of the kit's
+  model, at half the fingers of 0.5 um.
+- Tap 0: the ladder's shortest segment put it at >= 24 mV; on VSS it is 0
+  V: the unit's ratio 1.75 at 24 mV against 1.59 at 0 V (same record).
+  Taken: unit 0's R_b returns to VSS (settings::tap0_vss).
+- Widths and number: `make size CORNER=all` with the cost that agrees with
+  settled readings (below); N stays 6, two units with their n-well on
+  VCTRL. Unit 0 lands on the width bound, 120 um (its Cc a 29.6 um square,
+  under the MIM's 30 um).
+- Not taken: a forward well bias of units 0-1 and a gate bias below VSS
+  that follows the threshold each need a new bias path (an architecture
+  change, reviewed before it is built); neither was built or simulated here.
+Result (attempt 4; the array of `make size CORNER=all`,
+runs/size/attempt4_all.txt), measured by the `kvco` bench with settled
+readings (`signoff sim signoff/vco.toml kvco --corner C`, runs/kvco/attempt4.txt)
+and predicted by the sizer at the bench's code (`tclsh sizer/predict.tcl
+-bench runs/kvco/attempt4.txt`, runs/size/predict_attempt4.txt):
+
+| corner | code | bench | predicted | error | smallest / largest step, bench (MHz/V) |
+|---|---|---|---|---|---|
+| tt | 3 | 1.643 | 1.591 | -3.1% | -67.1 / -110.2 |
+| ss_1v62_100 | 2 | 1.490 | 1.557 | +4.5% | -72.1 / -107.4 |
+| ss_1v62_m20 | 2 | 1.671 | 1.594 | -4.6% | -71.5 / -119.5 |
+| ff_1v98_m20 | 4 | 1.770 | 1.602 | -9.5% | -62.1 / -110.0 |
+
+Before it, on the array of commit ccf565f, the same bench read 1.256 tt,
+1.300 ss_1v62_100, 2.588 ss_1v62_m20 (first step -51.6 MHz/V) and 1.276
+ff_1v98_m20 (runs/kvco/settled_before.txt). The row (at most 2.0) is met at
+every corner; the stretch (1.5) only at ss_1v62_100: the first step no
+longer sets the ratio, the dip at VCTRL 0.8-0.9 V between unit 1's top and
+units 2-3's turn-on does (at tt and ff_1v98_m20). A settled staircase at
+code 3 (`sim/run_deck.sh C sim/kvco_stair.sp DIR`, runs/size/stair_C.txt)
+read 1.64 at tt and 1.68 at ss_1v62_m20, as the bench. What it costs: unit 0
+is 120 fingers of 1 um (more diffusion edges; their junctions sit between
+source, drain and well, all on VCTRL), and each code's range falls to
+109-123 MHz (bench) from 131-140 MHz; range_min of the sizer (1.65 band
+steps in its model) is met at ss_1v62_100 with 0.1% to spare.
+
+**Sizer cost read low at the bottom of the range (T2).** The cost predicted
+2.57 at ss_1v62_m20 where the `kvco` bench read 4.61 (first step -48 against
+-28 MHz/V). Causes, in order of weight: (1) the bench's readings were not
+settled (finding T3): on the same array a settled staircase read the first
+two steps at -48.3 and -78.0 MHz/V, the model -47.8 and -80.1
+(runs/size/stair_before_ss_1v62_m20.txt), so the model was right and the
+bench low; (2) one C_fix and one swing A for every corner and control (2.29
+pF, 0.45 V from one tt run): `make tank` now runs code 3 at VCTRL 0.3, 0.9,
+1.5 V for 400 ns each at every corner (runs/tank/), and the cost takes each
+corner's A at each control (0.388-0.490 V) and C_fix (2.174, 2.357, 2.290,
+2.022 pF at tt, ss_1v62_100, ss_1v62_m20, ff_1v98_m20: 1/(w^2 L) less the
+model's array at the three controls, whose spread is at most 12 fF). The
+model's gate swings agree with the run's per-unit ones within 2 mV at tt.
+Fix: both, and `sizer/predict.tcl` prints the model's prediction for the
+written array, at the code the bench chose. On the array of ccf565f the
+model (the 5 um-finger tables of then, code 3) gave 1.189 tt, 1.333
+ss_1v62_100, 2.590 ss_1v62_m20, 1.200 ff_1v98_m20 against the settled bench's
+1.256, 1.300, 2.588, 1.276 (a run of predict.tcl in this worktree before the
+change, not kept); on the array of attempt 4 it is within 10% at every
+corner (table above), closest where the ratio was decided (ss_1v62_m20,
+-4.6%). The model's steps run 5-10% above the bench's: its C_fix and A come
+from make tank on vco_top with the array before attempt 4, while the bench
+runs the core with the buffers' input load only.
 
 **Sizer settings overwritten on source.** The first `size.tcl -wellvc` run
 changed nothing: each sourced file reloaded settings.tcl and reset the value.
@@ -381,3 +484,25 @@ for both (the second recording, on the C-V table made with the kit's
 ngspice start-up file; the first read 92.6 against 94.0). The paper's faster convergence did not reproduce in these runs. The
 algorithm's choices where the paper is loose are in the header of
 sizer/ebpso.tcl.
+
+**EB-PSO near gbest: the paper's two readings (T8).** Algorithm 1 and eq. (7)
+of "An Error Bound Particle Swarm Optimization for Analog Circuit Sizing" set
+zeta2 to its minimum (0) once the global error is within alpha2, which drops
+the pull towards gbest; its abstract and the last paragraph of Section III
+hold zeta2 at its maximum (1) there. `tclsh sizer/readings.tcl -varactor all
+runs/size/readings.txt` runs both with the sizer's options (seeds 1-10 on the
+test functions, 1-5 on the varactor cost; 100 iterations; median final cost,
+mean converged iteration):
+
+| case | z2min (Algorithm 1) | z2max (abstract, Section III) | plain PSO |
+|---|---|---|---|
+| x squared on [-5, 5] | 2.6e-12, 29.8 | 2.1e-11, 45.2 | 2.2e-11, 30.4 |
+| Rosenbrock, 10 variables | 9.07, 97.1 | 6.85, 99.0 | 9.48, 97.4 |
+| shifted ellipsoid, 12 variables | 129.4, 99.6 | 16.0, 99.6 | 27.5, 98.7 |
+| varactor cost, all corners, 11 variables | 1.599, 98.4 | 1.598, 92.2 | 1.598, 88.6 |
+
+Chosen: z2max (option -zeta2near text, the default): far lower costs on both
+cases of ten or more variables, the same on the varactor cost, where it
+settles earlier (3 of 5 seeds still improving after iteration 90 against 5
+of 5); on x squared both reach 1e-3 on every seed. The option takes
+"algorithm" or "text"; any other value fails with a message naming both.
