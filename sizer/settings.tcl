@@ -126,7 +126,7 @@ namespace eval settings {
     # = 4.44 at the low cap corner.
     variable cmax_per_um 2.93e-15   ;# make cv: 2.928 fF/um, lvt at ff_1v98_m20
     # the same for the unit with its n-well on VCTRL (settings::well_vctrl),
-    # over its own four tables (make cv, runs/cv/reach_wellvc.csv: 2.941
+    # over its own four tables (make cv, runs/cv/reach_wellvc.csv, 1 um fingers: 2.944
     # fF/um at ff_1v98_m20, gate -0.45..1.65 V, VCTRL 0.3..1.5 V)
     variable cmax_per_um_wellvc 2.95e-15
 

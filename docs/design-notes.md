@@ -386,9 +386,10 @@ and predicted by the sizer at the bench's code (`tclsh sizer/predict.tcl
 Before it, on the array of commit ccf565f, the same bench read 1.256 tt,
 1.300 ss_1v62_100, 2.588 ss_1v62_m20 (first step -51.6 MHz/V) and 1.276
 ff_1v98_m20 (runs/kvco/settled_before.txt). The row (at most 2.0) is met at
-every corner; the stretch (1.5) only at ss_1v62_100: the first step no
-longer sets the ratio, the dip at VCTRL 0.8-0.9 V between unit 1's top and
-units 2-3's turn-on does (at tt and ff_1v98_m20). A settled staircase at
+every corner; the stretch (1.5) only at ss_1v62_100. At ss_1v62_m20 the
+first step still sets the ratio (-71.5 against -51.6 MHz/V before); at tt
+and ff_1v98_m20 the dip at VCTRL 0.8-0.9 V, between units 0-1's top and
+units 2-3's turn-on, does. A settled staircase at
 code 3 (`sim/run_deck.sh C sim/kvco_stair.sp DIR`, runs/size/stair_C.txt)
 read 1.64 at tt and 1.68 at ss_1v62_m20, as the bench. What it costs: unit 0
 is 120 fingers of 1 um (more diffusion edges; their junctions sit between
