@@ -319,19 +319,22 @@ show it), C_min rises from 0.51 to 0.79 fF/um, and at VCTRL 0.3 V those gates
 rise 0.14-0.18 V above VCTRL for 27-30% of the cycle (towards accumulation:
 0.07-0.63 fF of 97-149 fF in the sizer's check; each unit's C still rises
 with VCTRL at all 12 steps, so KVCO keeps one sign).
+The -28 MHz/V first step was largely an unsettled reading; attempt 4
+follows.
 
 **KVCO ratio, attempt 4: the window at the bottom of the array (T1, T2).**
 The window. A unit's source and drain sit on VCTRL and its gate swings a_i
 about its tap t_i; in steady state the gate's mean is its tap (R_b carries
-no DC: `make tank CORNER=tt`, runs/tank/tt.txt, unit 0's gate mean 27.8 mV
-against its 26 mV tap at VCTRL 0.3 V). So its largest gate-source voltage is
+no DC: `make tank CORNER=tt`, runs/tank/tt.txt, at VCTRL 0.3 V unit 0's gate
+mean is 0.2 mV over VSS, unit 1's 23.7 mV against its 24 mV tap). So its largest gate-source voltage is
 VCTRL - t_i + a_i, at VCTRL 1.5 V at most 2.08 V (a_i - t_i <= 0.58 V), and
 its reach, the gate's peak V_SG at VCTRL 0.3 V, is 0.3 - t_i + a_i: both ends
 are set by d_i = a_i - t_i. Taps are >= 0 V and a_i <= A, the tank's swing a
 side (0.39-0.49 V over the corners and controls, runs/tank/), so d_i <= 0.49
 V: in steady state the oxide end holds for every unit at every corner, and
 the reach end binds, at ss_1v62_m20 only. `make size CORNER=all`'s oxide
-window (runs/size/attempt4_all.txt), unit 0 (the nearest the rule):
+window (runs/size/attempt4_all.txt), unit 0 (the nearest the rule; `make
+tank CORNER=tt` reads its gate swing at VCTRL 1.5 V as 0.365 V, so 1.865 V):
 
 | corner | V_SG max at 1.5 V | room to 2.08 V | peak V_SG at 0.3 V |
 |---|---|---|---|
@@ -379,9 +382,9 @@ and predicted by the sizer at the bench's code (`tclsh sizer/predict.tcl
 | corner | code | bench | predicted | error | smallest / largest step, bench (MHz/V) |
 |---|---|---|---|---|---|
 | tt | 3 | 1.643 | 1.591 | -3.1% | -67.1 / -110.2 |
-| ss_1v62_100 | 2 | 1.490 | 1.557 | +4.5% | -72.1 / -107.4 |
-| ss_1v62_m20 | 2 | 1.671 | 1.594 | -4.6% | -71.5 / -119.5 |
-| ff_1v98_m20 | 4 | 1.770 | 1.602 | -9.5% | -62.1 / -110.0 |
+| ss_1v62_100 | 2 | 1.490 | 1.560 | +4.7% | -72.1 / -107.4 |
+| ss_1v62_m20 | 2 | 1.671 | 1.604 | -4.0% | -71.5 / -119.5 |
+| ff_1v98_m20 | 4 | 1.770 | 1.598 | -9.7% | -62.1 / -110.0 |
 
 Before it, on the array of commit ccf565f, the same bench read 1.256 tt,
 1.300 ss_1v62_100, 2.588 ss_1v62_m20 (first step -51.6 MHz/V) and 1.276
@@ -416,10 +419,15 @@ model (the 5 um-finger tables of then, code 3) gave 1.189 tt, 1.333
 ss_1v62_100, 2.590 ss_1v62_m20, 1.200 ff_1v98_m20 against the settled bench's
 1.256, 1.300, 2.588, 1.276 (a run of predict.tcl in this worktree before the
 change, not kept); on the array of attempt 4 it is within 10% at every
-corner (table above), closest where the ratio was decided (ss_1v62_m20,
--4.6%). The model's steps run 5-10% above the bench's: its C_fix and A come
-from make tank on vco_top with the array before attempt 4, while the bench
-runs the core with the buffers' input load only.
+corner (table above; the predictions there take the tank data of `make
+tank` run again on this array; with the data of the array before it they
+were -3.1, +4.5, -4.6 and -9.5%). The model's steps still run ~3-8% above
+the bench's, most in the dip at VCTRL 0.8-0.9 V at ff_1v98_m20 (-70.1
+against -62.1 MHz/V): the first place to look if the model must get closer.
+`make size CORNER=all` with the new tank data finds another array of the
+same predicted worst ratio (1.608 against the written array's 1.604:
+runs/size/refresh_all.txt; the optimum is flat); the written array, sized
+with the data before and measured at four corners, stays.
 
 **Sizer settings overwritten on source.** The first `size.tcl -wellvc` run
 changed nothing: each sourced file reloaded settings.tcl and reset the value.
