@@ -18,7 +18,8 @@
 *                        (rule 2.08 V; make size prints each unit's room)
 * Cc >= 5 x the unit's largest C: the gate swings 0.83-0.97 of the tank.
 * R_b 25 kOhm: the whole array costs 2.76% (tt) and 3.08% (ff_1v98_m20) of
-*   the tank's loss at VCTRL 0.3 V, R_b 2.0-2.6% of it (budget 3% with the
+*   the tank's loss at VCTRL 0.3 V; R_b's own share, 2.0-2.6% on the array
+*   before (R_b opened), hardly moves with the sizes (budget 3% with the
 *   ladder; sim/cv.sh run cv_array CORNER, runs/cv/cv_array_check.txt).
 * Ladder: one res_high_po 1.41 um string, ~20 kOhm from VREF (1.2 V, the
 *   bench's reference, never the supply) to VSS; taps are ratios of one
