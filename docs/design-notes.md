@@ -345,9 +345,14 @@ tank CORNER=tt` reads its gate swing at VCTRL 1.5 V as 0.365 V, so 1.865 V):
 
 The room is what a transient below the tap may add. If the enable step
 stays (0.54 V at ff_1v98_m20, carried by Cc onto every gate, recovering with
-R_b (Cc + C) ~ 50 ns), unit 0 reaches ~2.42 V; to take it, units 0-1 would
-need taps >= ~0.34 V, which delays their reach by as much and gives up the
-first steps at ss_1v62_m20: the step has to go (the enable part of this
+R_b (Cc + C) ~ 50 ns), the `stress` bench at ff_1v98_m20 (`signoff sim
+signoff/vco.toml stress --corner ff_1v98_m20`, runs/stress/attempt4_ff.txt;
+code 0, VCTRL 1.5 V) reads unit 0 at 2.152 V 5.9 ns after enable (2.108 V
+on the array before, runs/stress/tailfix.txt) and 1.849 V held, against the
+window's 1.879 V settled: the step's peak is damped by the tank's swing
+still growing, and the step still breaks the rule. To take it, units 0-1
+would need taps >= ~0.3 V, which delays their reach by as much and gives up
+the first steps at ss_1v62_m20: the step has to go (the enable part of this
 issue), or shrink under 0.20 V. The band-bank switches' window (their
 sources and drains pulled below VSS at enable) belongs to that part too.
 The levers, each with its run:
