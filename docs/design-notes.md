@@ -72,7 +72,7 @@ from benches/reading.inc: one procedure, one reading a job.
   Against the whole VCO (runs/settle/, `sim/run_deck.sh CORNER
   runs/settle/load_{core,top}_{tt,ss}.sp`): the core reads 0.2-0.3 MHz high
   at ss_1v62_m20 and 0.5-0.7 MHz high at tt, code 3's KVCO within 0.1%, code
-  0's pushing within 1.2 MHz/V.
+  0's pushing within 0.7 MHz/V (runs/settle/load_check.txt).
 
 Failures met on the way (scratch decks, 2 to 6 readings each):
 - **Starting at the targets is not settled.** Once the tank swings, the
