@@ -1,13 +1,24 @@
-* duty: duty cycle of the buffered clock at the flip-flop's clock pin
-*
+* ----------------------------------------------------------------------------
+* duty: the clock at the flop's pin, duty and rail excursions
+* ----------------------------------------------------------------------------
 * At the highest-frequency point (code 0, VCTRL 0.3 V), where the buffer has
 * the least time to swing. The VCO starts from its settled operating point and
 * a differential kick (as in the tuning bench). Over the 20 clock cycles from
-* 80 ns (after the bias settling that the tuning bench describes): duty_pct = 100 x (time above VDD/2) / (time of 20 periods).
-* clk_low_v is the highest of the 20 cycle minima, clk_high_v the lowest of
-* the cycle maxima: a clock that does not reach logic levels is no clock, so
-* duty_pct is printed as 0 (a failing value) unless every cycle goes below
-* 0.1 VDD and above 0.9 VDD, and likewise when a crossing is not found.
+* the first rise after 80 ns (after the bias settling that the tuning bench
+* describes):
+*   duty_pct          100 x (time above VDD/2) / (time of 20 periods)
+*   clk_low_v         the highest of the 20 cycle minima
+*   clk_high_v        the lowest of the 20 cycle maxima
+*   clk_overshoot_v   the highest cycle maximum less VDD (0 when the pin
+*                     never passes VDD)
+*   clk_undershoot_v  0 V less the lowest cycle minimum (0 when the pin
+*                     never passes 0 V)
+* A clock that does not reach logic levels is no clock: duty_pct is printed
+* as 0 (a failing value) unless every cycle goes below 0.1 VDD and above
+* 0.9 VDD, and likewise when a crossing is not found; the two excursions
+* are then printed as 99 V.
+* Sources: EN from the kit's inverter (held enabled), VREF through 100 Ohm
+* (a reference follower's closed-loop output), VCTRL through 10 kOhm.
 * Trapezoidal, maximum step 2 ps, reltol 1e-4. Under the mismatch run each
 * sample is one run of this deck.
 
@@ -17,13 +28,17 @@
 XDUT OUTP OUTN VCTRL VREF IREF EN B0 B1 B2 CLK VDD 0 vco_top
 VSUP VDD 0 {vdd}
 VNOM vnom 0 {vdd}
-VEN EN 0 {vdd}
+* EN: the kit's inverter, input low (enabled)
+VENI eni 0 0
+XENI eni 0 0 VDD VDD EN sky130_fd_sc_hd__inv_4
 VB0 B0 0 0
 VB1 B1 0 0
 VB2 B2 0 0
 VCT vct 0 0.3
 RCT vct VCTRL 10k
-VREF VREF 0 1.2
+* VREF: 1.2 V through a follower's 100 Ohm
+VREFS vrefs 0 1.2
+RREFS vrefs VREF 100
 VBIAS vbias 0 1.8
 IREF vbias IREF 100u
 IKICK OUTN OUTP PULSE(0 12m 0.2n 10p 10p 100p 1)
@@ -37,6 +52,10 @@ setplot const
 let duty = 0
 let lowv = -99
 let highv = 99
+let topv = -99
+let botv = 99
+let over = 99
+let under = 99
 let ok = 1
 let thigh = 0
 let tr1 = 0
@@ -70,6 +89,8 @@ while k <= 20
   let const.thigh = thigh + (tf - tra)
   let const.lowv = max(lowv, cmin)
   let const.highv = min(highv, cmax)
+  let const.topv = max(topv, cmax)
+  let const.botv = min(botv, cmin)
   let tra = trb
   let k = k + 1
 end
@@ -80,11 +101,16 @@ end
 if highv < 0.9*vn
   let const.ok = 0
 end
-if ok = 0
+if ok = 1
+  let const.over = max(0, topv - vn)
+  let const.under = max(0, 0 - botv)
+else
   let const.duty = 0
 end
 echo "clk_low_v = $&lowv"
 echo "clk_high_v = $&highv"
+echo "clk_overshoot_v = $&over"
+echo "clk_undershoot_v = $&under"
 echo "duty_pct = $&duty"
 .endc
 .end
