@@ -1,8 +1,11 @@
+* ----------------------------------------------------------------------------
 * startup: start-up of arete-vco from enable, at its hardest point
-*
+* ----------------------------------------------------------------------------
 * The lowest-frequency code (7) at VCTRL 1.5 V: the largest tank capacitance
 * and the inductor's series loss at its worst, so the least net gm.
-* Run 1 (30 ns, no kick): EN rises at 1 ns; bias_ns is the time from EN to
+* EN comes from the kit's inverter, its input falling at 1 ns with a 100 ps
+* edge; every time counts from the start of that edge (1 ns).
+* Run 1 (30 ns, no kick): EN rises; bias_ns is the time from EN to
 * 95% of the final supply current of the idle VCO (the tail's 2 mA and the
 * buffers' bias; the tail is most of it).
 * Run 2 (100 ns): the same enable, and a 1 mV differential kick (3.25 fC
@@ -11,6 +14,7 @@
 * time v(OUTP)-v(OUTN) exceeds 90% of amp_final_v after the kick. It is the
 * run length (100) unless amp_final_v >= 0.3 V and the crossing follows the
 * kick; started is 1 then, else 0.
+* VREF through 100 Ohm (a reference follower), VCTRL through 10 kOhm.
 * Trapezoidal, maximum step 5 ps (T/90 at 2.25 GHz), reltol 1e-4.
 
 .include $ROOT/spice/vco_core.spice
@@ -18,13 +22,17 @@
 
 XDUT OUTP OUTN VCTRL VREF IREF EN B0 B1 B2 CLK VDD 0 vco_top
 VSUP VDD 0 {vdd}
-VEN EN 0 PULSE(0 {vdd} 1n 50p 50p 1 2)
+* EN: the kit's inverter, its input falling at 1 ns in 100 ps
+VENI eni 0 PULSE({vdd} 0 1n 100p 100p 1 2)
+XENI eni 0 0 VDD VDD EN sky130_fd_sc_hd__inv_4
 VB0 B0 0 {vdd}
 VB1 B1 0 {vdd}
 VB2 B2 0 {vdd}
 VCT vct 0 1.5
 RCT vct VCTRL 10k
-VREF VREF 0 1.2
+* VREF: 1.2 V through a follower's 100 Ohm
+VREFS vrefs 0 1.2
+RREFS vrefs VREF 100
 VBIAS vbias 0 1.8
 IREF vbias IREF 100u
 IKICK OUTN OUTP PULSE(0 0 50n 1p 1p 32.5p 1)
