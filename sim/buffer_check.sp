@@ -1,5 +1,6 @@
 * buffer_check.sp: vco_buffer driven by an ideal tank-like sine, loaded by
-* the clock pin of one sky130_fd_sc_hd__dfxtp_1 (D tied low). Prints, at the
+* the clock wire's 8 fF (as in vco_top) and the clock pin of one
+* sky130_fd_sc_hd__dfxtp_1 (D tied low). Prints, at the
 * corner of header.spice:
 *   for each input amplitude (0.2, 0.3, 0.4 V peak) and frequency (1.98,
 *   2.25, 2.53 GHz), over 20 cycles after a 10 ns settling:
@@ -35,6 +36,8 @@ VIN in 0 dc 0.9 ac 1 sin(0.9 0.3 2.25e9)
 XBUF in clk en vddb 0 vco_buffer
 * CLK D VGND VNB VPB VPWR Q
 XFF clk 0 0 0 vddf vddf q sky130_fd_sc_hd__dfxtp_1
+* the clock wire, as vco_top estimates it
+CWC clk 0 8f
 .save v(clk) v(in) i(vddb) i(vddf) i(vin)
 
 .control

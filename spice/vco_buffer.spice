@@ -45,18 +45,18 @@ XMEP enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.24
 XM2N o2 o1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.1 l=0.15 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78
 XM2P o2 o1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.72 l=0.35 nf=2 ad=0.9744 as=1.9488 pd=7.3 ps=14.6
 
-* ---- INV3: pre-driver, INV4's devices at ~2/3 size
-* same flavours and p/n as INV4: their rise/fall skews cancel over
-* temperature; smallest nfet: slow o3 edges, small kick through INV4
+* ---- INV3: pre-driver, INV4's flavours and p/n
+* same devices as INV4: their rise/fall skews cancel over temperature;
+* smallest nfet: o3's edge no faster than INV4's output needs
 XM3N o3 o2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* p/n 2.38: the duty's centre over the corners
+* p/n 2.38: duty centred over the corners
 XM3P o3 o2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- INV4: drives ~10 fF (clock wire and flop pin)
-* pfet_01v8 at L 0.15: the lvt pfet's 0.35 um channel couples ~5x more
-* gate edge into OUT for its drive (0.30 V past VDD before)
-* 0.65 um: 10-90 % edges ~30 ps at ff into 10 fF; wider rings more
+* pfet_01v8 at L 0.15: less channel coupling of o3's edge into OUT than
+* the lvt's L 0.35 (clock pin within 0.1 V of the rails)
+* 0.65 um: wider rings more; narrower misses VDD at 2.5 GHz, ss corners
 XM4N OUT o3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-* p/n 2.31: equal rise and fall at tt
+* p/n 2.31: duty centred with INV3
 XM4P OUT o3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends vco_buffer

@@ -221,12 +221,39 @@ ss_1v62_m20 after a 1 ns ramp (sim/buffer_start.sp), over the 10% row.
 Cause: the first inverter's pfet gate couples b to VDD. Fix: a 12.5 fF MIM
 from b to VSS (2.9% at tt in the `bufstart` bench).
 
-**Clock overshoot past the rails (open).** The clock pin rings up to 0.28 V
-past the rails (2.26 V at ff_1v98_m20, -0.14 V at ss_1v62_m20;
-sim/buffer_check.sp), from the last inverter's gate-drain coupling into the
-~3 fF of its output node; in the `duty` bench of the whole CI run of commit
-9101db3 every cycle's peak at ff_1v98_m20 was at least 2.28 V. No row covers it; it is above 1.98 V at the flop's
-gates. Not fixed yet.
+**Clock overshoot past the rails.** The clock pin rang up to 0.30 V past
+VDD and 0.14 V below ground (2.28 V at ff_1v98_m20 in `signoff sim
+signoff/vco.toml duty --corner ff_1v98_m20 --samples 0` on commit ccf565f;
+the design review's finding T4). Cause: the last inverter, smaller than its
+driver, drove ~3 fF with no wire: o3's fast edge coupled into OUT through
+the gate-drain capacitance of INV4, mostly the channel of its lvt pfet
+(L 0.35 um) while it is in triode. Adding the estimated clock wire alone
+(8 fF, see vco_top) left 0.15 V at ff_1v98_m20 (a scratch sweep of the
+buffer alone, 0.25-0.45 V, 2.0-2.5 GHz); a wider lvt INV4 rang more, since
+its coupling grows with its width. Fix: INV4 in pfet_01v8 / nfet_01v8 at
+L 0.15 (a shorter channel couples less for its drive), 0.65 / 1.5 um for the
+~10 fF of wire and flop pin. Duty then moved with temperature, 47.8-54.2 %
+over the corners (the same scratch sweep), as the standard-threshold pfet
+weakens at cold; INV3 in the same flavours and p/n (0.42 / 1.0 um) cancels
+the skew: 48.8-51.8 % there. `signoff sim signoff/vco.toml duty --corner C
+--samples 0` on commit 57dab54: clk_overshoot_v 0.068 / 0.022 / 0.005 /
+0.071 V and clk_undershoot_v 0.038 / 0.017 / 0.041 / 0.044 V, duty 50.45 /
+49.34 / 48.51 / 49.73 % at tt / ss_1v62_100 / ss_1v62_m20 / ff_1v98_m20.
+The sizes hold for the wire as estimated: the same wire shielded at minimum
+spacing (0.23 fF/um, 23 fF, a Magic extraction of 100 um of met2 between
+two VSS lines) slows the edges so that duty falls to ~30 % at ss_1v62_m20
+and the pin misses the rails (scratch sweep); a shielded clock wire needs
+INV4 sized again.
+
+**Buffer start-up read after a supply ramp.** The `bufstart` bench held the
+buffer's input at VDD/2 and ramped the supply and EN together; with EN low
+the tank sits near VDD (1.80 V at tt) and steps down at enable, which the
+bench never showed (finding T6). A run of the whole VCO from a supply ramp
+with EN held low does not show it either: the tank's nodes only creep up
+through the pfets' leakage, 1.17 V at 10 ns and 1.31 V at 150 ns at tt (a
+scratch copy of the bench), while a real supply is up microseconds before
+EN. Fix: the bench starts from the operating point with EN low (tank and b
+printed) and times the buffer bias's four-period mean from EN's edge.
 
 **EB-PSO is no faster than plain PSO here (a finding, not a failure).**
 `tclsh sizer/compare.tcl runs/sizer/convergence.txt`: on x squared (seeds
