@@ -5,9 +5,15 @@
 * and the inductor's series loss at its worst, so the least net gm.
 * EN comes from the kit's inverter, its input falling at 1 ns with a 100 ps
 * edge; every time counts from the start of that edge (1 ns).
-* Run 1 (30 ns, no kick): EN rises; bias_ns is the time from EN to
-* 95% of the final supply current of the idle VCO (the tail's 2 mA and the
-* buffers' bias; the tail is most of it).
+* The inverter has its own rail VDDE (at VDD): the current that charges EN
+* is not the VCO's supply current.
+* Run 1 (20 ns, no kick): EN rises; bias_ns is the time from EN to
+* 95% of the supply current of the idle VCO over 15-20 ns (the tail's 2 mA
+* and the buffers' bias; the tail is most of it). The idle tank starts by
+* itself from the solver's noise within ~15 ns, so run 1 holds it still with
+* a 50 Ohm differential damper (no common-mode current flows in it); a
+* tank still swinging over 50 mV peak-to-peak there leaves bias_ns at -1,
+* run 2 is not run and settle_ns reads 100. Run 2 lifts the damper.
 * Run 2 (100 ns): the same enable, and a 1 mV differential kick (3.25 fC
 * into ~6.5 pF a side) fired at that 95% point. amp_final_v is the peak
 * differential amplitude over 90-100 ns; settle_ns runs from EN to the first
@@ -24,7 +30,8 @@ XDUT OUTP OUTN VCTRL VREF IREF EN B0 B1 B2 CLK VDD 0 vco_top
 VSUP VDD 0 {vdd}
 * EN: the kit's inverter, its input falling at 1 ns in 100 ps
 VENI eni 0 PULSE({vdd} 0 1n 100p 100p 1 2)
-XENI eni 0 0 VDD VDD EN sky130_fd_sc_hd__inv_4
+VDDE vdde 0 {vdd}
+XENI eni 0 0 vdde vdde EN sky130_fd_sc_hd__inv_4
 VB0 B0 0 {vdd}
 VB1 B1 0 {vdd}
 VB2 B2 0 {vdd}
@@ -36,6 +43,8 @@ RREFS vrefs VREF 100
 VBIAS vbias 0 1.8
 IREF vbias IREF 100u
 IKICK OUTN OUTP PULSE(0 0 50n 1p 1p 32.5p 1)
+* run 1 only: the differential damper
+RDAMP OUTP OUTN 50
 
 .options reltol=1e-4 method=trap
 .save v(outp) v(outn) i(vsup)
@@ -50,13 +59,19 @@ let settle = 100
 let started = 0
 let afin = 0
 * run 1: bias only
-tran 5p 30n 0 5p
+tran 5p 20n 0 5p
 let idd = -i(vsup)
+let vd = v(outp) - v(outn)
 let ifin = -1
 let t95 = -1
-meas tran ifin avg idd from=25n to=30n
+let app = 1
+meas tran ifin avg idd from=15n to=20n
+meas tran app pp vd from=15n to=20n
 let lvl = 0.95*ifin
 meas tran t95 when idd=lvl rise=1 td=1n
+if app > 0.05
+  let t95 = -1
+end
 if t95 > ten
   let const.bias = (t95 - ten)*1e9
   let const.tkick = t95
@@ -65,6 +80,7 @@ destroy all
 * run 2: enable, kick at 95% of the bias current, 100 ns
 if bias > 0
   alter @IKICK[pulse] = [ 0 1e-4 $&tkick 1p 1p 32.5p 1 ]
+  alter @RDAMP[resistance] = 1e12
   tran 5p 100n 0 5p
   let vd = v(outp) - v(outn)
   let amax = -1

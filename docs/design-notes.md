@@ -255,6 +255,19 @@ scratch copy of the bench), while a real supply is up microseconds before
 EN. Fix: the bench starts from the operating point with EN low (tank and b
 printed) and times the buffer bias's four-period mean from EN's edge.
 
+**Start-up timed from a self-started tank.** With EN from the kit's
+inverter, `startup` at ss_1v62_m20 read bias_ns 25.4 and settle_ns 26.5
+(`signoff sim signoff/vco.toml startup --corner ss_1v62_m20 --samples 0`
+on commit dec48c0; 10.4 ns in the last CI run). Cause: run 1, which finds
+the idle VCO's current without a kick, had the tank start by itself from
+the solver's noise (6.7 mA at 28 ns), so its "final" current was an
+oscillating one; and the inverter's current charging EN (2.1 mA at
+1.75 ns there) was counted in the VCO's supply. Fix: run 1 holds the tank
+still with a 50 Ohm differential damper, lifted in run 2, reads the idle
+current over 15-20 ns and checks that the tank is still there; the inverter
+has its own rail. Then settle_ns 3.88 / 5.34 / 11.0 / 3.08 ns at tt /
+ss_1v62_100 / ss_1v62_m20 / ff_1v98_m20 (the same command at each corner).
+
 **EB-PSO is no faster than plain PSO here (a finding, not a failure).**
 `tclsh sizer/compare.tcl runs/sizer/convergence.txt`: on x squared (seeds
 1-20) the mean converged iteration is 29.4 for EB-PSO against 26.4 for the
