@@ -17,7 +17,7 @@
 * Budget  duty 50 +-2 % at the four corners, 0.2-0.4 V, 1.98-2.53 GHz;
 *         the clock pin within 0.1 V of the rails; <= 0.8 mA at tt.
 * Checked sim/buffer_check.sh at the four corners: duty 48.7-52.0 %, pin
-*         -0.044 V to VDD + 0.071 V, 0.43-0.51 mA at tt.
+*         -0.044 V to VDD + 0.070 V, 0.43-0.51 mA at tt.
 * Sizes   um (the kit's scale); AS/AD/PS/PD for 0.29 um diffusions.
 .subckt vco_buffer IN OUT EN VDD VSS
 

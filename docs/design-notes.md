@@ -222,9 +222,9 @@ Cause: the first inverter's pfet gate couples b to VDD. Fix: a 12.5 fF MIM
 from b to VSS (2.9% at tt in the `bufstart` bench).
 
 **Clock overshoot past the rails.** The clock pin rang up to 0.30 V past
-VDD and 0.14 V below ground (2.28 V at ff_1v98_m20 in `signoff sim
-signoff/vco.toml duty --corner ff_1v98_m20 --samples 0` on commit ccf565f;
-the design review's finding T4). Cause: the last inverter, smaller than its
+VDD and 0.10-0.14 V below ground (the design review's finding T4; 2.28 and
+-0.096 V at ff_1v98_m20 in `signoff sim signoff/vco.toml duty --corner
+ff_1v98_m20 --samples 0` on commit ccf565f). Cause: the last inverter, smaller than its
 driver, drove ~3 fF with no wire: o3's fast edge coupled into OUT through
 the gate-drain capacitance of INV4, mostly the channel of its lvt pfet
 (L 0.35 um) while it is in triode. Adding the estimated clock wire alone
@@ -239,8 +239,11 @@ the skew: 48.8-51.8 % there. `signoff sim signoff/vco.toml duty --corner C
 --samples 0` on commit 57dab54: clk_overshoot_v 0.068 / 0.022 / 0.005 /
 0.071 V and clk_undershoot_v 0.038 / 0.017 / 0.041 / 0.044 V, duty 50.45 /
 49.34 / 48.51 / 49.73 % at tt / ss_1v62_100 / ss_1v62_m20 / ff_1v98_m20.
-The sizes hold for the wire as estimated: the same wire shielded at minimum
-spacing (0.23 fF/um, 23 fF, a Magic extraction of 100 um of met2 between
+Over the 30 fixed-seed mismatch samples at ff_1v98_m20 (`signoff sim
+signoff/vco.toml duty --corner ff_1v98_m20 -j 2`, figures from each
+sample's log): clk_overshoot_v at most 0.076 V, clk_undershoot_v at most
+0.046 V, duty 48.11-50.67 %. The sizes hold for the wire as estimated:
+the same wire shielded at minimum spacing (0.23 fF/um, 23 fF, a Magic extraction of 100 um of met2 between
 two VSS lines) slows the edges so that duty falls to ~30 % at ss_1v62_m20
 and the pin misses the rails (scratch sweep); a shielded clock wire needs
 INV4 sized again.
@@ -261,8 +264,8 @@ inverter, `startup` at ss_1v62_m20 read bias_ns 25.4 and settle_ns 26.5
 on commit dec48c0; 10.4 ns in the last CI run). Cause: run 1, which finds
 the idle VCO's current without a kick, had the tank start by itself from
 the solver's noise (6.7 mA at 28 ns), so its "final" current was an
-oscillating one; and the inverter's current charging EN (2.1 mA at
-1.75 ns there) was counted in the VCO's supply. Fix: run 1 holds the tank
+oscillating one; and the inverter's current charging EN was counted in
+the VCO's supply. Fix: run 1 holds the tank
 still with a 50 Ohm differential damper, lifted in run 2, reads the idle
 current over 15-20 ns and checks that the tank is still there; the inverter
 has its own rail. Then settle_ns 3.88 / 5.34 / 11.0 / 3.08 ns at tt /
