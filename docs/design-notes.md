@@ -232,9 +232,10 @@ the gate-drain capacitance of INV4, mostly the channel of its lvt pfet
 buffer alone, 0.25-0.45 V, 2.0-2.5 GHz); a wider lvt INV4 rang more, since
 its coupling grows with its width. Fix: INV4 in pfet_01v8 / nfet_01v8 at
 L 0.15 (a shorter channel couples less for its drive), 0.65 / 1.5 um for the
-~10 fF of wire and flop pin. Duty then moved with temperature, 47.8-54.2 %
-over the corners (the same scratch sweep), as the standard-threshold pfet
-weakens at cold; INV3 in the same flavours and p/n (0.42 / 1.0 um) cancels
+~10 fF of wire and flop pin. With INV4 alone in these flavours (0.5 /
+1.25 um, INV3 the lvt one at half size), duty moved with temperature,
+47.8-54.2 % over the corners (the same scratch sweep), as the
+standard-threshold pfet weakens at cold; INV3 in the same flavours and p/n (0.42 / 1.0 um) cancels
 the skew: 48.8-51.8 % there. `signoff sim signoff/vco.toml duty --corner C
 --samples 0` on commit 57dab54: clk_overshoot_v 0.068 / 0.022 / 0.005 /
 0.071 V and clk_undershoot_v 0.038 / 0.017 / 0.041 / 0.044 V, duty 50.45 /
@@ -244,7 +245,7 @@ signoff/vco.toml duty --corner ff_1v98_m20 -j 2`, figures from each
 sample's log): clk_overshoot_v at most 0.076 V, clk_undershoot_v at most
 0.046 V, duty 48.11-50.67 %. The sizes hold for the wire as estimated:
 the same wire shielded at minimum spacing (0.23 fF/um, 23 fF, a Magic extraction of 100 um of met2 between
-two VSS lines) slows the edges so that duty falls to ~30 % at ss_1v62_m20
+two VSS lines) slows the edges so that duty falls to ~30 % at ss_1v62_m20 and 2.5 GHz
 and the pin misses the rails (scratch sweep); a shielded clock wire needs
 INV4 sized again.
 
