@@ -243,7 +243,15 @@ the skew: 48.8-51.8 % there. `signoff sim signoff/vco.toml duty --corner C
 Over the 30 fixed-seed mismatch samples at ff_1v98_m20 (`signoff sim
 signoff/vco.toml duty --corner ff_1v98_m20 -j 2`, figures from each
 sample's log): clk_overshoot_v at most 0.076 V, clk_undershoot_v at most
-0.046 V, duty 48.11-50.67 %. The sizes hold for the wire as estimated:
+0.046 V, duty 48.11-50.67 %. At tt, the locked mismatch corner (`signoff
+sim signoff/vco.toml duty --corner tt -j 2`): duty_mismatch 48.00-52.04 %,
+clk_overshoot_v at most 0.073 V, clk_undershoot_v at most 0.040 V. The
+small INV3 and INV4 widen the duty's mismatch spread (49.10-50.31 % in the
+last CI run): the buffer alone over 30 samples (`sim/buffer_check.sh
+--mismatch 30`) spreads 49.26-53.53 %, and INV3 and INV4 at 1.5 times
+their widths (a scratch copy) spread 50.19-52.67 % but ring to VDD +
+0.094 V at tt; the overshoot row is kept with margin, the duty rows keep
+~3 % each side. The sizes hold for the wire as estimated:
 the same wire shielded at minimum spacing (0.23 fF/um, 23 fF, a Magic extraction of 100 um of met2 between
 two VSS lines) slows the edges so that duty falls to ~30 % at ss_1v62_m20 and 2.5 GHz
 and the pin misses the rails (scratch sweep); a shielded clock wire needs
