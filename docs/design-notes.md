@@ -250,7 +250,7 @@ small INV3 and INV4 widen the duty's mismatch spread (49.10-50.31 % in the
 last CI run): the buffer alone over 30 samples (`sim/buffer_check.sh
 --mismatch 30`) spreads 49.26-53.53 %, and INV3 and INV4 at 1.5 times
 their widths (a scratch copy) spread 50.19-52.67 % but ring to VDD +
-0.094 V at tt; the overshoot row is kept with margin, the duty rows keep
+0.099 V over those samples (0.078 V as built); the overshoot row is kept with margin, the duty rows keep
 ~3 % each side. The sizes hold for the wire as estimated:
 the same wire shielded at minimum spacing (0.23 fF/um, 23 fF, a Magic extraction of 100 um of met2 between
 two VSS lines) slows the edges so that duty falls to ~30 % at ss_1v62_m20 and 2.5 GHz
