@@ -10,7 +10,7 @@
 * Table: C_gg = -Im(I(Vg))/(2 pi f) at f = 10 MHz (the kit's BSIM4 is
 * quasi-static: the value holds at 2.25 GHz) over gate bias x VCTRL. Gate
 * -0.5 .. 1.7 V and VCTRL 0 .. 1.6 V, both in 25 mV steps: taps 0 .. 1.2 V
-* with a gate swing up to 0.45 V (settings::A), and control 0.3 .. 1.5 V,
+* with a gate swing up to 0.49 V (settings::tank_A), and control 0.3 .. 1.5 V,
 * lie inside; the gate rises above VCTRL at every control point (by 1.4 V at
 * VCTRL 0.3 V): the accumulation side of a unit with its well on VCTRL.
 * Run by sim/cv.sh from its output folder, which holds:
