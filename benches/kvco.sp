@@ -41,7 +41,7 @@ let ja = vector(32)*0
 let jcm = vector(32)*0
 let jres = vector(32)*0
 let jsrc = vector(32)*0 - 1
-let icst = vector(320)
+let icst = vector(352)
 let cmst = vector(32)
 let k = 0
 while k < 8

@@ -7,7 +7,7 @@
 * (V), jt settling time (ns), jf fine (1: half step, tenth reltol); njob
 * queued, jnext next to run; cmguess and cmvs (0 at the start); jsrc
 * (-1, or the job whose starting state a repeat takes: the settling and
-* step checks read the same start again), icst (10 a job) and cmst.
+* step checks read the same start again), icst (11 a job) and cmst.
 * Results: jfr frequency (GHz; -1 when not settled), ja differential
 * peak-to-peak (V), jcm tank common mode (V), jres largest slow-node
 * residual of the last refining pass (mV).
@@ -15,13 +15,16 @@
 * gates, band-switch nodes, VCTRL, the tail mirror's gate) starts where
 * its mean will be, so no R_b (Cc + C) ~ 50 ns wait is needed.
 *   op         targets: each slow node's DC (a gate's is its tap)
-*   pass 0     first job at a supply: the tank's common mode
-*   passes 1-3 15 ns each: each slow node's mean over whole periods
-*              from 5.5 ns; its start moved by kc (target - mean); stop
-*              once every residual is under 0.5 mV
+*   pass 0     25 ns, slow nodes at their targets: the tank's common
+*              mode over 14 whole periods from 14 ns
+*   passes 1-4 25 ns each: each slow node's mean over the same window;
+*              its start moved by (target - mean) over the node's slope
+*              (secant, held in 0.7-1.2); stop once every residual is
+*              under 0.5 mV. The mirror gate starts so that its mean over
+*              3-8 ns meets the window's.
 *   reading    jt + 11.5 ns: 20 periods from jt, amplitude before and
 *              after within 1% (a repeat: this pass alone)
-* The tank starts at the same common mode in every pass of a job.
+* Every pass of a job starts the tank at pass 0's common mode.
 
 .control
 setplot const
@@ -82,10 +85,7 @@ while jnext < njob
     let i = i + 1
   end
   destroy all
-  let const.pass = 1
-  if vs <> cmvs
-    let const.pass = 0
-  end
+  let const.pass = 0
   let const.cmvs = vs
   let const.icn = tgt
   * ---- a job that repeats job jsrc starts where that one did
@@ -93,13 +93,14 @@ while jnext < njob
   if src >= 0
     let i = 0
     while i < 10
-      let const.icn[i] = icst[10*src + i]
+      let const.icn[i] = icst[11*src + i]
       let i = i + 1
     end
+    let const.ici = icst[11*src + 10]
     let const.cmguess = cmst[src]
     let const.pass = 5
   end
-  * ---- pass 0 (maybe), refining passes 1-4, then the reading (pass 5)
+  * ---- pass 0, refining passes 1-4, then the reading (pass 5)
   while pass < 6
     let icm = cmguess
     alterparam icm = $&icm
@@ -129,9 +130,10 @@ while jnext < njob
     if pass = 5
       let i = 0
       while i < 10
-        let const.icst[10*k + i] = icn[i]
+        let const.icst[11*k + i] = icn[i]
         let i = i + 1
       end
+      let const.icst[11*k + 10] = ici
       let const.cmst[k] = icm
     end
     if pass < 5
@@ -178,12 +180,8 @@ while jnext < njob
               let i = i + 1
             end
             let const.res = 1000*vecmax(abs(tgt - mn))
-            * the tank's common mode starts at its window mean; the mirror
-            * gate (its mean under swing is not its DC) so that its mean
-            * over 3-8 ns meets that of the window
-            let vcm = (v(outp) + v(outn))/2
-            meas tran mcm avg vcm from=$&ta to=$&tb
-            let const.cmguess = mcm
+            * the mirror gate (its mean under swing is not its DC) starts
+            * so that its mean over 3-8 ns meets that of the window
             meas tran mi avg v(iref) from=$&ta to=$&tb
             meas tran me avg v(iref) from=3n to=8n
             let const.ici = ici + (mi - me)
@@ -196,7 +194,7 @@ while jnext < njob
                   let sl = (mn[i] - mp[i])/(icn[i] - icp[i])
                 end
               end
-              let sl = max(0.3, min(1.2, sl))
+              let sl = max(0.7, min(1.2, sl))
               let const.icp[i] = icn[i]
               let const.mp[i] = mn[i]
               let const.icn[i] = icn[i] + (tgt[i] - mn[i])/sl

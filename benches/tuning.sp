@@ -37,7 +37,7 @@ let ja = vector(24)*0
 let jcm = vector(24)*0
 let jres = vector(24)*0
 let jsrc = vector(24)*0 - 1
-let icst = vector(240)
+let icst = vector(264)
 let cmst = vector(24)
 let k = 0
 while k < 16

@@ -34,7 +34,7 @@ let ja = vector(13)*0
 let jcm = vector(13)*0
 let jres = vector(13)*0
 let jsrc = vector(13)*0 - 1
-let icst = vector(130)
+let icst = vector(143)
 let cmst = vector(13)
 let k = 0
 while k < 13

@@ -18,7 +18,7 @@ let jcm = vector(40)*0
 let ja = vector(40)*0
 let jres = vector(40)*0
 let jsrc = vector(40)*0 - 1
-let icst = vector(400)
+let icst = vector(440)
 let cmst = vector(40)
 let jv[0] = 0.3
 let jv[2] = 1.5

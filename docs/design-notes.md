@@ -59,14 +59,17 @@ from benches/reading.inc: one procedure, one reading a job.
   target.
 - Each node starts (`.ic`, parameters changed by `alterparam` and `reset`)
   so that its mean over 14 whole periods from 14 ns of a 25 ns pass equals
-  its target; the start is moved by a secant on the node's own slope, up to
-  four passes, stopping once every node is within 0.5 mV. The tank's common
-  mode starts at its window mean; the mirror gate so that its mean over 3-8
-  ns meets that of the window (its mean under swing is not its DC).
+  its target; the start is moved by (target - mean) over the node's own
+  slope (a secant between passes, held in 0.7-1.2), up to four passes,
+  stopping once every node is within 0.5 mV. A first pass with the nodes at
+  their targets gives the tank's common mode, where every later pass of the
+  job starts it; the mirror gate starts so that its mean over 3-8 ns meets
+  that of the window (its mean under swing is not its DC).
 - The reading: 20 periods from 35 ns, amplitude before and after within 1%.
   The deciding reading of each bench is taken again from the same start
-  after 70 ns (`settle_err_mhz`), and at half the time step and a tenth of
-  reltol (`step_err_mhz`).
+  (every slow node's, the common mode's and the mirror gate's) after 70 ns
+  (`settle_err_mhz`), and at half the time step and a tenth of reltol
+  (`step_err_mhz`).
 - The DUT of the frequency benches is the core, inductor and wire loads with
   each buffer's input as a 2.85 um MIM (16.2 fF); design review R8 allows it.
   Against the whole VCO (runs/settle/, `sim/run_deck.sh CORNER
@@ -90,6 +93,16 @@ Failures met on the way (scratch decks, 2 to 6 readings each):
   ns sat 1-4 mV off by 20 ns (ss_1v62_100, code 0, VCTRL 0.3 V: 0.10 MHz
   between 35 and 70 ns). Fix: a window from 14 ns and the mirror gate's start
   matched as above; the same reading then moves 0.01 MHz from 35 to 60 ns.
+- **Passes that chased each other** (crossing ss_1v62_m20 with passives
+  low, code 7 at VCTRL 1.5 V: `tuning_settled` 0.28 MHz, runs/crossings/).
+  The common mode taken again after each pass moved the Cc-coupled nodes
+  under the secant, and a slope clamp down to 0.3 let a node's step grow
+  3.3 times. Fix: the common mode from one first pass, the clamp at 0.7.
+- **A repeat that did not start where its original did.** The repeat kept
+  the slow nodes' and the common mode's starts but not the mirror gate's:
+  the same case still read 0.10 MHz apart. Fix: the repeat takes the mirror
+  gate's start too: 0.0015 MHz (`signoff sim build/cross/vco.toml tuning
+  --corner ss_1v62_m20_rclow`, the crossings' scratch configuration).
 
 Figures (`signoff sim signoff/vco.toml BENCH --corner C`, this procedure,
 the array of commit ccf565f):

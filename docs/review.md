@@ -34,3 +34,38 @@ own configuration (`signoff/vco.toml`).
 | 2 | A frequency read to 0.05% (~1.1 MHz) can't judge a 9 MHz KVCO step or a 6 MHz pushing difference | `kvco` and `pushing` print `step_err_mhz`: the step of smallest gain (the ratio's denominator) and the worst pushing code run again at half the time step and a tenth of reltol; rows `kvco_step_accuracy` and `pushing_step_accuracy` (<= 0.1 MHz) | Met at all four corners in the whole CI run of commit 9101db3: at most 0.0036 MHz for `kvco` (ss_1v62_m20) and 0.0015 MHz for `pushing` (ff_1v98_m20) |
 | 3 | Pushing read while the varactor gate biases still recover from a supply step | `pushing`: each supply value is its own run from its own operating point, read after 80 ns | The bench has no step in it; pushing met at all four corners, worst 53.9 MHz/V at ss_1v62_m20 (whole CI run of commit 9101db3) |
 | 4 | The duty row passes a clock that never reaches logic levels | `duty` at code 0, VCTRL 0.3 V (the highest frequency); `duty_pct` prints 0 unless every one of the 20 cycles goes below 0.1 VDD and above 0.9 VDD | Met at all four corners in the whole CI run of commit 9101db3: duty 49.5-50.9%; the clock reached -0.14 to -0.10 V low and 1.91 to 2.28 V high (each corner's worst cycle) |
+
+## Review of the first landing (findings T1-T10)
+
+| ID | Finding | Covered by | Result |
+|---|---|---|---|
+| T1 | Varactor gate oxide: unit 0 at 2.29 V after enable (1.97 V steady) | bench `stress` (codes 0 and 7, VCTRL 1.5 and 0.3 V, enabled through the kit inverter and held), row `device_stress` <= 2.08 V | @T1@ |
+| T2 | KVCO ratio 4.61 at ss_1v62_m20; sizer predicted 2.57 | `kvco` at every corner; `tclsh sizer/predict.tcl -bench runs/kvco/attempt4.txt` (runs/size/predict_attempt4.txt) | Settled readings alone gave 2.588 there on the same array (runs/kvco/settled_before.txt). Attempt 4 (unit 0's tap on VSS, 1 um fingers for units 0-1, `make size CORNER=all` with each corner's swing and C_fix): bench 1.643 tt, 1.490 ss_1v62_100, 1.671 ss_1v62_m20, 1.770 ff_1v98_m20; predicted within -9.5 to +4.5% (design notes, "KVCO ratio, attempt 4"). Row met at four corners; the stretch 1.5 only at ss_1v62_100. Whole CI run: see the README |
+| T3 | Frequency read before the varactor biases settle | rows `tuning_settled`, `kvco_settled`, `pushing_settled` <= 0.1 MHz (benches/reading.inc) | Met at four corners (`signoff sim`, design notes "Settled readings"); whole CI run: see the README |
+| T4 | Clock pin rings to 2.27-2.28 V at ff_1v98_m20 | `duty` prints `clk_overshoot_v` and `clk_undershoot_v`; rows `clk_overshoot`, `clk_undershoot` <= 0.1 V | INV3/INV4 in pfet_01v8/nfet_01v8 at L 0.15 um, an 8 fF clock wire in vco_top: overshoot 0.068 / 0.022 / 0.005 / 0.071 V, undershoot 0.038 / 0.017 / 0.041 / 0.044 V (tt / ss_1v62_100 / ss_1v62_m20 / ff_1v98_m20, `signoff sim ... duty --samples 0`); 30 mismatch samples at ff_1v98_m20: at most 0.076 / 0.046 V |
+| T5 | Tail overshoot at enable, 3.5-5.1 mA | `make headroom`; `stress` over the enable transient | Four mirror units as MOS capacitors on an inverted EN take back the output units' channel charge: peak 2.01 / 2.14 / 0.97 / 2.08 mA (was 4.38 / 3.47 / 1.01 / 5.09), within 5% 0.5-1.1 ns after EN (design notes). Start-up slows: 12.0 / 15.8 / 16.5 / 10.0 ns (`signoff sim ... startup`, with the clock branch's bench), under the 50 ns row |
+| T6 | Ideal bench sources | the benches | EN from `sky130_fd_sc_hd__inv_4` with 100 ps input edges in every bench that moves or holds EN; VREF through 100 Ohm (a reference follower's output resistance); `bufstart` runs the whole VCO from the operating point with EN low (tank near VDD, the buffer's input on VSS) and times the bias from EN's edge |
+| T7 | Bias noise and VREF as a second tuning port | the `pnoise` bench and the core's bias filtering | Open: with the drawn core (the taps' filtering) and the phase-noise estimate (`signoff/pending`) |
+| T8 | zeta2 near gbest: Algorithm 1 against the abstract | `tclsh sizer/readings.tcl -varactor all runs/size/readings.txt` | Both readings, seeds 1-10 (varactor cost: 5 seeds), 100 iterations: Rosenbrock-10 median 9.07 (Algorithm 1) against 6.85 (abstract), ellipsoid-12 129.4 against 16.0, varactor cost 1.599 against 1.598 with 5/5 against 3/5 seeds still moving after iteration 90. Chosen: the abstract's reading (zeta2 held at its maximum), option `-zeta2near text`, the default; bad bounds and a bad option value fail with a message (tests/) |
+| T9 | Wire-load estimate leaves out coupling and nets | `tuning` on the extracted core | Open: with the drawn core |
+| T10 | Style of the sources and notes | reading, at the next review | Partly done: the blocks and benches touched here open with a ruled banner and carry label comments with reasons; the whole pass comes with the datasheet (`signoff/pending`) |
+
+## Review of the revised plan (findings P1-P5)
+
+| ID | Finding | Covered by | Result |
+|---|---|---|---|
+| P1 | The enable step, not only the bottom units, breaks the oxide rule | `stress`, per-unit figures in its log | @P1@ |
+| P2 | `stress` at code 0 misses the band-bank switches | `stress` at codes 0 and 7; row `junction_forward` <= 0.3 V | @P2@ |
+| P3 | The extracted core too slow for CI | CI's CPU time (README) | The frequency benches now cost ~8 CPU minutes a corner (design notes, "Settled readings"); the project's own extraction comes with the drawn core |
+| P4 | Planted faults stop reaching the simulation once the core is drawn | `signoff run`'s faults check | Open: with the drawn core; today's fault patches spice/vco_gm.spice, still simulated |
+| P5 | A drift bound is not an error bound | `settle_err_mhz`: the deciding reading again from the same start after twice the settling time; rows `*_settled` | Met at four corners (T3) |
+
+## Review of the enable change (faults E1-E7)
+
+A change of architecture (a new block holding the tank's common mode with EN
+low) was read before it was built by a reviewer who had no part in it, with
+the specification, the plan, T1-T10, P1-P5 and the proposal, and short runs
+of its own at the locked corners and at crossings of the specification's
+ranges (scratch copies; not committed). Each fault and what was done:
+
+@E@
