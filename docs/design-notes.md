@@ -418,6 +418,22 @@ source, drain and well, all on VCTRL), and each code's range falls to
 109-123 MHz (bench) from 131-140 MHz; range_min of the sizer (1.65 band
 steps in its model) is met at ss_1v62_100 with 0.1% to spare.
 
+**KVCO ratio at the fast, hot, low-supply crossing (open).** Attempt 4's
+array reads 2.83 at ff_1v62_100 (ff, 1.62 V, 100 C, passives low) and 1.97
+at tt_1v62_100, while the row holds at the five other corners run
+(runs/crossings/README.md). At ff_1v62_100 the steps fall at the top: -94,
+-77, -63, -64, -78, -95, -108, -110, -98, -76, -55, -39 MHz/V from 0.3 to
+1.5 V (code 3). Cause: lvt's threshold there is ~0.3 V below its value at
+ss_1v62_m20 and the swing is smaller at 1.62 V, so every unit turns on
+earlier; the top unit (tap 1.166 V) is fully inverted before VCTRL 1.5 V,
+and no tap can sit above VREF (1.2 V), as none can sit below 0 V for the
+slow, cold end. The taps span a fixed share of VREF while the threshold
+moves ~0.3 V over the specification's corners: a tap ladder that follows
+the threshold (a reference from a replica unit) would cover both ends; it is
+a new bias path, so a change of architecture to be reviewed before it is
+built, and was not tried here. Not mended in this issue; ff_1v62_100 goes on
+the list for a fifth locked corner (`signoff/pending`, kvco_ratio_crossing).
+
 **Sizer cost read low at the bottom of the range (T2).** The cost predicted
 2.57 at ss_1v62_m20 where the `kvco` bench read 4.61 (first step -48 against
 -28 MHz/V). Causes, in order of weight: (1) the bench's readings were not
