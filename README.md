@@ -108,17 +108,20 @@ is an equal copy of the shared lock, and `signoff run` compares the two.
 |---|---|
 | `make test` | `tclsh tests/run.tcl` (the sizer's tests; last line `N passed, N failed`), then `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
 | `make size CORNER=tt` | EB-PSO sizing of the varactor array at a corner (`CORNER=all`: the worst of the four); rewrites only the marked lines of `spice/vco_varactor_array.spice` |
-| `make kvco CORNER=...` | the full sweep, into `runs/kvco/CORNER.csv` |
+| `make kvco CORNER=...` | the full sweep (8 codes x 13 control points, settled readings), into `runs/kvco/CORNER.csv`: 227 s wall, 826 s CPU at tt on 4 workers (was 19 minutes) |
 | `make cv` | the unit varactor's C-V at the four corners, both flavours (design review R1) |
 | `make headroom` | tail V_DS and current, pair gm and loop gain at the balanced point (R2) |
-| `make tank CORNER=tt` | one transient of the whole VCO, from which the sizer takes C_fix and the swing |
+| `make tank CORNER=tt` | settled transients of the whole VCO at code 3 and three controls, from which the sizer takes each corner's C_fix and swing (`runs/tank/`) |
 
 ## Where things are
 
 - `spice/`: one block a file (`vco_gm`, `vco_tail`, `vco_varactor_array`,
   `vco_band_bank`, `vco_buffer`, `vco_inductor`, `vco_wireload`), and the
   hierarchy `vco_core`, `vco_top`.
-- `benches/`: the sign-off benches (plain ngspice decks); `sim/`: the decks
+- `benches/`: the sign-off benches (plain ngspice decks); the frequency
+  benches share `benches/tank_dut.inc` (the core with its inductor, wire
+  loads and the buffers' input capacitance) and `benches/reading.inc` (one
+  settled reading a job: design notes, "Settled readings"); `sim/`: the decks
   and scripts of the make targets.
 - `sizer/`: the EB-PSO algorithm (`ebpso.tcl`), the varactor cost, the
   netlist writer, `size.tcl`; `tests/`: its tests; `tests/faults/`: the
@@ -127,4 +130,5 @@ is an equal copy of the shared lock, and `signoff run` compares the two.
 - `docs/design-notes.md`: each design failure, its cause and its fix, and
   the decisions of the design review's runs; `docs/review.md`: the review
   table (findings R1-R11 of the first review, cases 1-4 of the second).
-- `runs/`: recorded results, each named with its generator (`runs/README.md`).
+- `runs/`: recorded results, each named with its generator (`runs/README.md`);
+  `runs/crossings/`: the benches at five corners outside the locked four.
