@@ -11,7 +11,7 @@
 * to its tap or m<k> (R_b (Cc + C) ~ 50 ns, the bank's ~0.6 us): the two
 * cases approach that settled level from either side, and their peaks
 * bound its stress.
-* Every MOS of vco_core (table below). vmax_v: the largest |V_GS|, |V_GD|
+* Every MOS of vco_core (table below; END's vector is ven). vmax_v: the largest |V_GS|, |V_GD|
 * or |V_DS|; vfwd_v: the largest junction forward bias (nfet: body less
 * source or drain; pfet: source or drain less n-well). The log names the
 * device, case and time of each, and every device's enable peak, enable
@@ -50,6 +50,8 @@ IKICK OUTN OUTP PULSE(0 1m 1.5n 1p 1p 32.5p 1)
 .options reltol=1e-4 method=trap
 .save v(outp) v(outn) v(vctrl) v(vdd) v(vss) v(en) v(iref) v(b0) v(b1) v(b2)
 .save v(xdut.xcore.tail) v(xdut.xcore.xtail.d) v(xdut.xcore.xtail.dref) v(xdut.xcore.xtail.enb)
+.save v(xdut.xcore.vp) v(xdut.xcore.end) v(xdut.xcore.xen.enb) v(xdut.xcore.xen.enbf)
+.save v(xdut.xcore.xen.nx) v(xdut.xcore.xen.vh) v(xdut.xcore.xen.rx)
 .save v(xdut.xcore.xvar.gp0) v(xdut.xcore.xvar.gp1) v(xdut.xcore.xvar.gp2)
 .save v(xdut.xcore.xvar.gp3) v(xdut.xcore.xvar.gp4) v(xdut.xcore.xvar.gp5)
 .save v(xdut.xcore.xvar.gn0) v(xdut.xcore.xvar.gn1) v(xdut.xcore.xvar.gn2)
@@ -62,17 +64,31 @@ IKICK OUTN OUTP PULSE(0 1m 1.5n 1p 1p 32.5p 1)
 set num_threads=1
 * ---- device table: name, drain, gate, source, body, type (1 nfet, -1 pfet)
 * gm cell (a and b halves share their nets)
-set dv = ( xgm.xm1pa-b outp outn vdd vdd -1 )
-set dv = ( $dv xgm.xm2pa-b outn outp vdd vdd -1 )
+set dv = ( xgm.xm1pa-b outp outn vp vdd -1 )
+set dv = ( $dv xgm.xm2pa-b outn outp vp vdd -1 )
 set dv = ( $dv xgm.xm1na-b outp outn tail vss 1 )
 set dv = ( $dv xgm.xm2na-b outn outp tail vss 1 )
 * tail mirror and enable switch
 set dv = ( $dv xtail.xmr dref iref vss vss 1 )
 set dv = ( $dv xtail.xmo01-20 d iref vss vss 1 )
-set dv = ( $dv xtail.xmsw tail en d vss 1 )
+set dv = ( $dv xtail.xmsw tail ven d vss 1 )
 set dv = ( $dv xtail.xmd1-4 enb iref enb vss 1 )
-set dv = ( $dv xtail.xip enb en vdd vdd -1 )
-set dv = ( $dv xtail.xin enb en vss vss 1 )
+set dv = ( $dv xtail.xip enb ven vdd vdd -1 )
+set dv = ( $dv xtail.xin enb ven vss vss 1 )
+* enable block: header, ENB, ENBF, NOR to END, replica, hold
+set dv = ( $dv xen.xmh vp henb vdd vdd -1 )
+set dv = ( $dv xen.xiep henb en vdd vdd -1 )
+set dv = ( $dv xen.xien henb en vss vss 1 )
+set dv = ( $dv xen.xifp enbf en vdd vdd -1 )
+set dv = ( $dv xen.xifn enbf en vss vss 1 )
+set dv = ( $dv xen.xnpa nx enbf vdd vdd -1 )
+set dv = ( $dv xen.xnpb ven henb nx vdd -1 )
+set dv = ( $dv xen.xnna ven henb vss vss 1 )
+set dv = ( $dv xen.xnnb ven enbf vss vss 1 )
+set dv = ( $dv xen.xrep vh vh vdd vdd -1 )
+set dv = ( $dv xen.xmrs rx henb vss vss 1 )
+set dv = ( $dv xen.xhp outp en vh vdd -1 )
+set dv = ( $dv xen.xhn outn en vh vdd -1 )
 * varactor units: wells of 0-1 on VCTRL
 set dv = ( $dv xvar.xvp0 vctrl gp0 vctrl vctrl -1 )
 set dv = ( $dv xvar.xvn0 vctrl gn0 vctrl vctrl -1 )
@@ -141,6 +157,13 @@ foreach code 0 7
       let d = v(xdut.xcore.xtail.d)
       let dref = v(xdut.xcore.xtail.dref)
       let enb = v(xdut.xcore.xtail.enb)
+      let vp = v(xdut.xcore.vp)
+      let ven = v(xdut.xcore.end)
+      let henb = v(xdut.xcore.xen.enb)
+      let enbf = v(xdut.xcore.xen.enbf)
+      let nx = v(xdut.xcore.xen.nx)
+      let vh = v(xdut.xcore.xen.vh)
+      let rx = v(xdut.xcore.xen.rx)
       let gp0 = v(xdut.xcore.xvar.gp0)
       let gp1 = v(xdut.xcore.xvar.gp1)
       let gp2 = v(xdut.xcore.xvar.gp2)

@@ -38,7 +38,7 @@ Vdd  vdd 0 {vdd}
 Vib  ib 0 1.8
 Iref ib iref 100u
 Ven  en 0 pwl(0 0 2n 0 2.1n {vdd})
-XGM  outp outn tailg vdd 0 vco_gm
+XGM  outp outn tailg vdd vdd 0 vco_gm
 Vit  tailg tail 0
 XTL  tail iref en vdd 0 vco_tail
 XL   outp outn vco_inductor

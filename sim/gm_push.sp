@@ -22,7 +22,7 @@ Vdd  vdd 0 {vsup}
 Vib  ib 0 1.8
 Iref ib iref 100u
 Ven  en 0 {vsup}
-XGM  outp outn tail vdd 0 vco_gm
+XGM  outp outn tail vdd vdd 0 vco_gm
 XTL  tail iref en vdd 0 vco_tail
 XL   outp outn vco_inductor
 CP   outp 0 {cext}

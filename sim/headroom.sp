@@ -40,7 +40,7 @@ Ven  en 0 pwl(0 0 5n 0 5.1n {vdd})
 RSH  outp outn 1m
 LSH  outp outn 1
 Iac  outn outp dc 0 ac 1
-XGM  outp outn tailg vdd 0 vco_gm
+XGM  outp outn tailg vdd vdd 0 vco_gm
 Vit  tailg tail 0
 XTL  tail iref en vdd 0 vco_tail
 

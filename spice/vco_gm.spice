@@ -2,9 +2,10 @@
 *
 * Ports  OUTP OUTN  tank nodes (each pair's drains; each side's gates on the other side)
 *        TAIL       common source of the nfet pair; vco_tail sinks 2.0 mA from it to VSS
-*        VDD VSS    supply (pfet sources and n-well on VDD; nfet body on VSS, the p-substrate)
+*        VP         common source of the pfet pair; VDD through vco_enable's header
+*        VDD VSS    supply (pfet n-well on VDD; nfet body on VSS, the p-substrate)
 *
-* Structure  pfet_01v8 pair M1P/M2P, sources on VDD; nfet_01v8 pair M1N/M2N, sources on
+* Structure  pfet_01v8 pair M1P/M2P, sources on VP; nfet_01v8 pair M1N/M2N, sources on
 *            TAIL.  Drain on OUTP, gate on OUTN for the "1" devices; the mirror image for
 *            the "2" devices.  Each device is two separate instances (a, b) so that the
 *            layout can place each pair as an ABBA quad and each half takes its own
@@ -41,13 +42,13 @@
 *        C_gg 0.63-0.66 pF a device, the larger share of the cell's capacitance.  Wider buys
 *        little V_SG (-17 mV at 1000 um) for +0.15 pF a side.
 
-.subckt vco_gm OUTP OUTN TAIL VDD VSS
+.subckt vco_gm OUTP OUTN TAIL VP VDD VSS
 
 * pfet pair: 2 x 400 um per device, nf = 80 x 5 um fingers
-XM1Pa OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78
-XM1Pb OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78
-XM2Pa OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78
-XM2Pb OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78
+XM1Pa OUTP OUTN VP VDD sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78
+XM1Pb OUTP OUTN VP VDD sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78
+XM2Pa OUTN OUTP VP VDD sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78
+XM2Pb OUTN OUTP VP VDD sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.78
 
 * nfet pair: 2 x 200 um per device, nf = 40 x 5 um fingers; body on VSS (no deep n-well)
 XM1Na OUTP OUTN TAIL VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
