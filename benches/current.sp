@@ -6,9 +6,10 @@
 * 21-31 ns, printed only when the tank oscillates there (peak-to-peak of
 * v(OUTP)-v(OUTN) above 0.1 V), else 99. The 100 uA reference and VREF come
 * from their own bench sources and are not counted in it.
-* Run 2: the same with EN low (R10 of the design review): idd_off_ua is the
-* mean VDD current over 10-20 ns, clk_off_v the highest level of the clock
-* pin over that time (held low when disabled).
+* Runs 2 and 3: EN low (R10 of the design review), code 3 and code 0 (every
+* band bit off: each bit's divider draws, the worst code): idd_off_ua is the
+* larger mean VDD current over 10-20 ns, clk_off_v the highest level of the
+* clock pin over that time (held low when disabled).
 * Sources: EN from the kit's inverter (powered from VDD: its leakage is
 * counted), VREF through 100 Ohm, VCTRL through 10 kOhm.
 * Currents come from transients, never from an operating point.
@@ -59,17 +60,35 @@ if app > 0.1
   end
 end
 destroy all
-* run 2: disabled
+* runs 2 and 3: disabled, code 3 then code 0
 alter VENI dc = $&vdv
-tran 10p 20n 0 10p
-let isup = -i(vsup)
-let iavg = -1
-let cmax = 99
-meas tran iavg avg isup from=10n to=20n
-meas tran cmax max v(clk) from=10n to=20n
-let const.ioff = abs(iavg)*1e6
-let const.clkoff = cmax
-destroy all
+foreach code 3 0
+  if $code = 0
+    alter VB0 dc = 0
+    alter VB1 dc = 0
+  end
+  tran 10p 20n 0 10p
+  let isup = -i(vsup)
+  let iavg = -1
+  let cmax = 99
+  meas tran iavg avg isup from=10n to=20n
+  meas tran cmax max v(clk) from=10n to=20n
+  let ia = abs(iavg)*1e6
+  echo "current: disabled, code $code: $&ia uA, clock pin $&cmax V"
+  if const.ioff = 99999
+    let const.ioff = ia
+  end
+  if ia > const.ioff
+    let const.ioff = ia
+  end
+  if const.clkoff = 99
+    let const.clkoff = cmax
+  end
+  if cmax > const.clkoff
+    let const.clkoff = cmax
+  end
+  destroy all
+end
 echo "idd_off_ua = $&ioff"
 echo "clk_off_v = $&clkoff"
 echo "idd_ma = $&idd"

@@ -3,7 +3,7 @@
 * with an nfet_01v8 switch XSW<k> between sa<k> and sb<k>. B<k> = 1 switches
 * the pair in (more capacitance, lower frequency: code 7 is the lowest band).
 * Bias (finding R3): sa<k>/sb<k> are held through 50 kOhm from m<k>, a
-* 320k/480k divider on the bit's complement bb<k> (one inverter per bit):
+* 640k/960k divider on the bit's complement bb<k> (one inverter per bit):
 *   on:  B<k> = VDD, bb<k> = 0, m<k> = 0 V:     V_GS = VDD
 *   off: B<k> = 0,   bb<k> = VDD, m<k> = 0.6 VDD (0.97-1.19 V): junctions
 *        reverse-biased and, with the tank's ~0.3 V a side on top, no
@@ -42,27 +42,27 @@ XC2N0 sb2 OUTN sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08
 XC2N1 sb2 OUTN sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08
 XC2N2 sb2 OUTN sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08
 XC2N3 sb2 OUTN sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08
-* ---- bias, per bit: inverter (bb = not B), divider bb-m-VSS 320k/480k, 50k to each switch node ----
-* The divider only holds m<k> against junction leakage: 800 kOhm draws
-* 2.25 uA a bit that is off at 1.8 V (2.9 uA at ff_1v98_m20, res low), so
-* the whole VCO draws under 10 uA with EN low at any code. (40k/60k drew
-* 18 uA a bit: the current bench's disabled state read 17.8 uA at tt.)
+* ---- bias, per bit: inverter (bb = not B), divider bb-m-VSS 640k/960k, 50k to each switch node ----
+* The divider only holds m<k> against junction leakage: 1.6 MOhm draws
+* ~1.1 uA a bit that is off at 1.8 V (~1.5 uA at ff_1v98_m20, res low),
+* leaving room for vco_enable's replica in the 10 uA disabled row at code 0
+* (history: the design notes, "Disabled current").
 XIP0 bb0 B0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIN0 bb0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRT0 bb0 m0 VSS sky130_fd_pr__res_high_po_0p35 l=320.165
-XRD0 m0 VSS VSS sky130_fd_pr__res_high_po_0p35 l=480.735
+XRT0 bb0 m0 VSS sky130_fd_pr__res_high_po_0p35 l=640.33
+XRD0 m0 VSS VSS sky130_fd_pr__res_high_po_0p35 l=961.47
 XRA0 m0 sa0 VSS sky130_fd_pr__res_high_po_0p35 l=49.21
 XRB0 m0 sb0 VSS sky130_fd_pr__res_high_po_0p35 l=49.21
 XIP1 bb1 B1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIN1 bb1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRT1 bb1 m1 VSS sky130_fd_pr__res_high_po_0p35 l=320.165
-XRD1 m1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=480.735
+XRT1 bb1 m1 VSS sky130_fd_pr__res_high_po_0p35 l=640.33
+XRD1 m1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=961.47
 XRA1 m1 sa1 VSS sky130_fd_pr__res_high_po_0p35 l=49.21
 XRB1 m1 sb1 VSS sky130_fd_pr__res_high_po_0p35 l=49.21
 XIP2 bb2 B2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XIN2 bb2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRT2 bb2 m2 VSS sky130_fd_pr__res_high_po_0p35 l=320.165
-XRD2 m2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=480.735
+XRT2 bb2 m2 VSS sky130_fd_pr__res_high_po_0p35 l=640.33
+XRD2 m2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=961.47
 XRA2 m2 sa2 VSS sky130_fd_pr__res_high_po_0p35 l=49.21
 XRB2 m2 sb2 VSS sky130_fd_pr__res_high_po_0p35 l=49.21
 * ---- fixed MIM pair (R6): completes the tank ----
