@@ -22,27 +22,6 @@
 * 1920 um, 240 x 8 um: ~7 mV at 2 mA at ss_1v62_m20 (tail headroom)
 XMH VP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1920 l=0.25 nf=240 ad=278.4 as=280.72 pd=1989.6 ps=2006.18
 
-* ---- VP decoupling: the pair's 2f current off the header
-* 16 x 25 um MIM, ~20 pF VP to VDD: halves VP's 2f impedance
-* (R_on 2-3.5 Ohm); KVCO ratio 2.627 at ss_1v62_m20 (2.650 without)
-* bottom plates (c1) on VDD
-XCV00 VP VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCV01 VP VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCV02 VP VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCV03 VP VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCV04 VP VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCV05 VP VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCV06 VP VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCV07 VP VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCV08 VP VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCV09 VP VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCV10 VP VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCV11 VP VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCV12 VP VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCV13 VP VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCV14 VP VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCV15 VP VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-
 * ---- ENB: drives XMH's ~4 pF gate, fast down, slow up
 * 4 um: ENB rises in ~5 ns, header opens after the ring decays
 XIEP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

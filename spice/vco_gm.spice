@@ -23,6 +23,7 @@
 *              ss_1v62_100 (tail V_DS 0.25 V), 1.47 V at tt (0.33 V), 1.47 V at ff_1v98_m20
 *              (0.51 V).  At ss_1v62_m20 the tail is starved at the balanced point (0.04 V,
 *              0.97 mA) as R2 expects; oscillating, the cell draws 2.0 mA there (sim/gm_osc.sp).
+*              vco_enable's header takes 5-7 mV more at 2 mA (not in sim/headroom.sp).
 *   Capacitance  tank capacitance (R6): 2.20 pF per side (single-ended differential-mode
 *              equivalent, small signal at 2.25 GHz, 2.17-2.20 pF over the four corners);
 *              1.78-1.92 pF large-signal at 0.54-0.80 V peak differential (from the frequency in

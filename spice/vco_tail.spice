@@ -2,7 +2,8 @@
 *
 * Ports  TAIL  sinks 2.0 mA from vco_gm's TAIL to VSS when EN is high
 *        IREF  100 uA pushed in by the bench (from a bench node, never VDD); the mirror gate
-*        EN    rail-level static enable (0 or VDD); switches the output leg only
+*        EN    rail-level enable (vco_enable's END: on after the header, off before it);
+*              switches the output leg only
 *        VDD   unused here (kept in the port list); VSS ground and substrate
 *
 * Structure  reference unit XMR, diode-connected through RDS; 20 output units XMO01-XMO20,
@@ -45,8 +46,7 @@
 * the history is in the design notes).
 *   XMD  4 x 80/1 um, equal to XMO: count from one scratch run of the whole VCO with the
 *        tank held near its running level while disabled (the mirror gate's kick at
-*        ff_1v98_m20 from +75 to +14 mV).  With the tank at VDD while disabled (as now)
-*        the tail's drain rises further at enable, and the kick is +48 to +54 mV (`stress`).
+*        ff_1v98_m20 from +75 to +14 mV).
 *   XIP/XIN  20/10 um inverter: ENB falls through ~3 pF of XMD in ~0.3 ns, well inside
 *        the gate net's ~5.5 ns; 30 fF more on EN.
 
