@@ -7,7 +7,7 @@
 *         END        the tail switch's gate (vco_tail's EN)
 *         VDD VSS
 * EN low  XMH off, VP floats; the replica sets VH = VDD - V_SG(pfet) at
-*         ~1 uA and XHP/XHN hold the tank there, at or below its running
+*         1-2 uA and XHP/XHN hold the tank there, at or below its running
 *         common mode at every corner: enable steps the tank up, not down.
 * Order   enable: ENB falls (header on, replica and hold off), then END
 *         rises (NOR of ENB and ENBF). Disable: ENBF rises, END falls,
@@ -45,7 +45,7 @@ XNNB END ENBF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd
 * ---- replica: VH tracks the pair's V_SG over corners
 * 2/0.15 um diode: V_SG near the pair's running V_SG (DC run of six sizes)
 XREP VH VH VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 700 um, ~0.65 MOhm: ~1-1.5 uA, VH below the running level at ff_1v98_100
+* 700 um, ~0.65 MOhm at tt: 1.1-2.2 uA, VH under the running level
 XRREP VH RX VSS sky130_fd_pr__res_high_po_0p35 l=700
 * 1/0.15 um: opens the branch with EN high
 XMRS RX ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

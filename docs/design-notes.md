@@ -167,8 +167,8 @@ against 2.74 / 3.92 / 10.4 / 2.13 ns (`signoff sim signoff/vco.toml startup
 --corner C`; the row is 50 ns); `current` is met at the four corners (idle
 2.57-3.71 mA, disabled 1.88-2.94 uA).
 
-**Device stress through enable (open; T1, T5, P1, P2).** The `stress`
-bench fails at all four corners as the design stands (runs/stress/before.txt:
+**Device stress through enable (T1, T5, P1, P2).** The `stress`
+bench failed at all four corners before the enable block (runs/stress/before.txt:
 `signoff sim signoff/vco.toml stress --corner C`, commit 0a0b50c):
 
 | corner | vmax_v | set by | vfwd_v | unit 0, enable / held | band switch at code 7, enable / held |
@@ -190,7 +190,7 @@ and no junction is forward by more than 12 mV. With the tail's overshoot fixed
 2.265 / 2.092 / 2.137 / 2.441 V and 0.465 / 0.422 / 0.490 / 0.461 V (tt /
 ss_1v62_100 / ss_1v62_m20 / ff_1v98_m20): the step alone still breaks both
 rows.
-Fix: proposed, not built (see "The enable step: window" below).
+Fix: the enable block ("The enable block" below).
 
 **The enable step: window (T1, P1).** From the `stress` logs of
 runs/stress/before.txt (the bias nodes' excursions), per unit and switch:
@@ -229,8 +229,96 @@ before the tail; there unit 0 reads 2.038 V against 1.818 V held, the tail
 overshoot's share. With the tail's charge-cancelling units added as well:
 1.881 / 0.081 V (tt), 1.881 / 0.115 V (ss_1v62_100), 1.865 / 0.055 V
 (ss_1v62_m20), 2.052 / 0.072 V (ff_1v98_m20, the code-7 switch: VDD plus a
-72 mV dip of its nodes). The change is a new block and bias path, so it
-waits for the design review before it is built.
+72 mV dip of its nodes). The change is a new block and bias path; it was
+reviewed before it was built, and built with the review's faults fixed
+("The enable block").
+
+**The enable block (T1, P1, P2; issue 6, part 2).** What failed: the
+enable step (above). Cause: with EN low the pfet pair's sources sat on VDD
+and nothing sank current, so the tank floated to 1.52-1.96 V and dropped
+0.49-0.63 V at enable. Fix: `vco_enable` (spice/vco_enable.spice), a block
+of vco_core: a header XMH (pfet_01v8 1920/0.25 um) puts the pair's sources
+on a net VP, off with EN low; a 2/0.15 um pfet replica at 1-2 uA sets VH =
+VDD - V_SG and two 1/0.15 um hold switches hold the tank at VH while
+disabled; ENB (50 um nfet, 4 um pfet) turns the header on first, and END =
+NOR(ENB, ENBF) turns the tail on one gate later and off at EN's fall, before
+ENB's slow rise opens the header. The band bank's dividers went to twice
+their resistance (640k/960k) to pay for the replica in the disabled current.
+Held level against the running common mode (`stress` logs, below): tt
+1.112 V against 1.21-1.25 V, ss_1v62_100 1.038 against 1.08-1.12,
+ss_1v62_m20 0.786 against 0.87-1.00, ff_1v98_m20 1.250 against 1.38-1.41:
+enable steps the tank up at every locked corner.
+`stress` (runs/stress/after.txt; `signoff sim signoff/vco.toml stress
+--corner C --samples 0`), vmax_v / vfwd_v: tt 1.868 / 0.068 V, ss_1v62_100
+1.830 / 0.078 V, ss_1v62_m20 1.865 / 0.054 V, ff_1v98_m20 2.045 / 0.065 V
+(the code-7 switch, VDD plus a 65 mV dip of its nodes ~0.5 ns after EN;
+35 mV of margin). At two crossings (a scratch copy of sim/header.sh,
+`sim/run_deck.sh x_ff_1v98_100_low benches/stress.sp`): ff_1v98_100 with
+passives low 2.069 / 0.089 V (VH 1.497 V against 1.539 V running),
+ff_1v62_100 high 1.852 / 0.095 V (VH 1.177 V against 1.174-1.184 V).
+The review before it was built found seven faults (E1-E7); each, its fix,
+and the run that shows it (the review's own runs used scratch copies of
+the netlists; the runs here are of the committed ones):
+- E1, the header's off leakage lifted VH at hot, fast corners (0.95 uA at
+  L 0.15 um; VH 1.870 V against 1.547 V running at ff_1v98_100): header at
+  L 0.25 um, W 1920 um for the same drop.
+- E2, the code-7 switches at ff_1v98_100 over 2.08 V with the hold
+  restored: the replica at about three times its current (XRREP 700 um) so
+  VH sits below the running level at every corner, the ENB stage's pull-down
+  at 50 um. ff_1v98_100 low now reads 2.069 V (above); the review's copy
+  with the same sizes read 2.063 V.
+- E3, the END driver (4/2 um) let END ride 0.1 V above VDD through XMSW's
+  C_gd: END's pull-up is two series 32 um pfets (16 um alone). END's
+  highest: 2.028 V at ff_1v98_m20 (`stress`), its pfet's drain junction
+  forward 0.046 V.
+- E4, the disable order: END is the NOR of ENB and a fast copy ENBF, so the
+  tail turns off first. That alone was not enough: at disable the tank rings
+  down for ~4 ns, and a header opening within ~0.3 ns (ENB pull-up 100 um)
+  let the ring and the header's gate kick pump VP above VDD, the pair's
+  source junction forward 0.226 V (EN toggled at ff_1v98_m20, scratch deck
+  `stress` with EN high 1-41 ns and 51-91 ns). With ENB's pull-up at 4 um the
+  header opens over ~5 ns: 0.092 V. A slower header turn-off costs
+  nothing: the tail is already off. The residue is the header's gate
+  kick into the floating VP (VP 0.07 V over VDD ~6 ns after EN's fall;
+  scratch deck of the disable edge). Run with the committed netlist:
+  `sim/run_deck.sh ff_1v98_m20 build/scratch/toggle.sp` (scratch deck).
+- E5, the disabled current at code 0 over 10 uA at ff_1v98_27 (passives
+  low): the dividers at twice their resistance, and `current` reads code 0
+  as well as code 3 (the larger is idd_off_ua). {E5}
+- E6, the disabled current at ff_1v98_100 (passives low) over 10 uA before
+  the change: traced by block (a scratch deck with each block on its own
+  supply ammeter, EN low, a 20 ns transient at x_ff_1v98_100_low): 13.86 uA
+  at code 0 = the two clock buffers 7.43 uA, the band bank 4.04 uA (0.49 at
+  code 7), vco_enable 2.39 uA, the rest under 0.01 uA. In each buffer the
+  lvt pfet of INV2 (XM2P, off with VDD across it) leaks 2.94 uA, the
+  feedback gate 0.65 uA, INV4 0.13 uA (operating point of one buffer, EN
+  low). Open: the buffers' lvt devices (a decision of "Buffer gain at
+  ss_1v62_m20") set it; ff_1v98_100 is a crossing, on the list for a fifth
+  locked corner.
+- E7, `stress` did not list every new device: every MOS of vco_enable is in
+  its table (ENB's and END's nets saved; END's vector is `ven`).
+
+**KVCO ratio with the header (open).** What failed: the ratio got worse
+with the enable block: ss_1v62_m20 2.650 against 2.621 before, ff_1v98_m20
+1.282 against 1.276, tt 1.259 against 1.256; ss_1v62_100 1.300 against 1.301
+(`signoff sim signoff/vco.toml kvco --corner C --samples 0`; tt and
+ss_1v62_100 from a run of the same netlist with ENB's pull-up at 100 um,
+which is off while enabled). At ss_1v62_m20 the first step is -50.9 MHz/V
+against -51.4 with the header shorted, the largest -134.8 against -134.6. Cause: the header's
+impedance on VP at twice the oscillation frequency, not its DC drop. Scratch
+copies of the netlist, `kvco` through sim/run_deck.sh at ss_1v62_m20 /
+ff_1v98_m20: header shorted 2.621 / 1.274; header with VP held at AC ground
+by an ideal 1 nF (DC drop kept) 2.621 / 1.275; header at twice the width
+2.637 (ss_1v62_m20 only); the tail switch at 180 um (7 mV of headroom back
+at the tail) 2.651; band-bank dividers as before 2.650. A 20 pF decoupling
+capacitor VP to VDD (16 MIMs of 25 um, ~10^4 um2) gave 2.627 / 1.275, but
+the code-7 switches' dip at enable deepened (not traced in waveforms; VP
+then has ~20 pF to charge through the header as the tail turns on): `stress` 2.074 V at ff_1v98_m20
+(6 mV of margin) and 1.891 V at tt; it was removed. The bench's VDD is an
+ideal source, so it has no impedance at 2f; a supply with its pad and
+package would put one in series with the pair's sources too (not run). Not
+fixed: the lead's decision (a decoupling capacitor with the tail's turn-on
+delayed until VP is up, a wider header, or the row as it stands).
 
 **R_b too small.** 20 kOhm bias resistors cost 3.1% of the tank's loss at
 VCTRL 0.3 V, tt (sim/cv.sh run cv_array tt), over the 3% budget: a unit that
@@ -329,6 +417,9 @@ read 17.8 uA at tt (`signoff sim signoff/vco.toml current --corner tt`),
 over the project's 10 uA row: each bit that is off drew 18 uA through its
 40k/60k bias divider, whatever EN. Fix: a 320k/480k divider (the same 0.6
 VDD off level; it only holds the switch nodes against leakage): 2.3 uA at tt.
+With the enable block's replica (1-2 uA while disabled) the dividers went to
+640k/960k, and `current` reads code 0 (every bit off, every divider drawing)
+as well as code 3 ("The enable block", E5).
 
 **Buffer gain at ss_1v62_m20: low-threshold devices (a decision).** With
 nfet_01v8 2 um / pfet_01v8 4 um, a self-biased inverter at its trip point
