@@ -284,9 +284,16 @@ the netlists; the runs here are of the committed ones):
   `sim/run_deck.sh ff_1v98_m20 build/scratch/toggle.sp` (scratch deck).
 - E5, the disabled current at code 0 over 10 uA at ff_1v98_27 (passives
   low): the dividers at twice their resistance, and `current` reads code 0
-  as well as code 3 (the larger is idd_off_ua). {E5}
+  as well as code 3 (the larger is idd_off_ua). `signoff sim
+  signoff/vco.toml current --corner C --samples 0`: 5.03 / 4.14 / 3.86 /
+  6.43 uA (tt / ss_1v62_100 / ss_1v62_m20 / ff_1v98_m20, code 0 the worst
+  everywhere); at crossings (`sim/run_deck.sh X benches/current.sp` in the
+  scratch copy) 7.13 uA at ff_1v98_27 low (10.09 in the review's run of the
+  proposal) and 7.12 uA at tt_1v98_100. The bank's bias time constant
+  doubles (~1.2 us): `stress` starts its held case from the operating point,
+  so it does not see it; not run over a 1 us transient.
 - E6, the disabled current at ff_1v98_100 (passives low) over 10 uA before
-  the change: traced by block (a scratch deck with each block on its own
+  the change (17.19 uA, the review), 13.86 uA with it: traced by block (a scratch deck with each block on its own
   supply ammeter, EN low, a 20 ns transient at x_ff_1v98_100_low): 13.86 uA
   at code 0 = the two clock buffers 7.43 uA, the band bank 4.04 uA (0.49 at
   code 7), vco_enable 2.39 uA, the rest under 0.01 uA. In each buffer the
@@ -300,10 +307,9 @@ the netlists; the runs here are of the committed ones):
 
 **KVCO ratio with the header (open).** What failed: the ratio got worse
 with the enable block: ss_1v62_m20 2.650 against 2.621 before, ff_1v98_m20
-1.282 against 1.276, tt 1.259 against 1.256; ss_1v62_100 1.300 against 1.301
-(`signoff sim signoff/vco.toml kvco --corner C --samples 0`; tt and
-ss_1v62_100 from a run of the same netlist with ENB's pull-up at 100 um,
-which is off while enabled). At ss_1v62_m20 the first step is -50.9 MHz/V
+1.282 against 1.276, tt 1.258 against 1.256; ss_1v62_100 1.300 against 1.301
+(`signoff sim signoff/vco.toml kvco --corner C --samples 0`;
+runs/stress/after.txt). At ss_1v62_m20 the first step is -50.9 MHz/V
 against -51.4 with the header shorted, the largest -134.8 against -134.6. Cause: the header's
 impedance on VP at twice the oscillation frequency, not its DC drop. Scratch
 copies of the netlist, `kvco` through sim/run_deck.sh at ss_1v62_m20 /
