@@ -47,3 +47,24 @@ verdict, then the run's CPU time.
 KVCO steps at the two crossings nearest the row (MHz/V, 0.3 to 1.5 V):
 - ff_1v62_100: kvco_step0=-94.2834 kvco_step1=-76.5884 kvco_step2=-63.0484 kvco_step3=-63.8542 kvco_step4=-77.5581 kvco_step5=-95.0794 kvco_step6=-107.614 kvco_step7=-109.821 kvco_step8=-97.8894 kvco_step9=-75.7204 kvco_step10=-54.6909 kvco_step11=-38.8379 code=3 
 - tt_1v62_100: kvco_step0=-106.364 kvco_step1=-98.179 kvco_step2=-83.2492 kvco_step3=-71.1223 kvco_step4=-71.5801 kvco_step5=-82.9005 kvco_step6=-98.1937 kvco_step7=-109.129 kvco_step8=-110.727 kvco_step9=-99.2355 kvco_step10=-77.9049 kvco_step11=-56.2447 code=2 
+
+Run again after the enable block (merge commit of wt-enable), the same command, for stress and current:
+- stress_ff_1v62_100: device_stress 1.86207 met; junction_forward 0.0773942 met; 80.97 user 0.67 sys 81.61 wall
+- stress_ff_1v98_m20_rchigh: device_stress 2.0564 met; junction_forward 0.0763984 met; 107.61 user 0.65 sys 108.07 wall
+- stress_ss_1v62_m20_rclow: device_stress 1.88711 met; junction_forward 0.054946 met; 104.17 user 0.63 sys 104.65 wall
+- stress_ss_1v98_m20: device_stress 2.04107 met; junction_forward 0.0610748 met; 106.92 user 0.78 sys 107.80 wall
+- stress_tt_1v62_100: device_stress 1.86583 met; junction_forward 0.079898 met; 83.09 user 0.56 sys 83.39 wall
+- current_ff_1v62_100: supply_current 3.07389 met; disabled_current 11.434 missed; disabled_clock_low 0.00010222 met; 19.12 user 0.31 sys 19.31 wall
+- current_ff_1v98_m20_rchigh: supply_current 3.66729 met; disabled_current 4.84877 met; disabled_clock_low 3.81737e-07 met; 21.85 user 0.18 sys 21.86 wall
+- current_ss_1v62_m20_rclow: supply_current 2.50759 met; disabled_current 5.13413 met; disabled_clock_low 3.25294e-09 met; 19.14 user 0.19 sys 19.04 wall
+- current_ss_1v98_m20: supply_current 3.02286 met; disabled_current 4.94129 met; disabled_clock_low 6.88908e-09 met; 18.72 user 0.23 sys 18.88 wall
+- current_tt_1v62_100: supply_current 2.85022 met; disabled_current 5.75103 met; disabled_clock_low 2.08105e-05 met; 19.21 user 0.13 sys 19.01 wall
+
+Open at the crossings (not mended in this issue; each in signoff/pending and
+proposed for a fifth locked corner): the KVCO ratio at ff_1v62_100 (2.83)
+and tt_1v62_100 near its limit (1.97); the disabled current at ff_1v62_100
+(11.43 uA, the project's 10 uA row) and, from the enable block's runs, at
+ff_1v98_100 with passives low (13.86 uA). The `tuning_settled` miss at
+ss_1v62_m20_rclow (0.28 MHz) was mended in benches/reading.inc and read
+0.0015 MHz after it (design notes, "Settled readings"). `duty` with its 30
+samples at the corner where duty is worst: see the end of this file.
