@@ -39,7 +39,7 @@ own configuration (`signoff/vco.toml`).
 
 | ID | Finding | Covered by | Result |
 |---|---|---|---|
-| T1 | Varactor gate oxide: unit 0 at 2.29 V after enable (1.97 V steady) | bench `stress` (codes 0 and 7, VCTRL 1.5 and 0.3 V, enabled through the kit inverter and held), row `device_stress` <= 2.08 V | @T1@ |
+| T1 | Varactor gate oxide: unit 0 at 2.29 V after enable (1.97 V steady) | bench `stress` (codes 0 and 7, VCTRL 1.5 and 0.3 V, enabled through the kit inverter and held), row `device_stress` <= 2.08 V | Before any change 2.303 / 2.284 / 2.274 / 2.477 V (tt / ss_1v62_100 / ss_1v62_m20 / ff_1v98_m20; runs/stress/before.txt); held from the enabled operating point every corner stayed under 1.98 V: the enable step was the cause. Fixed by the enable block (`spice/vco_enable.spice`: a header on the gm pair's sources, the tank held near its running level by a pfet replica while disabled, the tail switched last; reviewed before it was built, faults E1-E7 below) and the tail fix (T5): 1.868 / 1.830 / 1.865 / 2.045 V (`signoff sim signoff/vco.toml stress --corner C --samples 0`, runs/stress/after.txt). In steady state unit 0 has 0.20-0.25 V of room under 2.08 V (`make size CORNER=all`, design notes "KVCO ratio, attempt 4"). Crossings 1.86-2.06 V (runs/crossings/). Whole CI run: see the README |
 | T2 | KVCO ratio 4.61 at ss_1v62_m20; sizer predicted 2.57 | `kvco` at every corner; `tclsh sizer/predict.tcl -bench runs/kvco/attempt4.txt` (runs/size/predict_attempt4.txt) | Settled readings alone gave 2.588 there on the same array (runs/kvco/settled_before.txt). Attempt 4 (unit 0's tap on VSS, 1 um fingers for units 0-1, `make size CORNER=all` with each corner's swing and C_fix): bench 1.643 tt, 1.490 ss_1v62_100, 1.671 ss_1v62_m20, 1.770 ff_1v98_m20; predicted within -9.5 to +4.5% (design notes, "KVCO ratio, attempt 4"). Row met at four corners; the stretch 1.5 only at ss_1v62_100. Whole CI run: see the README |
 | T3 | Frequency read before the varactor biases settle | rows `tuning_settled`, `kvco_settled`, `pushing_settled` <= 0.1 MHz (benches/reading.inc) | Met at four corners (`signoff sim`, design notes "Settled readings"); whole CI run: see the README |
 | T4 | Clock pin rings to 2.27-2.28 V at ff_1v98_m20 | `duty` prints `clk_overshoot_v` and `clk_undershoot_v`; rows `clk_overshoot`, `clk_undershoot` <= 0.1 V | INV3/INV4 in pfet_01v8/nfet_01v8 at L 0.15 um, an 8 fF clock wire in vco_top: overshoot 0.068 / 0.022 / 0.005 / 0.071 V, undershoot 0.038 / 0.017 / 0.041 / 0.044 V (tt / ss_1v62_100 / ss_1v62_m20 / ff_1v98_m20, `signoff sim ... duty --samples 0`); 30 mismatch samples at ff_1v98_m20: at most 0.076 / 0.046 V |
@@ -54,8 +54,8 @@ own configuration (`signoff/vco.toml`).
 
 | ID | Finding | Covered by | Result |
 |---|---|---|---|
-| P1 | The enable step, not only the bottom units, breaks the oxide rule | `stress`, per-unit figures in its log | @P1@ |
-| P2 | `stress` at code 0 misses the band-bank switches | `stress` at codes 0 and 7; row `junction_forward` <= 0.3 V | @P2@ |
+| P1 | The enable step, not only the bottom units, breaks the oxide rule | `stress`, per-unit figures in its log | The window per unit and per switch, the enable step in it: design notes ("The enable step: window"); the enable block removes the step (T1). The `stress` log gives every unit's and switch's peak, enabled and held, and the device and time of each figure (runs/stress/after.txt) |
+| P2 | `stress` at code 0 misses the band-bank switches | `stress` at codes 0 and 7; row `junction_forward` <= 0.3 V | Codes 0 and 7 at both controls in every run. The code-7 switches' nodes were clamped at -0.42 to -0.50 V at enable: 0.503 / 0.453 / 0.498 / 0.497 V forward (runs/stress/before.txt); with the enable block 0.068 / 0.078 / 0.054 / 0.065 V (runs/stress/after.txt); crossings at most 0.080 V. The code-7 switch is the least margin of `device_stress` (2.045 V at ff_1v98_m20, 2.056-2.069 V at the hot fast and cold high-supply crossings) |
 | P3 | The extracted core too slow for CI | CI's CPU time (README) | The frequency benches now cost ~8 CPU minutes a corner (design notes, "Settled readings"); the project's own extraction comes with the drawn core |
 | P4 | Planted faults stop reaching the simulation once the core is drawn | `signoff run`'s faults check | Open: with the drawn core; today's fault patches spice/vco_gm.spice, still simulated |
 | P5 | A drift bound is not an error bound | `settle_err_mhz`: the deciding reading again from the same start after twice the settling time; rows `*_settled` | Met at four corners (T3) |
@@ -68,4 +68,20 @@ the specification, the plan, T1-T10, P1-P5 and the proposal, and short runs
 of its own at the locked corners and at crossings of the specification's
 ranges (scratch copies; not committed). Each fault and what was done:
 
-@E@
+| ID | Failing case (the reviewer's runs) | Fix | Result (run) |
+|---|---|---|---|
+| E1 | The header's off leakage (1200/0.15 um, 0.79-0.95 uA at ff 100 C) lifts the hold level: the tank steps 0.32-0.38 V down at enable; `stress` 2.245 V at ff_1v98_100, 0.324 V forward at ff_1v62_100 with passives high | Header 1920/0.25 um (0.5 nA off) | Hold 1.497 V against 1.539 V running at ff_1v98_100 (passives low): `stress` 2.069 / 0.089 V; ff_1v62_100 high 1.852 / 0.095 V (scratch crossing runs of the builder, runs/stress/after.txt) |
+| E2 | With the hold restored, the code-7 switches read 2.096-2.100 V at ff_1v98_100 | Hold below the running level everywhere: replica current about 3x (700 um resistor); stronger ENB pull-down and END stage | Locked corners 1.868 / 1.830 / 1.865 / 2.045 V; ff_1v98_100 low 2.069 V (runs/stress/after.txt) |
+| E3 | The 4/2 um END inverter let END ride above VDD: 2.081 V V_DS, 0.101 V forward at ff_1v98_m20 | END = NOR(ENB, ENBF), 2 x 32 um pfets, 8 um nfets | END's devices at most 2.028 V, 0.046 V forward at ff_1v98_m20 (`stress`) |
+| E4 | The disable order could not be as stated (the header opened first: 0.062-0.183 V forward at the pair's sources) | END = NOR(ENB, ENBF), ENBF a small fast inverter on EN (tail off first); ENB's pull-up 4 um so the header opens after the tank's ring | 0.092 V forward in an EN-toggling run at ff_1v98_m20 (0.226 V with the NOR alone and a fast pull-up); a scratch deck of the builder, not committed |
+| E5 | Disabled current 10.09 uA at code 0, ff_1v98_27 with passives low | The band bank's dividers at twice their resistance; `current` reads codes 0 and 3 and prints the larger | 3.86-6.43 uA at the locked corners (`signoff sim ... current`); 7.13 uA at ff_1v98_27 low, 7.12 uA at tt_1v98_100 (scratch crossing runs) |
+| E6 | Found outside the change: disabled current 17.19 uA at ff_1v98_100 (passives low) before it | Traced: 13.86 uA with the change, of which the two clock buffers' lvt devices 7.43 uA, the band bank 4.04, the enable block 2.39 | Open: `signoff/pending` (disabled_current_crossing, with 11.43 uA at ff_1v62_100 from runs/crossings/); proposed as a fifth locked corner |
+| E7 | The `stress` table of the proposal missed new devices | Every MOS of vco_enable in the table | Every device printed in the logs (runs/stress/after.txt) |
+
+Also from the builder's runs: the header's impedance at twice the
+oscillation frequency moved the KVCO ratio by at most +0.03 (on the array
+before attempt 4: 2.650 against 2.621 at ss_1v62_m20); on the array of
+attempt 4 `kvco` read 1.683 at ss_1v62_m20 with the block, against 1.671
+without (`signoff sim signoff/vco.toml kvco --corner ss_1v62_m20`). Not run
+by anyone: power-up with EN high during the ramp, IREF or VREF arriving
+late, mismatch of the replica against the pair, the header's noise.
