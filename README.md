@@ -12,14 +12,15 @@ the local and global errors by zeta1 and zeta2, varied exponentially between
 their bounds.
 
 ```
- IREF 100uA -->[vco_tail 1:20]--TAIL--+
- EN ----------^                       |
+ VDD --[vco_enable: header, hold, order]--VP--+   (EN low: tank held near its running level)
+ IREF 100uA -->[vco_tail 1:20]--TAIL--+       |
+ EN --(END)---^                       |       |
                               +--[vco_gm: PMOS pair / NMOS pair]--+
                         OUTP  o====[ 2 nH, Q 10 (outside core) ]==o  OUTN
  VCTRL -[10k source]->--------+--[vco_varactor_array, 6 units/side]+<- VREF 1.2 V
  B2 B1 B0 (static) ---------->+--[vco_band_bank 4C 2C C + fixed C]-+
                         [vco_buffer]->CLK->dfxtp_1 CLK   [replica]->equal load
- core = gm + tail + varactor array + band bank; buffers, inductor, flop stay schematic
+ core = gm + tail + varactor array + band bank + enable; buffers, inductor, flop stay schematic
 ```
 
 KVCO is negative: frequency falls as VCTRL rises, and code 7 is the lowest
@@ -116,8 +117,8 @@ is an equal copy of the shared lock, and `signoff run` compares the two.
 ## Where things are
 
 - `spice/`: one block a file (`vco_gm`, `vco_tail`, `vco_varactor_array`,
-  `vco_band_bank`, `vco_buffer`, `vco_inductor`, `vco_wireload`), and the
-  hierarchy `vco_core`, `vco_top`.
+  `vco_band_bank`, `vco_enable`, `vco_buffer`, `vco_inductor`,
+  `vco_wireload`), and the hierarchy `vco_core`, `vco_top`.
 - `benches/`: the sign-off benches (plain ngspice decks); the frequency
   benches share `benches/tank_dut.inc` (the core with its inductor, wire
   loads and the buffers' input capacitance) and `benches/reading.inc` (one
@@ -129,6 +130,7 @@ is an equal copy of the shared lock, and `signoff run` compares the two.
 - `signoff/`: the configuration, the locked limits, the pending list.
 - `docs/design-notes.md`: each design failure, its cause and its fix, and
   the decisions of the design review's runs; `docs/review.md`: the review
-  table (findings R1-R11 of the first review, cases 1-4 of the second).
+  table (findings R1-R11 of the first review, cases 1-4 of the second,
+  T1-T10 and P1-P5 of the later ones, E1-E7 of the enable change's).
 - `runs/`: recorded results, each named with its generator (`runs/README.md`);
   `runs/crossings/`: the benches at five corners outside the locked four.
