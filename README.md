@@ -30,7 +30,7 @@ band. Supply 1.62-1.98 V, -20 to 100 C.
 
 Every binding row of the specification, transistor level (blocks from their
 hand-written SPICE with estimated wire loads; the core is not drawn yet),
-from the whole CI run of commit 9101db3 (`.ci/run` on a clean clone with an
+from the whole CI run of commit bafe7d5 (`.ci/run` on a clean clone with an
 empty HOME, 2026-12-25: `make test`, whose `signoff run signoff/vco.toml`
 ran every bench at the four locked corners). The locked corners: tt (1.8 V,
 27 C), ss_1v62_100, ss_1v62_m20, ff_1v98_m20 (slow with res and cap high,
@@ -38,40 +38,61 @@ fast with low).
 
 | Row | Limit | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 | Bench |
 |---|---|---|---|---|---|---|
-| 1 Lowest frequency, eight codes | <= 2.1 GHz | 1.974 | 1.891 | 1.914 | 2.055 | `tuning` |
-| 1 Highest frequency | >= 2.4 GHz | 2.534 | 2.455 | 2.525 | 2.596 | `tuning` |
-| 1 Least overlap of adjacent codes | >= 20% | 53.8 | 48.8 | 43.6 | 59.0 | `tuning` |
-| 2 KVCO ratio, code nearest 2.25 GHz | <= 2.0 (stretch 1.5) | 1.43 | 1.38 | **4.61, unmet** | 1.35 | `kvco` |
-| 3 Start-up to 90% | <= 50 ns at ss_1v62_100 | 2.74 | 3.92 | 10.4 | 2.13 | `startup` |
-| 4 Duty at the flop's clock pin | 45-55% | 49.8 | 49.8 | 50.9 | 49.5 | `duty` |
-| 4 Duty, 30 mismatch samples at tt | 45-55% | 49.10-50.31 | | | | `duty` |
-| 5 Pushing, worst code | <= 60 MHz/V | 35.3 | 41.0 | 53.9 | 29.3 | `pushing` |
-| 6 Supply current | <= 6 mA at tt | 3.07 | 2.74 | 2.55 | 3.71 | `current` |
+| 1 Lowest frequency, eight codes | <= 2.1 GHz | 1.977 | 1.895 | 1.914 | 2.060 | `tuning` |
+| 1 Highest frequency | >= 2.4 GHz | 2.514 | 2.433 | 2.507 | 2.578 | `tuning` |
+| 1 Least overlap of adjacent codes | >= 20% | 46.1 | 38.7 | 39.8 | 52.0 | `tuning` |
+| 2 KVCO ratio, code nearest 2.25 GHz | <= 2.0 (stretch 1.5) | 1.655 | 1.500 | 1.683 | 1.786 | `kvco` |
+| 3 Start-up to 90% | <= 50 ns at ss_1v62_100 | 6.48 | 8.43 | 17.5 | 4.74 | `startup` |
+| 4 Duty at the flop's clock pin | 45-55% | 50.49 | 49.36 | 48.53 | 49.78 | `duty` |
+| 4 Duty, 30 mismatch samples at tt | 45-55% | 49.01-52.64 | | | | `duty` |
+| 5 Pushing, worst code | <= 60 MHz/V | 33.6 | 39.4 | 42.2 | 27.3 | `pushing` |
+| 6 Supply current | <= 6 mA at tt | 3.03 | 2.70 | 2.51 | 3.68 | `current` |
 | 7 Model against transistors | <= 1% | not built yet | | | | `model` |
-| Buffer bias start-up | <= 50 ns | 1.45 | 1.63 | 1.60 | 1.65 | `bufstart` |
-| Buffer bias overshoot | <= 10% | 2.88 | 0.01 | 0.04 | 6.39 | `bufstart` |
+| Buffer bias start-up | <= 50 ns | 7.70 | 8.40 | 15.1 | 6.25 | `bufstart` |
+| Buffer bias overshoot | <= 10% | 2.18 | 1.57 | 5.76 | 1.78 | `bufstart` |
 | Phase noise at 1 MHz (stretch) | <= -115 dBc/Hz | not built yet | | | | `pnoise` |
 
-Start-up runs at code 7 and VCTRL 1.5 V, the hardest start, and the
-project's row `startup_every_corner` holds it at all four corners (the
-locked limit names ss_1v62_100; the other three figures are the same
-bench's, from that run's logs); duty runs at code 0 and VCTRL 0.3 V, the
-highest frequency, and reads 0 unless the clock goes below 0.1 VDD and above
-0.9 VDD in every cycle (it swung -0.10 to 2.11 V at tt). Supply current is a
-limit at tt only; the other corners' figures are the same bench's. The
-project's own rows (band order, step accuracy of `kvco` and `pushing` at
-most 0.0036 MHz, current with EN low at most 2.94 uA, the clock pin with EN
-low at most 37 uV) were met at every corner in the same run, and the planted
-fault (the cross-coupling wired straight) was caught by the start-up row.
-The KVCO ratio at ss_1v62_m20 is the one binding row not met: see
-`signoff/pending` and the design notes ("KVCO ratio"; the best figure
-measured there is 3.63, with an earlier sizing of the array).
+The project's own rows, same run:
 
-The same CI run: the sizer's tests 16 passed, 0 failed; `signoff run` ended
-`SIGNOFF OPEN vco (not signed off)`, 16 of 18 specification items passed,
-the two open ones listed in `signoff/pending` (the KVCO ratio above, and the
-model's row, not built yet); wall time 1399 s (23.3 min) on this 8-core
-machine.
+| Row | Limit | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 | Finding |
+|---|---|---|---|---|---|---|
+| `device_stress`: largest V_GS, V_GD, V_DS of a core MOS, enable included | <= 2.08 V | 1.869 | 1.860 | 1.892 | 2.045 | T1, P1 |
+| `junction_forward`: largest junction forward bias | <= 0.3 V | 0.068 | 0.078 | 0.052 | 0.065 | P2 |
+| `clk_overshoot` / `clk_undershoot` | <= 0.1 V | 0.068 / 0.038 | 0.024 / 0.017 | 0.007 / 0.041 | 0.071 / 0.044 | T4 |
+| `tuning_settled` (MHz) | <= 0.1 | 0.025 | 0.028 | 0.022 | 0.002 | T3, P5 |
+| `kvco_settled` (MHz) | <= 0.1 | 0.0018 | 0.0014 | 0.0029 | 0.0018 | T3, P5 |
+| `pushing_settled` (MHz) | <= 0.1 | 0.0004 | 0.0015 | 0.0008 | 0.0013 | T3, P5 |
+| `kvco_step_accuracy` / `pushing_step_accuracy` (MHz) | <= 0.1 | 0.0055 / 0.0046 | 0.0060 / 0.0061 | 0.0065 / 0.0052 | 0.0076 / 0.0069 | second review, case 2 |
+| `disabled_current` (EN low, worse of codes 0 and 3) | <= 10 uA | 5.03 | 4.15 | 3.86 | 6.43 | R10 |
+| `disabled_clock_low` | <= 0.1 V | 0.5 uV | 4.2 uV | 3 nV | 0.4 uV | R10 |
+| `band_order`, `startup_every_corner` | 1 | 1 | 1 | 1 | 1 | R3; second review, case 1 |
+
+Start-up runs at code 7 and VCTRL 1.5 V, the hardest start (the locked
+limit names ss_1v62_100; the other figures are the same bench's, from that
+run's logs); duty runs at code 0 and VCTRL 0.3 V, the highest frequency, and
+reads 0 unless the clock goes below 0.1 VDD and above 0.9 VDD in every
+cycle; over the 30 mismatch samples the clock pin passed the rails by at
+most 0.073 V high and 0.041 V low. `bufstart` times the buffer's bias from
+EN's edge in the real power-up order (the supply first, EN low, then EN):
+with EN low the buffer holds its input at VSS, so its bias starts at EN.
+Supply current is a limit at tt only. Every frequency is a settled reading
+(design notes, "Settled readings"). The KVCO ratio meets the stretch 1.5 at
+none of the corners (1.50025 at ss_1v62_100). The planted fault (the
+cross-coupling wired straight) was caught by the start-up row.
+
+The same CI run: the sizer's tests 18 passed, 0 failed; `signoff run` ended
+`SIGNOFF OPEN vco (not signed off)`, 24 of 25 specification items passed,
+the open one the model's row (not built yet; `signoff/pending`). Wall time
+728 s (12.1 min) on this 8-core machine; CPU time of the whole run 5171.5 s
+user + 26.9 s sys = 86.6 core-minutes (`/usr/bin/time` around `.ci/run`),
+under the 150 core-minutes that a 2-core machine can carry in CI's 120
+minutes.
+
+Outside CI: every bench at five crossings of the specification's ranges
+(runs/crossings/README.md). Two rows miss there, at corners that no locked
+corner holds, and stay open in `signoff/pending`: the KVCO ratio at
+ff_1v62_100 (2.83) and the disabled current at ff_1v62_100 (11.4 uA) and
+ff_1v98_100 with passives low (13.9 uA).
 
 ## Set-up on a fresh machine
 
