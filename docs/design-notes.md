@@ -104,15 +104,14 @@ Failures met on the way (scratch decks, 2 to 6 readings each):
   gate's start too: 0.0015 MHz (`signoff sim build/cross/vco.toml tuning
   --corner ss_1v62_m20_rclow`, the crossings' scratch configuration).
 
-Figures (`signoff sim signoff/vco.toml BENCH --corner C`, this procedure,
-the array of commit ccf565f):
-
-| | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 |
-|---|---|---|---|---|
-| `tuning` settle_err_mhz | 0.051 | 0.045 | (run with CI) | (run with CI) |
-| `kvco` settle_err_mhz | 0.0004 | 0.0008 | 0.0054 | 0.0042 |
-| `kvco` ratio (code) | 1.256 (3) | 1.300 (2) | **2.588** (2) | 1.276 (4) |
-| `pushing` settle_err_mhz | 0.0046 (tt, before the mirror-gate start) | | 0.0036 | |
+Figures of the whole CI run of commit bafe7d5 (README), tt / ss_1v62_100 /
+ss_1v62_m20 / ff_1v98_m20: `tuning` settle_err_mhz 0.025 / 0.028 / 0.022 /
+0.002; `kvco` 0.0018 / 0.0014 / 0.0029 / 0.0018; `pushing` 0.0004 / 0.0015
+/ 0.0008 / 0.0013. Before the array of attempt 4, with the first cut of this
+procedure (`signoff sim signoff/vco.toml kvco --corner C`, the array of
+commit ccf565f, runs/kvco/settled_before.txt), the KVCO ratio read 1.256 tt
+(code 3), 1.300 ss_1v62_100 (2), **2.588** ss_1v62_m20 (2), 1.276
+ff_1v98_m20 (4).
 
 The KVCO ratio of the same array read 1.43 / 1.38 / 4.61 / 1.35 with the
 old readings (100 ns from the operating point, read at 80 ns): at
