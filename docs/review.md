@@ -13,11 +13,11 @@ configuration (see the README for the last whole run).
 | R1 | The specified pfet_01v8 varactor can't respond below VCTRL ~0.7 V: the KVCO ratio fails | `make cv` (runs/cv/reach.csv); the `kvco` bench | pfet_01v8 reaches only 0.63-0.87 V, pfet_01v8_lvt 0.40-0.63 V: the array uses pfet_01v8_lvt (design notes). lvt alone still missed 0.3 V; the two lowest units' n-well on VCTRL reaches 0.21-0.27 V (0.48 V at ss_1v62_m20). The ratio row: see `kvco` in the README's table and `signoff/pending` |
 | R2 | Headroom: the tail leaves saturation at ss_1v62_m20 | `make headroom` (runs/headroom/headroom.txt); `startup` and `tuning` at the slow corners | Tail V_DS 0.25 V and 2.005 mA at ss_1v62_100, loop gain 2.75 at R_p 200 Ohm; starved at ss_1v62_m20 (0.04 V, 0.97 mA at balance) but oscillating and starting there (sim/gm_osc.sp, 10.1 ns at 6.5 pF a side). Pairs stay pfet_01v8/nfet_01v8. `startup` and `tuning` at both slow corners: see the README's table |
 | R3 | Band-bank switch bias: a pull-up leaves the switch off; >1.95 V across an off switch | `tuning` (row `band_order`: eight distinct, ordered codes); `sim/cv.sh run bandbank_dc ff_1v98_m20` | Complement-code bias through a divider: on V_GS = VDD; off, worst terminal pair 1.418 V at ff_1v98_m20 with 0.3 V a side of swing; junctions reverse-biased by >= 0.92 V. `band_order` met at tt |
-| R4 | Sizer cost: half differential share, per-unit Cc and swing, 2-D table, worst corner, drawable offsets, NaN | `tests/run.tcl` (NaN cost, equal-offset floor, missing bound, x^2, order, `nokit`, marked lines); `make size CORNER=all`; the sizer's predicted ratio against the `kvco` bench | The cost is the architecture's (sizer/cost.tcl); the tests pass (see the README). Prediction against the bench: 1.17 against 1.43 at tt, 2.57 against 4.61 at ss_1v62_m20 (design notes, "KVCO ratio"); `make size CORNER=all` was run once in a scratch copy (design notes), its sizes not kept |
+| R4 | Sizer cost: half differential share, per-unit Cc and swing, 2-D table, worst corner, drawable offsets, NaN | `tests/run.tcl` (NaN cost, equal-offset floor, missing bound, x^2, order, `nokit`, marked lines); `make size CORNER=all`; the sizer's predicted ratio against the `kvco` bench | The cost is the architecture's (sizer/cost.tcl); the tests pass (see the README). Prediction against the bench, settled readings, the array of attempt 4: within -9.5% to +4.5% at the four corners (runs/size/predict_attempt4.txt; design notes, "KVCO ratio, attempt 4"); `make size CORNER=all` sized that array |
 | R5 | Start-up bench: kick decays before the tail is on; a dead tank passes | `startup` bench; the planted fault `tests/faults/gm_cross_coupling.patch` | The kick fires at 95% of the idle supply current; a dead tank prints the run length. Start-up 2.74 ns at tt, 3.92 ns at ss_1v62_100 (the locked row). The fault is caught by `spec:startup` (100 ns at ss_1v62_100) in the whole CI run of commit 9101db3 |
 | R6 | Tank budget: ~3 pF a side had no block; cap corners move frequency +-5.5% | `tuning` at every corner | Fixed MIM pair in the band bank, trimmed on the whole VCO at tt (design notes). `tuning` met at all four corners in the whole CI run of commit 9101db3: 1.891-2.596 GHz over the corners, least overlap 43.6% (README) |
 | R7 | Pushing bench stepped the supply outside 1.62-1.98 V | `pushing` bench | Steps inside the range (+0.1 V at 1.62 V, -0.1 V at 1.98 V, -+50 mV at 1.8 V); each supply value its own run (second review, case 3) |
-| R8 | CI time | CI's wall time, in the README | Runs of 100 ns (not the plan's <= 100 ns runs of ~30 ns: the varactor bias needs ~80 ns to settle, design notes); each deck loops in one ngspice process. The whole CI run of commit 9101db3 took 1399 s (23.3 min) on 8 cores |
+| R8 | CI time | CI's wall and CPU time, in the README | Each frequency reading starts settled (benches/reading.inc: passes of 25 ns, a reading at 35 ns) on the core with the buffers' input load (the buffers and flops stay in duty, current, start-up, bufstart, stress); each deck loops in one ngspice process. The whole CI run of commit bafe7d5: 728 s wall on 8 cores, 86.6 core-minutes of CPU (budget 150) |
 | R9 | Phase-noise estimate misses FM noise of the bias resistors | `pnoise` bench | Open: comes with the model and the phase-noise estimate (`signoff/pending`) |
 | R10 | Buffer idles mid-rail with EN low | `current` bench, rows `disabled_current` and `disabled_clock_low`; `bufstart` | With EN low: 2.3 uA from VDD and the clock pin at 7.5 uV at tt |
 | R11 | Layout fault invisible to LVS | the `lvs` check of `signoff/vco_core.toml` | Open: comes with the drawn core (`signoff/pending`) |
@@ -30,10 +30,10 @@ own configuration (`signoff/vco.toml`).
 
 | Case | What held | Covered by | Result |
 |---|---|---|---|
-| 1 | Start-up was tested at one unnamed code and one hot corner, while every other bench starts the tank swinging: a VCO that can't start by itself would pass | `startup` bench at code 7 (the lowest band) and VCTRL 1.5 V, the hardest start; row `startup_every_corner` (`startup.started`) at every corner, beside the locked 50 ns row at ss_1v62_100 | Met at all four corners in the whole CI run of commit 9101db3: 90% of the final amplitude 2.74 ns after EN at tt, 3.92 at ss_1v62_100, 10.4 at ss_1v62_m20, 2.13 at ff_1v98_m20 |
-| 2 | A frequency read to 0.05% (~1.1 MHz) can't judge a 9 MHz KVCO step or a 6 MHz pushing difference | `kvco` and `pushing` print `step_err_mhz`: the step of smallest gain (the ratio's denominator) and the worst pushing code run again at half the time step and a tenth of reltol; rows `kvco_step_accuracy` and `pushing_step_accuracy` (<= 0.1 MHz) | Met at all four corners in the whole CI run of commit 9101db3: at most 0.0036 MHz for `kvco` (ss_1v62_m20) and 0.0015 MHz for `pushing` (ff_1v98_m20) |
-| 3 | Pushing read while the varactor gate biases still recover from a supply step | `pushing`: each supply value is its own run from its own operating point, read after 80 ns | The bench has no step in it; pushing met at all four corners, worst 53.9 MHz/V at ss_1v62_m20 (whole CI run of commit 9101db3) |
-| 4 | The duty row passes a clock that never reaches logic levels | `duty` at code 0, VCTRL 0.3 V (the highest frequency); `duty_pct` prints 0 unless every one of the 20 cycles goes below 0.1 VDD and above 0.9 VDD | Met at all four corners in the whole CI run of commit 9101db3: duty 49.5-50.9%; the clock reached -0.14 to -0.10 V low and 1.91 to 2.28 V high (each corner's worst cycle) |
+| 1 | Start-up was tested at one unnamed code and one hot corner, while every other bench starts the tank swinging: a VCO that can't start by itself would pass | `startup` bench at code 7 (the lowest band) and VCTRL 1.5 V, the hardest start; row `startup_every_corner` (`startup.started`) at every corner, beside the locked 50 ns row at ss_1v62_100 | Met at all four corners in the whole CI run of commit bafe7d5: 90% of the final amplitude 6.48 ns after EN at tt, 8.43 at ss_1v62_100, 17.5 at ss_1v62_m20, 4.74 at ff_1v98_m20 (EN now through the kit inverter and the tail's overshoot removed, T5, T6) |
+| 2 | A frequency read to 0.05% (~1.1 MHz) can't judge a 9 MHz KVCO step or a 6 MHz pushing difference | `kvco` and `pushing` print `step_err_mhz`: the step of smallest gain (the ratio's denominator) and the worst pushing code run again at half the time step and a tenth of reltol; rows `kvco_step_accuracy` and `pushing_step_accuracy` (<= 0.1 MHz) | Met at all four corners in the whole CI run of commit bafe7d5: at most 0.0076 MHz for `kvco` and 0.0069 MHz for `pushing` (ff_1v98_m20); settling is bounded apart by the `*_settled` rows (T3, P5) |
+| 3 | Pushing read while the varactor gate biases still recover from a supply step | `pushing`: each supply value is its own run from its own operating point, read after 80 ns | The bench has no step in it; each reading starts settled (T3). Pushing met at all four corners, worst 42.2 MHz/V at ss_1v62_m20 (whole CI run of commit bafe7d5) |
+| 4 | The duty row passes a clock that never reaches logic levels | `duty` at code 0, VCTRL 0.3 V (the highest frequency); `duty_pct` prints 0 unless every one of the 20 cycles goes below 0.1 VDD and above 0.9 VDD | Met at all four corners in the whole CI run of commit bafe7d5: duty 48.5-50.5%; the clock passes the rails by at most 0.071 V high and 0.044 V low (rows `clk_overshoot`, `clk_undershoot`, T4) |
 
 ## Review of the first landing (findings T1-T10)
 
