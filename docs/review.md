@@ -14,8 +14,8 @@ configuration (see the README for the last whole run).
 | R2 | Headroom: the tail leaves saturation at ss_1v62_m20 | `make headroom` (runs/headroom/headroom.txt); `startup` and `tuning` at the slow corners | Tail V_DS 0.25 V and 2.005 mA at ss_1v62_100, loop gain 2.75 at R_p 200 Ohm; starved at ss_1v62_m20 (0.04 V, 0.97 mA at balance) but oscillating and starting there (sim/gm_osc.sp, 10.1 ns at 6.5 pF a side). Pairs stay pfet_01v8/nfet_01v8. `startup` and `tuning` at both slow corners: see the README's table |
 | R3 | Band-bank switch bias: a pull-up leaves the switch off; >1.95 V across an off switch | `tuning` (row `band_order`: eight distinct, ordered codes); `sim/cv.sh run bandbank_dc ff_1v98_m20` | Complement-code bias through a divider: on V_GS = VDD; off, worst terminal pair 1.418 V at ff_1v98_m20 with 0.3 V a side of swing; junctions reverse-biased by >= 0.92 V. `band_order` met at tt |
 | R4 | Sizer cost: half differential share, per-unit Cc and swing, 2-D table, worst corner, drawable offsets, NaN | `tests/run.tcl` (NaN cost, equal-offset floor, missing bound, x^2, order, `nokit`, marked lines); `make size CORNER=all`; the sizer's predicted ratio against the `kvco` bench | The cost is the architecture's (sizer/cost.tcl); the tests pass (see the README). Prediction against the bench, settled readings, the array of attempt 4: within -9.5% to +4.5% at the four corners (runs/size/predict_attempt4.txt; design notes, "KVCO ratio, attempt 4"); `make size CORNER=all` sized that array |
-| R5 | Start-up bench: kick decays before the tail is on; a dead tank passes | `startup` bench; the planted fault `tests/faults/gm_cross_coupling.patch` | The kick fires at 95% of the idle supply current; a dead tank prints the run length. Start-up 2.74 ns at tt, 3.92 ns at ss_1v62_100 (the locked row). The fault is caught by `spec:startup` (100 ns at ss_1v62_100) in the whole CI run of commit 9101db3 |
-| R6 | Tank budget: ~3 pF a side had no block; cap corners move frequency +-5.5% | `tuning` at every corner | Fixed MIM pair in the band bank, trimmed on the whole VCO at tt (design notes). `tuning` met at all four corners in the whole CI run of commit 9101db3: 1.891-2.596 GHz over the corners, least overlap 43.6% (README) |
+| R5 | Start-up bench: kick decays before the tail is on; a dead tank passes | `startup` bench; the planted fault `tests/faults/gm_cross_coupling.patch` | The kick fires at 95% of the idle supply current; a dead tank prints the run length. Start-up 6.48 ns at tt, 8.43 ns at ss_1v62_100 (the locked row). The fault is caught by `spec:startup` in the whole CI run of commit bafe7d5 |
+| R6 | Tank budget: ~3 pF a side had no block; cap corners move frequency +-5.5% | `tuning` at every corner | Fixed MIM pair in the band bank, trimmed on the whole VCO at tt (design notes). `tuning` met at all four corners in the whole CI run of commit bafe7d5: 1.895-2.578 GHz over the corners, least overlap 38.7% (README); the pair re-centred on the array of attempt 4 (11.10 um) |
 | R7 | Pushing bench stepped the supply outside 1.62-1.98 V | `pushing` bench | Steps inside the range (+0.1 V at 1.62 V, -0.1 V at 1.98 V, -+50 mV at 1.8 V); each supply value its own run (second review, case 3) |
 | R8 | CI time | CI's wall and CPU time, in the README | Each frequency reading starts settled (benches/reading.inc: passes of 25 ns, a reading at 35 ns) on the core with the buffers' input load (the buffers and flops stay in duty, current, start-up, bufstart, stress); each deck loops in one ngspice process. The whole CI run of commit bafe7d5: 728 s wall on 8 cores, 86.6 core-minutes of CPU (budget 150) |
 | R9 | Phase-noise estimate misses FM noise of the bias resistors | `pnoise` bench | Open: comes with the model and the phase-noise estimate (`signoff/pending`) |
