@@ -527,6 +527,19 @@ a new bias path, so a change of architecture to be reviewed before it is
 built, and was not tried here. Not mended in this issue; ff_1v62_100 goes on
 the list for a fifth locked corner (`signoff/pending`, kvco_ratio_crossing).
 
+**Duty over mismatch at the slow, cold crossing (open).** With its 30
+fixed-seed samples at ss_1v62_m20 with passives low, `duty` read one sample
+at 44.53% (limit 45%; 44.53-52.34% over the 30, nominal 48.19%;
+runs/crossings/README.md). At tt the same 30 read 49.01-52.64% (whole CI
+run of commit bafe7d5). Cause: the buffer's duty falls by ~2% at slow and
+cold (48.5% at ss_1v62_m20) and the spread grew when INV3 and INV4 were made
+smaller to hold the clock pin inside the rails (T4; the clock notes above:
+1.5 times wider cut the spread but rang to VDD + 0.099 V). Not mended in
+this issue: re-centring INV4's p/n for slow and cold, or a larger INV2
+(the stage whose offset sets most of the spread), each with the duty and
+overshoot rows run again at every corner; the corner goes on the list for a
+fifth locked corner (`signoff/pending`, duty_mismatch_crossing).
+
 **Sizer cost read low at the bottom of the range (T2).** The cost predicted
 2.57 at ss_1v62_m20 where the `kvco` bench read 4.61 (first step -48 against
 -28 MHz/V). Causes, in order of weight: (1) the bench's readings were not

@@ -68,3 +68,15 @@ ff_1v98_100 with passives low (13.86 uA). The `tuning_settled` miss at
 ss_1v62_m20_rclow (0.28 MHz) was mended in benches/reading.inc and read
 0.0015 MHz after it (design notes, "Settled readings"). `duty` with its 30
 samples at the corner where duty is worst: see the end of this file.
+
+`duty` with its 30 fixed-seed mismatch samples at the corner where the
+nominal duty is worst (ss_1v62_m20 with passives low: 48.19%):
+
+    signoff sim build/cross/vco.toml duty --corner ss_1v62_m20_rclow --out build/cross/duty30 -j 6
+
+- row duty, met on the schematic: 48.1919 % (at least 45, at most 55) at ss_1v62_m20_rclow
+- row duty_mismatch, missed on the schematic: 44.5341 % (at least 45, at most 55) at ss_1v62_m20_rclow sample 3; 30 values from 44.534 to 52.341, 1 outside
+- row clk_overshoot, met on the schematic: 0 V (at most 0.1) at ss_1v62_m20_rclow
+- row clk_undershoot, met on the schematic: 0.0393941 V (at most 0.1) at ss_1v62_m20_rclow
+
+One sample of 30 (sample 3) reads 44.53%, under the 45% limit that the locked row holds at tt (49.01-52.64% there in the whole CI run of commit bafe7d5); open in signoff/pending (duty_mismatch_crossing), proposed for a fifth locked corner.
