@@ -130,7 +130,7 @@ is an equal copy of the shared lock, and `signoff run` compares the two.
 |---|---|
 | `make test` | `tclsh tests/run.tcl` (the sizer's tests; last line `N passed, N failed`), then `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
 | `make size CORNER=tt` | EB-PSO sizing of the varactor array at a corner (`CORNER=all`: the worst of the four); rewrites only the marked lines of `spice/vco_varactor_array.spice` |
-| `make kvco CORNER=...` | the full sweep (8 codes x 13 control points, settled readings), into `runs/kvco/CORNER.csv`: 314 s wall, 1242 s CPU at tt on 4 workers, commit of this README (was 19 minutes) |
+| `make kvco CORNER=...` | the full sweep (8 codes x 13 control points, settled readings), into `runs/kvco/CORNER.csv`: 314 s wall, 1242 s CPU at tt on 4 workers, on the design of commit bafe7d5 (was 19 minutes) |
 | `make cv` | the unit varactor's C-V at the four corners, both flavours (design review R1) |
 | `make headroom` | tail V_DS and current, pair gm and loop gain at the balanced point (R2) |
 | `make tank CORNER=tt` | settled transients of the whole VCO at code 3 and three controls, from which the sizer takes each corner's C_fix and swing (`runs/tank/`) |
