@@ -5,6 +5,13 @@ source sizer/ebpso.tcl
 
 proc sq {x} { expr {[lindex $x 0] ** 2} }
 
+# zeta1, zeta2 at errors e1, e2, update k of 100 (zeta1 0.1-1, zeta2 0-1,
+# alpha1 0.01, alpha2 0.05), checked against the expected pair
+proc zeta_is {e1 e2 k reading z1want z2want what} {
+    lassign [ebpso::Zeta $e1 $e2 $k 100 0.1 1.0 0.0 1.0 0.01 0.05 $reading] z1 z2
+    check {abs($z1 - $z1want) < 1e-12 && abs($z2 - $z2want) < 1e-12} "$what gave $z1 $z2"
+}
+
 # A cost that answers from a queue, whatever the point, and records each
 # point it was asked about: with it a case decides which cost arrives first.
 proc queued {x} {
@@ -162,24 +169,18 @@ case "an error of the cost command is passed on with the point" {
 
 # eq. (7) as decided (architecture, "Sizer"), at the defaults and in plain mode
 case "zeta1 and zeta2 follow eq. 7 (algorithm reading); {1 1} bounds give plain PSO" {
-    set d {0.1 1.0 0.0 1.0 0.01 0.05}
-    proc near {a b} { expr {abs($a - $b) < 1e-12} }
     # far from gbest: z2 = z2max e^(-k/N), z1 = z1min
-    lassign [ebpso::Zeta 0.5 0.2 30 100 {*}$d algorithm] z1 z2
-    check {[near $z1 0.1] && [near $z2 [expr {exp(-0.3)}]]} "global branch gave $z1 $z2"
+    zeta_is 0.5 0.2 30 algorithm 0.1 [expr {exp(-0.3)}] "global branch"
     # near gbest, far from pbest: z1 = z1max - (z1max - z1min) e^(-k/N), z2 = z2min
-    lassign [ebpso::Zeta 0.02 0.04 30 100 {*}$d algorithm] z1 z2
-    check {[near $z1 [expr {1 - 0.9 * exp(-0.3)}]] && [near $z2 0]} "local branch gave $z1 $z2"
+    zeta_is 0.02 0.04 30 algorithm [expr {1 - 0.9 * exp(-0.3)}] 0 "local branch"
     # near both: z1 = z1max, z2 = z2min
-    lassign [ebpso::Zeta 0.005 0.04 30 100 {*}$d algorithm] z1 z2
-    check {[near $z1 1] && [near $z2 0]} "settled branch gave $z1 $z2"
+    zeta_is 0.005 0.04 30 algorithm 1 0 "settled branch"
     # the thresholds are strict (|e| > alpha)
-    lassign [ebpso::Zeta 0.01 0.05 0 100 {*}$d algorithm] z1 z2
-    check {[near $z1 1] && [near $z2 0]} "at the thresholds: $z1 $z2"
+    zeta_is 0.01 0.05 0 algorithm 1 0 "at the thresholds"
     # plain PSO: every branch gives 1, 1
     foreach {e1 e2 k} {0.5 0.2 0  0.5 0.2 99  0.02 0.04 50  0.0 0.0 10} {
         lassign [ebpso::Zeta $e1 $e2 $k 100 1 1 1 1 0.01 0.05 algorithm] z1 z2
-        check {[near $z1 1] && [near $z2 1]} "plain mode at e1 $e1 e2 $e2 k $k gave $z1 $z2"
+        check {$z1 == 1 && $z2 == 1} "plain mode at e1 $e1 e2 $e2 k $k gave $z1 $z2"
     }
 }
 
@@ -205,18 +206,12 @@ case "a step never exceeds 0.2 of the span" {
 
 # finding T8: zeta2 near gbest, both readings of the paper (-zeta2near)
 case "-zeta2near: z2min (algorithm) or z2max (text) near gbest, bad values refused" {
-    set d {0.1 1.0 0.0 1.0 0.01 0.05}
-    proc near {a b} { expr {abs($a - $b) < 1e-12} }
     # near gbest, far from pbest; near both: z2 is z2max in the text reading
-    lassign [ebpso::Zeta 0.02 0.04 30 100 {*}$d text] z1 z2
-    check {[near $z1 [expr {1 - 0.9 * exp(-0.3)}]] && [near $z2 1]} "text, local branch gave $z1 $z2"
-    lassign [ebpso::Zeta 0.005 0.04 30 100 {*}$d text] z1 z2
-    check {[near $z1 1] && [near $z2 1]} "text, settled branch gave $z1 $z2"
-    lassign [ebpso::Zeta 0.005 0.04 30 100 {*}$d algorithm] z1 z2
-    check {[near $z1 1] && [near $z2 0]} "algorithm, settled branch gave $z1 $z2"
+    zeta_is 0.02 0.04 30 text [expr {1 - 0.9 * exp(-0.3)}] 1 "text, local branch"
+    zeta_is 0.005 0.04 30 text 1 1 "text, settled branch"
+    zeta_is 0.005 0.04 30 algorithm 1 0 "algorithm, settled branch"
     # far from gbest both readings decay from z2max
-    lassign [ebpso::Zeta 0.5 0.2 30 100 {*}$d text] z1 z2
-    check {[near $z1 0.1] && [near $z2 [expr {exp(-0.3)}]]} "text, global branch gave $z1 $z2"
+    zeta_is 0.5 0.2 30 text 0.1 [expr {exp(-0.3)}] "text, global branch"
     # through minimize: the readings differ, and both still solve x squared
     set a [ebpso::minimize sq {{x -5 5}} {-zeta2near algorithm}]
     set t [ebpso::minimize sq {{x -5 5}} {-zeta2near text}]
