@@ -1,3 +1,6 @@
+* ----------------------------------------------------------------------
+* bandbank_ac: band bank capacitance and loss per code
+* ----------------------------------------------------------------------
 * bandbank_ac.sp: vco_band_bank's small-signal capacitance and loss per side
 * for each code (sim/cv.sh run bandbank_ac CORNER). The tank nodes are driven
 * in differential mode (OUTP +1/2, OUTN -1/2 V AC) at 2.25 GHz around a

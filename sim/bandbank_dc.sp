@@ -1,3 +1,6 @@
+* ----------------------------------------------------------------------
+* bandbank_dc: band-bank switch bias at the highest supply
+* ----------------------------------------------------------------------
 * bandbank_dc.sp: the band bank's switch bias check (finding R3), run at
 * ff_1v98_m20 (sim/cv.sh run bandbank_dc ff_1v98_m20): the highest supply.
 * For code 7 (every switch on) and code 0 (every switch off): the DC

@@ -1,4 +1,7 @@
 #!/usr/bin/env bash
+# ----------------------------------------------------------------------
+# sim/buffer_check.sh: clock buffer checks at each corner
+# ----------------------------------------------------------------------
 # sim/buffer_check.sh [-o DIR] CORNER...        vco_buffer at each corner
 # sim/buffer_check.sh [-o DIR] --mismatch N     N fixed-seed mismatch samples at tt
 # sim/buffer_check.sh [-o DIR] --start CORNER...  bias start-up (sim/buffer_start.sp)

@@ -1,3 +1,6 @@
+* ----------------------------------------------------------------------
+* buffer_check: clock buffer on a tank-like sine
+* ----------------------------------------------------------------------
 * buffer_check.sp: vco_buffer driven by an ideal tank-like sine, loaded by
 * the clock wire's 8 fF (as in vco_top) and the clock pin of one
 * sky130_fd_sc_hd__dfxtp_1 (D tied low). Prints, at the

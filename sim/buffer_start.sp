@@ -1,3 +1,6 @@
+* ----------------------------------------------------------------------
+* buffer_start: buffer self-bias start-up after a supply ramp
+* ----------------------------------------------------------------------
 * buffer_start.sp: start-up of vco_buffer's self-biased node after a supply
 * ramp (the architecture's bench `bufstart`, as a make-target deck). The VCO
 * is disabled: IN sits at half the supply (a quiet tank), following the ramp

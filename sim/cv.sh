@@ -1,4 +1,7 @@
 #!/usr/bin/env bash
+# ----------------------------------------------------------------------
+# sim/cv.sh: varactor unit and array C-V tables
+# ----------------------------------------------------------------------
 # sim/cv.sh: the varactor unit's C-V table (finding R1; `make cv`).
 #
 #   sim/cv.sh CORNER FLAVOUR OUTDIR [WELL [NF]]

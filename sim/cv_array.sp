@@ -1,3 +1,6 @@
+* ----------------------------------------------------------------------
+* cv_array: varactor array capacitance and loss against VCTRL
+* ----------------------------------------------------------------------
 * cv_array.sp: small-signal capacitance and loss of vco_varactor_array, per
 * side, against VCTRL (sim/cv.sh run cv_array CORNER). The tank nodes are driven in
 * differential mode (OUTP +1/2, OUTN -1/2 V AC, 0.9 V common mode, as the gm

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------
+# sim/cv_reach.tcl: reach of the varactor unit from its tables
+# ----------------------------------------------------------------------
 # sim/cv_reach.tcl TABLEDIR OUTDIR: finding R1's numbers from the unit's C-V
 # tables (sim/cv.sh all). Run by sim/cv.sh from the project's root.
 # For each corner and flavour, a unit on a 0 V tap with a gate swing of

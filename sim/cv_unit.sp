@@ -1,3 +1,6 @@
+* ----------------------------------------------------------------------
+* cv_unit: small-signal C-V table of one unit
+* ----------------------------------------------------------------------
 * cv_unit.sp: small-signal C-V table of one varactor unit (finding R1, `make cv`).
 * The unit as it sits in vco_varactor_array: an inversion-mode pfet with its
 * gate on the tap (AC-coupled to the tank), source and drain on VCTRL and the

@@ -1,3 +1,6 @@
+* ----------------------------------------------------------------------
+* gm_osc: gm cell and tail oscillating on ideal tank
+* ----------------------------------------------------------------------
 * gm_osc: quick oscillation check of vco_gm + vco_tail on the tank inductor, one corner a run.
 *
 * Run (the corner comes from the header in the current directory):

@@ -1,3 +1,6 @@
+* ----------------------------------------------------------------------
+* gm_push: pushing of gm cell and tail alone
+* ----------------------------------------------------------------------
 * gm_push: frequency pushing of vco_gm + vco_tail alone (ideal tank capacitors), one corner a run.
 *
 * Run (the corner comes from the header in the current directory):

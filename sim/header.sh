@@ -1,4 +1,7 @@
 #!/usr/bin/env bash
+# ----------------------------------------------------------------------
+# sim/header.sh: kit model header for one corner
+# ----------------------------------------------------------------------
 # sim/header.sh CORNER [mismatch]
 # Prints the SPICE lines that load SKY130's device models at one of the
 # project's locked corners (signoff/vco.limits.toml), for the decks that the

@@ -1,3 +1,6 @@
+* ----------------------------------------------------------------------
+* headroom: gm cell on tail at the balanced point
+* ----------------------------------------------------------------------
 * headroom: vco_gm on vco_tail at the balanced point, one corner a run (R2).
 *
 * Run (the corner comes from the header in the current directory):

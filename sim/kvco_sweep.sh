@@ -1,4 +1,7 @@
 #!/usr/bin/env bash
+# ----------------------------------------------------------------------
+# sim/kvco_sweep.sh: make kvco: eight codes over the control range
+# ----------------------------------------------------------------------
 # sim/kvco_sweep.sh CORNER: `make kvco`. The 8 codes x 13 control points of
 # sim/kvco_sweep.sp at one corner, four ngspice runs at a time (one thread
 # each), in build/kvco/CORNER/. Prints frequency (GHz) and KVCO (MHz/V, from

@@ -23,7 +23,6 @@ destroy all
 let njob = 13
 let jnext = 0
 let cmguess = 0
-let cmvs = 0
 let jc = vector(13)*0 + code
 let jv = vector(13)
 let js = vector(13)*0 + vn

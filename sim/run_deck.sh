@@ -1,4 +1,7 @@
 #!/usr/bin/env bash
+# ----------------------------------------------------------------------
+# sim/run_deck.sh: run one deck at one corner
+# ----------------------------------------------------------------------
 # sim/run_deck.sh CORNER DECK OUTDIR [mismatch]
 # Runs one project deck (a bench of benches/ or a deck of sim/) outside
 # sign-off, for the make targets: the kit's models at CORNER (sim/header.sh),

@@ -1,4 +1,7 @@
 #!/usr/bin/env bash
+# ----------------------------------------------------------------------
+# sim/rundir.sh: run folder with the kit start-up file
+# ----------------------------------------------------------------------
 # sim/rundir.sh CORNER DIR [mismatch]
 # Makes DIR a run folder for the decks of the make targets: header.spice (the
 # kit's models at CORNER, sim/header.sh) and .spiceinit, the kit's own ngspice

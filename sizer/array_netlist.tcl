@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------
+# sizer/array_netlist.tcl: writer of the array sized section
+# ----------------------------------------------------------------------
 # sizer/array_netlist.tcl: the writer of vco_varactor_array's sized section.
 # Definitions only: sourcing writes nothing.
 #

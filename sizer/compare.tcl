@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------
+# sizer/compare.tcl: EB-PSO against plain PSO
+# ----------------------------------------------------------------------
 # sizer/compare.tcl ?OUT? -- EB-PSO against plain PSO, side by side
 #
 #   tclsh sizer/compare.tcl runs/sizer/convergence.txt

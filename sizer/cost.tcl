@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------
+# sizer/cost.tcl: varactor array cost for EB-PSO
+# ----------------------------------------------------------------------
 # sizer/cost.tcl: the varactor array's cost for EB-PSO (architecture, "Sizer";
 # finding R4). Definitions only: sourcing runs nothing; ngspice runs only
 # when varcost::sweep is called.

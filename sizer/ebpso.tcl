@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------
+# sizer/ebpso.tcl: Error-Bound Particle Swarm Optimization
+# ----------------------------------------------------------------------
 # sizer/ebpso.tcl -- Error-Bound Particle Swarm Optimization (EB-PSO)
 #
 # The algorithm of "An Error Bound Particle Swarm Optimization for Analog

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------
+# sizer/settings.tcl: what the array sizer takes as given
+# ----------------------------------------------------------------------
 # sizer/settings.tcl: what the varactor-array sizer (make size) takes as given.
 # Read by sizer/cost.tcl, sizer/array_netlist.tcl, sizer/size.tcl and
 # sim/cv.sh (the unit's size). Definitions only: sourcing runs nothing.

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------
+# sizer/size.tcl: make size: EB-PSO sizing of the array
+# ----------------------------------------------------------------------
 # sizer/size.tcl ?-wellvc K? CORNER ?NETLIST?: `make size CORNER=...`
 #
 # Sizes vco_varactor_array by EB-PSO (sizer/ebpso.tcl) on the cost of

@@ -1,3 +1,6 @@
+* ----------------------------------------------------------------------
+* vco_band_bank: 3-bit band bank and fixed tank capacitance
+* ----------------------------------------------------------------------
 * vco_band_bank: the 3-bit band bank and the fixed capacitance of the tank.
 * Bit k (weight 1, 2, 4): 2^k unit MIM pairs, OUTP-sa<k> and OUTN-sb<k>,
 * with an nfet_01v8 switch XSW<k> between sa<k> and sb<k>. B<k> = 1 switches

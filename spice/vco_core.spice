@@ -1,3 +1,6 @@
+* ----------------------------------------------------------------------
+* vco_core: the drawn core, hierarchy only
+* ----------------------------------------------------------------------
 * vco_core: the drawn core of arete-vco (hierarchy only)
 *
 * The gm cell, its tail mirror, the enable block (supply header, the tank's

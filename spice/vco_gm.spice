@@ -1,3 +1,6 @@
+* ----------------------------------------------------------------------
+* vco_gm: complementary cross-coupled negative-resistance cell
+* ----------------------------------------------------------------------
 * vco_gm: complementary cross-coupled negative-resistance cell of the LC VCO.
 *
 * Ports  OUTP OUTN  tank nodes (each pair's drains; each side's gates on the other side)

@@ -1,3 +1,6 @@
+* ----------------------------------------------------------------------
+* vco_tail: 1:20 tail mirror with enable switch
+* ----------------------------------------------------------------------
 * vco_tail: tail current source of the VCO, a 1:20 nfet_01v8 mirror with an enable switch.
 *
 * Ports  TAIL  sinks 2.0 mA from vco_gm's TAIL to VSS when EN is high

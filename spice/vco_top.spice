@@ -1,3 +1,6 @@
+* ----------------------------------------------------------------------
+* vco_top: the whole VCO as a PLL sees it
+* ----------------------------------------------------------------------
 * vco_top: arete-vco as a PLL sees it (hierarchy only)
 *
 * The core, the 2 nH tank inductor (a lumped model: it is not drawn), the

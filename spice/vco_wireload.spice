@@ -1,3 +1,6 @@
+* ----------------------------------------------------------------------
+* vco_wireload: estimated wire loads of the core
+* ----------------------------------------------------------------------
 * vco_wireload: estimated wire and MIM bottom-plate loads of the core
 *
 * The kit's cap_mim_m3_1 model has no bottom-plate capacitance, and a

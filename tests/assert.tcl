@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------
+# tests/assert.tcl: what a test case states
+# ----------------------------------------------------------------------
 # tests/assert.tcl -- what a case states; loaded by tests/run.tcl into each
 # test file's interpreter.
 

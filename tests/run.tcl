@@ -1,4 +1,7 @@
 #!/usr/bin/env tclsh
+# ----------------------------------------------------------------------
+# tests/run.tcl: the sizer test runner
+# ----------------------------------------------------------------------
 # tests/run.tcl -- the sizer's test runner: tclsh tests/run.tcl
 #
 # Sources every tests/test_*.tcl, each in a fresh interpreter started in the

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------
+# tests/test_ebpso.tcl: cases of the EB-PSO algorithm
+# ----------------------------------------------------------------------
 # tests/test_ebpso.tcl -- cases of the EB-PSO algorithm (sizer/ebpso.tcl).
 # No ngspice: every cost here is a Tcl proc.
 

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------
+# tests/test_sizer_cost.tcl: cases of the varactor cost and make size
+# ----------------------------------------------------------------------
 # tests/test_sizer_cost.tcl -- cases of the varactor cost and of `make size`
 # (sizer/cost.tcl, sizer/settings.tcl, sizer/array_netlist.tcl,
 # sizer/size.tcl). No ngspice: the cost runs on a synthetic C-V table that the
