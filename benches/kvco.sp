@@ -30,7 +30,6 @@ destroy all
 let njob = 8
 let jnext = 0
 let cmguess = 0
-let cmvs = 0
 let jc = vector(32)
 let jv = vector(32)*0 + 0.9
 let js = vector(32)*0 + vn

@@ -42,7 +42,6 @@ end
 let njob = 16
 let jnext = 0
 let cmguess = 0
-let cmvs = 0
 let jc = vector(24)
 let jv = vector(24)*0 + 0.9
 let js = vector(24)*0 + va

@@ -5,7 +5,7 @@
 * each include runs the jobs queued since the last one.
 * Queue (const vectors of the bench): jc code, jv control (V), js supply
 * (V), jt settling time (ns), jf fine (1: half step, tenth reltol); njob
-* queued, jnext next to run; cmguess and cmvs (0 at the start); jsrc
+* queued, jnext next to run; cmguess (0 at the start); jsrc
 * (-1, or the job whose starting state a repeat takes: the settling and
 * step checks read the same start again), icst (11 a job) and cmst.
 * Results: jfr frequency (GHz; -1 when not settled), ja differential
@@ -46,7 +46,7 @@ let ici = 0
 let tgm = vector(3)
 let pass = 0
 let res = 0
-if cmvs = 0
+if cmguess = 0
   let cmguess = 0.7*js[jnext]
 end
 while jnext < njob
@@ -86,7 +86,6 @@ while jnext < njob
   end
   destroy all
   let const.pass = 0
-  let const.cmvs = vs
   let const.icn = tgt
   * ---- a job that repeats job jsrc starts where that one did
   let src = jsrc[k]

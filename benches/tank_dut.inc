@@ -11,7 +11,7 @@ XWL   OUTP OUTN VCTRL 0 vco_wireload
 * buffer input: 2.85 um square, 16.2 fF (whole VCO matched, tt and ss_1v62_m20)
 XCBP  OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
 XCBN  OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
-.param vsup = {vdd} b0v = 0 b1v = 0 b2v = 0 vcv = 0.9 ikick = 12m
+.param vsup = {vdd} b0v = 0 b1v = 0 b2v = 0 vcv = 0.9
 .param icm = 1.2 ivc = 0.9 iir = 0.7 im0 = 0 im1 = 0 im2 = 0
 .param ig0 = 0 ig1 = 0 ig2 = 0 ig3 = 0 ig4 = 0 ig5 = 0 is0 = 0 is1 = 0 is2 = 0
 VSUP  VDD 0 {vsup}
@@ -31,7 +31,7 @@ RREFS vrefs VREF 100
 VBIAS vbias 0 1.8
 IREF  vbias IREF 100u
 * start: 1.2 pC differential kick at 0.2 ns
-IKICK OUTN OUTP PULSE(0 {ikick} 0.2n 10p 10p 100p 1)
+IKICK OUTN OUTP PULSE(0 12m 0.2n 10p 10p 100p 1)
 * starts of the slow nodes (benches/reading.inc)
 .ic v(outp)={icm} v(outn)={icm} v(vctrl)={ivc} v(iref)={iir}
 + v(xcore.xvar.gp0)={ig0} v(xcore.xvar.gn0)={ig0} v(xcore.xvar.gp1)={ig1} v(xcore.xvar.gn1)={ig1}

@@ -26,7 +26,6 @@ destroy all
 let njob = 16
 let jnext = 0
 let cmguess = 0
-let cmvs = 0
 let jc = vector(24)
 let jv = vector(24)
 let js = vector(24)*0 + vn

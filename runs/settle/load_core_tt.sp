@@ -5,7 +5,6 @@
 set num_threads=1
 setplot const
 let cmguess = 0
-let cmvs = 0
 let njob = 6
 let jnext = 0
 let jc = vector(40)*0 + 3
