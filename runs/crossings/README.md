@@ -80,3 +80,8 @@ nominal duty is worst (ss_1v62_m20 with passives low: 48.19%):
 - row clk_undershoot, met on the schematic: 0.0393941 V (at most 0.1) at ss_1v62_m20_rclow
 
 One sample of 30 (sample 3) reads 44.53%, under the 45% limit that the locked row holds at tt (49.01-52.64% there in the whole CI run of commit bafe7d5); open in signoff/pending (duty_mismatch_crossing), proposed for a fifth locked corner.
+
+`kvco` again at the two crossings nearest its row, with the enable block
+(commit d62697e), the same command:
+- kvco_ff_1v62_100: kvco_ratio 2.83392 missed; kvco_settled 0.00045 MHz met; steps -94.8, -76.6, -62.9, -63.7, -77.2, -94.6, -107.7, -110.0, -98.0, -75.7, -54.6, -38.8 MHz/V
+- kvco_tt_1v62_100: kvco_ratio 1.97276 met
