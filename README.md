@@ -30,8 +30,8 @@ band. Supply 1.62-1.98 V, -20 to 100 C.
 
 Every binding row of the specification, transistor level (blocks from their
 hand-written SPICE with estimated wire loads; the core is not drawn yet),
-from the whole CI run of commit bafe7d5 (`.ci/run` on a clean clone with an
-empty HOME, 2026-12-25: `make test`, whose `signoff run signoff/vco.toml`
+from the whole CI run of commit c460e0c (`.ci/run` on a clean clone with an
+empty HOME, 2026-12-25; every figure the same as that of commit bafe7d5: `make test`, whose `signoff run signoff/vco.toml`
 ran every bench at the four locked corners). The locked corners: tt (1.8 V,
 27 C), ss_1v62_100, ss_1v62_m20, ff_1v98_m20 (slow with res and cap high,
 fast with low).
@@ -83,8 +83,8 @@ cross-coupling wired straight) was caught by the start-up row.
 The same CI run: the sizer's tests 18 passed, 0 failed; `signoff run` ended
 `SIGNOFF OPEN vco (not signed off)`, 24 of 25 specification items passed,
 the open one the model's row (not built yet; `signoff/pending`). Wall time
-728 s (12.1 min) on this 8-core machine; CPU time of the whole run 5171.5 s
-user + 26.9 s sys = 86.6 core-minutes (`/usr/bin/time` around `.ci/run`),
+731 s (12.2 min) on this 8-core machine; CPU time of the whole run 5157.5 s
+user + 27.2 s sys = 86.4 core-minutes (`/usr/bin/time` around `.ci/run`),
 under the 150 core-minutes that a 2-core machine can carry in CI's 120
 minutes.
 
