@@ -1,48 +1,13 @@
 * ----------------------------------------------------------------------
-* tank_dut: the frequency benches' VCO and sources
+* tank_dut: the frequency benches' VCO with buffer-input loads
 * ----------------------------------------------------------------------
 * Included by tuning, kvco and pushing. The core with its inductor and
 * wire loads; each clock buffer's input as a MIM of its capacitance
 * (design review R8: the buffers and flops stay in duty, current and
-* start-up). The parameters are set by benches/reading.inc.
+* start-up). Sources: benches/dut_sources.inc, included after it.
 XCORE OUTP OUTN VCTRL VREF IREF EN B0 B1 B2 VDD 0 vco_core
 XL    OUTP OUTN vco_inductor
 XWL   OUTP OUTN VCTRL 0 vco_wireload
 * buffer input: 2.85 um square, 16.2 fF (whole VCO matched, tt and ss_1v62_m20)
 XCBP  OUTP 0 sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
 XCBN  OUTN 0 sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
-.param vsup = {vdd} b0v = 0 b1v = 0 b2v = 0 vcv = 0.9
-.param icm = 1.2 ivc = 0.9 iir = 0.7 im0 = 0 im1 = 0 im2 = 0
-.param ig0 = 0 ig1 = 0 ig2 = 0 ig3 = 0 ig4 = 0 ig5 = 0 is0 = 0 is1 = 0 is2 = 0
-VSUP  VDD 0 {vsup}
-* enable: kit inverter, input low
-XENI  eni 0 0 VDD VDD EN sky130_fd_sc_hd__inv_4
-VENI  eni 0 0
-VB0   B0 0 {b0v}
-VB1   B1 0 {b1v}
-VB2   B2 0 {b2v}
-* control: ideal source, 10 kOhm
-VCT   vct 0 {vcv}
-RCT   vct VCTRL 10k
-* reference: 1.2 V, follower output 100 Ohm
-VREFS vrefs 0 1.2
-RREFS vrefs VREF 100
-* 100 uA from a bench node
-VBIAS vbias 0 1.8
-IREF  vbias IREF 100u
-* start: 1.2 pC differential kick at 0.2 ns
-IKICK OUTN OUTP PULSE(0 12m 0.2n 10p 10p 100p 1)
-* starts of the slow nodes (benches/reading.inc)
-.ic v(outp)={icm} v(outn)={icm} v(vctrl)={ivc} v(iref)={iir}
-+ v(xcore.xvar.gp0)={ig0} v(xcore.xvar.gn0)={ig0} v(xcore.xvar.gp1)={ig1} v(xcore.xvar.gn1)={ig1}
-+ v(xcore.xvar.gp2)={ig2} v(xcore.xvar.gn2)={ig2} v(xcore.xvar.gp3)={ig3} v(xcore.xvar.gn3)={ig3}
-+ v(xcore.xvar.gp4)={ig4} v(xcore.xvar.gn4)={ig4} v(xcore.xvar.gp5)={ig5} v(xcore.xvar.gn5)={ig5}
-+ v(xcore.xbank.sa0)={is0} v(xcore.xbank.sb0)={is0} v(xcore.xbank.sa1)={is1} v(xcore.xbank.sb1)={is1}
-+ v(xcore.xbank.sa2)={is2} v(xcore.xbank.sb2)={is2}
-+ v(xcore.xbank.m0)={im0} v(xcore.xbank.m1)={im1} v(xcore.xbank.m2)={im2}
-.options reltol=1e-4 method=trap noinit
-.save v(outp) v(outn) v(vctrl) v(iref) v(vdd)
-.save v(xcore.xvar.gp0) v(xcore.xvar.gp1) v(xcore.xvar.gp2) v(xcore.xvar.gp3) v(xcore.xvar.gp4) v(xcore.xvar.gp5)
-.save v(xcore.xvar.gn0) v(xcore.xvar.gn1) v(xcore.xvar.gn2) v(xcore.xvar.gn3) v(xcore.xvar.gn4) v(xcore.xvar.gn5)
-.save v(xcore.xbank.sa0) v(xcore.xbank.sa1) v(xcore.xbank.sa2) v(xcore.xbank.sb0) v(xcore.xbank.sb1) v(xcore.xbank.sb2)
-.save v(xcore.xbank.m0) v(xcore.xbank.m1) v(xcore.xbank.m2)

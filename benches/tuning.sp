@@ -13,6 +13,7 @@
 
 .include $ROOT/spice/vco_core.spice
 .include $ROOT/benches/tank_dut.inc
+.include $ROOT/benches/dut_sources.inc
 
 .control
 set num_threads=1
