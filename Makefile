@@ -3,7 +3,7 @@
 CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: test test-sizer signoff size kvco cv headroom tank lock clean
+.PHONY: test test-sizer signoff size kvco cv headroom tank lock clean layout pex
 
 # The README's test command (and CI's): the sizer's tests, then the sign-off
 # of every configuration in signoff/, then the list of what is still open.
@@ -38,6 +38,31 @@ cv:
 # R2: tail V_DS and current, pair gm and loop gain at the balanced point.
 headroom:
 	sim/headroom.sh
+
+# The drawn core: GDS from layout/vco_core.tcl (the kit's generators),
+# then the project's extraction (layout/pex.tcl: the drawn devices with the
+# schematic's fingering, Magic's wiring capacitance), which sign-off
+# simulates. Neither is committed.
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_SCH = spice/vco_core.spice spice/vco_gm.spice spice/vco_tail.spice \
+	spice/vco_enable.spice spice/vco_varactor_array.spice spice/vco_band_bank.spice
+
+layout: build/layout/vco_core.gds
+
+build/layout/vco_core.gds: layout/vco_core.tcl $(CORE_SCH)
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/vco_core.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+pex: build/pex/vco_core.spice
+
+build/pex/vco_core.spice: build/layout/vco_core.gds layout/extract.tcl layout/pex.tcl
+	mkdir -p build/pex
+	cd build/pex && rm -f *.ext && $(MAGIC) ../../layout/extract.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	test -s build/pex/vco_core_magic.spice || { tail -20 build/pex/magic.log; exit 1; }
+	tclsh layout/pex.tcl build/pex/vco_core_magic.spice $@ $(CORE_SCH)
 
 lock:
 	signoff lock

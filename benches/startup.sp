@@ -15,8 +15,9 @@
 * tank still swinging over 50 mV peak-to-peak there leaves bias_ns at -1,
 * run 2 is not run and settle_ns reads 100. Run 2 lifts the damper.
 * Run 2 (100 ns): the same enable, and a 1 mV differential kick (3.25 fC
-* into ~6.5 pF a side) fired at that 95% point. amp_final_v is the peak
-* differential amplitude over 90-100 ns; settle_ns runs from EN to the first
+* into ~6.5 pF a side) fired at that 95% point. amp_final_v is the
+* differential swing's half peak-to-peak over 90-100 ns (a latched tank,
+* however far apart its sides, reads ~0); settle_ns runs from EN to the first
 * time v(OUTP)-v(OUTN) exceeds 90% of amp_final_v after the kick. It is the
 * run length (100) unless amp_final_v >= 0.3 V and the crossing follows the
 * kick; started is 1 then, else 0.
@@ -83,8 +84,9 @@ if bias > 0
   alter @RDAMP[resistance] = 1e12
   tran 5p 100n 0 5p
   let vd = v(outp) - v(outn)
-  let amax = -1
-  meas tran amax max vd from=90n to=100n
+  let app = -1
+  meas tran app pp vd from=90n to=100n
+  let amax = app/2
   let const.afin = amax
   if amax >= 0.3
     let lvl = 0.9*amax
