@@ -121,6 +121,41 @@ less (runs/kvco/settled_before.txt, recorded before any other change).
 CPU: one corner's `tuning`, `kvco` and `pushing` take 130, 190-200 and
 145-160 s (about 8 minutes a corner for the three, against 45-55 before).
 
+## The drawn core's floorplan loads and bias filtering (findings T9, T7)
+
+**T9, wire loads from the floorplan.** Before the core was drawn, the
+estimate of 180 fF a side became one from the floorplan of
+layout/vco_core.tcl, with the terms that the first one left out
+(spice/vco_wireload.spice lists each): Cc bottom plates 56 fF, band-bank
+and fixed-pair bottom plates 33 fF, tank straps on met4/met5 45 fF, gm
+straps 40 fF, and the side-to-side coupling of the cross-coupled straps
+(~10 fF, counted twice) 20 fF: 195 fF a side. The inductor, which is not
+drawn, got its winding capacitance (spice/vco_inductor.spice: ~180 fF of a
+200 um three-turn met5 spiral, 30 fF across). With both, `tuning` at
+ss_1v62_100 (`signoff sim signoff/vco.toml tuning --corner ss_1v62_100
+--samples 0`) read range_high 2.4137 GHz, 13.7 MHz inside its limit,
+against 2.433 GHz in the whole CI run of commit c460e0c; at tt, 1.965 to
+2.493 GHz. The fixed MIM pair is re-centred on the extracted core.
+
+**T7, the taps against VREF's noise: no filter in the core.** The taps are
+fractions of VREF, so VREF tunes the VCO: K_VREF = (t_i / VREF) K_i summed
+over the active units, up to 0.97 x 119.5 = 116 MHz/V (the top tap, and the
+largest KVCO step of the CI run, at ss_1v62_m20). Its FM term at 1 MHz,
+K^2 S_v / (2 df^2), stays 10 dB under the stretch row (-125 dBc/Hz) only
+if VREF's noise is at most 6.9 nV/rtHz there. Filtering in the core would
+need a pole near 100 kHz (20 dB at 1 MHz), R_f C_f = 1.6 us:
+- in series with the ladder (60 uA), each 100 Ohm of R_f moves every tap
+  by 0.5%, a quarter of the shortest segment at the top tap; even 2 kOhm,
+  sized into the ladder, needs C_f = 0.8 nF, ~400,000 um2 of MIM, ten times
+  the core's area budget of 40,000 um2;
+- on each tap, the ladder's Thevenin resistance (at most ~5 kOhm) needs
+  ~320 pF a tap.
+So the core has none, and the requirement goes to the reference: VREF's
+noise at most 6.9 nV/rtHz at 1 MHz offset (the datasheet's operating
+conditions), met by a follower bypassed at the pin. The ladder's own
+thermal noise (at most ~9 nV/rtHz at a tap) and R_b's (20 nV/rtHz, its pole
+~3 MHz) are counted in the phase-noise estimate.
+
 ## Design failures
 
 **Make targets outside the kit's ngspice mode.** `make kvco CORNER=tt` read
