@@ -3,7 +3,7 @@
 CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: test test-sizer signoff size kvco cv headroom tank lock clean layout pex
+.PHONY: test test-sizer signoff size kvco cv headroom tank lock clean layout pex pexcheck
 
 # The README's test command (and CI's): the sizer's tests, then the sign-off
 # of every configuration in signoff/, then the list of what is still open.
@@ -63,6 +63,18 @@ build/pex/vco_core.spice: build/layout/vco_core.gds layout/extract.tcl layout/pe
 	  || { tail -20 magic.log; exit 1; }
 	test -s build/pex/vco_core_magic.spice || { tail -20 build/pex/magic.log; exit 1; }
 	tclsh layout/pex.tcl build/pex/vco_core_magic.spice $@ $(CORE_SCH)
+
+# P3: the core bench at tt on the project's extraction and on Magic's own
+# (every finger a device: a scratch copy of signoff/vco_core.toml without
+# its extracted key), one settled reading each; runs/pex/ keeps the record.
+pexcheck: pex
+	mkdir -p build/pexcheck
+	grep -v '^extracted' signoff/vco_core.toml > build/pexcheck/vco_core.toml
+	( /usr/bin/time -f 'project extraction: %U s user, %e s wall' \
+	    signoff sim signoff/vco_core.toml core --corner tt --out build/pexcheck/own ; \
+	  /usr/bin/time -f 'Magic extraction: %U s user, %e s wall' \
+	    signoff sim build/pexcheck/vco_core.toml core --corner tt --out build/pexcheck/magic ) \
+	  2>&1 | grep -v '^$$' | tee build/pexcheck/compare.txt
 
 lock:
 	signoff lock

@@ -8,6 +8,7 @@
 .param sw_code=0
 .include $ROOT/spice/vco_core.spice
 .include $ROOT/benches/tank_dut.inc
+.include $ROOT/benches/dut_sources.inc
 VCODE vcode 0 {sw_code}
 .save v(vcode)
 
