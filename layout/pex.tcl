@@ -86,9 +86,9 @@ proc flatten {cell path map} {
             if {[dict exists $map $k]} {
                 lappend fnets [dict get $map $k]
             } elseif {$path eq ""} {
-                lappend fnets $k
+                lappend fnets [net_name $k]
             } else {
-                lappend fnets [string tolower "$path/$n"]
+                lappend fnets [net_name "$path/$n"]
             }
         }
         set m [string tolower $model]
@@ -119,9 +119,17 @@ proc mapnet {n} {
     if {$n eq "vsubs"} { return vss }
     return $n
 }
+# a SPICE number, with its scale suffix
 proc num {v} {
-    if {![string is double -strict $v]} { die "not a number: $v" }
-    return $v
+    set v [string tolower $v]
+    if {[string is double -strict $v]} { return $v }
+    foreach {suf mul} {meg 1e6 t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} {
+        set n [string range $v 0 end-[string length $suf]]
+        if {[string match *$suf $v] && [string is double -strict $n]} {
+            return [expr {$n * $mul}]
+        }
+    }
+    die "not a number: $v"
 }
 
 # schematic MOS instances by key: model, l, g, b, {d s} sorted
@@ -147,7 +155,14 @@ foreach l [spice_lines $flat] {
         set a [mapnet [lindex $w 1]]
         set b [mapnet [lindex $w 2]]
         set v [lindex $w 3]
-        if {![regexp {^([0-9.eE+-]+)f$} $v -> fv]} { die "capacitor value not in fF: $l" }
+        if {[regexp {^([0-9.eE+-]+)f$} $v -> fv]} {
+        } elseif {$v eq "0"} {
+            continue
+        } elseif {[regexp {^([0-9.eE+-]+)p$} $v -> pv]} {
+            set fv [expr {$pv * 1000.0}]
+        } else {
+            die "capacitor value not in fF or pF: $l"
+        }
         if {$a eq $b} continue
         set pair [lsort [list $a $b]]
         dict incr caps $pair 0
@@ -190,7 +205,8 @@ dict for {key fl} $fingers {
         # as drawn: one device, oriented as the first finger
         lassign [lindex $fl 0] d0 s0
         set insts [list [list "pex_[incr nmos]" [list $d0 $gn $s0 $bn] $model [dict create nf $total]]]
-        lappend listed "as drawn: $model l=$l g=$gn b=$bn d/s=[lindex $key 4], $total fingers (schematic: $want)"
+        set what [expr {[llength [lsort -unique [list $d0 $gn $s0 $bn]]] == 1 ? "dummy" : "as drawn"}]
+        lappend listed "$what: $model l=$l g=$gn b=$bn d/s=[lindex $key 4], $total fingers (schematic: $want)"
     }
     set i 0
     foreach d $insts {
@@ -201,10 +217,9 @@ dict for {key fl} $fingers {
         foreach f [lrange $fl $i [expr {$i + $nf - 1}]] {
             lassign $f fd fs p
             set W [expr {$W + [num [dict get $p w]]}]
-            set fad [expr {[dict exists $p ad] ? [dict get $p ad] : 0}]
-            set fas [expr {[dict exists $p as] ? [dict get $p as] : 0}]
-            set fpd [expr {[dict exists $p pd] ? [dict get $p pd] : 0}]
-            set fps [expr {[dict exists $p ps] ? [dict get $p ps] : 0}]
+            foreach k {ad as pd ps} {
+                set f$k [expr {[dict exists $p $k] ? [num [dict get $p $k]] : 0}]
+            }
             if {$fd eq $dn} {
                 set AD [expr {$AD + $fad}]; set AS [expr {$AS + $fas}]
                 set PD [expr {$PD + $fpd}]; set PS [expr {$PS + $fps}]
@@ -248,6 +263,9 @@ puts [format "pex: %d MOS groups, %d other devices, %d capacitors, %.1f fF of wi
 foreach t {outp outn} {
     set s 0
     dict for {pair v} $caps { if {$t in $pair} { set s [expr {$s + $v}] } }
-    puts [format "pex: %s: %.1f fF" $t $s]
+    puts [format "pex: %s: %.1f fF in all" $t $s]
+}
+if {[dict exists $caps {outn outp}]} {
+    puts [format "pex: outp to outn: %.1f fF" [dict get $caps {outn outp}]]
 }
 foreach m $listed { puts "pex: $m" }
