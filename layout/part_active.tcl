@@ -1,0 +1,293 @@
+# ----------------------------------------------------------------------
+# part_active: vco_gm, vco_tail, vco_enable and their placement
+# ----------------------------------------------------------------------
+# Magic Tcl, sourced with the sky130A rc file. Units um, on the 5 nm grid.
+# Sizes come from each block's spice file; wiring is drawn here.
+
+namespace eval act {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+# ---- grid and paint
+proc act::i {v} { return [expr {int(round($v * 200.0))}] }
+proc act::bx {x1 y1 x2 y2} {
+    box values [act::i $x1] [act::i $y1] [act::i $x2] [act::i $y2]
+}
+proc act::R {layer x1 y1 x2 y2} {
+    act::bx $x1 $y1 $x2 $y2
+    paint $layer
+}
+# plain label of a net on a drawn shape
+proc act::L {net layer x1 y1 x2 y2} {
+    act::bx $x1 $y1 $x2 $y2
+    label $net c $layer
+}
+# port label, in the subckt's order
+proc act::P {net idx layer x1 y1 x2 y2} {
+    act::L $net $layer $x1 $y1 $x2 $y2
+    port make $idx
+}
+proc act::V1 {x y} { act::R via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}] }
+
+# ---- sizes from the block's spice file: dict name -> {nets model params}
+proc act::devices {cell} {
+    variable root
+    set fn [file join $root spice $cell.spice]
+    set fh [open $fn]
+    set text [string map {"\n+" " "} [read $fh]]
+    close $fh
+    set in 0
+    set devs [dict create]
+    foreach line [split $text "\n"] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
+            set in [expr {$name eq $cell}]
+            continue
+        }
+        if {!$in} continue
+        if {[regexp -nocase {^\.ends} $line]} break
+        set tok [regexp -all -inline {\S+} $line]
+        set params [dict create]
+        set plain {}
+        foreach t $tok {
+            if {[regexp {^(\w+)=(\S+)$} $t -> k v]} {
+                dict set params [string tolower $k] $v
+            } else {
+                lappend plain $t
+            }
+        }
+        set name [lindex $plain 0]
+        set model [lindex $plain end]
+        if {![string match -nocase X* $name] || [llength $plain] < 4} {
+            error "act::devices: can't read in $fn: $line"
+        }
+        if {[string match *fet* $model]} {
+            foreach k {w l nf} {
+                if {![dict exists $params $k]} { error "act::devices: no $k in $fn: $line" }
+            }
+        } elseif {[string match *res_* $model]} {
+            if {![dict exists $params l]} { error "act::devices: no l in $fn: $line" }
+        } else {
+            error "act::devices: unknown device in $fn: $line"
+        }
+        dict set devs $name [dict create nets [lrange $plain 1 end-1] model $model params $params]
+    }
+    if {[dict size $devs] == 0} { error "act::devices: no subckt $cell in $fn" }
+    return $devs
+}
+proc act::par {devs name key} {
+    if {![dict exists $devs $name]} { error "act: device $name not in the netlist" }
+    return [dict get $devs $name params $key]
+}
+
+# ---- one MOS from the kit's generator, centred at (x, y), with its straps
+# Gates: poly and met1 bars over the top and bottom contact rows.
+# Strips: even j source, odd j drain (drain inside); via1 to a met2 bar,
+# drain over the half dhalf (top/bot), source over the other half.
+# Returns the strap geometry.
+proc act::mos {devs inst x y {dhalf top} {gen {}}} {
+    set model [dict get $devs $inst model]
+    set nf [act::par $devs $inst nf]
+    set L  [act::par $devs $inst l]
+    set W  [expr {[act::par $devs $inst w] / double($nf)}]
+    set W  [expr {round($W * 200.0) / 200.0}]
+    set pfet [string match *pfet* $model]
+    box values 0 0 0 0
+    magic::gencell sky130::$model $inst w $W l $L nf $nf guard 1 \
+        viagb 100 viagt 100 {*}$gen
+    select cell $inst
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {[act::i $x] - ($x2 - $x1) / 2}] [expr {[act::i $y] - ($y2 - $y1) / 2}]
+    select clear
+    # finger pitch and gate contact offset (the generator's rules)
+    set dx  [expr {$L < 0.19 ? 0.48 : $L + 0.29}]
+    set gpc [expr {$pfet ? 0.32 : 0.275}]
+    set h   [expr {$W / 2.0}]
+    set xs {}
+    for {set j 0} {$j <= $nf} {incr j} { lappend xs [expr {$x + ($j - $nf / 2.0) * $dx}] }
+    set xl [lindex $xs 0]; set xr [lindex $xs end]
+    # gate bars
+    set pw [expr {$L < 0.33 ? 0.165 : $L / 2.0}]
+    set mw [expr {$L < 0.33 ? 0.145 : $L / 2.0 - 0.02}]
+    set gx1 [expr {$xl + $dx / 2.0 - $pw}]; set gx2 [expr {$xr - $dx / 2.0 + $pw}]
+    set mx1 [expr {$xl + $dx / 2.0 - $mw}]; set mx2 [expr {$xr - $dx / 2.0 + $mw}]
+    set gt [expr {$y + $h + $gpc}]
+    set gb [expr {$y - $h - $gpc}]
+    act::R poly $gx1 [expr {$y + $h + 0.075}] $gx2 [expr {$gt + 0.165}]
+    act::R poly $gx1 [expr {$gb - 0.165}] $gx2 [expr {$y - $h - 0.075}]
+    act::R metal1 $mx1 [expr {$gt - 0.13}] $mx2 [expr {$gt + 0.13}]
+    act::R metal1 $mx1 [expr {$gb - 0.13}] $mx2 [expr {$gb + 0.13}]
+    # source/drain bars
+    set up [list [expr {$y + 0.07}] [expr {$y + $h - 0.03}]]
+    set dn [list [expr {$y - $h + 0.03}] [expr {$y - 0.07}]]
+    if {$dhalf eq "top"} { set dr $up; set sr $dn } else { set dr $dn; set sr $up }
+    set j 0
+    foreach xj $xs {
+        act::R metal1 [expr {$xj - 0.13}] [expr {$y - $h}] [expr {$xj + 0.13}] [expr {$y + $h}]
+        set r [expr {$j % 2 ? $dr : $sr}]
+        act::R via1 [expr {$xj - 0.13}] [lindex $r 0] [expr {$xj + 0.13}] [lindex $r 1]
+        incr j
+    }
+    act::R metal2 [expr {$xl - 0.18}] [lindex $sr 0] [expr {$xr + 0.18}] [lindex $sr 1]
+    act::R metal2 [expr {[lindex $xs 1] - 0.18}] [lindex $dr 0] \
+        [expr {[lindex $xs end-1] + 0.18}] [lindex $dr 1]
+    # guard ring centre lines
+    set rx [expr {$nf * $dx / 2.0 + 0.57}]
+    set ry [expr {$h + $gpc + 0.51}]
+    return [dict create x $x y $y W $W L $L nf $nf dx $dx xs $xs xl $xl xr $xr \
+        mx1 $mx1 mx2 $mx2 gt $gt gb $gb dr $dr sr $sr rx $rx ry $ry]
+}
+
+# via1 + met2 rail on a guard ring side (top/bot), whole ring width
+proc act::ringrail {m side} {
+    set x [dict get $m x]; set y [dict get $m y]
+    set rx [dict get $m rx]; set ry [dict get $m ry]
+    set yr [expr {$side eq "top" ? $y + $ry : $y - $ry}]
+    act::R metal1 [expr {$x - $rx + 0.3}] [expr {$yr - 0.15}] [expr {$x + $rx - 0.3}] [expr {$yr + 0.15}]
+    act::R via1 [expr {$x - $rx + 0.4}] [expr {$yr - 0.13}] [expr {$x + $rx - 0.4}] [expr {$yr + 0.13}]
+    act::R metal2 [expr {$x - $rx}] [expr {$yr - 0.15}] [expr {$x + $rx}] [expr {$yr + 0.15}]
+    return $yr
+}
+
+# via1 on a gate bar at x, met2 stub to y2, via2 onto met3 there
+proc act::gatestub {m side x y2} {
+    set yg [dict get $m [expr {$side eq "top" ? "gt" : "gb"}]]
+    act::V1 $x $yg
+    set e1 [expr {$y2 < $yg ? 0.13 : 0.25}]
+    set e2 [expr {$y2 < $yg ? 0.25 : 0.13}]
+    act::R metal2 [expr {$x - 0.2}] [expr {min($yg, $y2) - $e2}] [expr {$x + 0.2}] [expr {max($yg, $y2) + $e1}]
+    act::R via2 [expr {$x - 0.14}] [expr {$y2 - 0.14}] [expr {$x + 0.14}] [expr {$y2 + 0.14}]
+}
+
+# ======================================================================
+# vco_gm: ABBA quads, pfets over nfets, cross-coupling in the channel
+# ======================================================================
+proc act::draw_gm {} {
+    set d [act::devices vco_gm]
+    load vco_gm
+    snap internal
+    # row pitch: ring width plus 0.7 um between ring centre lines
+    set mp [dict create]; set mn [dict create]
+    set nfp [act::par $d XM1Pa nf]; set nfn [act::par $d XM1Na nf]
+    set pp [expr {$nfp * 0.48 + 1.14 + 0.7}]
+    set pn [expr {$nfn * 0.48 + 1.14 + 0.7}]
+    set wp [expr {[act::par $d XM1Pa w] / double($nfp)}]
+    set wn [expr {[act::par $d XM1Na w] / double($nfn)}]
+    # rows: ring gap 2 um, channel in between
+    set yn 0.0
+    set yp [expr {$wn / 2.0 + 0.275 + 0.51 + 2.2 + $wp / 2.0 + 0.32 + 0.51}]
+    set k -1.5
+    foreach n {XM1Pa XM2Pa XM2Pb XM1Pb} {
+        dict set mp $n [act::mos $d $n [expr {$k * $pp}] $yp bot]
+        set k [expr {$k + 1}]
+    }
+    set k -1.5
+    foreach n {XM1Na XM2Na XM2Nb XM1Nb} {
+        dict set mn $n [act::mos $d $n [expr {$k * $pn}] $yn top]
+        set k [expr {$k + 1}]
+    }
+    set xpl [expr {-2.0 * $pp}]; set xpr [expr {2.0 * $pp}]
+    set xnl [expr {-2.0 * $pn}]; set xnr [expr {2.0 * $pn}]
+    set m0 [dict get $mp XM1Pa]
+    set ryp [dict get $m0 ry]
+    set ryn [dict get [dict get $mn XM1Na] ry]
+    # n-well over the pfet row, gaps included
+    act::R nwell [expr {$xpl + 0.35 - 0.265}] [expr {$yp - $ryp - 0.265}] \
+        [expr {$xpr - 0.35 + 0.265}] [expr {$yp + $ryp + 0.265}]
+    # met3 buses: pfet drains low half (OUTP/OUTN), sources high (VP);
+    # nfet drains high half, sources low (TAIL); 0.3 um apart
+    set hp [expr {$wp / 2.0}]; set hn [expr {$wn / 2.0}]
+    set a [expr {$yp - $hp + 0.03}]; set b [expr {$yp - 0.15}]; set c [expr {($a + $b) / 2.0}]
+    set pA [list $a [expr {$c - 0.15}]]
+    set pB [list [expr {$c + 0.15}] $b]
+    set pS [list [expr {$yp + 0.15}] [expr {$yp + $hp - 0.03}]]
+    set a [expr {$yn + 0.15}]; set b [expr {$yn + $hn - 0.03}]; set c [expr {($a + $b) / 2.0}]
+    set nB [list $a [expr {$c - 0.15}]]
+    set nA [list [expr {$c + 0.15}] $b]
+    set nS [list [expr {$yn - $hn + 0.03}] [expr {$yn - 0.15}]]
+    # bus A next to the channel is OUTP, bus B OUTN
+    set bus [dict create P,OUTP $pA P,OUTN $pB N,OUTP $nA N,OUTN $nB P,S $pS N,S $nS]
+    foreach r {P N} x1 [list $xpl $xnl] x2 [list $xpr $xnr] {
+        foreach net {OUTP OUTN S} {
+            act::R metal3 [expr {$x1 + 0.3}] [lindex [dict get $bus $r,$net] 0] \
+                [expr {$x2 - 0.3}] [lindex [dict get $bus $r,$net] 1]
+        }
+    }
+    lassign $pS ps1 ps2
+    lassign $nS ns1 ns2
+    # drains and sources onto their buses
+    foreach r {P N} mm [list $mp $mn] {
+        dict for {n m} $mm {
+            set net [expr {[string match XM1* $n] ? "OUTP" : "OUTN"}]
+            lassign [dict get $bus $r,$net] b1 b2
+            set x1 [expr {[lindex [dict get $m xs] 1] - 0.1}]
+            set x2 [expr {[lindex [dict get $m xs] end-1] + 0.1}]
+            act::R via2 $x1 [expr {$b1 + 0.06}] $x2 [expr {$b2 - 0.06}]
+            lassign [dict get $bus $r,S] s1 s2
+            act::R via2 [expr {[dict get $m xl] - 0.1}] [expr {$s1 + 0.06}] \
+                [expr {[dict get $m xr] + 0.1}] [expr {$s2 - 0.06}]
+        }
+    }
+    # channel: met3 lines, OUTN next to the pfets, OUTP next to the nfets
+    set cb [expr {$yn + $ryn + 0.2}]
+    set ct [expr {$yp - $ryp - 0.2}]
+    set cm [expr {($cb + $ct) / 2.0}]
+    set lnN [list [expr {$cm + 0.2}] [expr {$cm + 1.4}]]
+    set lnP [list [expr {$cm - 1.4}] [expr {$cm - 0.2}]]
+    foreach ln [list $lnN $lnP] {
+        act::R metal3 [expr {$xpl + 0.3}] [lindex $ln 0] [expr {$xpr - 0.3}] [lindex $ln 1]
+    }
+    # cross-coupling: gates of M1 on OUTN, of M2 on OUTP, stubs every 10 fingers
+    # (an nfet stub keeps 1 um from every pfet stub)
+    set taken {}
+    foreach side {bot top} mm [list $mp $mn] {
+        dict for {n m} $mm {
+            set ln [expr {[string match XM1* $n] ? $lnN : $lnP}]
+            set yc [expr {([lindex $ln 0] + [lindex $ln 1]) / 2.0}]
+            set xs [dict get $m xs]
+            for {set j 5} {$j < [llength $xs] - 1} {incr j 10} {
+                set xg [expr {[lindex $xs $j] + [dict get $m dx] / 2.0}]
+                if {$side eq "top"} {
+                    foreach jj {0 -1 1 -2 2 -3 3} {
+                        set xg [expr {[lindex $xs [expr {$j + $jj}]] + [dict get $m dx] / 2.0}]
+                        set ok 1
+                        foreach t $taken { if {abs($t - $xg) < 1.0} { set ok 0 } }
+                        if {$ok} break
+                    }
+                    if {!$ok} continue
+                } else {
+                    lappend taken $xg
+                }
+                act::gatestub $m $side $xg $yc
+            }
+        }
+    }
+    # tank straps on met4: OUTP at x = -30, OUTN at x = +30, 6 um wide
+    set sy1 [lindex $nB 0]; set sy2 [lindex $pB 1]
+    act::R metal4 -33 $sy1 -27 $sy2
+    act::R metal4 27 $sy1 33 $sy2
+    foreach r {P,OUTP N,OUTP} {
+        lassign [dict get $bus $r] b1 b2
+        act::R via3 -32.8 [expr {$b1 + 0.06}] -27.2 [expr {$b2 - 0.06}]
+    }
+    foreach r {P,OUTN N,OUTN} {
+        lassign [dict get $bus $r] b1 b2
+        act::R via3 27.2 [expr {$b1 + 0.06}] 32.8 [expr {$b2 - 0.06}]
+    }
+    act::R via3 -32.8 [expr {[lindex $lnP 0] + 0.06}] -27.2 [expr {[lindex $lnP 1] - 0.06}]
+    act::R via3 27.2 [expr {[lindex $lnN 0] + 0.06}] 32.8 [expr {[lindex $lnN 1] - 0.06}]
+    # supply rails on the rings
+    set yv 0; set ys 0
+    dict for {n m} $mp { set yv [act::ringrail $m top] }
+    dict for {n m} $mn { set ys [act::ringrail $m bot] }
+    act::R metal2 [expr {$xpl + 0.35}] [expr {$yv - 0.15}] [expr {$xpr - 0.35}] [expr {$yv + 0.15}]
+    act::R metal2 [expr {$xnl + 0.35}] [expr {$ys - 0.15}] [expr {$xnr - 0.35}] [expr {$ys + 0.15}]
+    # ports, in the subckt's order: OUTP OUTN TAIL VP VDD VSS
+    act::P OUTP 1 metal4 -33 $sy1 -27 $sy2
+    act::P OUTN 2 metal4 27 $sy1 33 $sy2
+    act::P TAIL 3 metal3 [expr {$xnl + 0.3}] $ns1 [expr {$xnr - 0.3}] $ns2
+    act::P VP   4 metal3 [expr {$xpl + 0.3}] $ps1 [expr {$xpr - 0.3}] $ps2
+    act::P VDD  5 metal2 [expr {$xpl + 0.35}] [expr {$yv - 0.15}] [expr {$xpr - 0.35}] [expr {$yv + 0.15}]
+    act::P VSS  6 metal2 [expr {$xnl + 0.35}] [expr {$ys - 0.15}] [expr {$xnr - 0.35}] [expr {$ys + 0.15}]
+}
