@@ -119,8 +119,11 @@ proc act::mos {devs inst x y {dhalf top} {gen {}}} {
     act::R metal1 $mx1 [expr {$gt - 0.13}] $mx2 [expr {$gt + 0.13}]
     act::R metal1 $mx1 [expr {$gb - 0.13}] $mx2 [expr {$gb + 0.13}]
     # source/drain bars
-    set up [list [expr {$y + 0.07}] [expr {$y + $h - 0.03}]]
-    set dn [list [expr {$y - $h + 0.03}] [expr {$y - 0.07}]]
+    # wide bars (over 3 um) keep 0.28 um from other met2
+    set gi [expr {$h > 3.0 ? 0.15 : 0.07}]
+    set go [expr {$h > 3.0 ? 0.16 : 0.03}]
+    set up [list [expr {$y + $gi}] [expr {$y + $h - $go}]]
+    set dn [list [expr {$y - $h + $go}] [expr {$y - $gi}]]
     if {$dhalf eq "top"} { set dr $up; set sr $dn } else { set dr $dn; set sr $up }
     set j 0
     foreach xj $xs {
@@ -290,4 +293,199 @@ proc act::draw_gm {} {
     act::P VP   4 metal3 [expr {$xpl + 0.3}] $ps1 [expr {$xpr - 0.3}] $ps2
     act::P VDD  5 metal2 [expr {$xpl + 0.35}] [expr {$yv - 0.15}] [expr {$xpr - 0.35}] [expr {$yv + 0.15}]
     act::P VSS  6 metal2 [expr {$xnl + 0.35}] [expr {$ys - 0.15}] [expr {$xnr - 0.35}] [expr {$ys + 0.15}]
+}
+
+# metal1 patch and via1 on a ring side (top/bot) over [x1, x2]; met2 above
+proc act::ringtap {m side x1 x2} {
+    set yr [expr {$side eq "top" ? [dict get $m y] + [dict get $m ry] : [dict get $m y] - [dict get $m ry]}]
+    act::R metal1 $x1 [expr {$yr - 0.15}] $x2 [expr {$yr + 0.15}]
+    act::R via1 [expr {$x1 + 0.05}] [expr {$yr - 0.13}] [expr {$x2 - 0.05}] [expr {$yr + 0.13}]
+    act::R metal2 $x1 [expr {$yr - 0.15}] $x2 [expr {$yr + 0.15}]
+    return $yr
+}
+# met2 strap from a device's source bar to its ring (body tie)
+proc act::srctie {m side x} {
+    lassign [dict get $m sr] s1 s2
+    set yr [act::ringtap $m $side [expr {$x - 0.4}] [expr {$x + 0.4}]]
+    if {$side eq "bot"} {
+        act::R metal2 [expr {$x - 0.4}] [expr {$yr - 0.15}] [expr {$x + 0.4}] [expr {$s1 + 0.3}]
+    } else {
+        act::R metal2 [expr {$x - 0.4}] [expr {$s2 - 0.3}] [expr {$x + 0.4}] [expr {$yr + 0.15}]
+    }
+}
+# via2 over a device's drain or source bar, inside met3 [y1, y2]
+proc act::v2bar {m which y1 y2} {
+    set xs [dict get $m xs]
+    if {$which eq "d"} {
+        set x1 [expr {[lindex $xs 1] - 0.15}]; set x2 [expr {[lindex $xs end-1] + 0.15}]
+    } else {
+        set x1 [expr {[lindex $xs 0] - 0.1}]; set x2 [expr {[lindex $xs end] + 0.1}]
+    }
+    # inside both the met3 and the device's own bar
+    lassign [dict get $m [expr {$which eq "d" ? "dr" : "sr"}]] b1 b2
+    set y1 [expr {max($y1 + 0.06, $b1 + 0.05)}]
+    set y2 [expr {min($y2 - 0.06, $b2 - 0.05)}]
+    act::R via2 $x1 $y1 $x2 $y2
+}
+# join drain and source bars (MOS capacitor, dummy)
+proc act::sdshort {m} {
+    set y [dict get $m y]
+    act::R metal2 [expr {[dict get $m xl] - 0.18}] [expr {$y - 0.2}] [expr {[dict get $m xr] + 0.18}] [expr {$y + 0.2}]
+}
+# gate bar of a device onto a met2 stub up/down to y2 (no via2)
+proc act::gate2 {m side x y2} {
+    set yg [dict get $m [expr {$side eq "top" ? "gt" : "gb"}]]
+    act::V1 $x $yg
+    act::R metal2 [expr {$x - 0.2}] [expr {min($yg, $y2) - 0.15}] [expr {$x + 0.2}] [expr {max($yg, $y2) + 0.15}]
+}
+
+# ======================================================================
+# vco_tail: 1:20 mirror row with end dummies, switch, ENB driver, RDS
+# ======================================================================
+proc act::draw_tail {} {
+    set d [act::devices vco_tail]
+    load vco_tail
+    snap internal
+    # unit row: dummy, 25 units (XMR in the middle, XMD spread), dummy
+    set nfu [act::par $d XMR nf]
+    foreach n [concat XMR XMD1 XMD2 XMD3 XMD4 [lmap k {01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20} {string cat XMO $k}]] {
+        foreach k {w l nf} {
+            if {[act::par $d $n $k] != [act::par $d XMR $k]} { error "draw_tail: $n differs from XMR" }
+        }
+    }
+    dict set d XDUML [dict create nets {VSS VSS VSS VSS} model [dict get $d XMR model] params [dict get $d XMR params]]
+    dict set d XDUMR [dict get $d XDUML]
+    set order {XDUML XMO01 XMO02 XMO03 XMD1 XMO04 XMO05 XMO06 XMO07 XMO08 XMD2 XMO09 XMO10
+               XMR XMO11 XMO12 XMD3 XMO13 XMO14 XMO15 XMO16 XMO17 XMD4 XMO18 XMO19 XMO20 XDUMR}
+    set Lu [act::par $d XMR l]
+    set dxu [expr {$Lu < 0.19 ? 0.48 : $Lu + 0.29}]
+    set pu [expr {$nfu * $dxu + 1.14 + 0.7}]
+    set wu [expr {[act::par $d XMR w] / double($nfu)}]
+    set hu [expr {$wu / 2.0}]
+    set nu [llength $order]
+    set k 0
+    set mu [dict create]
+    foreach n $order {
+        dict set mu $n [act::mos $d $n [expr {($k - ($nu - 1) / 2.0) * $pu}] 0.0 top]
+        incr k
+    }
+    set m0 [dict get $mu XMR]
+    set ry [dict get $m0 ry]
+    set xL [expr {-$nu * $pu / 2.0 + 0.35}]; set xR [expr {-$xL}]
+    # met3 buses: D over the top half, ENB below it; VSS over the low half
+    set bD   [list [expr {$hu / 2.0}] [expr {$hu - 0.03}]]
+    set bENB [list 0.25 [expr {$hu / 2.0 - 0.45}]]
+    set bVSS [list [expr {-$ry - 0.215}] -0.25]
+    act::R metal3 $xL [lindex $bD 0] $xR [lindex $bD 1]
+    act::R metal3 $xL [lindex $bVSS 0] $xR [lindex $bVSS 1]
+    set xe1 [expr {[dict get [dict get $mu XMD1] xl] - 0.5}]
+    set xe2 [expr {[dict get [dict get $mu XMD4] xr] + 0.5}]
+    act::R metal3 $xe1 [lindex $bENB 0] $xe2 [lindex $bENB 1]
+    # ring ties: met1 line over the top sides, met2 rail (VSS) over the bottom
+    act::R metal1 [expr {$xL - 0.35}] [expr {$ry - 0.15}] [expr {$xR + 0.35}] [expr {$ry + 0.15}]
+    dict for {n m} $mu { act::ringrail $m bot }
+    act::R metal2 [expr {$xL - 0.3}] [expr {-$ry - 0.15}] [expr {$xR + 0.3}] [expr {-$ry + 0.15}]
+    for {set k 1} {$k < $nu} {incr k} {
+        set xg [expr {$xL - 0.35 + $k * $pu}]
+        act::R via2 [expr {$xg - 0.3}] [expr {-$ry - 0.14}] [expr {$xg + 0.3}] [expr {-$ry + 0.14}]
+    }
+    # IREF: met2 rail over the bottom gate bars of the 25 units
+    set gb [dict get $m0 gb]
+    set xi1 [expr {$xL - 6.0}]
+    act::R metal2 $xi1 [expr {$gb - 0.15}] [expr {[dict get [dict get $mu XMO20] xr] + 0.3}] [expr {$gb + 0.15}]
+    foreach n $order {
+        set m [dict get $mu $n]
+        if {[string match XDUM* $n]} {
+            # dummy: gate to its ring, drain and source to VSS
+            set x [dict get $m x]
+            act::R metal1 [expr {$x - 0.5}] [dict get $m gt] [expr {$x + 0.5}] $ry
+            act::sdshort $m
+            act::v2bar $m s {*}$bVSS
+            continue
+        }
+        act::R via1 [expr {[dict get $m mx1] + 0.1}] [expr {$gb - 0.13}] [expr {[dict get $m mx2] - 0.1}] [expr {$gb + 0.13}]
+        switch -glob $n {
+            XMO* { act::v2bar $m d {*}$bD; act::v2bar $m s {*}$bVSS }
+            XMD* { act::sdshort $m; act::v2bar $m d {*}$bENB }
+            XMR  { act::v2bar $m s {*}$bVSS }
+        }
+    }
+    # second row: ENB inverter, RDS over XMR, switch
+    set ymsw [expr {$ry + 2.0 + 3.3}]
+    set y2 [expr {round($ymsw * 20) / 20.0}]
+    set mIN [act::mos $d XIN -12.0 $y2 top]
+    set mIP [act::mos $d XIP -20.0 $y2 top]
+    set mSW [act::mos $d XMSW 22.0 $y2 top]
+    # RDS: res_high_po, vertical, centred on x = 0
+    box values 0 0 0 0
+    magic::gencell sky130::[dict get $d XRDS model] XRDS l [act::par $d XRDS l] guard 0
+    select cell XRDS
+    lassign [box values] x1 y1 x2 y2b
+    move to [expr {-($x2 - $x1) / 2}] [expr {[act::i $y2] - ($y2b - $y1) / 2}]
+    select clear
+    set rl [expr {[act::par $d XRDS l] / 2.0 + 0.8}]
+    # terminals: met1 pads, via1, met2
+    foreach s {1 -1} {
+        set yt [expr {$y2 + $s * ($rl - 0.2)}]
+        act::R metal1 -0.15 [expr {$yt - 0.3}] 0.15 [expr {$yt + 0.3}]
+        act::R via1 -0.13 [expr {$yt - 0.2}] 0.13 [expr {$yt + 0.2}]
+    }
+    set yrt [expr {$y2 + $rl - 0.2}]
+    set yrb [expr {$y2 - $rl + 0.2}]
+    # DREF: XMR drain bar up to RDS's lower end
+    act::R metal2 -0.5 [lindex $bD 0] 0.5 [expr {$yrb + 0.3}]
+    # IREF: RDS's upper end, met3 line over the row, down the left side
+    set yI [expr {$y2 + 5.5}]
+    act::R metal2 -0.3 [expr {$yrt - 0.3}] 0.3 [expr {$yrt + 0.3}]
+    act::R via2 -0.14 [expr {$yrt - 0.14}] 0.14 [expr {$yrt + 0.14}]
+    act::R metal3 -0.5 [expr {$yrt - 0.3}] 0.5 [expr {$yI + 0.5}]
+    act::R metal3 [expr {$xi1 - 0.5}] [expr {$yI - 0.5}] 0.5 [expr {$yI + 0.5}]
+    act::R via2 [expr {$xi1 - 0.14}] [expr {$yI - 0.14}] [expr {$xi1 + 0.14}] [expr {$yI + 0.14}]
+    act::R metal2 [expr {$xi1 - 0.3}] [expr {$gb - 0.15}] [expr {$xi1 + 0.3}] [expr {$yI + 0.3}]
+    # ENB: inverter drains on a met3 line, met2 drop into the row's ENB bus
+    set yE1 [expr {$y2 + 0.15}]; set yE2 [expr {$y2 + [dict get $mIN W] / 2.0 - 0.03}]
+    act::R metal3 -21.5 $yE1 -10.5 $yE2
+    act::v2bar $mIN d $yE1 $yE2
+    act::v2bar $mIP d $yE1 $yE2
+    set xE [expr {-2.5 * $pu}]
+    act::R metal2 [expr {$xE - 0.25}] [expr {[lindex $bENB 1] - 0.6}] [expr {$xE + 0.25}] [expr {$yE2}]
+    act::R via2 [expr {$xE - 0.14}] [expr {$yE2 - 0.4}] [expr {$xE + 0.14}] [expr {$yE2 - 0.12}]
+    act::R via2 [expr {$xE - 0.14}] [expr {[lindex $bENB 1] - 0.5}] [expr {$xE + 0.14}] [expr {[lindex $bENB 1] - 0.22}]
+    # inverter sources to their rings: XIN on VSS, XIP on VDD
+    act::srctie $mIN bot -12.0
+    act::srctie $mIP bot -20.0
+    set yV [expr {$y2 - [dict get $mIP ry]}]
+    act::ringtap $mIP bot -40.0 -20.0
+    # row-2 nfet rings onto the row's met1 line (VSS)
+    foreach m [list $mIN $mSW] xx {-12.0 17.0} {
+        act::R metal1 [expr {$xx - 0.3}] $ry [expr {$xx + 0.3}] [expr {[dict get $m y] - [dict get $m ry]}]
+    }
+    # switch: source (low half) to D, drain (high half) to TAIL
+    lassign [dict get $mSW sr] s1 s2
+    lassign [dict get $mSW dr] d1 d2
+    set s2 [expr {$s2 - 0.08}]; set d1 [expr {$d1 + 0.08}]
+    act::R metal3 [expr {[dict get $mSW xl] - 0.3}] $s1 [expr {[dict get $mSW xr] + 0.3}] $s2
+    act::v2bar $mSW s $s1 $s2
+    act::R metal3 20.5 [lindex $bD 0] 23.5 $s2
+    set yT [expr {$y2 + 8.0}]
+    act::R metal3 [expr {[dict get $mSW xl] - 0.3}] $d1 [expr {[dict get $mSW xr] + 0.3}] $d2
+    act::v2bar $mSW d $d1 $d2
+    act::R metal3 20.5 $d1 23.5 $yT
+    # EN: gates of XIP, XIN and XMSW on a met2 line above the row
+    set yN [expr {$y2 + 4.5}]
+    act::R metal2 -21.0 [expr {$yN - 0.25}] 40.0 [expr {$yN + 0.25}]
+    act::gate2 $mIP top -20.0 $yN
+    act::gate2 $mIN top -12.0 $yN
+    foreach j {3 9 15 21} {
+        act::gate2 $mSW top [expr {[lindex [dict get $mSW xs] $j] + 0.24}] $yN
+    }
+    # labels: internal nets, then ports TAIL IREF EN VDD VSS
+    act::L D metal3 $xL [lindex $bD 0] $xR [lindex $bD 1]
+    act::L ENB metal3 $xe1 [lindex $bENB 0] $xe2 [lindex $bENB 1]
+    act::L DREF metal2 -0.5 [lindex $bD 0] 0.5 [expr {$yrb + 0.3}]
+    act::P TAIL 1 metal3 20.5 [expr {$yT - 1.0}] 23.5 $yT
+    act::P IREF 2 metal2 [expr {$xi1 - 0.3}] 0.0 [expr {$xi1 + 0.3}] 2.0
+    act::P EN   3 metal2 30.0 [expr {$yN - 0.25}] 40.0 [expr {$yN + 0.25}]
+    act::P VDD  4 metal2 -40.0 [expr {$yV - 0.15}] -30.0 [expr {$yV + 0.15}]
+    act::P VSS  5 metal2 [expr {$xL - 0.3}] [expr {-$ry - 0.15}] [expr {$xR + 0.3}] [expr {-$ry + 0.15}]
 }
