@@ -111,7 +111,7 @@ proc act::mos {devs inst x y {dhalf top} {gen {}}} {
     set pw [expr {$L < 0.33 ? 0.165 : $L / 2.0}]
     set mw [expr {$L < 0.33 ? 0.145 : $L / 2.0 - 0.02}]
     set gx1 [expr {$xl + $dx / 2.0 - $pw}]; set gx2 [expr {$xr - $dx / 2.0 + $pw}]
-    set mx1 [expr {$xl + $dx / 2.0 - $mw}]; set mx2 [expr {$xr - $dx / 2.0 + $mw}]
+    set mx1 [expr {min($xl + $dx / 2.0 - $mw, $x - 0.2)}]; set mx2 [expr {max($xr - $dx / 2.0 + $mw, $x + 0.2)}]
     set gt [expr {$y + $h + $gpc}]
     set gb [expr {$y - $h - $gpc}]
     act::R poly $gx1 [expr {$y + $h + 0.075}] $gx2 [expr {$gt + 0.165}]
@@ -133,8 +133,8 @@ proc act::mos {devs inst x y {dhalf top} {gen {}}} {
         incr j
     }
     act::R metal2 [expr {$xl - 0.18}] [lindex $sr 0] [expr {$xr + 0.18}] [lindex $sr 1]
-    act::R metal2 [expr {[lindex $xs 1] - 0.18}] [lindex $dr 0] \
-        [expr {[lindex $xs end-1] + 0.18}] [lindex $dr 1]
+    set xdl [lindex $xs [expr {$nf % 2 ? "end" : "end-1"}]]
+    act::R metal2 [expr {[lindex $xs 1] - 0.18}] [lindex $dr 0] [expr {$xdl + 0.18}] [lindex $dr 1]
     # guard ring centre lines
     set rx [expr {$nf * $dx / 2.0 + 0.57}]
     set ry [expr {$h + $gpc + 0.51}]
@@ -317,7 +317,8 @@ proc act::srctie {m side x} {
 proc act::v2bar {m which y1 y2} {
     set xs [dict get $m xs]
     if {$which eq "d"} {
-        set x1 [expr {[lindex $xs 1] - 0.15}]; set x2 [expr {[lindex $xs end-1] + 0.15}]
+        set xdl [lindex $xs [expr {[dict get $m nf] % 2 ? "end" : "end-1"}]]
+        set x1 [expr {[lindex $xs 1] - 0.15}]; set x2 [expr {$xdl + 0.15}]
     } else {
         set x1 [expr {[lindex $xs 0] - 0.1}]; set x2 [expr {[lindex $xs end] + 0.1}]
     }
@@ -488,4 +489,224 @@ proc act::draw_tail {} {
     act::P EN   3 metal2 30.0 [expr {$yN - 0.25}] 40.0 [expr {$yN + 0.25}]
     act::P VDD  4 metal2 -40.0 [expr {$yV - 0.15}] -30.0 [expr {$yV + 0.15}]
     act::P VSS  5 metal2 [expr {$xL - 0.3}] [expr {-$ry - 0.15}] [expr {$xR + 0.3}] [expr {-$ry + 0.15}]
+}
+
+# met2 exit from a device's top-half or bottom-half bar to y2, via2 there
+proc act::vexit {m half y2 {xpick mid}} {
+    set y [dict get $m y]
+    set dtop [expr {[lindex [dict get $m dr] 0] > $y}]
+    set isdrain [expr {($half eq "top") == $dtop}]
+    set xs [dict get $m xs]
+    set cand {}
+    for {set j [expr {$isdrain ? 1 : 0}]} {$j < [llength $xs]} {incr j 2} { lappend cand [lindex $xs $j] }
+    set x [lindex $cand [expr {$xpick eq "mid" ? [llength $cand] / 2 : 0}]]
+    lassign [dict get $m [expr {$isdrain ? "dr" : "sr"}]] b1 b2
+    if {$y2 > $y} {
+        act::R metal2 [expr {$x - 0.2}] [expr {$b2 - 0.3}] [expr {$x + 0.2}] [expr {$y2 + 0.3}]
+    } else {
+        act::R metal2 [expr {$x - 0.2}] [expr {$y2 - 0.3}] [expr {$x + 0.2}] [expr {$b1 + 0.3}]
+    }
+    act::R via2 [expr {$x - 0.14}] [expr {$y2 - 0.14}] [expr {$x + 0.14}] [expr {$y2 + 0.14}]
+    return $x
+}
+# gate: top met1 bar carried left over the ring's side, via1, met2 to y2, via2
+proc act::gexit {m y2} {
+    set xg [expr {[dict get $m x] - [dict get $m rx] - 0.6}]
+    set gt [dict get $m gt]
+    act::R metal1 [expr {$xg - 0.2}] [expr {$gt - 0.13}] [dict get $m mx1] [expr {$gt + 0.13}]
+    act::V1 $xg $gt
+    act::R metal2 [expr {$xg - 0.2}] [expr {$gt - 0.15}] [expr {$xg + 0.2}] [expr {$y2 + 0.3}]
+    act::R via2 [expr {$xg - 0.14}] [expr {$y2 - 0.14}] [expr {$xg + 0.14}] [expr {$y2 + 0.14}]
+    return $xg
+}
+# ring tie: via1 where a met2 exit crosses the bottom ring side
+proc act::ringvia {m x} {
+    set yr [expr {[dict get $m y] - [dict get $m ry]}]
+    act::R metal1 [expr {$x - 0.3}] [expr {$yr - 0.15}] [expr {$x + 0.3}] [expr {$yr + 0.15}]
+    act::V1 $x $yr
+}
+
+# ======================================================================
+# vco_enable: header row, logic row, RREP snake, hold switches
+# ======================================================================
+proc act::draw_enable {} {
+    set d [act::devices vco_enable]
+    load vco_enable
+    snap internal
+    # channels and rows (y): pads 0-2, supply tracks, logic row,
+    # signal tracks, header row, VDD rail on top
+    set yVSS 3.3; set yVDD 4.8
+    set yB 11.2
+    set tr [dict create EN 16.9 ENB 17.9 ENBF 18.9 END 19.9 VH 20.9 RX 21.9]
+    # logic row: pfets left, hold switches beside RREP, nfets right
+    set m [dict create]
+    set upx {}
+    set x -66.0
+    foreach n {XIEP XIFP XNPA XNPB XREP} {
+        set nf [act::par $d $n nf]
+        set rx [expr {$nf * 0.48 / 2.0 + 0.57}]
+        set x [expr {$x + 1.3 + $rx}]
+        dict set m $n [act::mos $d $n $x $yB top]
+        set x [expr {$x + $rx}]
+    }
+    set xpe [expr {$x + 0.35}]
+    dict set m XHP [act::mos $d XHP -34.0 $yB bot]
+    dict set m XHN [act::mos $d XHN 32.6 $yB bot]
+    set x 35.0
+    foreach n {XIEN XIFN XNNA XNNB XMRS} {
+        set nf [act::par $d $n nf]
+        set rx [expr {$nf * 0.48 / 2.0 + 0.57}]
+        set x [expr {$x + 1.3 + $rx}]
+        dict set m $n [act::mos $d $n $x $yB top]
+        set x [expr {$x + $rx}]
+    }
+    # n-wells: the pfet group with XHP, and XHN alone
+    set mh [dict get $m XHP]
+    act::R nwell -65.0 [expr {$yB - 4.83 - 0.265}] [expr {-34.0 + [dict get $mh rx] + 0.265}] [expr {$yB + 4.83 + 0.265}]
+    # gates, drains up; sources down onto the supply tracks (rings tied there)
+    foreach {n g dn sn sup} {XIEP EN ENB - VDD  XIFP EN ENBF - VDD  XNPA ENBF - - VDD
+                             XNPB ENB END - -   XREP VH VH - VDD
+                             XIEN EN ENB - VSS  XIFN EN ENBF - VSS  XNNA ENB END - VSS
+                             XNNB ENBF END - VSS  XMRS ENB RX - VSS} {
+        set mm [dict get $m $n]
+        lappend upx [act::gexit $mm [dict get $tr $g]]
+        if {$dn ne "-"} { lappend upx [act::vexit $mm top [dict get $tr $dn]] }
+        if {$sup ne "-"} {
+            set xs [act::vexit $mm bot [expr {$sup eq "VDD" ? $yVDD : $yVSS}] first]
+            act::ringvia $mm $xs
+        }
+    }
+    # NX: XNPA drain to XNPB source, on met3 across the gap
+    set ma [dict get $m XNPA]; set mb [dict get $m XNPB]
+    lassign [dict get $ma dr] a1 a2
+    lassign [dict get $mb sr] b1 b2
+    set a1 [expr {$a1 + 0.1}]; set b2 [expr {$b2 - 0.1}]
+    act::R metal3 [expr {[lindex [dict get $ma xs] 1] - 0.3}] $a1 [expr {[dict get $ma xr] + 0.9}] $a2
+    act::v2bar $ma d $a1 $a2
+    act::R metal3 [expr {[dict get $ma xr] + 0.3}] $b1 [expr {[dict get $ma xr] + 0.9}] $a2
+    act::R metal3 [expr {[dict get $ma xr] + 0.3}] $b1 [expr {[dict get $mb xr] + 0.3}] $b2
+    act::v2bar $mb s $b1 $b2
+    act::L NX metal3 [expr {[dict get $ma xr] + 0.3}] $b1 [expr {[dict get $ma xr] + 0.9}] $a2
+    # hold switches: sources (top half) to VH, drains down to the tank pads
+    foreach n {XHP XHN} net {OUTP OUTN} xp {-30.0 30.0} {
+        set mm [dict get $m $n]
+        lappend upx [act::gexit $mm [dict get $tr EN]]
+        lappend upx [act::vexit $mm top [dict get $tr VH]]
+        set xd [act::vexit $mm bot 1.0]
+        act::R metal3 [expr {min($xd, $xp) - 0.5}] 0.4 [expr {max($xd, $xp) + 0.5}] 1.6
+        act::R metal3 [expr {$xp - 3.0}] 0.0 [expr {$xp + 3.0}] 2.0
+        act::R via3 [expr {$xp - 2.8}] 0.2 [expr {$xp + 2.8}] 1.8
+        act::R metal4 [expr {$xp - 3.0}] 0.0 [expr {$xp + 3.0}] 2.0
+    }
+    # XHN's n-well: its ring to the VDD track
+    set mm [dict get $m XHN]
+    set xt [expr {[dict get $mm x] - [dict get $mm rx] + 0.45}]
+    act::ringvia $mm $xt
+    act::R metal2 [expr {$xt - 0.2}] [expr {$yVDD - 0.3}] [expr {$xt + 0.2}] [expr {[dict get $mm y] - [dict get $mm ry] + 0.15}]
+    act::R via2 [expr {$xt - 0.14}] [expr {$yVDD - 0.14}] [expr {$xt + 0.14}] [expr {$yVDD + 0.14}]
+    # RREP: snake of res_high_po between XHP and XHN
+    set lr [act::par $d XRREP l]
+    set nx [expr {int(ceil($lr / 10.0))}]
+    set ls [expr {$lr / $nx}]
+    box values 0 0 0 0
+    magic::gencell sky130::[dict get $d XRREP model] XRREP l $ls nx $nx snake 1 guard 0
+    select cell XRREP
+    lassign [box values] x1 y1 x2 y2
+    set wr [expr {($x2 - $x1) / 200.0}]; set hr [expr {($y2 - $y1) / 200.0}]
+    move to [expr {-($x2 - $x1) / 2}] [act::i [expr {$yB - $hr / 2.0}]]
+    select clear
+    # ends: first segment at the bottom left, last at the right (top if odd)
+    set xa [expr {-$wr / 2.0 + 0.175}]; set ya [expr {$yB - $hr / 2.0 + 1.08}]
+    set xb [expr {$wr / 2.0 - 0.175}]
+    set yb [expr {$nx % 2 ? $yB + $hr / 2.0 - 1.08 : $ya}]
+    foreach xe [list $xa $xb] ye [list $ya $yb] net {VH RX} {
+        act::R mcon [expr {$xe - 0.095}] [expr {$ye - 0.8}] [expr {$xe + 0.095}] [expr {$ye + 0.8}]
+        act::R metal1 [expr {$xe - 0.15}] [expr {$ye - 0.9}] [expr {$xe + 0.15}] [expr {$ye + 0.9}]
+        act::R via1 [expr {$xe - 0.13}] [expr {$ye - 0.4}] [expr {$xe + 0.13}] [expr {$ye + 0.4}]
+        set yt [dict get $tr $net]
+        lappend upx $xe
+        act::R metal2 [expr {$xe - 0.2}] [expr {$ye - 0.45}] [expr {$xe + 0.2}] [expr {$yt + 0.3}]
+        act::R via2 [expr {$xe - 0.14}] [expr {$yt - 0.14}] [expr {$xe + 0.14}] [expr {$yt + 0.14}]
+    }
+    # signal tracks (met3) and supply tracks
+    set xt1 -66.5; set xt2 66.5
+    dict for {net yt} $tr {
+        act::R metal3 $xt1 [expr {$yt - 0.3}] $xt2 [expr {$yt + 0.3}]
+    }
+    act::R metal3 $xt1 [expr {$yVSS - 0.3}] $xt2 [expr {$yVSS + 0.3}]
+    act::R metal3 $xt1 [expr {$yVDD - 0.3}] $xt2 [expr {$yVDD + 0.3}]
+    # header: drains (low half) on VP, sources (high half) on VDD
+    set nfh [act::par $d XMH nf]
+    set wh [expr {[act::par $d XMH w] / double($nfh)}]
+    set yA [expr {[dict get $tr RX] + 0.8 + 0.51 + 0.32 + $wh / 2.0 + 0.3}]
+    set yA [expr {round($yA * 20) / 20.0}]
+    set mH [act::mos $d XMH 0.0 $yA bot]
+    lassign [dict get $mH dr] h1 h2
+    lassign [dict get $mH sr] s1 s2
+    set h2 [expr {$h2 - 0.1}]; set s1 [expr {$s1 + 0.1}]
+    set xh [expr {[dict get $mH rx] + 0.35}]
+    set ryh [dict get $mH ry]
+    set ytop [expr {$yA + $ryh + 0.5}]
+    act::R metal3 -72.0 $h1 72.0 $h2
+    act::v2bar $mH d $h1 $h2
+    act::R metal3 -98.0 $s1 98.0 $ytop
+    act::v2bar $mH s $s1 $s2
+    # header ring: met2 rail on its top side, via1 and via2 side by side
+    set yr [expr {$yA + $ryh}]
+    act::R metal1 [expr {-$xh + 0.65}] [expr {$yr - 0.15}] [expr {$xh - 0.65}] [expr {$yr + 0.15}]
+    act::R metal2 [expr {-$xh + 0.65}] [expr {$yr - 0.15}] [expr {$xh - 0.65}] [expr {$yr + 0.15}]
+    for {set xx [expr {-$xh + 1.0}]} {$xx < $xh - 5.0} {set xx [expr {$xx + 8.0}]} {
+        act::R via1 $xx [expr {$yr - 0.13}] [expr {$xx + 3.0}] [expr {$yr + 0.13}]
+        act::R via2 [expr {$xx + 4.0}] [expr {$yr - 0.14}] [expr {$xx + 6.0}] [expr {$yr + 0.14}]
+    }
+    # header gate: bottom bar down to ENB, every 24 fingers
+    set xs [dict get $mH xs]
+    # (each stub 1 um clear of the logic row's exits)
+    for {set j 12} {$j < $nfh} {incr j 24} {
+        foreach jj {0 -2 2 -4 4 -6 6 -8 8 -10 10 -12 12} {
+            set xg [expr {[lindex $xs [expr {$j + $jj}]] + [dict get $mH dx] / 2.0}]
+            set ok 1
+            foreach t $upx { if {abs($t - $xg) < 1.0} { set ok 0 } }
+            if {$ok} break
+        }
+        if {!$ok} { error "draw_enable: no room for a header gate stub near finger $j" }
+        act::gatestub $mH bot $xg [dict get $tr ENB]
+    }
+    # VP down both sides to the bottom edge
+    foreach s {-1 1} {
+        act::R metal3 [expr {$s > 0 ? 69.0 : -72.0}] 0.0 [expr {$s > 0 ? 72.0 : -69.0}] $h2
+    }
+    # VDD track to the top rail on met1 at x = +-80; VSS track out to the
+    # sides (met2 under VP)
+    foreach s {-1 1} {
+        set xa [expr {$s * 66.0}]; set xb [expr {$s * 80.0}]
+        act::R via2 [expr {min($xa, $xa - $s * 1.0)}] [expr {$yVDD - 0.14}] [expr {max($xa, $xa - $s * 1.0)}] [expr {$yVDD + 0.14}]
+        act::R metal2 [expr {min($xa - $s * 1.1, $xb + $s * 0.3)}] [expr {$yVDD - 0.3}] [expr {max($xa - $s * 1.1, $xb + $s * 0.3)}] [expr {$yVDD + 0.3}]
+        act::V1 $xb $yVDD
+        act::R metal1 [expr {$xb - 0.3}] [expr {$yVDD - 0.3}] [expr {$xb + 0.3}] [expr {$ytop - 1.3}]
+        act::V1 $xb [expr {$ytop - 1.6}]
+        act::R metal2 [expr {$xb - 0.3}] [expr {$ytop - 1.9}] [expr {$xb + 0.3}] [expr {$ytop - 0.3}]
+        act::R via2 [expr {$xb - 0.14}] [expr {$ytop - 0.9}] [expr {$xb + 0.14}] [expr {$ytop - 0.5}]
+        act::R via2 [expr {min($xa, $xa - $s * 1.0)}] [expr {$yVSS - 0.14}] [expr {max($xa, $xa - $s * 1.0)}] [expr {$yVSS + 0.14}]
+        act::R metal2 [expr {min($xa - $s * 1.1, $s * 88.0)}] [expr {$yVSS - 0.3}] [expr {max($xa - $s * 1.1, $s * 88.0)}] [expr {$yVSS + 0.3}]
+    }
+    # EN in from the left, END out to the right (met2 under VP)
+    set yt [dict get $tr EN]
+    act::R via2 -66.0 [expr {$yt - 0.14}] -65.0 [expr {$yt + 0.14}]
+    act::R metal2 -88.0 [expr {$yt - 0.3}] -64.9 [expr {$yt + 0.3}]
+    set yt [dict get $tr END]
+    act::R via2 65.0 [expr {$yt - 0.14}] 66.0 [expr {$yt + 0.14}]
+    act::R metal2 64.9 [expr {$yt - 0.3}] 88.0 [expr {$yt + 0.3}]
+    # labels: internal nets, then ports OUTP OUTN EN VP END VDD VSS
+    foreach net {ENB ENBF VH RX} {
+        set yt [dict get $tr $net]
+        act::L $net metal3 -60.0 [expr {$yt - 0.3}] -50.0 [expr {$yt + 0.3}]
+    }
+    act::P OUTP 1 metal4 -33.0 0.0 -27.0 2.0
+    act::P OUTN 2 metal4 27.0 0.0 33.0 2.0
+    act::P EN   3 metal2 -88.0 [expr {[dict get $tr EN] - 0.3}] -84.0 [expr {[dict get $tr EN] + 0.3}]
+    act::P VP   4 metal3 -72.0 0.0 -69.0 2.0
+    act::P END  5 metal2 84.0 [expr {[dict get $tr END] - 0.3}] 88.0 [expr {[dict get $tr END] + 0.3}]
+    act::P VDD  6 metal3 -98.0 [expr {$ytop - 1.0}] 98.0 $ytop
+    act::P VSS  7 metal2 -88.0 [expr {$yVSS - 0.3}] -84.0 [expr {$yVSS + 0.3}]
 }
