@@ -710,3 +710,106 @@ proc act::draw_enable {} {
     act::P VDD  6 metal3 -98.0 [expr {$ytop - 1.0}] 98.0 $ytop
     act::P VSS  7 metal2 -88.0 [expr {$yVSS - 0.3}] -84.0 [expr {$yVSS + 0.3}]
 }
+
+# ======================================================================
+# place_active: XEN over XGM over XTAIL, nets between them, pads
+# ======================================================================
+# Called with vco_core in edit and vco_gm, vco_tail, vco_enable drawn.
+# Side lanes (x, both sides): VDD trunk +-104.5, VSS trunk +-109.5 (met3);
+# IREF -114.5 and EN -124.5 (met3), END +114.5 (met3); crossings on met2.
+proc act::inst {cell name x y} {
+    set top [cellname list self]
+    load $cell
+    select top cell
+    lassign [box values] bx1 by1 bx2 by2
+    load $top
+    box values 0 0 0 0
+    getcell $cell
+    identify $name
+    select cell $name
+    move to [expr {[act::i $x] + $bx1}] [expr {[act::i $y] + $by1}]
+    select clear
+}
+proc act::pad4 {net x} {
+    act::R metal4 [expr {$x - 3.0}] 0.0 [expr {$x + 3.0}] 6.0
+    act::R via3 [expr {$x - 2.8}] 0.2 [expr {$x + 2.8}] 5.8
+    act::L $net metal4 [expr {$x - 3.0}] 0.0 [expr {$x + 3.0}] 6.0
+}
+proc act::place_active {} {
+    snap internal
+    # block origins (each block's own coordinates, x = 0 on the tank axis)
+    set yT 19.05
+    set yG 48.55
+    set yE 62.0
+    act::inst vco_tail XTAIL 0.0 $yT
+    act::inst vco_gm   XGM   0.0 $yG
+    act::inst vco_enable XEN 0.0 $yE
+    set ytop [expr {$yE + 33.18}]
+    # tank straps on met4: pads at the bottom edge, XGM's straps, XEN's pads
+    foreach net {OUTP OUTN} x {-30.0 30.0} {
+        act::R metal4 [expr {$x - 3.0}] 0.0 [expr {$x + 3.0}] [expr {$yE + 2.0}]
+        act::L $net metal4 [expr {$x - 3.0}] 0.0 [expr {$x + 3.0}] 6.0
+    }
+    # VSS pads on XTAIL's VSS bus; VDD pads on the trunks
+    foreach s {-1 1} {
+        set xv [expr {$s * 60.0}]
+        act::R metal3 [expr {$xv - 3.0}] 0.0 [expr {$xv + 3.0}] [expr {$yT - 11.0 + 0.3}]
+        act::pad4 VSS $xv
+        set xd [expr {$s * 90.0}]
+        act::R metal3 [expr {min($xd - $s * 3.0, $s * 106.0)}] 0.0 [expr {max($xd - $s * 3.0, $s * 106.0)}] 6.0
+        act::pad4 VDD $xd
+        # VDD trunk: pad to XEN's top rail; XGM's VDD rail onto it
+        set x1 [expr {$s * 103.0}]; set x2 [expr {$s * 106.0}]
+        act::R metal3 [expr {min($x1, $x2)}] 0.0 [expr {max($x1, $x2)}] $ytop
+        act::R metal3 [expr {min($x1, $s * 97.0)}] [expr {$ytop - 1.0}] [expr {max($x1, $s * 97.0)}] $ytop
+        set yv [expr {$yG + 12.145}]
+        act::R metal2 [expr {min($s * 80.0, $s * 105.0)}] [expr {$yv - 0.15}] [expr {max($s * 80.0, $s * 105.0)}] [expr {$yv + 0.15}]
+        act::R via2 [expr {$s * 104.5 - 0.4}] [expr {$yv - 0.14}] [expr {$s * 104.5 + 0.4}] [expr {$yv + 0.14}]
+        # XTAIL's VDD stub (XIP's ring) onto the left trunk
+        # VSS trunk: XEN's VSS port, XGM's VSS rail, XTAIL's VSS rail
+        set x1 [expr {$s * 108.0}]; set x2 [expr {$s * 111.0}]
+        set yt [expr {$yT - 10.785}]
+        act::R metal3 [expr {min($x1, $x2)}] [expr {$yt - 0.4}] [expr {max($x1, $x2)}] [expr {$yE + 3.3 + 0.4}]
+        foreach yy [list $yt [expr {$yG - 3.285}] [expr {$yE + 3.3}]] \
+                xa [list [expr {$s * 94.0}] [expr {$s * 41.0}] [expr {$s * 87.0}]] {
+            set w [expr {$yy == $yt ? 0.15 : ($yy == $yE + 3.3 ? 0.3 : 0.15)}]
+            act::R metal2 [expr {min($xa, $s * 110.0)}] [expr {$yy - $w}] [expr {max($xa, $s * 110.0)}] [expr {$yy + $w}]
+            act::R via2 [expr {$s * 109.5 - 0.4}] [expr {$yy - 0.14}] [expr {$s * 109.5 + 0.4}] [expr {$yy + 0.14}]
+        }
+        # VP: XEN's side columns down onto XGM's VP bus
+        act::R metal3 [expr {$s > 0 ? 69.0 : -72.0}] [expr {$yG + 9.0}] [expr {$s > 0 ? 72.0 : -69.0}] [expr {$yE + 0.5}]
+    }
+    act::L VP metal3 -72.0 [expr {$yG + 12.5}] -69.0 [expr {$yE}]
+    # XTAIL's VDD (XIP's ring): met3 from the left trunk, via2 onto its stub
+    set yv [expr {$yT + 12.77}]
+    act::R metal3 -104.0 [expr {$yv - 0.4}] -30.0 [expr {$yv + 0.4}]
+    act::R via2 -33.0 [expr {$yv - 0.14}] -31.0 [expr {$yv + 0.14}]
+    # TAIL: XTAIL's TAIL column up onto XGM's TAIL bus
+    act::R metal3 20.5 [expr {$yT + 23.0}] 23.5 [expr {$yG - 1.0}]
+    act::L TAIL metal3 20.5 [expr {$yT + 24.0}] 23.5 [expr {$yG - 2.0}]
+    # END: XEN's END port, right lane, XTAIL's EN line
+    set ye [expr {$yE + 19.9}]
+    set yn [expr {$yT + 20.6}]
+    act::R metal2 87.0 [expr {$ye - 0.3}] 116.0 [expr {$ye + 0.3}]
+    act::R via2 114.2 [expr {$ye - 0.14}] 114.8 [expr {$ye + 0.14}]
+    act::R metal3 113.0 [expr {$yn - 0.5}] 116.0 [expr {$ye + 0.5}]
+    act::R metal2 39.0 [expr {$yn - 0.25}] 116.0 [expr {$yn + 0.25}]
+    act::R via2 114.2 [expr {$yn - 0.14}] 114.8 [expr {$yn + 0.14}]
+    act::L END metal3 113.0 [expr {$yn}] 116.0 [expr {$ye}]
+    # IREF: pad on the top edge, left lane, into XTAIL's IREF column
+    set yi [expr {$yT - 7.0}]
+    act::R metal4 -117.5 [expr {$ytop + 1.0}] -111.5 [expr {$ytop + 7.0}]
+    act::R via3 -117.3 [expr {$ytop + 1.2}] -111.7 [expr {$ytop + 6.8}]
+    act::R metal3 -117.5 [expr {$yi - 0.5}] -111.5 [expr {$ytop + 7.0}]
+    act::R metal2 -116.0 [expr {$yi - 0.3}] -99.85 [expr {$yi + 0.3}]
+    act::R via2 -114.8 [expr {$yi - 0.14}] -114.2 [expr {$yi + 0.14}]
+    act::L IREF metal4 -117.5 [expr {$ytop + 1.0}] -111.5 [expr {$ytop + 7.0}]
+    # EN: pad on the top edge, outer left lane, into XEN's EN port
+    set yn [expr {$yE + 16.9}]
+    act::R metal4 -127.5 [expr {$ytop + 1.0}] -121.5 [expr {$ytop + 7.0}]
+    act::R via3 -127.3 [expr {$ytop + 1.2}] -121.7 [expr {$ytop + 6.8}]
+    act::R metal3 -127.5 [expr {$yn - 0.5}] -121.5 [expr {$ytop + 7.0}]
+    act::R metal2 -126.0 [expr {$yn - 0.3}] -87.0 [expr {$yn + 0.3}]
+    act::R via2 -124.8 [expr {$yn - 0.14}] -124.2 [expr {$yn + 0.14}]
+    act::L EN metal4 -127.5 [expr {$ytop + 1.0}] -121.5 [expr {$ytop + 7.0}]
+}
