@@ -86,13 +86,20 @@ proc act::par {devs name key} {
 # Strips: even j source, odd j drain (drain inside); via1 to a met2 bar,
 # drain over the half dhalf (top/bot), source over the other half.
 # Returns the strap geometry.
-proc act::mos {devs inst x y {dhalf top} {gen {}}} {
+proc act::mos {devs inst x y {dhalf top} {half 0}} {
     set model [dict get $devs $inst model]
     set nf [act::par $devs $inst nf]
     set L  [act::par $devs $inst l]
     set W  [expr {[act::par $devs $inst w] / double($nf)}]
     set W  [expr {round($W * 200.0) / 200.0}]
     set pfet [string match *pfet* $model]
+    # half: met1 on each strip over its own bar's half only (less
+    # drain-source metal coupling); for fingers of 4 um and more
+    set gen {}
+    if {$half} {
+        if {$W < 4.0} { error "act::mos: $inst: half straps need fingers of 4 um or more" }
+        set gen [expr {$dhalf eq "top" ? {viadrn +45 viasrc -45} : {viadrn -45 viasrc +45}}]
+    }
     box values 0 0 0 0
     magic::gencell sky130::$model $inst w $W l $L nf $nf guard 1 \
         viagb 100 viagt 100 {*}$gen
@@ -120,15 +127,23 @@ proc act::mos {devs inst x y {dhalf top} {gen {}}} {
     act::R metal1 $mx1 [expr {$gb - 0.13}] $mx2 [expr {$gb + 0.13}]
     # source/drain bars
     # wide bars (over 3 um) keep 0.28 um from other met2
-    set gi [expr {$h > 3.0 ? 0.15 : 0.07}]
+    set gi [expr {$half ? 0.12 : ($h > 3.0 ? 0.15 : 0.07)}]
     set go [expr {$h > 3.0 ? 0.16 : 0.03}]
+    # met1 of a half strap: the generator's, from 0.1 um off the centre
+    set m1 [expr {round(($h - 0.145 - 0.45 * ($W - 0.12) - 0.06) * 200.0) / 200.0 - 0.02}]
     set up [list [expr {$y + $gi}] [expr {$y + $h - $go}]]
     set dn [list [expr {$y - $h + $go}] [expr {$y - $gi}]]
     if {$dhalf eq "top"} { set dr $up; set sr $dn } else { set dr $dn; set sr $up }
     set j 0
     foreach xj $xs {
-        act::R metal1 [expr {$xj - 0.13}] [expr {$y - $h}] [expr {$xj + 0.13}] [expr {$y + $h}]
         set r [expr {$j % 2 ? $dr : $sr}]
+        if {!$half} {
+            act::R metal1 [expr {$xj - 0.13}] [expr {$y - $h}] [expr {$xj + 0.13}] [expr {$y + $h}]
+        } elseif {[lindex $r 0] > $y} {
+            act::R metal1 [expr {$xj - 0.13}] [expr {$y + $m1}] [expr {$xj + 0.13}] [expr {$y + $h}]
+        } else {
+            act::R metal1 [expr {$xj - 0.13}] [expr {$y - $h}] [expr {$xj + 0.13}] [expr {$y - $m1}]
+        }
         act::R via1 [expr {$xj - 0.13}] [lindex $r 0] [expr {$xj + 0.13}] [lindex $r 1]
         incr j
     }
@@ -182,12 +197,12 @@ proc act::draw_gm {} {
     set yp [expr {$wn / 2.0 + 0.275 + 0.51 + 2.2 + $wp / 2.0 + 0.32 + 0.51}]
     set k -1.5
     foreach n {XM1Pa XM2Pa XM2Pb XM1Pb} {
-        dict set mp $n [act::mos $d $n [expr {$k * $pp}] $yp bot]
+        dict set mp $n [act::mos $d $n [expr {$k * $pp}] $yp bot 1]
         set k [expr {$k + 1}]
     }
     set k -1.5
     foreach n {XM1Na XM2Na XM2Nb XM1Nb} {
-        dict set mn $n [act::mos $d $n [expr {$k * $pn}] $yn top]
+        dict set mn $n [act::mos $d $n [expr {$k * $pn}] $yn top 1]
         set k [expr {$k + 1}]
     }
     set xpl [expr {-2.0 * $pp}]; set xpr [expr {2.0 * $pp}]
