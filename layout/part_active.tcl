@@ -187,6 +187,11 @@ proc act::draw_gm {} {
     snap internal
     # row pitch: ring width plus 0.7 um between ring centre lines
     set mp [dict create]; set mn [dict create]
+    foreach {a b} {XM1Pa XM1Pb XM1Pa XM2Pa XM1Pa XM2Pb XM1Na XM1Nb XM1Na XM2Na XM1Na XM2Nb} {
+        foreach k {w l nf} {
+            if {[act::par $d $a $k] != [act::par $d $b $k]} { error "draw_gm: $b differs from $a" }
+        }
+    }
     set nfp [act::par $d XM1Pa nf]; set nfn [act::par $d XM1Na nf]
     set pp [expr {$nfp * 0.48 + 1.14 + 0.7}]
     set pn [expr {$nfn * 0.48 + 1.14 + 0.7}]
@@ -224,77 +229,97 @@ proc act::draw_gm {} {
     set nB [list $a [expr {$c - 0.15}]]
     set nA [list [expr {$c + 0.15}] $b]
     set nS [list [expr {$yn - $hn + 0.03}] [expr {$yn - 0.15}]]
-    # bus A next to the channel is OUTP, bus B OUTN
-    set bus [dict create P,OUTP $pA P,OUTN $pB N,OUTP $nA N,OUTN $nB P,S $pS N,S $nS]
+    # drain tracks: O next to the channel, I next to the sources; each
+    # cut at x = 0 and swapped across it (left O OUTP, I OUTN; right O
+    # OUTN, I OUTP), so that OUTP and OUTN see the same neighbours
+    set trk [dict create P,O $pA P,I $pB N,O $nA N,I $nB P,S $pS N,S $nS]
+    proc ::act::tnet {side t} {
+        return [expr {($side eq "L") == ($t eq "O") ? "OUTP" : "OUTN"}]
+    }
     foreach r {P N} x1 [list $xpl $xnl] x2 [list $xpr $xnr] {
-        foreach net {OUTP OUTN S} {
-            act::R metal3 [expr {$x1 + 0.3}] [lindex [dict get $bus $r,$net] 0] \
-                [expr {$x2 - 0.3}] [lindex [dict get $bus $r,$net] 1]
+        foreach t {O I} {
+            lassign [dict get $trk $r,$t] b1 b2
+            act::R metal3 [expr {$x1 + 0.3}] $b1 -0.3 $b2
+            act::R metal3 0.3 $b1 [expr {$x2 - 0.3}] $b2
         }
+        act::R metal3 [expr {$x1 + 0.3}] [lindex [dict get $trk $r,S] 0] \
+            [expr {$x2 - 0.3}] [lindex [dict get $trk $r,S] 1]
     }
     lassign $pS ps1 ps2
     lassign $nS ns1 ns2
-    # drains and sources onto their buses
+    # drains and sources onto their tracks
     foreach r {P N} mm [list $mp $mn] {
         dict for {n m} $mm {
             set net [expr {[string match XM1* $n] ? "OUTP" : "OUTN"}]
-            lassign [dict get $bus $r,$net] b1 b2
+            set side [expr {[dict get $m x] < 0 ? "L" : "R"}]
+            set t [expr {[act::tnet $side O] eq $net ? "O" : "I"}]
+            lassign [dict get $trk $r,$t] b1 b2
             set x1 [expr {[lindex [dict get $m xs] 1] - 0.1}]
             set x2 [expr {[lindex [dict get $m xs] end-1] + 0.1}]
             act::R via2 $x1 [expr {$b1 + 0.06}] $x2 [expr {$b2 - 0.06}]
-            lassign [dict get $bus $r,S] s1 s2
+            lassign [dict get $trk $r,S] s1 s2
             act::R via2 [expr {[dict get $m xl] - 0.1}] [expr {$s1 + 0.06}] \
                 [expr {[dict get $m xr] + 0.1}] [expr {$s2 - 0.06}]
         }
     }
-    # channel: met3 lines, OUTN next to the pfets, OUTP next to the nfets
+    # channel: two met3 lines, swapped at x = 0 like the tracks (left:
+    # OUTN next to the pfets, OUTP next to the nfets); OUTN crosses on a
+    # met3 jog, OUTP on a met4 bridge
     set cb [expr {$yn + $ryn + 0.2}]
     set ct [expr {$yp - $ryp - 0.2}]
     set cm [expr {($cb + $ct) / 2.0}]
-    set lnN [list [expr {$cm + 0.2}] [expr {$cm + 1.4}]]
-    set lnP [list [expr {$cm - 1.4}] [expr {$cm - 0.2}]]
-    foreach ln [list $lnN $lnP] {
-        act::R metal3 [expr {$xpl + 0.3}] [lindex $ln 0] [expr {$xpr - 0.3}] [lindex $ln 1]
-    }
-    # cross-coupling: gates of M1 on OUTN, of M2 on OUTP, stubs every 10 fingers
-    # (an nfet stub keeps 1 um from every pfet stub)
+    set lnU [list [expr {$cm + 0.2}] [expr {$cm + 1.4}]]
+    set lnL [list [expr {$cm - 1.4}] [expr {$cm - 0.2}]]
+    set ln [dict create L,OUTN $lnU L,OUTP $lnL R,OUTP $lnU R,OUTN $lnL]
+    act::R metal3 [expr {$xpl + 0.3}] [lindex $lnU 0] 0.35 [lindex $lnU 1]
+    act::R metal3 -0.35 [lindex $lnL 0] 0.35 [lindex $lnU 1]
+    act::R metal3 -0.35 [lindex $lnL 0] [expr {$xpr - 0.3}] [lindex $lnL 1]
+    act::R metal3 [expr {$xpl + 0.3}] [lindex $lnL 0] -0.95 [lindex $lnL 1]
+    act::R metal3 0.95 [lindex $lnU 0] [expr {$xpr - 0.3}] [lindex $lnU 1]
+    act::R metal4 -1.9 [lindex $lnL 0] 1.9 [lindex $lnU 1]
+    act::R via3 -1.85 [expr {[lindex $lnL 0] + 0.06}] -1.05 [expr {[lindex $lnL 1] - 0.06}]
+    act::R via3 1.05 [expr {[lindex $lnU 0] + 0.06}] 1.85 [expr {[lindex $lnU 1] - 0.06}]
+    # cross-coupling: gates of M1 on OUTN, of M2 on OUTP, stubs every 10
+    # fingers, none by the crossing (an nfet stub keeps 1 um from every
+    # pfet stub)
     set taken {}
     foreach side {bot top} mm [list $mp $mn] {
         dict for {n m} $mm {
-            set ln [expr {[string match XM1* $n] ? $lnN : $lnP}]
-            set yc [expr {([lindex $ln 0] + [lindex $ln 1]) / 2.0}]
+            set net [expr {[string match XM1* $n] ? "OUTN" : "OUTP"}]
+            set ll [dict get $ln [expr {[dict get $m x] < 0 ? "L" : "R"}],$net]
+            set yc [expr {([lindex $ll 0] + [lindex $ll 1]) / 2.0}]
             set xs [dict get $m xs]
             for {set j 5} {$j < [llength $xs] - 1} {incr j 10} {
-                set xg [expr {[lindex $xs $j] + [dict get $m dx] / 2.0}]
-                if {$side eq "top"} {
-                    foreach jj {0 -1 1 -2 2 -3 3} {
-                        set xg [expr {[lindex $xs [expr {$j + $jj}]] + [dict get $m dx] / 2.0}]
-                        set ok 1
-                        foreach t $taken { if {abs($t - $xg) < 1.0} { set ok 0 } }
-                        if {$ok} break
-                    }
-                    if {!$ok} continue
-                } else {
-                    lappend taken $xg
+                set ok 1
+                foreach jj [expr {$side eq "top" ? {0 -1 1 -2 2 -3 3} : 0}] {
+                    set xg [expr {[lindex $xs [expr {$j + $jj}]] + [dict get $m dx] / 2.0}]
+                    set ok [expr {abs($xg) > 2.5}]
+                    foreach t $taken { if {abs($t - $xg) < 1.0} { set ok 0 } }
+                    if {$ok} break
                 }
+                if {!$ok} continue
+                if {$side eq "bot"} { lappend taken $xg }
                 act::gatestub $m $side $xg $yc
             }
         }
     }
-    # tank straps on met4: OUTP at x = -30, OUTN at x = +30, 6 um wide
+    # tank straps on met4, 6 um wide: OUTP at -30 and +10, OUTN at +30
+    # and -10; each onto its net's tracks on its side and channel line
     set sy1 [lindex $nB 0]; set sy2 [lindex $pB 1]
-    act::R metal4 -33 $sy1 -27 $sy2
-    act::R metal4 27 $sy1 33 $sy2
-    foreach r {P,OUTP N,OUTP} {
-        lassign [dict get $bus $r] b1 b2
-        act::R via3 -32.8 [expr {$b1 + 0.06}] -27.2 [expr {$b2 - 0.06}]
+    foreach xc {-30.0 -10.0 10.0 30.0} net {OUTP OUTN OUTP OUTN} {
+        set side [expr {$xc < 0 ? "L" : "R"}]
+        act::R metal4 [expr {$xc - 3.0}] $sy1 [expr {$xc + 3.0}] $sy2
+        set ys {}
+        foreach r {P N} {
+            set t [expr {[act::tnet $side O] eq $net ? "O" : "I"}]
+            lappend ys [dict get $trk $r,$t]
+        }
+        lappend ys [dict get $ln $side,$net]
+        foreach yy $ys {
+            act::R via3 [expr {$xc - 2.8}] [expr {[lindex $yy 0] + 0.06}] \
+                [expr {$xc + 2.8}] [expr {[lindex $yy 1] - 0.06}]
+        }
     }
-    foreach r {P,OUTN N,OUTN} {
-        lassign [dict get $bus $r] b1 b2
-        act::R via3 27.2 [expr {$b1 + 0.06}] 32.8 [expr {$b2 - 0.06}]
-    }
-    act::R via3 -32.8 [expr {[lindex $lnP 0] + 0.06}] -27.2 [expr {[lindex $lnP 1] - 0.06}]
-    act::R via3 27.2 [expr {[lindex $lnN 0] + 0.06}] 32.8 [expr {[lindex $lnN 1] - 0.06}]
     # supply rails on the rings
     set yv 0; set ys 0
     dict for {n m} $mp { set yv [act::ringrail $m top] }
@@ -431,7 +456,8 @@ proc act::draw_tail {} {
     set y2 [expr {round($ymsw * 20) / 20.0}]
     set mIN [act::mos $d XIN -12.0 $y2 top]
     set mIP [act::mos $d XIP -20.0 $y2 top]
-    set mSW [act::mos $d XMSW 22.0 $y2 top]
+    set xsw 14.0
+    set mSW [act::mos $d XMSW $xsw $y2 top]
     # RDS: res_high_po, vertical, centred on x = 0
     box values 0 0 0 0
     magic::gencell sky130::[dict get $d XRDS model] XRDS l [act::par $d XRDS l] guard 0
@@ -450,14 +476,12 @@ proc act::draw_tail {} {
     set yrb [expr {$y2 - $rl + 0.2}]
     # DREF: XMR drain bar up to RDS's lower end
     act::R metal2 -0.5 [lindex $bD 0] 0.5 [expr {$yrb + 0.3}]
-    # IREF: RDS's upper end, met3 line over the row, down the left side
-    set yI [expr {$y2 + 5.5}]
-    act::R metal2 -0.3 [expr {$yrt - 0.3}] 0.3 [expr {$yrt + 0.3}]
-    act::R via2 -0.14 [expr {$yrt - 0.14}] 0.14 [expr {$yrt + 0.14}]
-    act::R metal3 -0.5 [expr {$yrt - 0.3}] 0.5 [expr {$yI + 0.5}]
-    act::R metal3 [expr {$xi1 - 0.5}] [expr {$yI - 0.5}] 0.5 [expr {$yI + 0.5}]
-    act::R via2 [expr {$xi1 - 0.14}] [expr {$yI - 0.14}] [expr {$xi1 + 0.14}] [expr {$yI + 0.14}]
-    act::R metal2 [expr {$xi1 - 0.3}] [expr {$gb - 0.15}] [expr {$xi1 + 0.3}] [expr {$yI + 0.3}]
+    # IREF: RDS's upper end down the gap beside XMR onto the gate rail;
+    # the rail runs out to the left side (port)
+    set xir [expr {$pu / 2.0}]
+    act::R metal2 -0.3 [expr {$yrt - 0.3}] [expr {$xir + 0.25}] [expr {$yrt + 0.3}]
+    act::R metal2 [expr {$xir - 0.25}] [expr {$gb - 0.15}] [expr {$xir + 0.25}] [expr {$yrt + 0.3}]
+    act::R metal2 [expr {$xi1 - 0.3}] [expr {$gb - 0.15}] [expr {$xi1 + 0.3}] 2.3
     # ENB: inverter drains on a met3 line, met2 drop into the row's ENB bus
     set yE1 [expr {$y2 + 0.15}]; set yE2 [expr {$y2 + [dict get $mIN W] / 2.0 - 0.03}]
     act::R metal3 -21.5 $yE1 -10.5 $yE2
@@ -473,7 +497,7 @@ proc act::draw_tail {} {
     set yV [expr {$y2 - [dict get $mIP ry]}]
     act::ringtap $mIP bot -40.0 -20.0
     # row-2 nfet rings onto the row's met1 line (VSS)
-    foreach m [list $mIN $mSW] xx {-12.0 17.0} {
+    foreach m [list $mIN $mSW] xx [list -12.0 [expr {$xsw - 5.0}]] {
         act::R metal1 [expr {$xx - 0.3}] $ry [expr {$xx + 0.3}] [expr {[dict get $m y] - [dict get $m ry]}]
     }
     # switch: source (low half) to D, drain (high half) to TAIL
@@ -482,11 +506,11 @@ proc act::draw_tail {} {
     set s2 [expr {$s2 - 0.08}]; set d1 [expr {$d1 + 0.08}]
     act::R metal3 [expr {[dict get $mSW xl] - 0.3}] $s1 [expr {[dict get $mSW xr] + 0.3}] $s2
     act::v2bar $mSW s $s1 $s2
-    act::R metal3 20.5 [lindex $bD 0] 23.5 $s2
+    act::R metal3 [expr {$xsw - 1.5}] [lindex $bD 0] [expr {$xsw + 1.5}] $s2
     set yT [expr {$y2 + 8.0}]
     act::R metal3 [expr {[dict get $mSW xl] - 0.3}] $d1 [expr {[dict get $mSW xr] + 0.3}] $d2
     act::v2bar $mSW d $d1 $d2
-    act::R metal3 20.5 $d1 23.5 $yT
+    act::R metal3 [expr {$xsw - 1.5}] $d1 [expr {$xsw + 1.5}] $yT
     # EN: gates of XIP, XIN and XMSW on a met2 line above the row
     set yN [expr {$y2 + 4.5}]
     act::R metal2 -21.0 [expr {$yN - 0.25}] 40.0 [expr {$yN + 0.25}]
@@ -499,7 +523,7 @@ proc act::draw_tail {} {
     act::L D metal3 $xL [lindex $bD 0] $xR [lindex $bD 1]
     act::L ENB metal3 $xe1 [lindex $bENB 0] $xe2 [lindex $bENB 1]
     act::L DREF metal2 -0.5 [lindex $bD 0] 0.5 [expr {$yrb + 0.3}]
-    act::P TAIL 1 metal3 20.5 [expr {$yT - 1.0}] 23.5 $yT
+    act::P TAIL 1 metal3 [expr {$xsw - 1.5}] [expr {$yT - 1.0}] [expr {$xsw + 1.5}] $yT
     act::P IREF 2 metal2 [expr {$xi1 - 0.3}] 0.0 [expr {$xi1 + 0.3}] 2.0
     act::P EN   3 metal2 30.0 [expr {$yN - 0.25}] 40.0 [expr {$yN + 0.25}]
     act::P VDD  4 metal2 -40.0 [expr {$yV - 0.15}] -30.0 [expr {$yV + 0.15}]
@@ -566,8 +590,8 @@ proc act::draw_enable {} {
     }
     set xpe [expr {$x + 0.35}]
     dict set m XHP [act::mos $d XHP -34.0 $yB bot]
-    dict set m XHN [act::mos $d XHN 32.6 $yB bot]
-    set x 35.0
+    dict set m XHN [act::mos $d XHN 34.0 $yB bot]
+    set x 36.4
     foreach n {XIEN XIFN XNNA XNNB XMRS} {
         set nf [act::par $d $n nf]
         set rx [expr {$nf * 0.48 / 2.0 + 0.57}]
@@ -780,7 +804,6 @@ proc act::place_active {} {
         set yv [expr {$yG + 12.145}]
         act::R metal2 [expr {min($s * 80.0, $s * 105.0)}] [expr {$yv - 0.15}] [expr {max($s * 80.0, $s * 105.0)}] [expr {$yv + 0.15}]
         act::R via2 [expr {$s * 104.5 - 0.4}] [expr {$yv - 0.14}] [expr {$s * 104.5 + 0.4}] [expr {$yv + 0.14}]
-        # XTAIL's VDD stub (XIP's ring) onto the left trunk
         # VSS trunk: XEN's VSS port, XGM's VSS rail, XTAIL's VSS rail
         set x1 [expr {$s * 108.0}]; set x2 [expr {$s * 111.0}]
         set yt [expr {$yT - 10.785}]
@@ -797,11 +820,11 @@ proc act::place_active {} {
     act::L VP metal3 -72.0 [expr {$yG + 12.5}] -69.0 [expr {$yE}]
     # XTAIL's VDD (XIP's ring): met3 from the left trunk, via2 onto its stub
     set yv [expr {$yT + 12.77}]
-    act::R metal3 -104.0 [expr {$yv - 0.4}] -30.0 [expr {$yv + 0.4}]
-    act::R via2 -33.0 [expr {$yv - 0.14}] -31.0 [expr {$yv + 0.14}]
+    act::R metal3 -104.0 [expr {$yv - 0.4}] -36.0 [expr {$yv + 0.4}]
+    act::R via2 -39.0 [expr {$yv - 0.14}] -37.0 [expr {$yv + 0.14}]
     # TAIL: XTAIL's TAIL column up onto XGM's TAIL bus
-    act::R metal3 20.5 [expr {$yT + 23.0}] 23.5 [expr {$yG - 1.0}]
-    act::L TAIL metal3 20.5 [expr {$yT + 24.0}] 23.5 [expr {$yG - 2.0}]
+    act::R metal3 12.5 [expr {$yT + 23.0}] 15.5 [expr {$yG - 1.0}]
+    act::L TAIL metal3 12.5 [expr {$yT + 24.0}] 15.5 [expr {$yG - 2.0}]
     # END: XEN's END port, right lane, XTAIL's EN line
     set ye [expr {$yE + 19.9}]
     set yn [expr {$yT + 20.6}]
