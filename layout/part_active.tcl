@@ -8,7 +8,17 @@ namespace eval act {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
 
-# ---- grid and paint
+# ---- grid and paint: internal units (5 nm) inside, the caller's kept
+proc act::grid_in {} {
+    set saved [list [lindex [units] 0] [snap list]]
+    units internal
+    snap internal
+    return $saved
+}
+proc act::grid_out {saved} {
+    units [lindex $saved 0]
+    snap [lindex $saved 1]
+}
 proc act::i {v} { return [expr {int(round($v * 200.0))}] }
 proc act::bx {x1 y1 x2 y2} {
     box values [act::i $x1] [act::i $y1] [act::i $x2] [act::i $y2]
@@ -178,13 +188,18 @@ proc act::gatestub {m side x y2} {
     act::R via2 [expr {$x - 0.14}] [expr {$y2 - 0.14}] [expr {$x + 0.14}] [expr {$y2 + 0.14}]
 }
 
+# drain track O (channel side) or I (source side) of a tank net, by side
+proc act::tnet {side t} {
+    return [expr {($side eq "L") == ($t eq "O") ? "OUTP" : "OUTN"}]
+}
+
 # ======================================================================
 # vco_gm: ABBA quads, pfets over nfets, cross-coupling in the channel
 # ======================================================================
 proc act::draw_gm {} {
     set d [act::devices vco_gm]
     load vco_gm
-    snap internal
+    set su [act::grid_in]
     # row pitch: ring width plus 0.7 um between ring centre lines
     set mp [dict create]; set mn [dict create]
     foreach {a b} {XM1Pa XM1Pb XM1Pa XM2Pa XM1Pa XM2Pb XM1Na XM1Nb XM1Na XM2Na XM1Na XM2Nb} {
@@ -233,9 +248,6 @@ proc act::draw_gm {} {
     # cut at x = 0 and swapped across it (left O OUTP, I OUTN; right O
     # OUTN, I OUTP), so that OUTP and OUTN see the same neighbours
     set trk [dict create P,O $pA P,I $pB N,O $nA N,I $nB P,S $pS N,S $nS]
-    proc ::act::tnet {side t} {
-        return [expr {($side eq "L") == ($t eq "O") ? "OUTP" : "OUTN"}]
-    }
     foreach r {P N} x1 [list $xpl $xnl] x2 [list $xpr $xnr] {
         foreach t {O I} {
             lassign [dict get $trk $r,$t] b1 b2
@@ -333,6 +345,7 @@ proc act::draw_gm {} {
     act::P VP   4 metal3 [expr {$xpl + 0.3}] $ps1 [expr {$xpr - 0.3}] $ps2
     act::P VDD  5 metal2 [expr {$xpl + 0.35}] [expr {$yv - 0.15}] [expr {$xpr - 0.35}] [expr {$yv + 0.15}]
     act::P VSS  6 metal2 [expr {$xnl + 0.35}] [expr {$ys - 0.15}] [expr {$xnr - 0.35}] [expr {$ys + 0.15}]
+    act::grid_out $su
 }
 
 # metal1 patch and via1 on a ring side (top/bot) over [x1, x2]; met2 above
@@ -386,7 +399,7 @@ proc act::gate2 {m side x y2} {
 proc act::draw_tail {} {
     set d [act::devices vco_tail]
     load vco_tail
-    snap internal
+    set su [act::grid_in]
     # unit row: dummy, 25 units (XMR in the middle, XMD spread), dummy
     set nfu [act::par $d XMR nf]
     foreach n [concat XMR XMD1 XMD2 XMD3 XMD4 [lmap k {01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20} {string cat XMO $k}]] {
@@ -528,6 +541,7 @@ proc act::draw_tail {} {
     act::P EN   3 metal2 30.0 [expr {$yN - 0.25}] 40.0 [expr {$yN + 0.25}]
     act::P VDD  4 metal2 -40.0 [expr {$yV - 0.15}] -30.0 [expr {$yV + 0.15}]
     act::P VSS  5 metal2 [expr {$xL - 0.3}] [expr {-$ry - 0.15}] [expr {$xR + 0.3}] [expr {-$ry + 0.15}]
+    act::grid_out $su
 }
 
 # met2 exit from a device's top-half or bottom-half bar to y2, via2 there
@@ -571,7 +585,7 @@ proc act::ringvia {m x} {
 proc act::draw_enable {} {
     set d [act::devices vco_enable]
     load vco_enable
-    snap internal
+    set su [act::grid_in]
     # channels and rows (y): pads 0-2, supply tracks, logic row,
     # signal tracks, header row, VDD rail on top
     set yVSS 3.3; set yVDD 4.8
@@ -748,6 +762,7 @@ proc act::draw_enable {} {
     act::P END  5 metal2 84.0 [expr {[dict get $tr END] - 0.3}] 88.0 [expr {[dict get $tr END] + 0.3}]
     act::P VDD  6 metal3 -98.0 [expr {$ytop - 1.0}] 98.0 $ytop
     act::P VSS  7 metal2 -88.0 [expr {$yVSS - 0.3}] -84.0 [expr {$yVSS + 0.3}]
+    act::grid_out $su
 }
 
 # ======================================================================
@@ -775,7 +790,7 @@ proc act::pad4 {net x} {
     act::L $net metal4 [expr {$x - 3.0}] 0.0 [expr {$x + 3.0}] 6.0
 }
 proc act::place_active {} {
-    snap internal
+    set su [act::grid_in]
     # block origins (each block's own coordinates, x = 0 on the tank axis)
     set yT 19.05
     set yG 48.55
@@ -850,4 +865,5 @@ proc act::place_active {} {
     act::R metal2 -126.0 [expr {$yn - 0.3}] -87.0 [expr {$yn + 0.3}]
     act::R via2 -124.8 [expr {$yn - 0.14}] -124.2 [expr {$yn + 0.14}]
     act::L EN metal4 -127.5 [expr {$ytop + 1.0}] -121.5 [expr {$ytop + 7.0}]
+    act::grid_out $su
 }
