@@ -101,7 +101,9 @@ proc act::mos {devs inst x y {dhalf top} {half 0}} {
     set nf [act::par $devs $inst nf]
     set L  [act::par $devs $inst l]
     set W  [expr {[act::par $devs $inst w] / double($nf)}]
-    set W  [expr {round($W * 200.0) / 200.0}]
+    set Wg [expr {round($W * 200.0) / 200.0}]
+    if {abs($Wg - $W) > 0.001 * $W} { error "act::mos: $inst: finger width $W off the 5 nm grid" }
+    set W $Wg
     set pfet [string match *pfet* $model]
     # half: met1 on each strip over its own bar's half only (less
     # drain-source metal coupling); for fingers of 4 um and more

@@ -710,3 +710,27 @@ cases of ten or more variables, the same on the varactor cost, where it
 settles earlier (3 of 5 seeds still improving after iteration 90 against 5
 of 5); on x squared both reach 1e-3 on every seed. The option takes
 "algorithm" or "text"; any other value fails with a message naming both.
+
+**Drawn gm cell: drain-source metal beside each finger.** The first
+drawing of vco_gm (layout/part_active.tcl) strapped every source and drain
+strip with met1 over its whole 5 um; Magic's C-only extraction of the cell
+(signoff's pex on a scratch configuration of vco_gm) read 536 / 559 fF on
+OUTP / OUTN, 189 / 207 fF of it to VP and 95 / 104 fF to TAIL. Cause: drain
+and source met1 ran side by side, 0.22 um apart, along every finger. Fix:
+each strip carries met1 only over the half where its own met2 bar lies (the
+generator's via coverage anchored to that half): 397 / 419 fF.
+
+**Drawn gm cell: unequal tank loads.** The cell then loaded OUTN with
+17.5 fF more to VP and 9 fF more to TAIL than OUTP. Cause: in both rows the
+OUTN drain track lay next to the source track (VP, TAIL) and the OUTP track
+next to the channel. Fix: drain tracks and channel lines swap at x = 0, so
+each net is next to the sources on one half; four met4 straps (OUTP at -30
+and +10 um, OUTN at +30 and -10 um) join the halves. The active group
+(vco_gm, vco_tail, vco_enable placed and wired) reads 443.1 / 442.2 fF.
+
+**Poly resistors lost in a second GDS write.** The active group, written
+after its three blocks in one Magic session, extracted XRDS and XRREP as
+res_generic_po, and LVS failed. Cause: Magic wrote the res_high_po cells
+without their rpm layer (86/20) in the second `gds write` of the session.
+Fix: layout/make_part.tcl writes one GDS a session; the core's script must
+do the same.
