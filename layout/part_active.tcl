@@ -202,7 +202,6 @@ proc act::draw_gm {} {
     set d [act::devices vco_gm]
     load vco_gm
     set su [act::grid_in]
-    # row pitch: ring width plus 0.7 um between ring centre lines
     set mp [dict create]; set mn [dict create]
     foreach {a b} {XM1Pa XM1Pb XM1Pa XM2Pa XM1Pa XM2Pb XM1Na XM1Nb XM1Na XM2Na XM1Na XM2Nb} {
         foreach k {w l nf} {
@@ -210,11 +209,12 @@ proc act::draw_gm {} {
         }
     }
     set nfp [act::par $d XM1Pa nf]; set nfn [act::par $d XM1Na nf]
+    # device pitch: ring, then 0.7 um (tap spacing and n-well fill)
     set pp [expr {$nfp * 0.48 + 1.14 + 0.7}]
     set pn [expr {$nfn * 0.48 + 1.14 + 0.7}]
     set wp [expr {[act::par $d XM1Pa w] / double($nfp)}]
     set wn [expr {[act::par $d XM1Na w] / double($nfn)}]
-    # rows: ring gap 2 um, channel in between
+    # rows: 2.2 um between rings, room for the two channel lines
     set yn 0.0
     set yp [expr {$wn / 2.0 + 0.275 + 0.51 + 2.2 + $wp / 2.0 + 0.32 + 0.51}]
     set k -1.5
@@ -303,6 +303,7 @@ proc act::draw_gm {} {
             set ll [dict get $ln [expr {[dict get $m x] < 0 ? "L" : "R"}],$net]
             set yc [expr {([lindex $ll 0] + [lindex $ll 1]) / 2.0}]
             set xs [dict get $m xs]
+            # every 10 fingers (4.8 um): low gate resistance
             for {set j 5} {$j < [llength $xs] - 1} {incr j 10} {
                 set ok 1
                 foreach jj [expr {$side eq "top" ? {0 -1 1 -2 2 -3 3} : 0}] {
@@ -415,7 +416,7 @@ proc act::draw_tail {} {
                XMR XMO11 XMO12 XMD3 XMO13 XMO14 XMO15 XMO16 XMO17 XMD4 XMO18 XMO19 XMO20 XDUMR}
     set Lu [act::par $d XMR l]
     set dxu [expr {$Lu < 0.19 ? 0.48 : $Lu + 0.29}]
-    set pu [expr {$nfu * $dxu + 1.14 + 0.7}]
+    set pu [expr {$nfu * $dxu + 1.14 + 0.7}]   ;# ring + 0.7 um
     set wu [expr {[act::par $d XMR w] / double($nfu)}]
     set hu [expr {$wu / 2.0}]
     set nu [llength $order]
@@ -447,7 +448,7 @@ proc act::draw_tail {} {
     }
     # IREF: met2 rail over the bottom gate bars of the 25 units
     set gb [dict get $m0 gb]
-    set xi1 [expr {$xL - 6.0}]
+    set xi1 [expr {$xL - 6.0}]   ;# port column clear of the row
     act::R metal2 $xi1 [expr {$gb - 0.15}] [expr {[dict get [dict get $mu XMO20] xr] + 0.3}] [expr {$gb + 0.15}]
     foreach n $order {
         set m [dict get $mu $n]
@@ -467,11 +468,11 @@ proc act::draw_tail {} {
         }
     }
     # second row: ENB inverter, RDS over XMR, switch
-    set ymsw [expr {$ry + 2.0 + 3.3}]
+    set ymsw [expr {$ry + 2.0 + 3.3}]   ;# 2 um ring gap: DREF, ENB, D
     set y2 [expr {round($ymsw * 20) / 20.0}]
     set mIN [act::mos $d XIN -12.0 $y2 top]
     set mIP [act::mos $d XIP -20.0 $y2 top]
-    set xsw 14.0
+    set xsw 14.0   ;# clear of the tank straps (27-33 um)
     set mSW [act::mos $d XMSW $xsw $y2 top]
     # RDS: res_high_po, vertical, centred on x = 0
     box values 0 0 0 0
