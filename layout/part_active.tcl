@@ -202,6 +202,11 @@ proc act::draw_gm {} {
     set d [act::devices vco_gm]
     load vco_gm
     set su [act::grid_in]
+    # the schematic's nets: drain, gate (the cross-coupling)
+    set dn [dict create XM1Pa OUTP XM2Pa OUTN XM2Pb OUTN XM1Pb OUTP \
+                        XM1Na OUTP XM2Na OUTN XM2Nb OUTN XM1Nb OUTP]
+    set gn [dict create XM1Pa OUTN XM2Pa OUTP XM2Pb OUTP XM1Pb OUTN \
+                        XM1Na OUTN XM2Na OUTP XM2Nb OUTP XM1Nb OUTN]
     set mp [dict create]; set mn [dict create]
     foreach {a b} {XM1Pa XM1Pb XM1Pa XM2Pa XM1Pa XM2Pb XM1Na XM1Nb XM1Na XM2Na XM1Na XM2Nb} {
         foreach k {w l nf} {
@@ -264,7 +269,7 @@ proc act::draw_gm {} {
     # drains and sources onto their tracks
     foreach r {P N} mm [list $mp $mn] {
         dict for {n m} $mm {
-            set net [expr {[string match XM1* $n] ? "OUTP" : "OUTN"}]
+            set net [dict get $dn $n]
             set side [expr {[dict get $m x] < 0 ? "L" : "R"}]
             set t [expr {[act::tnet $side O] eq $net ? "O" : "I"}]
             lassign [dict get $trk $r,$t] b1 b2
@@ -293,13 +298,13 @@ proc act::draw_gm {} {
     act::R metal4 -1.9 [lindex $lnL 0] 1.9 [lindex $lnU 1]
     act::R via3 -1.85 [expr {[lindex $lnL 0] + 0.06}] -1.05 [expr {[lindex $lnL 1] - 0.06}]
     act::R via3 1.05 [expr {[lindex $lnU 0] + 0.06}] 1.85 [expr {[lindex $lnU 1] - 0.06}]
-    # cross-coupling: gates of M1 on OUTN, of M2 on OUTP, stubs every 10
-    # fingers, none by the crossing (an nfet stub keeps 1 um from every
+    # cross-coupling: each gate bar onto its net's channel line, none
+    # by the crossing (an nfet stub keeps 1 um from every
     # pfet stub)
     set taken {}
     foreach side {bot top} mm [list $mp $mn] {
         dict for {n m} $mm {
-            set net [expr {[string match XM1* $n] ? "OUTN" : "OUTP"}]
+            set net [dict get $gn $n]
             set ll [dict get $ln [expr {[dict get $m x] < 0 ? "L" : "R"}],$net]
             set yc [expr {([lindex $ll 0] + [lindex $ll 1]) / 2.0}]
             set xs [dict get $m xs]
