@@ -96,7 +96,7 @@ proc act::par {devs name key} {
 # Strips: even j source, odd j drain (drain inside); via1 to a met2 bar,
 # drain over the half dhalf (top/bot), source over the other half.
 # Returns the strap geometry.
-proc act::mos {devs inst x y {dhalf top} {half 0}} {
+proc act::mos {devs inst x y {dhalf top} {half 0} {drange {}}} {
     set model [dict get $devs $inst model]
     set nf [act::par $devs $inst nf]
     set L  [act::par $devs $inst l]
@@ -146,6 +146,8 @@ proc act::mos {devs inst x y {dhalf top} {half 0}} {
     set up [list [expr {$y + $gi}] [expr {$y + $h - $go}]]
     set dn [list [expr {$y - $h + $go}] [expr {$y - $gi}]]
     if {$dhalf eq "top"} { set dr $up; set sr $dn } else { set dr $dn; set sr $up }
+    # drange: drain bar over that band only (under its own met3 track)
+    if {[llength $drange] == 2} { set dr $drange }
     set j 0
     foreach xj $xs {
         set r [expr {$j % 2 ? $dr : $sr}]
@@ -222,15 +224,34 @@ proc act::draw_gm {} {
     # rows: 2.2 um between rings, room for the two channel lines
     set yn 0.0
     set yp [expr {$wn / 2.0 + 0.275 + 0.51 + 2.2 + $wp / 2.0 + 0.32 + 0.51}]
-    set k -1.5
-    foreach n {XM1Pa XM2Pa XM2Pb XM1Pb} {
-        dict set mp $n [act::mos $d $n [expr {$k * $pp}] $yp bot 1]
-        set k [expr {$k + 1}]
-    }
-    set k -1.5
-    foreach n {XM1Na XM2Na XM2Nb XM1Nb} {
-        dict set mn $n [act::mos $d $n [expr {$k * $pn}] $yn top 1]
-        set k [expr {$k + 1}]
+    # met3 tracks: pfet drains low half (OUTP/OUTN), sources high (VP);
+    # nfet drains high half, sources low (TAIL); drain tracks 0.8 um
+    # apart (less OUTP-OUTN coupling), 0.3 um from the sources
+    set hp [expr {$wp / 2.0}]; set hn [expr {$wn / 2.0}]
+    set a [expr {$yp - $hp + 0.03}]; set b [expr {$yp - 0.15}]; set c [expr {($a + $b) / 2.0}]
+    set pA [list $a [expr {$c - 0.4}]]
+    set pB [list [expr {$c + 0.4}] $b]
+    set pS [list [expr {$yp + 0.15}] [expr {$yp + $hp - 0.03}]]
+    set a [expr {$yn + 0.15}]; set b [expr {$yn + $hn - 0.03}]; set c [expr {($a + $b) / 2.0}]
+    set nB [list $a [expr {$c - 0.4}]]
+    set nA [list [expr {$c + 0.4}] $b]
+    set nS [list [expr {$yn - $hn + 0.03}] [expr {$yn - 0.15}]]
+    # drain tracks: O next to the channel, I next to the sources; each
+    # cut at x = 0 and swapped across it (left O OUTP, I OUTN; right O
+    # OUTN, I OUTP), so that OUTP and OUTN see the same neighbours
+    set trk [dict create P,O $pA P,I $pB N,O $nA N,I $nB P,S $pS N,S $nS]
+    # devices; each drain bar under its own net's track only
+    foreach r {P N} names {{XM1Pa XM2Pa XM2Pb XM1Pb} {XM1Na XM2Na XM2Nb XM1Nb}} \
+            pitch [list $pp $pn] yr [list $yp $yn] dh {bot top} {
+        set k -1.5
+        foreach n $names {
+            set x [expr {$k * $pitch}]
+            set side [expr {$x < 0 ? "L" : "R"}]
+            set t [expr {[act::tnet $side O] eq [dict get $dn $n] ? "O" : "I"}]
+            set m [act::mos $d $n $x $yr $dh 1 [dict get $trk $r,$t]]
+            if {$r eq "P"} { dict set mp $n $m } else { dict set mn $n $m }
+            set k [expr {$k + 1}]
+        }
     }
     set xpl [expr {-2.0 * $pp}]; set xpr [expr {2.0 * $pp}]
     set xnl [expr {-2.0 * $pn}]; set xnr [expr {2.0 * $pn}]
@@ -240,21 +261,6 @@ proc act::draw_gm {} {
     # n-well over the pfet row, gaps included
     act::R nwell [expr {$xpl + 0.35 - 0.265}] [expr {$yp - $ryp - 0.265}] \
         [expr {$xpr - 0.35 + 0.265}] [expr {$yp + $ryp + 0.265}]
-    # met3 buses: pfet drains low half (OUTP/OUTN), sources high (VP);
-    # nfet drains high half, sources low (TAIL); 0.3 um apart
-    set hp [expr {$wp / 2.0}]; set hn [expr {$wn / 2.0}]
-    set a [expr {$yp - $hp + 0.03}]; set b [expr {$yp - 0.15}]; set c [expr {($a + $b) / 2.0}]
-    set pA [list $a [expr {$c - 0.15}]]
-    set pB [list [expr {$c + 0.15}] $b]
-    set pS [list [expr {$yp + 0.15}] [expr {$yp + $hp - 0.03}]]
-    set a [expr {$yn + 0.15}]; set b [expr {$yn + $hn - 0.03}]; set c [expr {($a + $b) / 2.0}]
-    set nB [list $a [expr {$c - 0.15}]]
-    set nA [list [expr {$c + 0.15}] $b]
-    set nS [list [expr {$yn - $hn + 0.03}] [expr {$yn - 0.15}]]
-    # drain tracks: O next to the channel, I next to the sources; each
-    # cut at x = 0 and swapped across it (left O OUTP, I OUTN; right O
-    # OUTN, I OUTP), so that OUTP and OUTN see the same neighbours
-    set trk [dict create P,O $pA P,I $pB N,O $nA N,I $nB P,S $pS N,S $nS]
     foreach r {P N} x1 [list $xpl $xnl] x2 [list $xpr $xnr] {
         foreach t {O I} {
             lassign [dict get $trk $r,$t] b1 b2
@@ -287,8 +293,8 @@ proc act::draw_gm {} {
     set cb [expr {$yn + $ryn + 0.2}]
     set ct [expr {$yp - $ryp - 0.2}]
     set cm [expr {($cb + $ct) / 2.0}]
-    set lnU [list [expr {$cm + 0.2}] [expr {$cm + 1.4}]]
-    set lnL [list [expr {$cm - 1.4}] [expr {$cm - 0.2}]]
+    set lnU [list [expr {$cm + 0.5}] [expr {$cm + 1.4}]]   ;# 1 um apart
+    set lnL [list [expr {$cm - 1.4}] [expr {$cm - 0.5}]]
     set ln [dict create L,OUTN $lnU L,OUTP $lnL R,OUTP $lnU R,OUTN $lnL]
     act::R metal3 [expr {$xpl + 0.3}] [lindex $lnU 0] 0.35 [lindex $lnU 1]
     act::R metal3 -0.35 [lindex $lnL 0] 0.35 [lindex $lnU 1]

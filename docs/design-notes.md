@@ -725,8 +725,12 @@ generator's via coverage anchored to that half): 397 / 419 fF.
 OUTN drain track lay next to the source track (VP, TAIL) and the OUTP track
 next to the channel. Fix: drain tracks and channel lines swap at x = 0, so
 each net is next to the sources on one half; four met4 straps (OUTP at -30
-and +10 um, OUTN at +30 and -10 um) join the halves. The active group
-(vco_gm, vco_tail, vco_enable placed and wired) reads 443.1 / 442.2 fF.
+and +10 um, OUTN at +30 and -10 um) join the halves: 416.3 / 415.0 fF.
+With the drain tracks 0.8 um apart, each drain bar under its own net's
+track only and the channel lines 1 um apart, OUTP-OUTN fell from 166.5 to
+119.3 fF: 361.2 / 360.2 fF in the cell, 388.0 / 387.3 fF in the active group
+(vco_gm, vco_tail, vco_enable placed and wired, with the straps to the
+hand-over pads).
 
 **Poly resistors lost in a second GDS write.** The active group, written
 after its three blocks in one Magic session, extracted XRDS and XRREP as
