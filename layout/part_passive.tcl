@@ -1,0 +1,576 @@
+# ----------------------------------------------------------------------
+# part_passive: varactor array, band bank and their placement
+# ----------------------------------------------------------------------
+# Magic Tcl, units um, tank axis x = 0 (OUTP side x < 0). Sizes come from
+# spice/vco_varactor_array.spice (sized section) and spice/vco_band_bank.spice;
+# a line that can't be read stops the script.
+
+namespace eval pas {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable risers {}
+}
+
+# ---- netlist reading ----
+
+proc pas::subckt_lines {file {from ""} {to ""}} {
+    set f [open $file]
+    set lines [split [read $f] "\n"]
+    close $f
+    set out {}
+    set on [expr {$from eq ""}]
+    foreach ln $lines {
+        if {$from ne "" && [string first $from $ln] >= 0} { set on 1; continue }
+        if {$to ne "" && [string first $to $ln] >= 0} { set on 0; continue }
+        if {$on && [regexp {^X} $ln]} { lappend out $ln }
+    }
+    if {$from ne "" && [llength $out] == 0} {
+        error "pas: no device lines between '$from' and '$to' in $file"
+    }
+    return $out
+}
+
+# device dict: nodes, model, params; unreadable line -> error
+proc pas::parse_dev {ln} {
+    set tok [regexp -all -inline {\S+} $ln]
+    set name [lindex $tok 0]
+    set nodes {}
+    set params [dict create]
+    set model ""
+    foreach t [lrange $tok 1 end] {
+        if {[regexp {^(\w+)=([-0-9.eE+]+)$} $t -> k v]} {
+            dict set params $k $v
+        } elseif {[string match sky130_fd_pr__* $t]} {
+            set model $t
+        } elseif {$model eq "" && [dict size $params] == 0} {
+            lappend nodes $t
+        } else {
+            error "pas: can't read '$t' in: $ln"
+        }
+    }
+    if {$model eq ""} { error "pas: no kit model in: $ln" }
+    return [dict create name $name nodes $nodes model $model params $params]
+}
+
+proc pas::devices {file {from ""} {to ""}} {
+    set devs [dict create]
+    foreach ln [pas::subckt_lines $file $from $to] {
+        set d [pas::parse_dev $ln]
+        dict set devs [dict get $d name] $d
+    }
+    return $devs
+}
+
+proc pas::need {devs name args} {
+    if {![dict exists $devs $name]} { error "pas: device $name missing" }
+    set d [dict get $devs $name]
+    foreach k $args {
+        if {![dict exists $d params $k]} { error "pas: $name has no $k" }
+    }
+    return $d
+}
+
+proc pas::p {d k} { return [dict get $d params $k] }
+proc pas::node {d i} { return [lindex [dict get $d nodes] $i] }
+
+# ---- drawing primitives ----
+
+proc pas::rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] \
+        [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
+    paint $layer
+}
+
+# contact stacks centred on x y; a b = cut box half sizes
+proc pas::v1 {x y} {
+    pas::rect m1 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    pas::rect m2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    pas::rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+proc pas::v2 {x y} {
+    pas::rect m2 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    pas::rect m3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+    pas::rect via2 [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+}
+proc pas::v3 {x y} {
+    pas::rect m3 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
+    pas::rect m4 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
+    pas::rect via3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+}
+
+# wire of width w from (x1,y1) to (x2,y2), axis-parallel
+proc pas::wire {layer w x1 y1 x2 y2} {
+    set h [expr {$w/2.0}]
+    if {$x1 == $x2} {
+        pas::rect $layer [expr {$x1-$h}] $y1 [expr {$x1+$h}] $y2
+    } elseif {$y1 == $y2} {
+        pas::rect $layer $x1 [expr {$y1-$h}] $x2 [expr {$y1+$h}]
+    } else {
+        error "pas: wire not axis-parallel"
+    }
+}
+
+proc pas::label {net layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    if {[catch {magic::label $net center $layer} e]} {
+        error "pas: label $net on $layer at [box values] in [cellname list self]: $e"
+    }
+}
+
+proc pas::port {net layer x1 y1 x2 y2 idx} {
+    pas::label $net $layer $x1 $y1 $x2 $y2
+    magic::port make $idx
+}
+
+# kit generator instance with its abutment box centred on cx cy;
+# flip: "" or "h" (mirror about the cell's vertical axis). Returns the box.
+proc pas::dev {gen name cx cy params {orient ""}} {
+    box values 0 0 0 0
+    magic::gencell sky130::$gen $name {*}$params
+    select cell $name
+    if {$orient eq "h"} { sideways }
+    if {$orient eq "r90"} { clockwise 90 }
+    set ab [instance list abutment $name]
+    lassign $ab x1 y1 x2 y2
+    set dx [expr {$cx - ($x1+$x2)/2.0}]
+    set dy [expr {$cy - ($y1+$y2)/2.0}]
+    if {$dx > 0} { move e $dx } elseif {$dx < 0} { move w [expr {-$dx}] }
+    if {$dy > 0} { move n $dy } elseif {$dy < 0} { move s [expr {-$dy}] }
+    select clear
+    return [instance list abutment $name]
+}
+
+# abutment size of a generator cell (drawn once, removed)
+proc pas::size_of {gen params {orient ""}} {
+    set ab [pas::dev $gen pas_probe 0 0 $params $orient]
+    select cell pas_probe
+    delete
+    select clear
+    lassign $ab x1 y1 x2 y2
+    return [list [expr {$x2-$x1}] [expr {$y2-$y1}]]
+}
+
+# ---- pfet piece (topc only): geometry from the generator's rules ----
+# columns: first at box edge + 0.57, pitch (width - 1.14)/nf;
+# diffusion bottom 0.475 above the box (no bottom gate row)
+proc pas::pfet_geom {ab w nf} {
+    lassign $ab x1 y1 x2 y2
+    set pitch [expr {($x2-$x1-1.14)/$nf}]
+    set c0 [expr {$x1+0.57}]
+    set db [expr {$y1+0.475}]
+    set dt [expr {$db+$w}]
+    return [dict create x1 $x1 y1 $y1 x2 $x2 y2 $y2 pitch $pitch c0 $c0 \
+        cn [expr {$c0+$nf*$pitch}] db $db dt $dt \
+        gy1 [expr {$dt+0.205}] gy2 [expr {$dt+0.435}]]
+}
+
+# m3 riser bookkeeping: x extents must not meet
+proc pas::riser {x1 x2 what} {
+    variable risers
+    foreach r $risers {
+        lassign $r a b n
+        if {$x1 < $b + 0.3 && $x2 > $a - 0.3} {
+            error "pas: m3 riser $what meets $n"
+        }
+    }
+    lappend risers [list $x1 $x2 $what]
+}
+
+# small substrate tap on met1
+proc pas::ptap {x y} {
+    pas::rect psd [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}]
+    pas::rect psc [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    pas::rect li [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    pas::rect mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    pas::rect m1 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+}
+
+# horizontal m2 track through the given x points
+proc pas::track {net y xs {w 0.5}} {
+    set a [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+    set b [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+    pas::wire m2 $w $a $y $b $y
+    pas::label $net m2 $a [expr {$y-$w/2.0}] [expr {$a+0.5}] [expr {$y+$w/2.0}]
+}
+
+# ======================================================================
+# vco_varactor_array
+# ======================================================================
+proc pas::draw_varactor_array {} {
+    variable root
+    variable risers {}
+    variable va
+    set file [file join $root spice vco_varactor_array.spice]
+    set sz [pas::devices $file "begin sized section" "end sized section"]
+    set all [pas::devices $file]
+    set cdec [pas::need $all XCDEC w l]
+
+    # units read in order until the first missing one
+    set units {}
+    for {set i 0} {[dict exists $sz XVP$i]} {incr i} {
+        foreach s {P N} {
+            set v [pas::need $sz XV$s$i w l nf]
+            set c [pas::need $sz XC$s$i w l]
+            set r [pas::need $sz XRB$s$i l]
+            dict set u $s v $v
+            dict set u $s c $c
+            dict set u $s r $r
+        }
+        set nf [expr {int([pas::p [dict get $u P v] nf])}]
+        if {$nf < 2} { error "pas: unit $i has nf $nf (< 2): can't split" }
+        lappend units $u
+    }
+    if {[llength $units] != 6} { error "pas: [llength $units] units a side, 6 expected" }
+    set ladder {}
+    for {set k 1} {[dict exists $sz XRL$k]} {incr k} {
+        lappend ladder [pas::need $sz XRL$k l]
+    }
+    if {[llength $ladder] == 0} { error "pas: no ladder segments XRL<k>" }
+
+    cellname create vco_varactor_array
+    load vco_varactor_array
+    units microns
+    snap internal
+    set Gs 0.6 ;# same-well gap
+    set Gd 2.0 ;# well-to-well gap
+
+    # ---- row pieces, outward from the axis ----
+    # left: P_i (ceil) N_i (floor); right mirror: N_i (ceil) P_i (floor)
+    set pieces {}
+    set i 0
+    foreach u $units {
+        set v [dict get $u P v]
+        set nf [expr {int([pas::p $v nf])}]
+        set fw [expr {[pas::p $v w]/$nf}]
+        set l [pas::p $v l]
+        set well [pas::node $v 3]
+        if {$well ne [pas::node [dict get $u N v] 3]} { error "pas: unit $i wells differ" }
+        set hi [expr {($nf+1)/2}]
+        set lo [expr {$nf/2}]
+        lappend pieces [list $i P N $hi $lo $fw $l $well]
+        incr i
+    }
+    set last [lindex $pieces end]
+    # end dummy: 2 fingers of the outer unit, all terminals on VCTRL
+    set dum [list D D D 2 2 [lindex $last 5] [lindex $last 6] VCTRL]
+
+    set place {}
+    foreach side {-1 1} {
+        set seq {}
+        foreach pc $pieces {
+            lassign $pc i a b hi lo fw l well
+            if {$side < 0} {
+                lappend seq [list P$i gp$i $hi $fw $l $well] [list N$i gn$i $lo $fw $l $well]
+            } else {
+                lappend seq [list N$i gn$i $hi $fw $l $well] [list P$i gp$i $lo $fw $l $well]
+            }
+        }
+        lappend seq [list D VCTRL 2 [lindex $dum 5] [lindex $dum 6] VCTRL]
+        set cur [expr {$Gs/2.0}]
+        set prevwell ""
+        set n 0
+        foreach s $seq {
+            lassign $s tag gnet nfp fw l well
+            set par [list w $fw l $l nf $nfp guard 1 topc 1 botc 0 viagl 100 viagr 100]
+            lassign [pas::size_of sky130_fd_pr__pfet_01v8_lvt $par] pw ph
+            if {$prevwell ne ""} {
+                set cur [expr {$cur + ($prevwell eq $well ? $Gs : $Gd)}]
+            }
+            set cx [expr {$side*($cur + $pw/2.0)}]
+            set name [expr {$side < 0 ? "L" : "R"}]${tag}_$n
+            set ab [pas::dev sky130_fd_pr__pfet_01v8_lvt $name $cx [expr {$ph/2.0}] $par]
+            lappend place [list $name $ab $gnet $nfp $fw $well $tag]
+            set cur [expr {$cur + $pw}]
+            set prevwell $well
+            incr n
+        }
+        set va(halfw$side) $cur
+    }
+
+    puts "pas: n-well bridges"
+    # ---- n-well bridges between same-well neighbours ----
+    set sorted [lsort -real -index 0 [lmap p $place {list [lindex $p 1 0] $p}]]
+    set prev {}
+    foreach e $sorted {
+        set p [lindex $e 1]
+        if {$prev ne "" && [lindex $prev 5] eq [lindex $p 5]} {
+            lassign [lindex $prev 1] ax1 ay1 ax2 ay2
+            lassign [lindex $p 1] bx1 by1 bx2 by2
+            pas::rect nwell [expr {$ax2-0.3}] -0.265 [expr {$bx1+0.3}] [expr {min($ay2,$by2)+0.265}]
+        }
+        set prev $p
+    }
+
+    puts "pas: vertical plan"
+    # ---- vertical plan ----
+    set hrow 0
+    foreach p $place { set hrow [expr {max($hrow, [lindex $p 1 3])}] }
+    set yVC -1.3      ;# VCTRL bus
+    set yVD -2.7      ;# VDD bus
+    set ytr0 [expr {$hrow + 1.4}]
+    set gnets {}
+    foreach pc $pieces { lappend gnets gp[lindex $pc 0] gn[lindex $pc 0] }
+    set j 0
+    foreach g $gnets { set ytr($g) [expr {$ytr0 + $j*1.0}]; incr j }
+    set ytop_tr [expr {$ytr0 + ($j-1)*1.0}]
+    foreach g $gnets { set xs($g) {} }
+
+    # ---- per piece wiring ----
+    set xsVC {}
+    set xsVD {}
+    foreach p $place {
+        lassign $p name ab gnet nfp fw well tag
+        set g [pas::pfet_geom $ab $fw $nfp]
+        dict with g {}
+        set xm [expr {($x1+$x2)/2.0}]
+        # S/D bar and stub to VCTRL
+        pas::rect m1 [expr {$c0-0.115}] [expr {$db-0.3}] [expr {$cn+0.115}] [expr {$db+0.05}]
+        pas::wire m1 0.4 $xm [expr {$db-0.3}] $xm $yVC
+        pas::v1 $xm $yVC
+        lappend xsVC $xm
+        # ring stub to its well net
+        set yw [expr {$well eq "VDD" ? $yVD : $yVC}]
+        pas::wire m1 0.3 $x1 [expr {$y1+0.5}] $x1 $yw
+        pas::v1 $x1 $yw
+        if {$well eq "VDD"} { lappend xsVD $x1 } else { lappend xsVC $x1 }
+        if {$tag eq "D"} {
+            # dummy gate to its ring (VCTRL)
+            pas::rect m1 $x1 $gy1 $x2 $gy2
+        } else {
+            set p0 [expr {$c0 + $pitch/2.0 - 0.155}]
+            set p1 [expr {$cn - $pitch/2.0 + 0.155}]
+            pas::rect m1 $p0 $gy1 $p1 $gy2
+            pas::wire m1 0.4 $xm $gy1 $xm $ytr($gnet)
+            pas::v1 $xm $ytr($gnet)
+            lappend xs($gnet) $xm
+        }
+    }
+
+    puts "pas: R_b zone"
+    # ---- R_b zone: one 0p35 resistor per gate, OUTP side left ----
+    set rb0 [lindex $units 0]
+    set rbpar [list l [pas::p [dict get $rb0 P r] l] guard 1]
+    # widths of every R_b equal in length? read each
+    set yrb_bot [expr {$ytop_tr + 1.6}]
+    set hrb 0
+    foreach u $units {
+        foreach s {P N} {
+            lassign [pas::size_of sky130_fd_pr__res_high_po_0p35 [list l [pas::p [dict get $u $s r] l] guard 1]] rw rh
+            set hrb [expr {max($hrb,$rh)}]
+        }
+    }
+    set ytap0 [expr {$yrb_bot + $hrb + 1.4}]
+    # tap nets: VSS then the ladder's taps in order
+    set taps [list VSS]
+    foreach s $ladder {
+        foreach nd [lrange [dict get $s nodes] 0 1] {
+            if {$nd ne "VREF" && [lsearch $taps $nd] < 0} { lappend taps $nd }
+        }
+    }
+    foreach u $units {
+        foreach s {P N} {
+            set nd [pas::node [dict get $u $s r] 1]
+            if {[lsearch $taps $nd] < 0} { error "pas: R_b node $nd is no ladder tap" }
+        }
+    }
+    set k 0
+    foreach t $taps { set ytap($t) [expr {$ytap0 + $k*1.0}]; set xt($t) {}; incr k }
+    set ytap_top [expr {$ytap0 + ($k-1)*1.0}]
+
+    puts "pas: ladder chain"
+    # ---- ladder chain (horizontal 1p41 segments), centred on the axis ----
+    set segs {}
+    set total 0
+    set n 0
+    foreach s $ladder {
+        # the generator draws the body 0.16 um short: 0.51 um is its legal least
+        set par [list l [expr {max([pas::p $s l], 0.51)}] guard 1]
+        lassign [pas::size_of sky130_fd_pr__res_high_po_1p41 $par r90] sw sh
+        lappend segs [list $s $par $sw $sh]
+        set total [expr {$total + $sw + ($n > 0 ? 0.6 : 0)}]
+        incr n
+    }
+    set hch 0
+    foreach s $segs { set hch [expr {max($hch,[lindex $s 3])}] }
+    set ych [expr {$ytap_top + 2.0 + $hch/2.0}]
+    set cur [expr {-$total/2.0}]
+    set n 0
+    set prevb ""
+    foreach s $segs {
+        lassign $s d par sw sh
+        lassign [dict get $d nodes] na nb
+        if {$prevb ne "" && $na ne $prevb} { error "pas: ladder not in series at [dict get $d name]" }
+        set cx [expr {$cur + $sw/2.0}]
+        pas::dev sky130_fd_pr__res_high_po_1p41 RL_$n $cx $ych $par r90
+        set xa [expr {$cur + 1.645}]
+        set xb [expr {$cur + $sw - 1.645}]
+        lappend ends [list $na $xa] [list $nb $xb]
+        set cur [expr {$cur + $sw + 0.6}]
+        set prevb $nb
+        incr n
+    }
+    # node -> x of its pads
+    foreach e $ends {
+        lassign $e nd x
+        lappend padx($nd) $x
+    }
+    foreach nd [array names padx] {
+        set xs0 $padx($nd)
+        set xa [tcl::mathfunc::min {*}$xs0]
+        set xb [tcl::mathfunc::max {*}$xs0]
+        pas::rect m1 [expr {$xa-0.3}] [expr {$ych-0.25}] [expr {$xb+0.3}] [expr {$ych+0.25}]
+        set xm [expr {($xa+$xb)/2.0}]
+        if {$nd eq "VREF"} {
+            set va(vref_x) $xm
+            pas::v1 $xm $ych
+            pas::v2 $xm $ych
+            pas::riser [expr {$xm-0.3}] [expr {$xm+0.3}] VREF
+            pas::wire m3 0.6 $xm $ych $xm [expr {$yVD-1.5}]
+            set va(vref_y) [expr {$yVD-1.5}]
+        } else {
+            pas::wire m1 0.4 $xm $ych $xm $ytap($nd)
+            pas::v1 $xm $ytap($nd)
+            lappend xt($nd) $xm
+            if {$nd eq "VSS"} {
+                pas::ptap $xm [expr {($ych - $hch/2.0 + $ytap_top)/2.0}]
+            }
+        }
+    }
+
+    puts "pas: MIM row"
+    # ---- MIM row: Cc outward from the axis, XCDEC at the left end ----
+    set ymb [expr {$ych + $hch/2.0 + 3.0}]  ;# capm bottom edge
+    set gmim 1.5
+    set lmax 0
+    foreach side {-1 1} {
+        set cur 4.0
+        set i 0
+        foreach u $units {
+            set s [expr {$side < 0 ? "P" : "N"}]
+            set c [dict get $u $s c]
+            set cw [pas::p $c w]
+            set cl [pas::p $c l]
+            set par [list w $cw l $cl]
+            set or [expr {$side < 0 ? "" : "h"}]
+            lassign [pas::size_of sky130_fd_pr__cap_mim_m3_1 $par $or] mw mh
+            set cx [expr {$side*($cur + $mw/2.0)}]
+            set cy [expr {$ymb + $cl/2.0}]
+            pas::dev sky130_fd_pr__cap_mim_m3_1 C${s}_$i $cx $cy $par $or
+            set xc [expr {$cx - $side*0.73}]
+            set plate($side,$i) [list [expr {$cx-$mw/2.0}] [expr {$cy-$mh/2.0}] [expr {$cx+$mw/2.0}] [expr {$cy+$mh/2.0}]]
+            set lmax [expr {max($lmax,$cl)}]
+            # top plate down to an m3 island, riser to the gate track
+            set gnet [expr {$side < 0 ? "gp$i" : "gn$i"}]
+            set yi [expr {$ymb - 1.9}]
+            pas::wire m4 1.0 $xc [expr {$ymb+0.8}] $xc [expr {$yi-0.4}]
+            pas::v3 $xc $yi
+            pas::riser [expr {$xc-0.3}] [expr {$xc+0.3}] $gnet
+            pas::wire m3 0.6 $xc $yi $xc $ytr($gnet)
+            pas::v2 $xc $ytr($gnet)
+            lappend xs($gnet) $xc
+            # R_b beside the riser, outward
+            set r [dict get $u $s r]
+            set par [list l [pas::p $r l] guard 1]
+            lassign [pas::size_of sky130_fd_pr__res_high_po_0p35 $par] rw rh
+            set xr [expr {$xc + $side*2.5}]
+            set yr [expr {$yrb_bot + $rh/2.0}]
+            pas::dev sky130_fd_pr__res_high_po_0p35 RB${s}_$i $xr $yr $par
+            set ybp [expr {$yr - $rh/2.0 + 1.645}]
+            set ytp [expr {$yr + $rh/2.0 - 1.645}]
+            pas::wire m1 0.3 $xr $ybp $xr $ytr($gnet)
+            pas::v1 $xr $ytr($gnet)
+            lappend xs($gnet) $xr
+            set tnet [pas::node $r 1]
+            pas::wire m1 0.3 $xr $ytp $xr $ytap($tnet)
+            pas::v1 $xr $ytap($tnet)
+            lappend xt($tnet) $xr
+            set cur [expr {$cur + $mw + $gmim}]
+            incr i
+        }
+        set va(mimend$side) $cur
+    }
+    puts "pas: OUTP / OUTN"
+    # OUTP / OUTN: bottom plates joined, bar above the row
+    set ybar [expr {$ymb + $lmax + 1.5}]
+    foreach side {-1 1} net {OUTP OUTN} {
+        set xa 1e9; set xb -1e9
+        for {set i 0} {$i < 6} {incr i} {
+            lassign $plate($side,$i) px1 py1 px2 py2
+            set xa [expr {min($xa,$px1)}]
+            set xb [expr {max($xb,$px2)}]
+            # strip from the plate's top to the bar
+            pas::rect m3 $px1 [expr {$py2-0.1}] $px2 [expr {$ybar+0.5}]
+            if {$i > 0} {
+                lassign $plate($side,[expr {$i-1}]) qx1 qy1 qx2 qy2
+                if {$side < 0} {
+                    pas::rect m3 [expr {$px2-0.1}] $py1 [expr {$qx1+0.1}] $ybar
+                } else {
+                    pas::rect m3 [expr {$qx2-0.1}] $py1 [expr {$px1+0.1}] $ybar
+                }
+            }
+        }
+        pas::rect m3 $xa [expr {$ybar-0.5}] $xb [expr {$ybar+0.5}]
+        set va(bar$side) [list $xa $xb $ybar]
+    }
+
+    puts "pas: XCDEC at"
+    # XCDEC at the far left: top VCTRL down to the bus, bottom plate VSS
+    set cw [pas::p $cdec w]
+    set cl [pas::p $cdec l]
+    set par [list w $cw l $cl]
+    lassign [pas::size_of sky130_fd_pr__cap_mim_m3_1 $par] mw mh
+    set cur [expr {$va(mimend-1) + 2.0}]
+    set cx [expr {-($cur + $mw/2.0)}]
+    set cy [expr {$ymb + $cl/2.0}]
+    pas::dev sky130_fd_pr__cap_mim_m3_1 CDEC $cx $cy $par
+    set xc [expr {$cx - 0.73}]
+    set yi [expr {$ymb - 1.9}]
+    pas::wire m4 1.0 $xc [expr {$ymb+0.8}] $xc [expr {$yi-0.4}]
+    pas::v3 $xc $yi
+    pas::riser [expr {$xc-0.3}] [expr {$xc+0.3}] VCTRL
+    pas::wire m3 0.6 $xc $yi $xc $yVC
+    pas::v2 $xc $yVC
+    lappend xsVC $xc
+    # bottom plate: m3 tab down to the VSS tap track
+    set xv [expr {$cx - $mw/2.0 + 1.0}]
+    pas::rect m3 [expr {$xv-0.5}] [expr {$ymb-0.5}] [expr {$xv+0.5}] [expr {$cy}]
+    pas::wire m3 0.6 $xv [expr {$ymb-0.5}] $xv $ytap(VSS)
+    pas::v2 $xv $ytap(VSS)
+    lappend xt(VSS) $xv
+    set va(left) [expr {$cx - $mw/2.0}]
+
+    puts "pas: tracks and buses"
+    # ---- tracks and buses ----
+    foreach g $gnets { pas::track $g $ytr($g) $xs($g) }
+    foreach t $taps {
+        if {$t eq "VSS"} continue
+        pas::track $t $ytap($t) $xt($t)
+    }
+    # VSS tap track runs to the cell's left end (port)
+    set xl [expr {min($va(left), -$va(halfw-1))}]
+    set xr [expr {max($va(mimend1), $va(halfw1))}]
+    lappend xt(VSS) $xl
+    pas::wire m2 0.8 [expr {[tcl::mathfunc::min {*}$xt(VSS)]-0.3}] $ytap(VSS) [expr {[tcl::mathfunc::max {*}$xt(VSS)]+0.3}] $ytap(VSS)
+    pas::wire m2 0.8 $xl $yVC $xr $yVC
+    pas::wire m2 0.8 $xl $yVD $xr $yVD
+
+    puts "pas: ports, in"
+    # ---- ports, in the subckt's order ----
+    lassign $va(bar-1) a b y
+    pas::port OUTP m3 [expr {$b-2}] [expr {$y-0.5}] $b [expr {$y+0.5}] 1
+    lassign $va(bar1) a b y
+    pas::port OUTN m3 $a [expr {$y-0.5}] [expr {$a+2}] [expr {$y+0.5}] 2
+    pas::port VCTRL m2 $xl [expr {$yVC-0.4}] [expr {$xl+1}] [expr {$yVC+0.4}] 3
+    pas::port VREF m3 [expr {$va(vref_x)-0.3}] [expr {$va(vref_y)}] [expr {$va(vref_x)+0.3}] [expr {$va(vref_y)+0.6}] 4
+    pas::port VDD m2 $xl [expr {$yVD-0.4}] [expr {$xl+1}] [expr {$yVD+0.4}] 5
+    pas::port VSS m2 $xl [expr {$ytap(VSS)-0.4}] [expr {$xl+1}] [expr {$ytap(VSS)+0.4}] 6
+
+    set va(yVC) $yVC
+    set va(yVD) $yVD
+    set va(yVSS) $ytap(VSS)
+    set va(xl) $xl
+    set va(xr) $xr
+    set va(ybar) $ybar
+    set va(ytop) [expr {$ybar + 0.5}]
+    set va(ybot) [expr {$yVD - 1.5}]
+    save vco_varactor_array
+}
