@@ -574,3 +574,334 @@ proc pas::draw_varactor_array {} {
     set va(ybot) [expr {$yVD - 1.5}]
     save vco_varactor_array
 }
+
+# narrow via1 (0.26 wide) for 0.44 um column pitch
+proc pas::v1n {x y} {
+    pas::rect m1 [expr {$x-0.13}] [expr {$y-0.19}] [expr {$x+0.13}] [expr {$y+0.19}]
+    pas::rect m2 [expr {$x-0.13}] [expr {$y-0.19}] [expr {$x+0.13}] [expr {$y+0.19}]
+    pas::rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+
+# met1 on a snake's end contact (li only)
+proc pas::endm1 {x y} {
+    pas::rect mcon [expr {$x-0.085}] [expr {$y-0.4}] [expr {$x+0.085}] [expr {$y+0.4}]
+    pas::rect m1 [expr {$x-0.175}] [expr {$y-0.5}] [expr {$x+0.175}] [expr {$y+0.5}]
+}
+
+# MIM top plate out to an m3 island: dir -1 south, +1 north
+proc pas::mim_exit {xc yedge dir} {
+    set yi [expr {$yedge + $dir*1.9}]
+    pas::wire m4 1.0 $xc [expr {$yedge - $dir*0.8}] $xc [expr {$yi + $dir*0.4}]
+    pas::v3 $xc $yi
+    return $yi
+}
+
+# ======================================================================
+# vco_band_bank
+# ======================================================================
+proc pas::draw_band_bank {} {
+    variable root
+    variable bb
+    set file [file join $root spice vco_band_bank.spice]
+    set d [pas::devices $file]
+    for {set k 0} {$k < 3} {incr k} {
+        pas::need $d XSW$k w l nf
+        pas::need $d XIP$k w l nf
+        pas::need $d XIN$k w l nf
+        foreach r {XRT XRD XRA XRB} { pas::need $d $r$k l }
+        for {set j 0} {$j < (1 << $k)} {incr j} {
+            pas::need $d XC${k}P$j w l
+            pas::need $d XC${k}N$j w l
+        }
+    }
+    pas::need $d XCFP w l
+    pas::need $d XCFN w l
+
+    cellname create vco_band_bank
+    load vco_band_bank
+    units microns
+    snap internal
+
+    # ---- bias tiles (bottom band): inverter, RT and RD snakes ----
+    set seglen 26.7 ;# snake segment, um
+    set tiles {}
+    set wtot 0
+    for {set k 0} {$k < 3} {incr k} {
+        set rt [pas::p [dict get $d XRT$k] l]
+        set rd [pas::p [dict get $d XRD$k] l]
+        set nt [expr {2*int(ceil($rt/$seglen/2.0))}]
+        set nd [expr {2*int(ceil($rd/$seglen/2.0))}]
+        set part [list l [expr {$rt/$nt}] nx $nt snake 1 guard 1]
+        set pard [list l [expr {$rd/$nd}] nx $nd snake 1 guard 1]
+        set ip [dict get $d XIP$k]
+        set in [dict get $d XIN$k]
+        set parp [list w [pas::p $ip w] l [pas::p $ip l] nf 1 guard 1 topc 1 botc 0 viagl 100]
+        set parn [list w [pas::p $in w] l [pas::p $in l] nf 1 guard 1 topc 1 botc 0 viagl 100]
+        lassign [pas::size_of sky130_fd_pr__res_high_po_0p35 $part] wt ht
+        lassign [pas::size_of sky130_fd_pr__res_high_po_0p35 $pard] wd hd
+        lassign [pas::size_of sky130_fd_pr__nfet_01v8 $parn] wn hn
+        lassign [pas::size_of sky130_fd_pr__pfet_01v8 $parp] wp hp
+        set w [expr {$wn + 1.2 + $wp + 1.5 + $wt + 1.0 + $wd}]
+        lappend tiles [list $k $part $pard $parn $parp $wt $ht $wd $hd $wn $hn $wp $hp $w]
+        set wtot [expr {$wtot + $w + ($k > 0 ? 3.0 : 0)}]
+    }
+    set ytl_top 0
+    foreach t $tiles { lassign $t k part pard parn parp wt ht wd hd; set ytl_top [expr {max($ytl_top,$ht,$hd)}] }
+    # lines below the tiles
+    set yl(VSS) -1.0; set yl(VDD) -2.0; set ybb -3.0
+    set yl(m0) -4.0; set yl(m1) -5.0; set yl(m2) -6.0
+    # lines above the tiles
+    set yl(VSSt) [expr {$ytl_top + 1.0}]
+    for {set k 0} {$k < 3} {incr k} { set yl(B$k) [expr {$ytl_top + 2.0 + $k}] }
+    foreach n [array names yl] { set lx($n) {} }
+
+    set cur [expr {-$wtot/2.0}]
+    foreach t $tiles {
+        lassign $t k part pard parn parp wt ht wd hd wn hn wp hp w
+        # XIN
+        set ab [pas::dev sky130_fd_pr__nfet_01v8 IN$k [expr {$cur + $wn/2.0}] [expr {$hn/2.0}] $parn]
+        lassign $ab x1 y1 x2 y2
+        set c0 [expr {$x1+0.57}]; set c1 [expr {$x2-0.57}]
+        set db [expr {$y1+0.475}]
+        set dt [expr {$db + [pas::p [dict get $d XIN$k] w]}]
+        pas::wire m1 0.23 $x1 [expr {$y1+0.3}] $x1 $yl(VSS); pas::v1n $x1 $yl(VSS); lappend lx(VSS) $x1
+        pas::wire m1 0.23 $c0 $db $c0 $yl(VSS); pas::v1n $c0 $yl(VSS); lappend lx(VSS) $c0
+        pas::wire m1 0.23 $c1 $db $c1 $ybb; pas::v1n $c1 $ybb; set bbx [list $c1]
+        set xg [expr {$x2+0.3}]
+        pas::rect m1 [expr {($c0+$c1)/2.0-0.145}] [expr {$dt+0.16}] [expr {$xg+0.15}] [expr {$dt+0.39}]
+        pas::wire m1 0.3 $xg [expr {$dt+0.16}] $xg $yl(B$k); pas::v1 $xg $yl(B$k); lappend lx(B$k) $xg
+        set cur [expr {$x2 + 1.2}]
+        # XIP
+        set ab [pas::dev sky130_fd_pr__pfet_01v8 IP$k [expr {$cur + $wp/2.0}] [expr {$hp/2.0}] $parp]
+        lassign $ab x1 y1 x2 y2
+        set c0 [expr {$x1+0.57}]; set c1 [expr {$x2-0.57}]
+        set db [expr {$y1+0.475}]
+        set dt [expr {$db + [pas::p [dict get $d XIP$k] w]}]
+        pas::wire m1 0.23 $x1 [expr {$y1+0.3}] $x1 $yl(VDD); pas::v1n $x1 $yl(VDD); lappend lx(VDD) $x1
+        pas::wire m1 0.23 $c0 $db $c0 $yl(VDD); pas::v1n $c0 $yl(VDD); lappend lx(VDD) $c0
+        pas::wire m1 0.23 $c1 $db $c1 $ybb; pas::v1n $c1 $ybb; lappend bbx $c1
+        set xg [expr {$x2+0.3}]
+        pas::rect m1 [expr {($c0+$c1)/2.0-0.155}] [expr {$dt+0.205}] [expr {$xg+0.15}] [expr {$dt+0.435}]
+        pas::wire m1 0.3 $xg [expr {$dt+0.205}] $xg $yl(B$k); pas::v1 $xg $yl(B$k); lappend lx(B$k) $xg
+        set cur [expr {$x2 + 1.5}]
+        # RT: bb -> m
+        set ab [pas::dev sky130_fd_pr__res_high_po_0p35 RT$k [expr {$cur + $wt/2.0}] [expr {$ht/2.0}] $part]
+        lassign $ab x1 y1 x2 y2
+        set ye [expr {$y1+1.645}]
+        set xa [expr {$x1+0.74}]; set xb [expr {$x2-0.74}]
+        pas::endm1 $xa $ye; pas::endm1 $xb $ye
+        pas::wire m1 0.3 $xa $ye $xa $ybb; pas::v1 $xa $ybb; lappend bbx $xa
+        pas::wire m1 0.3 $xb $ye $xb $yl(m$k); pas::v1 $xb $yl(m$k); lappend lx(m$k) $xb
+        set cur [expr {$x2 + 1.0}]
+        # RD: m -> VSS
+        set ab [pas::dev sky130_fd_pr__res_high_po_0p35 RD$k [expr {$cur + $wd/2.0}] [expr {$hd/2.0}] $pard]
+        lassign $ab x1 y1 x2 y2
+        set ye [expr {$y1+1.645}]
+        set xa [expr {$x1+0.74}]; set xb [expr {$x2-0.74}]
+        pas::endm1 $xa $ye; pas::endm1 $xb $ye
+        pas::wire m1 0.3 $xa $ye $xa $yl(m$k); pas::v1 $xa $yl(m$k); lappend lx(m$k) $xa
+        pas::wire m1 0.3 $xb $ye $xb $yl(VSS); pas::v1 $xb $yl(VSS); lappend lx(VSS) $xb
+        set cur [expr {$x2 + 3.0}]
+        pas::track bb$k $ybb $bbx
+    }
+    set xtile [expr {$wtot/2.0}]
+
+    # ---- band 2: switches on the axis, unit MIM grids, fixed pair ----
+    set Y2 [expr {$yl(B2) + 1.5}]
+    set sw {}
+    foreach k {2 1 0} {
+        set s [dict get $d XSW$k]
+        set nf [expr {int([pas::p $s nf])}]
+        set fw [expr {[pas::p $s w]/$nf}]
+        set par [list w $fw l [pas::p $s l] nf $nf guard 1 topc 1 botc 0 viagl 100]
+        lassign [pas::size_of sky130_fd_pr__nfet_01v8 $par] ws hs
+        lappend sw [list $k $par $ws $hs $nf $fw]
+    }
+    set h2 [lindex $sw 0 3]
+    set yA [expr {$Y2 + $h2 + 0.8}]   ;# crossover, m3 (OUTN)
+    set yB [expr {$yA + 1.0}]          ;# crossover, m2 (OUTP)
+    set ysw(2) $Y2
+    set ysw(1) [expr {$Y2 + $h2 + 3.0}]
+    set ysw(0) [expr {$ysw(1) + [lindex $sw 1 3] + 1.0}]
+    set xB(2) 28.6; set xB(1) 29.6; set xB(0) 30.6
+    set xS(2) -34.2; set xS(1) -35.2; set xS(0) -36.2
+    set xvss -29.3
+    foreach s $sw {
+        lassign $s k par ws hs nf fw
+        set ab [pas::dev sky130_fd_pr__nfet_01v8 SW$k 0 [expr {$ysw($k) + $hs/2.0}] $par]
+        lassign $ab x1 y1 x2 y2
+        set pitch [expr {($x2-$x1-1.14)/$nf}]
+        set c0 [expr {$x1+0.57}]
+        set cn [expr {$c0 + $nf*$pitch}]
+        set db [expr {$y1+0.785}]
+        set dt [expr {$db+$fw}]
+        # gate bars top and bottom, joined on the right, out to B<k>
+        set g0 [expr {$c0 + $pitch/2.0 - 0.145}]
+        pas::rect m1 $g0 [expr {$dt+0.16}] [expr {$xB($k)+0.15}] [expr {$dt+0.39}]
+        pas::rect m1 $g0 [expr {$db-0.39}] [expr {$x2+0.15}] [expr {$db-0.16}]
+        pas::rect m1 [expr {$x2-0.15}] [expr {$db-0.39}] [expr {$x2+0.15}] [expr {$dt+0.39}]
+        pas::wire m1 0.3 $xB($k) [expr {$dt+0.39}] $xB($k) $yl(B$k)
+        pas::v1 $xB($k) $yl(B$k); lappend lx(B$k) $xB($k)
+        # sa on even columns, sb on odd
+        set ya [expr {$db + 0.3*$fw}]
+        set yb [expr {$db + 0.7*$fw}]
+        for {set c 0} {$c <= $nf} {incr c} {
+            set x [expr {$c0 + $c*$pitch}]
+            if {$c % 2 == 0} { pas::v1 $x $ya } else { pas::v1 $x $yb }
+        }
+        set ystrap(a$k) $ya
+        set ystrap(b$k) $yb
+        pas::wire m2 0.5 $xS($k) $ya [expr {$cn+0.2}] $ya
+        pas::wire m2 0.5 [expr {$c0-0.2}] $yb [expr {-$xS($k)}] $yb
+        pas::label sa$k m2 [expr {$c0-0.2}] [expr {$ya-0.25}] $c0 [expr {$ya+0.25}]
+        pas::label sb$k m2 $cn [expr {$yb-0.25}] [expr {$cn+0.2}] [expr {$yb+0.25}]
+        # ring (VSS) to the VSS line above the tiles
+        pas::v1 $x1 [expr {$y1+0.45}]
+        pas::wire m2 0.4 $x1 [expr {$y1+0.45}] $xvss [expr {$y1+0.45}]
+        pas::v1 $xvss [expr {$y1+0.45}]
+        set yv($k) [expr {$y1+0.45}]
+    }
+    pas::wire m1 0.4 $xvss $yv(0) $xvss $yl(VSSt)
+    pas::v1 $xvss $yl(VSSt); lappend lx(VSSt) $xvss
+
+    # unit MIM grids: row 0 bit 2, row 1 bits 1 and 0
+    set c [dict get $d XC0P0]
+    set par [list w [pas::p $c w] l [pas::p $c l]]
+    set cl [pas::p $c l]
+    lassign [pas::size_of sky130_fd_pr__cap_mim_m3_1 $par] mw mh
+    set X0 39.5
+    set gm 1.5
+    set r0 [expr {$Y2 + 3.0}]                ;# capm bottom, row 0
+    set r1 [expr {$r0 + $cl + 0.4 + $gm}]    ;# capm bottom, row 1
+    set ysl(2) [expr {$r0 - 2.7}]
+    set ysl(1) [expr {$r1 + $cl + 2.7}]
+    set ysl(0) [expr {$r1 + $cl + 3.7}]
+    set slots [list {2 0 0} {2 1 0} {2 2 0} {2 3 0} {1 0 1} {1 1 1} {0 0 1}]
+    set col 0
+    foreach side {-1 1} s {P N} {
+        set xsl($side,0) {}; set xsl($side,1) {}; set xsl($side,2) {}
+        set n 0
+        foreach sl $slots {
+            lassign $sl k j row
+            if {$row == 1 && $k == 1} { set cc $j } elseif {$row == 1} { set cc 2 } else { set cc $j }
+            set cx [expr {$side*($X0 + $cc*($mw+$gm) + $mw/2.0)}]
+            set ycap [expr {$row == 0 ? $r0 : $r1}]
+            set or [expr {$side < 0 ? "" : "h"}]
+            set cpar [list w [pas::p [dict get $d XC$k$s$j] w] l [pas::p [dict get $d XC$k$s$j] l]]
+            pas::dev sky130_fd_pr__cap_mim_m3_1 C$k$s$j $cx [expr {$ycap + $cl/2.0}] $cpar $or
+            set xc [expr {$cx - $side*0.73}]
+            if {$row == 0} {
+                set yi [pas::mim_exit $xc $ycap -1]
+            } else {
+                set yi [pas::mim_exit $xc [expr {$ycap + $cl}] 1]
+            }
+            pas::wire m3 0.6 $xc $yi $xc $ysl($k)
+            pas::v2 $xc $ysl($k)
+            lappend xsl($side,$k) $xc
+            incr n
+        }
+        # OUTP / OUTN sheet over the used plates
+        set xin [expr {$side*$X0}]
+        set xo4 [expr {$side*($X0 + 4*$mw + 3*$gm)}]
+        set xo3 [expr {$side*($X0 + 3*$mw + 2*$gm)}]
+        pas::rect m3 $xin [expr {$r0-0.2}] $xo4 [expr {$r0+$cl+0.2}]
+        pas::rect m3 $xin [expr {$r0+$cl}] $xo3 [expr {$r1+$cl+0.2}]
+        set xgo($side) $xo4
+    }
+
+    # fixed pair on the trunks at x = -+30
+    set cf [dict get $d XCFP]
+    set fl [pas::p $cf l]
+    set fpar [list w [pas::p $cf w] l $fl]
+    set yc [expr {$yB + 1.7}]
+    pas::dev sky130_fd_pr__cap_mim_m3_1 CFP -30.0 [expr {$yc + $fl/2.0}] $fpar
+    pas::dev sky130_fd_pr__cap_mim_m3_1 CFN 30.0 [expr {$yc + $fl/2.0}] $fpar h
+    # XCFP bottom (OUTN): m3 tab down to yA, across to the OUTN trunk
+    pas::rect m3 -27.0 [expr {$yA-0.3}] -25.0 [expr {$yc}]
+    pas::wire m3 0.6 -27.0 $yA 32.3 $yA
+    pas::v3 32.0 $yA
+    # XCFN bottom (OUTP): m3 tab down to yB, m2 across, up to the OUTP trunk
+    pas::rect m3 25.0 [expr {$yB-0.25}] 27.0 [expr {$yc}]
+    pas::v2 26.0 $yB
+    pas::wire m2 0.6 -32.3 $yB 26.0 $yB
+    pas::v2 -32.0 $yB
+    pas::rect m3 -32.3 [expr {$yB-0.3}] -30.7 [expr {$yB+0.3}]
+    pas::v3 -31.0 $yB
+
+    # sheet tabs to the trunks (above the fixed pair)
+    set ytab [expr {max($r1 + 2.0, $yc + $fl + 2.2)}]
+    if {$ytab + 2.0 > $r1 + $cl} { error "pas: no room for the tank tab beside the fixed pair" }
+    foreach side {-1 1} {
+        pas::rect m3 [expr {$side*$X0}] $ytab [expr {$side*28.0}] [expr {$ytab+2.0}]
+        pas::v3 [expr {$side*30.0}] [expr {$ytab+1.0}]
+    }
+
+    # trunks (met4, 6 um) through the bank
+    set ytopb [expr {$ysl(0) + 1.5}]
+    set ybotb [expr {$yl(m2) - 1.0}]
+    foreach side {-1 1} {
+        pas::rect m4 [expr {$side*30.0 - 3.0}] $ybotb [expr {$side*30.0 + 3.0}] $ytopb
+    }
+
+    # sa/sb lines and jogs to the switch straps
+    foreach side {-1 1} s {a b} {
+        for {set k 0} {$k < 3} {incr k} {
+            set xj [expr {$side < 0 ? $xS($k) : -$xS($k)}]
+            pas::wire m1 0.4 $xj $ysl($k) $xj $ystrap($s$k)
+            pas::v1 $xj $ysl($k)
+            pas::v1 $xj $ystrap($s$k)
+            lappend xsl($side,$k) $xj
+        }
+    }
+
+    # RA / RB beyond the grids: m<k> (bottom) to sa<k> / sb<k> (top)
+    set xo [expr {max(abs($xgo(1)) + 1.5, $xtile) + 2.0}]
+    for {set k 0} {$k < 3} {incr k} {
+        foreach side {-1 1} r {XRA XRB} s {P N} {
+            set par [list l [pas::p [dict get $d $r$k] l] guard 1]
+            lassign [pas::size_of sky130_fd_pr__res_high_po_0p35 $par] rw rh
+            set cx [expr {$side*($xo + $rw/2.0 + $k*($rw+1.2))}]
+            set ab [pas::dev sky130_fd_pr__res_high_po_0p35 R$s$k $cx [expr {$rh/2.0}] $par]
+            lassign $ab x1 y1 x2 y2
+            set yb [expr {$y1+1.645}]
+            set yt [expr {$y2-1.645}]
+            pas::wire m1 0.3 $cx $yb $cx $yl(m$k); pas::v1 $cx $yl(m$k); lappend lx(m$k) $cx
+            pas::wire m1 0.3 $cx $yt $cx $ysl($k); pas::v1 $cx $ysl($k); lappend xsl($side,$k) $cx
+            set xend($side) [expr {$side < 0 ? $x1 : $x2}]
+        }
+    }
+    for {set k 0} {$k < 3} {incr k} {
+        pas::track sa$k $ysl($k) $xsl(-1,$k)
+        pas::track sb$k $ysl($k) $xsl(1,$k)
+    }
+
+    # ---- lines; VSS above and below joined at the left end ----
+    set xl [expr {$xend(-1) - 1.5}]
+    set xr [expr {$xend(1) + 1.5}]
+    foreach n {VSS VDD VSSt B0 B1 B2} { lappend lx($n) $xl }
+    pas::wire m1 0.4 $xl $yl(VSS) $xl $yl(VSSt)
+    pas::v1 $xl $yl(VSS); pas::v1 $xl $yl(VSSt)
+    foreach n {VSS VDD VSSt B0 B1 B2 m0 m1 m2} {
+        if {$n in {VSS VSSt VDD}} { set w 0.8 } else { set w 0.5 }
+        set a [expr {[tcl::mathfunc::min {*}$lx($n)] - 0.3}]
+        set b [expr {[tcl::mathfunc::max {*}$lx($n)] + 0.3}]
+        pas::wire m2 $w $a $yl($n) $b $yl($n)
+        if {$n in {m0 m1 m2}} { pas::label $n m2 $a [expr {$yl($n)-0.25}] [expr {$a+0.5}] [expr {$yl($n)+0.25}] }
+    }
+
+    # ---- ports, in the subckt's order (OUTP OUTN B0 B1 B2 VDD VSS) ----
+    pas::port OUTP m4 -33.0 [expr {$ytopb-2.0}] -27.0 $ytopb 1
+    pas::port OUTN m4 27.0 [expr {$ytopb-2.0}] 33.0 $ytopb 2
+    for {set k 0} {$k < 3} {incr k} {
+        pas::port B$k m2 $xl [expr {$yl(B$k)-0.25}] [expr {$xl+0.5}] [expr {$yl(B$k)+0.25}] [expr {3+$k}]
+    }
+    pas::port VDD m2 $xl [expr {$yl(VDD)-0.4}] [expr {$xl+0.5}] [expr {$yl(VDD)+0.4}] 6
+    pas::port VSS m2 $xl [expr {$yl(VSS)-0.4}] [expr {$xl+0.5}] [expr {$yl(VSS)+0.4}] 7
+
+    set bb(xl) $xl
+    set bb(xr) $xr
+    set bb(ytop) $ytopb
+    set bb(ybot) $ybotb
+    foreach n {VSS VDD VSSt B0 B1 B2} { set bb(y$n) $yl($n) }
+    save vco_band_bank
+}
