@@ -879,6 +879,7 @@ proc pas::draw_band_bank {} {
     set xl [expr {$xend(-1) - 1.5}]
     set xr [expr {$xend(1) + 1.5}]
     foreach n {VSS VDD VSSt B0 B1 B2} { lappend lx($n) $xl }
+    foreach n {VSS VDD} { lappend lx($n) $xr }
     pas::wire m1 0.4 $xl $yl(VSS) $xl $yl(VSSt)
     pas::v1 $xl $yl(VSS); pas::v1 $xl $yl(VSSt)
     foreach n {VSS VDD VSSt B0 B1 B2 m0 m1 m2} {
@@ -904,4 +905,122 @@ proc pas::draw_band_bank {} {
     set bb(ybot) $ybotb
     foreach n {VSS VDD VSSt B0 B1 B2} { set bb(y$n) $yl($n) }
     save vco_band_bank
+}
+
+# ======================================================================
+# place_passive: XVAR and XBANK below y = -10, pads, group wiring
+# ======================================================================
+# Called with the top cell (vco_core) in edit. Hand-over pads on met4:
+# OUTP/OUTN at x = -+30, VSS at -+60, VDD at -+90 (top edge, y -16..-10);
+# VCTRL, VREF, B0-B2 on the bottom edge.
+proc pas::pad {net x y} {
+    pas::rect m4 [expr {$x-3}] [expr {$y-3}] [expr {$x+3}] [expr {$y+3}]
+    pas::label $net m4 [expr {$x-3}] [expr {$y-3}] [expr {$x+3}] [expr {$y+3}]
+    variable pads
+    lappend pads [list $net $x $y]
+}
+
+# via stack from met4 down to met2 (m3 pad between)
+proc pas::stack42 {x y} {
+    pas::v3 $x $y
+    pas::v2 $x $y
+}
+
+proc place_passive {} {
+    set top [cellname list self]
+    set pas::pads {}
+    pas::draw_varactor_array
+    pas::draw_band_bank
+    load $top
+    units microns
+    snap internal
+    upvar #0 pas::va va pas::bb bb
+
+    # ---- instances ----
+    set dyb [expr {-18.0 - $bb(ytop)}]
+    box values 0 0 0 0
+    getcell vco_band_bank child 0 0 parent 0 $dyb
+    identify XBANK
+    select clear
+    set ybb [expr {$bb(ybot) + $dyb}]
+    set dyv [expr {$ybb - 3.0 - $va(ytop)}]
+    box values 0 0 0 0
+    getcell vco_varactor_array child 0 0 parent 0 $dyv
+    identify XVAR
+    select clear
+
+    # ---- tank: trunks up to the pads, down to the array's bars ----
+    set ybar [expr {$va(ybar) + $dyv}]
+    foreach side {-1 1} net {OUTP OUTN} {
+        set x [expr {$side*30.0}]
+        pas::rect m4 [expr {$x-3}] [expr {-18.0-0.1}] [expr {$x+3}] -10.0
+        pas::pad $net $x -13.0
+        pas::rect m4 [expr {$x-3}] [expr {$ybar-0.5}] [expr {$x+3}] [expr {$ybb+0.1}]
+        pas::v3 [expr {$x-2}] $ybar
+        pas::v3 $x $ybar
+        pas::v3 [expr {$x+2}] $ybar
+    }
+
+    # ---- supplies: pads down to the bank's lines and the array's ports ----
+    set xlo [expr {min($bb(xl), $va(xl)) - 2.0}]
+    set xhi [expr {$bb(xr) + 2.0}]
+    foreach side {-1 1} xe [list $xlo $xhi] {
+        set sx [expr {$side*60.0}]
+        set dx [expr {$side*90.0}]
+        pas::pad VSS $sx -13.0
+        pas::pad VDD $dx -13.0
+        pas::stack42 $sx -12.0
+        pas::stack42 $dx -14.5
+        set xs $xe
+        set xd [expr {$xe + $side*1.5}]
+        pas::wire m2 0.8 $sx -12.0 $xs -12.0
+        pas::wire m2 0.8 $dx -14.5 $xd -14.5
+        set yvss [expr {$bb(yVSS) + $dyb}]
+        set yvdd [expr {$bb(yVDD) + $dyb}]
+        set bx [expr {$side < 0 ? $bb(xl) : $bb(xr)}]
+        pas::v1 $xs -12.0
+        pas::v1 $xd -14.5
+        if {$side < 0} {
+            set yv [expr {$va(yVSS) + $dyv}]
+            set yd [expr {$va(yVD) + $dyv}]
+            pas::wire m1 0.6 $xs -12.0 $xs $yv
+            pas::wire m1 0.6 $xd -14.5 $xd $yd
+            pas::v1 $xs $yv; pas::wire m2 0.8 $xs $yv $va(xl) $yv
+            pas::v1 $xd $yd; pas::wire m2 0.8 $xd $yd $va(xl) $yd
+        } else {
+            pas::wire m1 0.6 $xs -12.0 $xs $yvss
+            pas::wire m1 0.6 $xd -14.5 $xd $yvdd
+        }
+        pas::v1 $xs $yvss; pas::wire m2 0.8 $xs $yvss $bx $yvss
+        pas::v1 $xd $yvdd; pas::wire m2 0.8 $xd $yvdd $bx $yvdd
+    }
+
+    # ---- bottom edge: VCTRL on the axis, VREF under its riser, B0-B2 left ----
+    set ybot [expr {$va(ybot) + $dyv}]
+    set yp [expr {$ybot - 5.0}]
+    set yvc [expr {$va(yVC) + $dyv}]
+    pas::v2 0 $yvc
+    pas::wire m3 0.8 0 $yvc 0 $yp
+    pas::v3 0 $yp
+    pas::pad VCTRL 0 $yp
+    set xv $va(vref_x)
+    pas::wire m3 0.6 $xv $ybot $xv $yp
+    pas::v3 $xv $yp
+    pas::pad VREF $xv $yp
+    for {set k 0} {$k < 3} {incr k} {
+        set xb [expr {$xlo - 3.0 - $k*1.0}]
+        set yb [expr {$bb(yB$k) + $dyb}]
+        pas::wire m2 0.5 $bb(xl) $yb $xb $yb
+        pas::v1 $xb $yb
+        set xp [expr {$xlo - 12.0 - $k*10.0}]
+        pas::wire m1 0.4 $xb $yb $xb [expr {$yp + 4.0 + $k}]
+        pas::v1 $xb [expr {$yp + 4.0 + $k}]
+        pas::wire m2 0.5 $xb [expr {$yp + 4.0 + $k}] $xp [expr {$yp + 4.0 + $k}]
+        pas::v2 $xp [expr {$yp + 4.0 + $k}]
+        pas::wire m3 0.6 $xp [expr {$yp + 4.0 + $k}] $xp $yp
+        pas::v3 $xp $yp
+        pas::pad B$k $xp $yp
+    }
+    set pas::outline [list [expr {$xlo - 40.0}] [expr {$yp - 3.0}] [expr {$xhi + 0.5}] -10.0]
+    return $pas::pads
 }
