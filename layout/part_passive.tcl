@@ -623,7 +623,7 @@ proc pas::draw_band_bank {} {
     snap internal
 
     # ---- bias tiles (bottom band): inverter, RT and RD snakes ----
-    set seglen 26.7 ;# snake segment, um
+    set seglen 40.0 ;# snake segment: a tile fits between the trunks
     set tiles {}
     set wtot 0
     for {set k 0} {$k < 3} {incr k} {
@@ -631,8 +631,9 @@ proc pas::draw_band_bank {} {
         set rd [pas::p [dict get $d XRD$k] l]
         set nt [expr {2*int(ceil($rt/$seglen/2.0))}]
         set nd [expr {2*int(ceil($rd/$seglen/2.0))}]
-        set part [list l [expr {$rt/$nt}] nx $nt snake 1 guard 1]
-        set pard [list l [expr {$rd/$nd}] nx $nd snake 1 guard 1]
+        # segment on the 10 nm grid (off-grid bends break P+poly.1a)
+        set part [list l [format %.2f [expr {$rt/$nt}]] nx $nt snake 1 guard 1]
+        set pard [list l [format %.2f [expr {$rd/$nd}]] nx $nd snake 1 guard 1]
         set ip [dict get $d XIP$k]
         set in [dict get $d XIN$k]
         set parp [list w [pas::p $ip w] l [pas::p $ip l] nf 1 guard 1 topc 1 botc 0 viagl 100]
@@ -655,9 +656,17 @@ proc pas::draw_band_bank {} {
     for {set k 0} {$k < 3} {incr k} { set yl(B$k) [expr {$ytl_top + 2.0 + $k}] }
     foreach n [array names yl] { set lx($n) {} }
 
-    set cur [expr {-$wtot/2.0}]
+    # bit 1 between the trunks, bits 0 and 2 outside them
+    set xtile 0
     foreach t $tiles {
         lassign $t k part pard parn parp wt ht wd hd wn hn wp hp w
+        switch $k {
+            0 { set cur [expr {-34.5 - $w}] }
+            1 { set cur [expr {-$w/2.0}] }
+            2 { set cur 34.5 }
+        }
+        if {$k == 1 && $w/2.0 > 26.0} { error "pas: bias tile of bit 1 ($w um) wider than the trunks' gap" }
+        set xtile [expr {max($xtile, abs($cur), abs($cur + $w))}]
         # XIN
         set ab [pas::dev sky130_fd_pr__nfet_01v8 IN$k [expr {$cur + $wn/2.0}] [expr {$hn/2.0}] $parn]
         lassign $ab x1 y1 x2 y2
@@ -701,10 +710,8 @@ proc pas::draw_band_bank {} {
         pas::endm1 $xa $ye; pas::endm1 $xb $ye
         pas::wire m1 0.3 $xa $ye $xa $yl(m$k); pas::v1 $xa $yl(m$k); lappend lx(m$k) $xa
         pas::wire m1 0.3 $xb $ye $xb $yl(VSS); pas::v1 $xb $yl(VSS); lappend lx(VSS) $xb
-        set cur [expr {$x2 + 3.0}]
         pas::track bb$k $ybb $bbx
     }
-    set xtile [expr {$wtot/2.0}]
 
     # ---- band 2: switches on the axis, unit MIM grids, fixed pair ----
     set Y2 [expr {$yl(B2) + 1.5}]
