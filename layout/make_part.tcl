@@ -30,6 +30,7 @@ foreach c $cells {
         }
         foreach p $pads { puts "make_part: pad [lindex $p 0] at [lrange $p 1 2] (met4, 6 x 6 um)" }
         puts "make_part: outline $pas::outline"
+        dict for {i b} $pas::blocks { puts "make_part: $i at $b" }
         set c vco_core
     } elseif {[catch {pas::draw_[string range $c 4 end]} err]} {
         puts stderr "make_part: $c: $err\n$::errorInfo"

@@ -1028,6 +1028,17 @@ proc place_passive {} {
         pas::v3 $xp $yp
         pas::pad B$k $xp $yp
     }
-    set pas::outline [list [expr {$xlo - 40.0}] [expr {$yp - 3.0}] [expr {$xhi + 0.5}] -10.0]
+    # outline: both instances, the pads and the supply risers
+    set ol {}
+    foreach i {XVAR XBANK} {
+        select cell $i
+        lappend ol [box values]
+        select clear
+    }
+    lassign [lindex $ol 0] ax1 ay1 ax2 ay2
+    lassign [lindex $ol 1] bx1 by1 bx2 by2
+    set pas::blocks [dict create XVAR [lindex $ol 0] XBANK [lindex $ol 1]]
+    set pas::outline [list [expr {min($ax1,$bx1,$xlo-35.0)}] [expr {$yp-3.0}] \
+        [expr {max($ax2,$bx2,$xhi+0.3)}] -10.0]
     return $pas::pads
 }
