@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------
 # part_passive: varactor array, band bank and their placement
 # ----------------------------------------------------------------------
-# Magic Tcl, units um, tank axis x = 0 (OUTP side x < 0). Sizes come from
+# Magic Tcl, um, tank axis x = 0 (OUTP side x < 0). Sourced by the core's
+# script, which calls place_passive with vco_core in edit. Sizes from
 # spice/vco_varactor_array.spice (sized section) and spice/vco_band_bank.spice;
 # a line that can't be read stops the script.
 
@@ -80,7 +81,7 @@ proc pas::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# contact stacks centred on x y; a b = cut box half sizes
+# contact stacks centred on x y
 proc pas::v1 {x y} {
     pas::rect m1 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
     pas::rect m2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
@@ -286,7 +287,6 @@ proc pas::draw_varactor_array {} {
         set va(halfw$side) $cur
     }
 
-    puts "pas: n-well bridges"
     # ---- n-well bridges between same-well neighbours ----
     set sorted [lsort -real -index 0 [lmap p $place {list [lindex $p 1 0] $p}]]
     set prev {}
@@ -300,7 +300,6 @@ proc pas::draw_varactor_array {} {
         set prev $p
     }
 
-    puts "pas: vertical plan"
     # ---- vertical plan ----
     set hrow 0
     foreach p $place { set hrow [expr {max($hrow, [lindex $p 1 3])}] }
@@ -345,11 +344,7 @@ proc pas::draw_varactor_array {} {
         }
     }
 
-    puts "pas: R_b zone"
     # ---- R_b zone: one 0p35 resistor per gate, OUTP side left ----
-    set rb0 [lindex $units 0]
-    set rbpar [list l [pas::p [dict get $rb0 P r] l] guard 1]
-    # widths of every R_b equal in length? read each
     set yrb_bot [expr {$ytop_tr + 1.6}]
     set hrb 0
     foreach u $units {
@@ -376,7 +371,6 @@ proc pas::draw_varactor_array {} {
     foreach t $taps { set ytap($t) [expr {$ytap0 + $k*1.0}]; set xt($t) {}; incr k }
     set ytap_top [expr {$ytap0 + ($k-1)*1.0}]
 
-    puts "pas: ladder chain"
     # ---- ladder chain (horizontal 1p41 segments), centred on the axis ----
     set segs {}
     set total 0
@@ -436,7 +430,6 @@ proc pas::draw_varactor_array {} {
         }
     }
 
-    puts "pas: MIM row"
     # ---- MIM row: Cc outward from the axis, XCDEC at the left end ----
     set ymb [expr {$ych + $hch/2.0 + 3.0}]  ;# capm bottom edge
     set gmim 1.5
@@ -488,7 +481,6 @@ proc pas::draw_varactor_array {} {
         }
         set va(mimend$side) $cur
     }
-    puts "pas: OUTP / OUTN"
     # OUTP / OUTN: bottom plates joined, bar above the row
     set ybar [expr {$ymb + $lmax + 1.5}]
     foreach side {-1 1} net {OUTP OUTN} {
@@ -512,7 +504,6 @@ proc pas::draw_varactor_array {} {
         set va(bar$side) [list $xa $xb $ybar]
     }
 
-    puts "pas: XCDEC at"
     # XCDEC at the far left: top VCTRL down to the bus, bottom plate VSS
     set cw [pas::p $cdec w]
     set cl [pas::p $cdec l]
@@ -538,7 +529,6 @@ proc pas::draw_varactor_array {} {
     lappend xt(VSS) $xv
     set va(left) [expr {$cx - $mw/2.0}]
 
-    puts "pas: tracks and buses"
     # ---- tracks and buses ----
     foreach g $gnets { pas::track $g $ytr($g) $xs($g) }
     foreach t $taps {
@@ -553,7 +543,6 @@ proc pas::draw_varactor_array {} {
     pas::wire m2 0.8 $xl $yVC $xr $yVC
     pas::wire m2 0.8 $xl $yVD $xr $yVD
 
-    puts "pas: ports, in"
     # ---- ports, in the subckt's order ----
     lassign $va(bar-1) a b y
     pas::port OUTP m3 [expr {$b-2}] [expr {$y-0.5}] $b [expr {$y+0.5}] 1

@@ -710,3 +710,28 @@ cases of ten or more variables, the same on the varactor cost, where it
 settles earlier (3 of 5 seeds still improving after iteration 90 against 5
 of 5); on x squared both reach 1e-3 on every seed. The option takes
 "algorithm" or "text"; any other value fails with a message naming both.
+
+**Shortest ladder segment (layout).** The varactor array drawn with XRL1 at
+its sized 0.500 um failed DRC P+poly.1a (xhrpoly body 0.34 < 0.35 um);
+drawn at 0.51 um it passes DRC, and LVS reports XRL1 0.51 against 0.5 um
+(2%, over the 1% tolerance) (`signoff run build/lay/var.toml --only drc,lvs`,
+a scratch configuration). Cause: the kit's Magic generator accepts its lmin,
+0.5 um, but draws the xhrpoly body 0.16 um shorter than l; the sizer's
+res_lmin took that lmin as the shortest drawable. Fix, open for the sizer:
+res_lmin 0.51 um and `make size` again; layout/part_passive.tcl draws
+max(l, 0.51 um). With XRL1 at 0.51 um in a scratch copy of the netlist the
+passive group matches.
+
+**MIM generator's box (layout).** The first band bank failed capm.11 (108
+marks: a unit MIM's bottom-plate contact 1.2 um from the fixed pair's capm).
+Cause: the cap_mim_m3_1 generator's abutment box is the capm and 0.2 um a
+side; the bottom plate's via3 column lies outside it, up to 1.46 um beyond
+its right edge. Fix: the unit grids start 2 um further out (39.5 um from the
+axis).
+
+**Bent resistors (layout).** The bank's RA/RB drawn as 2-segment snakes
+extracted at 45.36 um against 49.21 um (LVS, 7.8%); the dividers' snakes with
+35.57 um segments failed P+poly.1a at the bends. Cause: the generator's
+snake lost 3.86 um of body with its one bend, and an off-grid segment length
+misplaces the bends. Fix: RA/RB straight; RT/RD snakes of an even number of
+segments, each rounded to the 10 nm grid (LVS within 1%).
