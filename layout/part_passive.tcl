@@ -306,11 +306,18 @@ proc pas::draw_varactor_array {} {
     set yVC -1.3      ;# VCTRL bus
     set yVD -2.7      ;# VDD bus
     set ytr0 [expr {$hrow + 1.4}]
+    # gate tracks: P gates, a 2 um gap, N gates (no opposite phases side by side)
     set gnets {}
-    foreach pc $pieces { lappend gnets gp[lindex $pc 0] gn[lindex $pc 0] }
     set j 0
-    foreach g $gnets { set ytr($g) [expr {$ytr0 + $j*1.0}]; incr j }
-    set ytop_tr [expr {$ytr0 + ($j-1)*1.0}]
+    foreach s {p n} {
+        foreach pc $pieces {
+            set g g$s[lindex $pc 0]
+            lappend gnets $g
+            set ytr($g) [expr {$ytr0 + $j*1.0 + ($s eq "n" ? 2.0 : 0.0)}]
+            set ytop_tr $ytr($g)
+            incr j
+        }
+    }
     foreach g $gnets { set xs($g) {} }
 
     # ---- per piece wiring ----
