@@ -568,7 +568,6 @@ proc pas::draw_varactor_array {} {
     set va(ybar) $ybar
     set va(ytop) [expr {$ybar + 0.5}]
     set va(ybot) [expr {$yVD - 1.5}]
-    save vco_varactor_array
 }
 
 # narrow via1 (0.26 wide) for 0.44 um column pitch
@@ -907,7 +906,6 @@ proc pas::draw_band_bank {} {
     set bb(ytop) $ytopb
     set bb(ybot) $ybotb
     foreach n {VSS VDD VSSt B0 B1 B2} { set bb(y$n) $yl($n) }
-    save vco_band_bank
 }
 
 # ======================================================================
