@@ -3,7 +3,7 @@
 CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: test test-sizer signoff size kvco cv headroom tank lock clean layout pex pexcheck
+.PHONY: test test-sizer signoff size kvco cv headroom tank lock clean layout pex pexcheck rewrite
 
 # The README's test command (and CI's): the sizer's tests, then the sign-off
 # of every configuration in signoff/, then the list of what is still open.
@@ -26,6 +26,11 @@ signoff:
 # spice/vco_varactor_array.spice.
 size:
 	tclsh sizer/size.tcl $(CORNER)
+
+# The sized section written again with the same sizes under today's
+# settings (a drawing rule changed), no search.
+rewrite:
+	tclsh sizer/rewrite.tcl
 
 # The full sweep: 8 codes x 13 control points, frequency and KVCO.
 kvco:

@@ -116,8 +116,9 @@ namespace eval settings {
     # offset share a tap and swing in opposite phase.
     variable r_b 25000.0
     variable rb_w 0.35
-    # shortest drawable res_high_po: l = 0.5 um (the kit's Magic generator)
-    variable res_lmin 0.5
+    # shortest drawable res_high_po: 0.51 um (the kit's Magic generator
+    # takes 0.5 but draws its body 0.16 um short of l, under P+poly.1a)
+    variable res_lmin 0.51
 
     # Cc of each unit: cc_ratio times the unit's largest C (>= 4x at every
     # corner: 5 x 0.89 at the low cap corner is 4.45). cmax_per_um is the

@@ -28,7 +28,7 @@
 * sizer/array_netlist.tcl); not edited by hand.
 .subckt vco_varactor_array OUTP OUTN VCTRL VREF VDD VSS
 * --- begin sized section: written by make size (sizer/size.tcl); do not edit by hand ---
-* sizes by make size CORNER=all (EB-PSO seed 1, cost 1.5977, n-well on VCTRL: units 0-1)
+* sizes by make size CORNER=all (EB-PSO seed 1, cost 1.5977, n-well on VCTRL: units 0-1), rewritten by sizer/rewrite.tcl (shortest segment 0.51 um)
 * 6 units a side on sky130_fd_pr__pfet_01v8_lvt, L = 0.35 um; Cc >= 5.0 x the unit's Cmax (2.93 fF/um of W);
 * n-well on VCTRL (body = source = drain): units 0-1 (Cmax 2.95 fF/um of W); the others' on VDD
 * R_b = 24998 Ohm (res_high_po 0.35 um, head counted); ladder 20001 Ohm from VREF = 1.20 V
@@ -75,13 +75,13 @@ XCN5 gn5 OUTN sky130_fd_pr__cap_mim_m3_1 w=12.610 l=12.610
 XRBP5 gp5 t5 VSS sky130_fd_pr__res_high_po_0p35 l=24.120
 XRBN5 gn5 t5 VSS sky130_fd_pr__res_high_po_0p35 l=24.120
 * ladder: segment k from t(k-1) (VSS for the lowest) to t(k) (VREF for k = N)
-XRL1 VSS t1 VSS sky130_fd_pr__res_high_po_1p41 l=0.500
-XRL2 t1 t2 VSS sky130_fd_pr__res_high_po_1p41 l=42.145
+XRL1 VSS t1 VSS sky130_fd_pr__res_high_po_1p41 l=0.510
+XRL2 t1 t2 VSS sky130_fd_pr__res_high_po_1p41 l=42.135
 XRL3 t2 t3 VSS sky130_fd_pr__res_high_po_1p41 l=0.565
 XRL4 t3 t4 VSS sky130_fd_pr__res_high_po_1p41 l=18.505
 XRL5 t4 t5 VSS sky130_fd_pr__res_high_po_1p41 l=16.535
 XRL6 t5 VREF VSS sky130_fd_pr__res_high_po_1p41 l=1.230
-* ladder segments (Ohm, tt): 393 9999 408 4546 4092 562
+* ladder segments (Ohm, tt): 396 9997 408 4546 4092 562
 * --- end sized section ---
 * VCTRL decoupling: 30 x 30 um MIM, 1.82 pF (c0 on VCTRL). With the bench's
 * 10 kOhm source it makes a pole at 1/(2 pi 10k 1.82p) = 8.7 MHz, well above
