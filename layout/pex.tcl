@@ -11,7 +11,8 @@
 # one by one are gathered by model, length and nets, then dealt to the
 # schematic's instances of the same model, length and nets, finger counts
 # and junction areas summed. Resistors and MIMs stay as drawn. Every
-# capacitor Magic finds is kept. The substrate (VSUBS) is VSS. A group
+# capacitor Magic finds is kept, less the plate overlap inside each MIM
+# that the MIM's model already holds. The substrate (VSUBS) is VSS. A group
 # with no schematic instance, or a finger count that differs, is written
 # as drawn and listed: lvs then fails on it.
 
@@ -247,6 +248,23 @@ foreach d $others {
     puts $o "Xd[incr k] [join $nets] $model [join $pl]"
 }
 
+# MIM plates: Magic counts met4 over met3 (84.03 aF/um2, its sky130A
+# rules) where a MIM's top plate, shielded by the capm between them, lies
+# over its bottom plate: the kit's MIM model holds that capacitance, so
+# it comes off the two plates' capacitor (never below zero)
+set cmim 0
+foreach d $others {
+    lassign $d name nets model params
+    if {![string match *cap_mim_m3* $model]} continue
+    set pair [lsort [lrange $nets 0 1]]
+    if {![dict exists $caps $pair]} continue
+    set a [expr {84.03e-3 * [num [dict get $params w]] * [num [dict get $params l]]}]
+    set v [dict get $caps $pair]
+    set cut [expr {min($a, $v)}]
+    dict set caps $pair [expr {$v - $cut}]
+    set cmim [expr {$cmim + $cut}]
+}
+
 # wiring capacitance
 set k 0
 set ctot 0
@@ -260,6 +278,7 @@ close $o
 
 puts [format "pex: %d MOS groups, %d other devices, %d capacitors, %.1f fF of wiring capacitance" \
     [dict size $fingers] [llength $others] $k $ctot]
+puts [format "pex: %.1f fF of met4 over met3 inside MIMs left out (the MIM model holds it)" $cmim]
 foreach t {outp outn} {
     set s 0
     dict for {pair v} $caps { if {$t in $pair} { set s [expr {$s + $v}] } }
