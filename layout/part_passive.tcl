@@ -609,8 +609,14 @@ proc pas::draw_band_bank {} {
             pas::need $d XC${k}N$j w l
         }
     }
-    pas::need $d XCFP w l
-    pas::need $d XCFN w l
+    # fixed pair: both or neither
+    set fixed [dict exists $d XCFP]
+    if {$fixed} {
+        pas::need $d XCFP w l
+        pas::need $d XCFN w l
+    } elseif {[dict exists $d XCFN]} {
+        error "pas: XCFN without XCFP"
+    }
 
     cellname create vco_band_bank
     load vco_band_bank
@@ -811,24 +817,27 @@ proc pas::draw_band_bank {} {
         set xgo($side) $xo4
     }
 
-    # fixed pair on the trunks at x = -+30
-    set cf [dict get $d XCFP]
-    set fl [pas::p $cf l]
-    set fpar [list w [pas::p $cf w] l $fl]
+    # fixed pair on the trunks at x = -+30 (when the netlist has one)
     set yc [expr {$yB + 1.7}]
-    pas::dev sky130_fd_pr__cap_mim_m3_1 CFP -30.0 [expr {$yc + $fl/2.0}] $fpar
-    pas::dev sky130_fd_pr__cap_mim_m3_1 CFN 30.0 [expr {$yc + $fl/2.0}] $fpar h
-    # XCFP bottom (OUTN): m3 tab down to yA, across to the OUTN trunk
-    pas::rect m3 -27.0 [expr {$yA-0.3}] -25.0 [expr {$yc}]
-    pas::wire m3 0.6 -27.0 $yA 32.3 $yA
-    pas::v3 32.0 $yA
-    # XCFN bottom (OUTP): m3 tab down to yB, m2 across, up to the OUTP trunk
-    pas::rect m3 25.0 [expr {$yB-0.25}] 27.0 [expr {$yc}]
-    pas::v2 26.0 $yB
-    pas::wire m2 0.6 -32.3 $yB 26.0 $yB
-    pas::v2 -32.0 $yB
-    pas::rect m3 -32.3 [expr {$yB-0.3}] -30.7 [expr {$yB+0.3}]
-    pas::v3 -31.0 $yB
+    set fl 0.0
+    if {$fixed} {
+        set cf [dict get $d XCFP]
+        set fl [pas::p $cf l]
+        set fpar [list w [pas::p $cf w] l $fl]
+        pas::dev sky130_fd_pr__cap_mim_m3_1 CFP -30.0 [expr {$yc + $fl/2.0}] $fpar
+        pas::dev sky130_fd_pr__cap_mim_m3_1 CFN 30.0 [expr {$yc + $fl/2.0}] $fpar h
+        # XCFP bottom (OUTN): m3 tab down to yA, across to the OUTN trunk
+        pas::rect m3 -27.0 [expr {$yA-0.3}] -25.0 [expr {$yc}]
+        pas::wire m3 0.6 -27.0 $yA 32.3 $yA
+        pas::v3 32.0 $yA
+        # XCFN bottom (OUTP): m3 tab down to yB, m2 across, up to the OUTP trunk
+        pas::rect m3 25.0 [expr {$yB-0.25}] 27.0 [expr {$yc}]
+        pas::v2 26.0 $yB
+        pas::wire m2 0.6 -32.3 $yB 26.0 $yB
+        pas::v2 -32.0 $yB
+        pas::rect m3 -32.3 [expr {$yB-0.3}] -30.7 [expr {$yB+0.3}]
+        pas::v3 -31.0 $yB
+    }
 
     # sheet tabs to the trunks (above the fixed pair)
     set ytab [expr {max($r1 + 2.0, $yc + $fl + 2.2)}]

@@ -69,13 +69,10 @@ XRD2 m2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=961.47
 XRA2 m2 sa2 VSS sky130_fd_pr__res_high_po_0p35 l=49.21
 XRB2 m2 sb2 VSS sky130_fd_pr__res_high_po_0p35 l=49.21
 * ---- fixed MIM pair (R6): completes the tank ----
-* Two 11.10 um squares, 0.253 pF each, across the tank in opposite
-* orientation (symmetric bottom plates): 0.506 pF differential. Size: code 3
-* at VCTRL 0.9 V at tt where the tank read 2.245 GHz (make tank), between
-* the corners' coverage limits; the array of make size CORNER=all gives 32
-* fF differential less there than the one before it (the sizer's model), so
-* 10.74 um became 11.10 um (history: the design notes, "Fixed tank
-* capacitance").
-XCFP OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=11.10 l=11.10
-XCFN OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=11.10 l=11.10
+* Two squares across the tank in opposite orientation (symmetric bottom
+* plates). Size: code 3 at VCTRL 0.9 V at tt on the extracted core (bench
+* core) at ~2.247 GHz, between the corners' coverage limits (design notes,
+* "Fixed tank capacitance").
+XCFP OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=4.50 l=4.50
+XCFN OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=4.50 l=4.50
 .ends vco_band_bank

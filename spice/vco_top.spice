@@ -3,9 +3,9 @@
 * ----------------------------------------------------------------------
 * vco_top: arete-vco as a PLL sees it (hierarchy only)
 *
-* The core, the 2 nH tank inductor (a lumped model: it is not drawn), the
-* estimated wire and MIM bottom-plate loads of the core (dropped once the
-* core is drawn and extracted), the clock buffer on OUTP driving an
+* The core (drawn: sign-off simulates its extraction), the 2 nH tank
+* inductor (a lumped model: it is not drawn), the clock buffer on OUTP
+* driving an
 * estimated clock wire and the clock pin of one sky130_fd_sc_hd__dfxtp_1
 * (D tied low: at 2.4 GHz a toggling flop can't meet its own clock-to-Q, so
 * it is a load, not a divider), and a replica buffer on OUTN with an equal
@@ -14,7 +14,6 @@
 .subckt vco_top OUTP OUTN VCTRL VREF IREF EN B0 B1 B2 CLK VDD VSS
 XCORE OUTP OUTN VCTRL VREF IREF EN B0 B1 B2 VDD VSS vco_core
 XL    OUTP OUTN vco_inductor
-XWL   OUTP OUTN VCTRL VSS vco_wireload
 XBUFP OUTP CLK EN VDD VSS vco_buffer
 XBUFN OUTN CLKR EN VDD VSS vco_buffer
 XFF   CLK VSS VSS VSS VDD VDD QP sky130_fd_sc_hd__dfxtp_1
