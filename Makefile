@@ -3,7 +3,7 @@
 CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: test test-sizer signoff size kvco cv headroom tank lock clean layout pex pexcheck rewrite
+.PHONY: test test-sizer signoff size kvco cv headroom tank lock clean layout pex pexcheck rewrite layout-png
 
 # The README's test command (and CI's): the sizer's tests, then the sign-off
 # of every configuration in signoff/, then the list of what is still open.
@@ -54,7 +54,7 @@ CORE_SCH = spice/vco_core.spice spice/vco_gm.spice spice/vco_tail.spice \
 
 layout: build/layout/vco_core.gds
 
-build/layout/vco_core.gds: layout/vco_core.tcl $(CORE_SCH)
+build/layout/vco_core.gds: layout/vco_core.tcl layout/part_active.tcl layout/part_passive.tcl $(CORE_SCH)
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/vco_core.tcl > magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
@@ -68,6 +68,10 @@ build/pex/vco_core.spice: build/layout/vco_core.gds layout/extract.tcl layout/pe
 	  || { tail -20 magic.log; exit 1; }
 	test -s build/pex/vco_core_magic.spice || { tail -20 build/pex/magic.log; exit 1; }
 	tclsh layout/pex.tcl build/pex/vco_core_magic.spice $@ $(CORE_SCH)
+
+# The layout picture of the README and the datasheet (committed).
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/vco_core.gds docs/layout.png
 
 # P3: the core bench at tt on the project's extraction and on Magic's own
 # (every finger a device: a scratch copy of signoff/vco_core.toml without

@@ -135,7 +135,9 @@ drawn, got its winding capacitance (spice/vco_inductor.spice: ~180 fF of a
 ss_1v62_100 (`signoff sim signoff/vco.toml tuning --corner ss_1v62_100
 --samples 0`) read range_high 2.4137 GHz, 13.7 MHz inside its limit,
 against 2.433 GHz in the whole CI run of commit c460e0c; at tt, 1.965 to
-2.493 GHz. The fixed MIM pair is re-centred on the extracted core.
+2.493 GHz. The extraction then replaced both estimates, and the
+inductor went back to the specification's model ("Fixed tank
+capacitance, on the extraction" below).
 
 **T7, the taps against VREF's noise: no filter in the core.** The taps are
 fractions of VREF, so VREF tunes the VCO: K_VREF = (t_i / VREF) K_i summed
@@ -155,6 +157,69 @@ noise at most 6.9 nV/rtHz at 1 MHz offset (the datasheet's operating
 conditions), met by a follower bypassed at the pin. The ladder's own
 thermal noise (at most ~9 nV/rtHz at a tap) and R_b's (20 nV/rtHz, its pole
 ~3 MHz) are counted in the phase-noise estimate.
+
+## The drawn core (findings R11, P3, P4)
+
+**Drawing.** layout/vco_core.tcl (Magic, `make layout`) sources one file a
+group: layout/part_active.tcl draws vco_gm, vco_tail and vco_enable and
+places them above y = 0; layout/part_passive.tcl draws vco_varactor_array
+and vco_band_bank below y = -10; the script bridges the gap with six met5
+straps (OUTP, OUTN, VSS and VDD pairs) and makes the ports in the
+schematic's order. Every size comes from the blocks' spice files (the
+array's from its sized section). `signoff run signoff/vco_core.toml --only
+drc,lvs`: zero DRC errors in KLayout's and Magic's rules, LVS match;
+area 129,620 um2 (the architecture's budget is 40,000 um2: missed, see
+below).
+
+**Extraction (P3).** `make pex` runs Magic's C-only extraction
+(layout/extract.tcl, every finger a device) and layout/pex.tcl, which keeps
+the drawn devices and connections, gathers each device's fingers back into
+the schematic's instances (model, length and nets equal; finger counts and
+junction areas summed) and keeps Magic's capacitors. Sign-off matches it
+against the schematic before any bench runs on it.
+
+**MIM plates counted twice.** Magic's rules add met4 over met3 (84 aF/um2)
+where a MIM's top plate lies over its own bottom plate; the capm between
+them shields that path, and the kit's MIM model (2 fF/um2) already holds
+the plates' capacitance: ~4% more Cc on every MIM, 771-792 fF in all.
+Fix: layout/pex.tcl takes 84.03 aF/um2 of each MIM's area off the
+capacitor between its two plates (never below zero) and prints the sum.
+
+**Fixed tank capacitance, on the extraction.** The core bench (`signoff sim
+signoff/vco_core.toml core --corner tt`, code 3, VCTRL 0.9 V) read 2.2684
+GHz on the schematic with no wire loads and 2.0097 GHz on the first
+extraction (2.0255 GHz once the MIM overlap was left out): ~1.2 pF a side
+more than the schematic, against the floorplan estimate of 195 fF. Cause:
+the estimate counted straps and plates; the extraction also holds the
+metal beside every finger of the gm pairs (OUTP to VP 105 fF, to TAIL 54
+fF, OUTP to OUTN 124-129 fF, counted twice in differential mode), ~60 fF on
+each varactor gate net (its gate beside its own source and drain strips),
+the band-bank switches' side-to-side coupling (sa2 to sb2 93 fF) and drawn
+junctions larger than the schematic's estimates (OUTP 231 um2, OUTN 265
+um2 of drain against 174). Fix: the fixed MIM pair, which was there to
+complete the tank, shrinks from 11.10 to 4.50 um squares (0.253 to 0.046
+pF each): 2.2877 GHz with no pair, 2.2450 GHz with the 4.50 um pair. The
+inductor keeps the specification's model (2 nH, Q 10): the winding
+capacitance estimated for T9 (30 fF across) is not in the specification's
+model and was taken out again. `tuning` on the extraction: 1.929-2.435 GHz
+at ss_1v62_100, 2.070-2.530 GHz at ff_1v98_m20 (`signoff sim signoff/vco.toml
+tuning --corner C --samples 0`).
+
+**Area over the budget.** 129,620 um2 against the architecture's 40,000
+um2. The passive group takes 84,716 um2: the varactor row (370 um wide, one
+common-centroid row of 12 units and 2 dummies with its MIMs beside it), the
+band bank's mirrored MIM grids and the bias dividers' 4,800 um of 0.35 um
+res_high_po; the active group 24,881 um2. Not mended here: a second row of
+MIMs over the varactor row and the dividers in a narrower res_high_po
+would take most of it back.
+
+**Start-up bench: a latched tank passed.** Moving the circuit fault to
+vco_top (P4: the tank inductor with both ends on OUTP) left `startup` met
+at 4.66 ns at ss_1v62_100: amp_final_v was the largest differential
+voltage over 90-100 ns, and a latched pair holds its sides 1.6 V apart.
+Fix: amp_final_v is half the differential peak-to-peak over that window;
+the fault then reads 0.08 mV and 100 ns, and the design 8.48 ns
+(`signoff sim signoff/vco.toml startup --corner ss_1v62_100 --samples 0`).
 
 ## Design failures
 
