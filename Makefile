@@ -5,9 +5,10 @@ CONFIGS := $(wildcard signoff/*.toml)
 
 .PHONY: test test-sizer signoff size kvco cv headroom tank lock clean layout pex pexcheck rewrite layout-png
 
-# The README's test command (and CI's): the sizer's tests, then the sign-off
-# of every configuration in signoff/, then the list of what is still open.
-test: test-sizer signoff
+# The README's test command (and CI's): the sizer's tests, the drawn core
+# built from its script and extracted, then the sign-off of every
+# configuration in signoff/, then the list of what is still open.
+test: test-sizer pex signoff
 
 test-sizer:
 	tclsh tests/run.tcl
@@ -73,14 +74,21 @@ build/pex/vco_core.spice: build/layout/vco_core.gds layout/extract.tcl layout/pe
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/vco_core.gds docs/layout.png
 
-# P3: the core bench at tt on the project's extraction and on Magic's own
-# (every finger a device: a scratch copy of signoff/vco_core.toml without
-# its extracted key), one settled reading each; runs/pex/ keeps the record.
+# P3: the core bench at tt on the project's extraction, on the same with
+# the MIM plate overlap kept (Magic's capacitors untouched), and on Magic's
+# own (every finger a device: a scratch copy of signoff/vco_core.toml
+# without its extracted key); one settled reading each; runs/pex/ keeps
+# the record.
 pexcheck: pex
 	mkdir -p build/pexcheck
+	tclsh layout/pex.tcl -keepmim build/pex/vco_core_magic.spice build/pexcheck/vco_core_keepmim.spice $(CORE_SCH)
 	grep -v '^extracted' signoff/vco_core.toml > build/pexcheck/vco_core.toml
+	sed 's#^extracted = .*#extracted = "build/pexcheck/vco_core_keepmim.spice"#' signoff/vco_core.toml \
+	  > build/pexcheck/vco_core_keepmim.toml
 	( /usr/bin/time -f 'project extraction: %U s user, %e s wall' \
 	    signoff sim signoff/vco_core.toml core --corner tt --out build/pexcheck/own ; \
+	  /usr/bin/time -f 'project extraction, MIM overlap kept: %U s user, %e s wall' \
+	    signoff sim build/pexcheck/vco_core_keepmim.toml core --corner tt --out build/pexcheck/keepmim ; \
 	  /usr/bin/time -f 'Magic extraction: %U s user, %e s wall' \
 	    signoff sim build/pexcheck/vco_core.toml core --corner tt --out build/pexcheck/magic ) \
 	  2>&1 | grep -v '^$$' | tee build/pexcheck/compare.txt

@@ -23,9 +23,17 @@
 * "Device stress and the enable step").
 
 .include $ROOT/spice/vco_core.spice
-.include $ROOT/spice/vco_top.spice
 
-XDUT OUTP OUTN VCTRL VREF IREF EN B0 B1 B2 CLK VDD VSS vco_top
+* vco_top's parts, the core at the top level (its inner nets probed as
+* xcore.<block>.<net>, which sign-off maps onto the extraction)
+XCORE OUTP OUTN VCTRL VREF IREF EN B0 B1 B2 VDD VSS vco_core
+XL    OUTP OUTN vco_inductor
+XBUFP OUTP CLK EN VDD VSS vco_buffer
+XBUFN OUTN CLKR EN VDD VSS vco_buffer
+XFF   CLK VSS VSS VSS VDD VDD QP sky130_fd_sc_hd__dfxtp_1
+XFFR  CLKR VSS VSS VSS VDD VDD QR sky130_fd_sc_hd__dfxtp_1
+CWC   CLK VSS 8f
+CWCR  CLKR VSS 8f
 VSUP VDD 0 {vdd}
 * ground as a node the table can name
 VGND VSS 0 0
@@ -49,16 +57,16 @@ IKICK OUTN OUTP PULSE(0 1m 1.5n 1p 1p 32.5p 1)
 
 .options reltol=1e-4 method=trap
 .save v(outp) v(outn) v(vctrl) v(vdd) v(vss) v(en) v(iref) v(b0) v(b1) v(b2)
-.save v(xdut.xcore.tail) v(xdut.xcore.xtail.d) v(xdut.xcore.xtail.dref) v(xdut.xcore.xtail.enb)
-.save v(xdut.xcore.vp) v(xdut.xcore.end) v(xdut.xcore.xen.enb) v(xdut.xcore.xen.enbf)
-.save v(xdut.xcore.xen.nx) v(xdut.xcore.xen.vh) v(xdut.xcore.xen.rx)
-.save v(xdut.xcore.xvar.gp0) v(xdut.xcore.xvar.gp1) v(xdut.xcore.xvar.gp2)
-.save v(xdut.xcore.xvar.gp3) v(xdut.xcore.xvar.gp4) v(xdut.xcore.xvar.gp5)
-.save v(xdut.xcore.xvar.gn0) v(xdut.xcore.xvar.gn1) v(xdut.xcore.xvar.gn2)
-.save v(xdut.xcore.xvar.gn3) v(xdut.xcore.xvar.gn4) v(xdut.xcore.xvar.gn5)
-.save v(xdut.xcore.xbank.sa0) v(xdut.xcore.xbank.sa1) v(xdut.xcore.xbank.sa2)
-.save v(xdut.xcore.xbank.sb0) v(xdut.xcore.xbank.sb1) v(xdut.xcore.xbank.sb2)
-.save v(xdut.xcore.xbank.bb0) v(xdut.xcore.xbank.bb1) v(xdut.xcore.xbank.bb2)
+.save v(xcore.tail) v(xcore.xtail.d) v(xcore.xtail.dref) v(xcore.xtail.enb)
+.save v(xcore.vp) v(xcore.end) v(xcore.xen.enb) v(xcore.xen.enbf)
+.save v(xcore.xen.nx) v(xcore.xen.vh) v(xcore.xen.rx)
+.save v(xcore.xvar.gp0) v(xcore.xvar.gp1) v(xcore.xvar.gp2)
+.save v(xcore.xvar.gp3) v(xcore.xvar.gp4) v(xcore.xvar.gp5)
+.save v(xcore.xvar.gn0) v(xcore.xvar.gn1) v(xcore.xvar.gn2)
+.save v(xcore.xvar.gn3) v(xcore.xvar.gn4) v(xcore.xvar.gn5)
+.save v(xcore.xbank.sa0) v(xcore.xbank.sa1) v(xcore.xbank.sa2)
+.save v(xcore.xbank.sb0) v(xcore.xbank.sb1) v(xcore.xbank.sb2)
+.save v(xcore.xbank.bb0) v(xcore.xbank.bb1) v(xcore.xbank.bb2)
 
 .control
 set num_threads=1
@@ -153,38 +161,38 @@ foreach code 0 7
       set run = "code $code VCTRL $vc V $mode"
       tran 5p $&const.tstop 0 $&const.hmax
       * ---- short names for the internal nets
-      let tail = v(xdut.xcore.tail)
-      let d = v(xdut.xcore.xtail.d)
-      let dref = v(xdut.xcore.xtail.dref)
-      let enb = v(xdut.xcore.xtail.enb)
-      let vp = v(xdut.xcore.vp)
-      let ven = v(xdut.xcore.end)
-      let henb = v(xdut.xcore.xen.enb)
-      let enbf = v(xdut.xcore.xen.enbf)
-      let nx = v(xdut.xcore.xen.nx)
-      let vh = v(xdut.xcore.xen.vh)
-      let rx = v(xdut.xcore.xen.rx)
-      let gp0 = v(xdut.xcore.xvar.gp0)
-      let gp1 = v(xdut.xcore.xvar.gp1)
-      let gp2 = v(xdut.xcore.xvar.gp2)
-      let gp3 = v(xdut.xcore.xvar.gp3)
-      let gp4 = v(xdut.xcore.xvar.gp4)
-      let gp5 = v(xdut.xcore.xvar.gp5)
-      let gn0 = v(xdut.xcore.xvar.gn0)
-      let gn1 = v(xdut.xcore.xvar.gn1)
-      let gn2 = v(xdut.xcore.xvar.gn2)
-      let gn3 = v(xdut.xcore.xvar.gn3)
-      let gn4 = v(xdut.xcore.xvar.gn4)
-      let gn5 = v(xdut.xcore.xvar.gn5)
-      let sa0 = v(xdut.xcore.xbank.sa0)
-      let sa1 = v(xdut.xcore.xbank.sa1)
-      let sa2 = v(xdut.xcore.xbank.sa2)
-      let sb0 = v(xdut.xcore.xbank.sb0)
-      let sb1 = v(xdut.xcore.xbank.sb1)
-      let sb2 = v(xdut.xcore.xbank.sb2)
-      let bb0 = v(xdut.xcore.xbank.bb0)
-      let bb1 = v(xdut.xcore.xbank.bb1)
-      let bb2 = v(xdut.xcore.xbank.bb2)
+      let tail = v(xcore.tail)
+      let d = v(xcore.xtail.d)
+      let dref = v(xcore.xtail.dref)
+      let enb = v(xcore.xtail.enb)
+      let vp = v(xcore.vp)
+      let ven = v(xcore.end)
+      let henb = v(xcore.xen.enb)
+      let enbf = v(xcore.xen.enbf)
+      let nx = v(xcore.xen.nx)
+      let vh = v(xcore.xen.vh)
+      let rx = v(xcore.xen.rx)
+      let gp0 = v(xcore.xvar.gp0)
+      let gp1 = v(xcore.xvar.gp1)
+      let gp2 = v(xcore.xvar.gp2)
+      let gp3 = v(xcore.xvar.gp3)
+      let gp4 = v(xcore.xvar.gp4)
+      let gp5 = v(xcore.xvar.gp5)
+      let gn0 = v(xcore.xvar.gn0)
+      let gn1 = v(xcore.xvar.gn1)
+      let gn2 = v(xcore.xvar.gn2)
+      let gn3 = v(xcore.xvar.gn3)
+      let gn4 = v(xcore.xvar.gn4)
+      let gn5 = v(xcore.xvar.gn5)
+      let sa0 = v(xcore.xbank.sa0)
+      let sa1 = v(xcore.xbank.sa1)
+      let sa2 = v(xcore.xbank.sa2)
+      let sb0 = v(xcore.xbank.sb0)
+      let sb1 = v(xcore.xbank.sb1)
+      let sb2 = v(xcore.xbank.sb2)
+      let bb0 = v(xcore.xbank.bb0)
+      let bb1 = v(xcore.xbank.bb1)
+      let bb2 = v(xcore.xbank.bb2)
       * ---- a case that stopped early fails
       let tend = time[length(time) - 1]
       if tend < 0.999*const.tstop

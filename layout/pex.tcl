@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------
 # pex: the core's netlist from its drawing
 # ----------------------------------------------------------------------
-# tclsh layout/pex.tcl MAGIC_FLAT OUT SCHEMATIC...
+# tclsh layout/pex.tcl ?-keepmim? MAGIC_FLAT OUT SCHEMATIC...
+# -keepmim    keep the MIM plate overlap (for make pexcheck only)
 # MAGIC_FLAT  Magic's flat C-only extraction of the drawn core (make pex)
 # OUT         the netlist that sign-off simulates (extracted = "...")
 # SCHEMATIC   spice/vco_core.spice and its five blocks
@@ -106,7 +107,9 @@ proc flatten {cell path map} {
 }
 
 # ---- main
-if {[llength $argv] < 3} { die "usage: tclsh layout/pex.tcl MAGIC_FLAT OUT SCHEMATIC..." }
+set keepmim [expr {[lindex $argv 0] eq "-keepmim"}]
+if {$keepmim} { set argv [lrange $argv 1 end] }
+if {[llength $argv] < 3} { die "usage: tclsh layout/pex.tcl ?-keepmim? MAGIC_FLAT OUT SCHEMATIC..." }
 lassign $argv flat out
 set schfiles [lrange $argv 2 end]
 set sch {}
@@ -255,7 +258,7 @@ foreach d $others {
 set cmim 0
 foreach d $others {
     lassign $d name nets model params
-    if {![string match *cap_mim_m3* $model]} continue
+    if {$keepmim || ![string match *cap_mim_m3* $model]} continue
     set pair [lsort [lrange $nets 0 1]]
     if {![dict exists $caps $pair]} continue
     set a [expr {84.03e-3 * [num [dict get $params w]] * [num [dict get $params l]]}]
