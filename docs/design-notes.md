@@ -168,7 +168,7 @@ straps (OUTP, OUTN, VSS and VDD pairs) and makes the ports in the
 schematic's order. Every size comes from the blocks' spice files (the
 array's from its sized section). `signoff run signoff/vco_core.toml --only
 drc,lvs`: zero DRC errors in KLayout's and Magic's rules, LVS match;
-area 129,620 um2 (the architecture's budget is 40,000 um2: missed, see
+area 130,430 um2 (the architecture's budget is 40,000 um2: missed, see
 below).
 
 **Extraction (P3).** `make pex` runs Magic's C-only extraction
@@ -205,7 +205,7 @@ model and was taken out again. `tuning` on the extraction: 1.929-2.435 GHz
 at ss_1v62_100, 2.070-2.530 GHz at ff_1v98_m20 (`signoff sim signoff/vco.toml
 tuning --corner C --samples 0`).
 
-**Area over the budget.** 129,620 um2 against the architecture's 40,000
+**Area over the budget.** 130,430 um2 against the architecture's 40,000
 um2. The passive group takes 84,716 um2: the varactor row (370 um wide, one
 common-centroid row of 12 units and 2 dummies with its MIMs beside it), the
 band bank's mirrored MIM grids and the bias dividers' 4,800 um of 0.35 um
