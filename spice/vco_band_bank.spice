@@ -71,8 +71,8 @@ XRB2 m2 sb2 VSS sky130_fd_pr__res_high_po_0p35 l=49.21
 * ---- fixed MIM pair (R6): completes the tank ----
 * Two squares across the tank in opposite orientation (symmetric bottom
 * plates). Size: code 3 at VCTRL 0.9 V at tt on the extracted core (bench
-* core) at ~2.247 GHz, between the corners' coverage limits (design notes,
-* "Fixed tank capacitance").
+* core) at 2.245 GHz, between the corners' coverage limits (design notes,
+* "Fixed tank capacitance, on the extraction").
 XCFP OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=4.50 l=4.50
 XCFN OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=4.50 l=4.50
 .ends vco_band_bank

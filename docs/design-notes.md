@@ -126,7 +126,7 @@ CPU: one corner's `tuning`, `kvco` and `pushing` take 130, 190-200 and
 **T9, wire loads from the floorplan.** Before the core was drawn, the
 estimate of 180 fF a side became one from the floorplan of
 layout/vco_core.tcl, with the terms that the first one left out
-(spice/vco_wireload.spice lists each): Cc bottom plates 56 fF, band-bank
+(spice/vco_wireload.spice of commit 40299fe listed each; the extraction replaced the file): Cc bottom plates 56 fF, band-bank
 and fixed-pair bottom plates 33 fF, tank straps on met4/met5 45 fF, gm
 straps 40 fF, and the side-to-side coupling of the cross-coupled straps
 (~10 fF, counted twice) 20 fF: 195 fF a side. The inductor, which is not
