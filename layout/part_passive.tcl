@@ -193,9 +193,7 @@ proc pas::track {net y xs {w 0.5}} {
     pas::label $net m2 $a [expr {$y-$w/2.0}] [expr {$a+0.5}] [expr {$y+$w/2.0}]
 }
 
-# ======================================================================
-# vco_varactor_array
-# ======================================================================
+# ---- vco_varactor_array ----
 proc pas::draw_varactor_array {} {
     variable root
     variable risers {}
@@ -591,9 +589,7 @@ proc pas::mim_exit {xc yedge dir} {
     return $yi
 }
 
-# ======================================================================
-# vco_band_bank
-# ======================================================================
+# ---- vco_band_bank ----
 proc pas::draw_band_bank {} {
     variable root
     variable bb
@@ -626,7 +622,6 @@ proc pas::draw_band_bank {} {
     # ---- bias tiles (bottom band): inverter, RT and RD snakes ----
     set seglen 40.0 ;# snake segment: a tile fits between the trunks
     set tiles {}
-    set wtot 0
     for {set k 0} {$k < 3} {incr k} {
         set rt [pas::p [dict get $d XRT$k] l]
         set rd [pas::p [dict get $d XRD$k] l]
@@ -645,7 +640,6 @@ proc pas::draw_band_bank {} {
         lassign [pas::size_of sky130_fd_pr__pfet_01v8 $parp] wp hp
         set w [expr {$wn + 1.2 + $wp + 1.5 + $wt + 1.0 + $wd}]
         lappend tiles [list $k $part $pard $parn $parp $wt $ht $wd $hd $wn $hn $wp $hp $w]
-        set wtot [expr {$wtot + $w + ($k > 0 ? 3.0 : 0)}]
     }
     set ytl_top 0
     foreach t $tiles { lassign $t k part pard parn parp wt ht wd hd; set ytl_top [expr {max($ytl_top,$ht,$hd)}] }
@@ -917,9 +911,7 @@ proc pas::draw_band_bank {} {
     foreach n {VSS VDD VSSt B0 B1 B2} { set bb(y$n) $yl($n) }
 }
 
-# ======================================================================
-# place_passive: XVAR and XBANK below y = -10, pads, group wiring
-# ======================================================================
+# ---- place_passive: XVAR and XBANK below y = -10, pads ----
 # Called with the top cell (vco_core) in edit. Hand-over pads on met4:
 # OUTP/OUTN at x = -+30, VSS at -+60, VDD at -+90 (top edge, y -16..-10);
 # VCTRL, VREF, B0-B2 on the bottom edge.
