@@ -11,15 +11,9 @@
 .include $ROOT/spice/vco_inductor.spice
 .include $ROOT/spice/vco_buffer.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-XCORE OUTP OUTN VCTRL VREF IREF EN B0 B1 B2 VDD 0 vco_core
-XL    OUTP OUTN vco_inductor
-XBUFP OUTP CLK EN VDD 0 vco_buffer
-XBUFN OUTN CLKR EN VDD 0 vco_buffer
-XFF   CLK 0 0 0 VDD VDD QP sky130_fd_sc_hd__dfxtp_1
-XFFR  CLKR 0 0 0 VDD VDD QR sky130_fd_sc_hd__dfxtp_1
-* clock wires, as in vco_top
-CWC   CLK 0 8f
-CWCR  CLKR 0 8f
+.include $ROOT/benches/top_dut.inc
+* ground as the parts name it
+VGND  VSS 0 0
 .include $ROOT/benches/dut_sources.inc
 
 .control

@@ -24,16 +24,7 @@
 
 .include $ROOT/spice/vco_core.spice
 
-* vco_top's parts, the core at the top level (its inner nets probed as
-* xcore.<block>.<net>, which sign-off maps onto the extraction)
-XCORE OUTP OUTN VCTRL VREF IREF EN B0 B1 B2 VDD VSS vco_core
-XL    OUTP OUTN vco_inductor
-XBUFP OUTP CLK EN VDD VSS vco_buffer
-XBUFN OUTN CLKR EN VDD VSS vco_buffer
-XFF   CLK VSS VSS VSS VDD VDD QP sky130_fd_sc_hd__dfxtp_1
-XFFR  CLKR VSS VSS VSS VDD VDD QR sky130_fd_sc_hd__dfxtp_1
-CWC   CLK VSS 8f
-CWCR  CLKR VSS 8f
+.include $ROOT/benches/top_dut.inc
 VSUP VDD 0 {vdd}
 * ground as a node the table can name
 VGND VSS 0 0

@@ -2,20 +2,14 @@
 # pex: the core's netlist from its drawing
 # ----------------------------------------------------------------------
 # tclsh layout/pex.tcl ?-keepmim? MAGIC_FLAT OUT SCHEMATIC...
-# -keepmim    keep the MIM plate overlap (for make pexcheck only)
-# MAGIC_FLAT  Magic's flat C-only extraction of the drawn core (make pex)
-# OUT         the netlist that sign-off simulates (extracted = "...")
-# SCHEMATIC   spice/vco_core.spice and its five blocks
-#
-# Devices and their connections come from the drawing; only the fingering
-# is the schematic's (design review P3): the fingers that Magic extracts
-# one by one are gathered by model, length and nets, then dealt to the
-# schematic's instances of the same model, length and nets, finger counts
-# and junction areas summed. Resistors and MIMs stay as drawn. Every
-# capacitor Magic finds is kept, less the plate overlap inside each MIM
-# that the MIM's model already holds. The substrate (VSUBS) is VSS. A group
-# with no schematic instance, or a finger count that differs, is written
-# as drawn and listed: lvs then fails on it.
+# (make pex: Magic's flat C-only extraction in, the netlist that sign-off
+# simulates out; -keepmim for make pexcheck only)
+# Devices and nets from the drawing, fingering from the schematic: fingers
+# gathered by model, length and nets, dealt to the schematic's instances
+# with finger counts and junction areas summed. Resistors and MIMs as
+# drawn; Magic's capacitors kept, less each MIM's plate overlap (its model
+# holds it). VSUBS is VSS. A group that matches no instance is written as
+# drawn and listed: lvs fails on it.
 
 proc die {msg} { puts stderr "pex: $msg"; exit 1 }
 
