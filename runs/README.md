@@ -28,3 +28,4 @@ file), as `signoff` runs, except where a row says otherwise.
 | `stress/*.txt` | `signoff sim signoff/vco.toml stress --corner C` (first lines) | device stress before any change, with the tail fix, on the array of attempt 4, and after the enable block |
 | `crossings/README.md`, `crossings/corners.toml` | `signoff sim build/cross/vco.toml BENCH --corner C` (README) | every bench but stress and current at five corners outside the locked four (issue 6, part 4) |
 | `pex/compare.txt` | `make pexcheck` (first lines) | the core bench at tt on the project's extraction, on the same with the MIM plate overlap kept, and on Magic's own finger-by-finger extraction: frequency and CPU time (design review P3) |
+| `crossings/extracted.txt` | `signoff sim build/cross/vco.toml BENCH --corner C` (first lines) | the three missed crossings again, on the extracted core |
