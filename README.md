@@ -98,11 +98,12 @@ for the pushing rows' step and settling checks at ss_1v62_m20 (0.0023 and
 0.0041 MHz there).
 
 Outside CI: every bench at five crossings of the specification's ranges, on
-the schematic of commit c460e0c (runs/crossings/README.md), not run again
-on the extracted core. Two rows missed there, at corners that no locked
-corner holds, and stay open in `signoff/pending`: the KVCO ratio at
-ff_1v62_100 (2.83) and the disabled current at ff_1v62_100 (11.4 uA) and
-ff_1v98_100 with passives low (13.9 uA).
+the schematic of commit c460e0c (runs/crossings/README.md); the three rows
+missed there were run again on the extracted core (runs/crossings/extracted.txt)
+and stay open in `signoff/pending`, at corners that no locked corner holds:
+the KVCO ratio at ff_1v62_100 (2.928), the disabled current at ff_1v62_100
+(11.35 uA) and ff_1v98_100 with passives low (13.81 uA), and duty over 30
+mismatch samples at ss_1v62_m20 with passives low (44.63%, 2 samples).
 
 ## The drawn core
 
