@@ -30,7 +30,7 @@ band. Supply 1.62-1.98 V, -20 to 100 C.
 ## Results
 
 Every binding row of the specification from the whole CI run of commit
-ea214e8 (`.ci/run` on a clean clone with an empty HOME, 2026-12-25): `make
+b832971 (`.ci/run` on a clean clone with an empty HOME, 2026-12-25): `make
 test`, whose `signoff run signoff/vco.toml` ran every bench at the four
 locked corners on the drawn core's extraction (`make pex`), with the
 inductor, clock buffers and flops from their SPICE. The locked corners: tt
@@ -63,8 +63,8 @@ The project's own rows, same run:
 | `clk_overshoot` / `clk_undershoot` | <= 0.1 V | 0.069 / 0.038 | 0.023 / 0.017 | 0.007 / 0.041 | 0.072 / 0.044 | T4 |
 | `tuning_settled` (MHz) | <= 0.1 | 0.041 | 0.046 | 0.029 | 0 (equal readings) | T3, P5 |
 | `kvco_settled` (MHz) | <= 0.1 | 0.0016 | 0.0009 | 0.0049 | 0.0007 | T3, P5 |
-| `pushing_settled` (MHz) | <= 0.1 | 0.0027 | 0.0004 | 0.0038 | 0.0005 | T3, P5 |
-| `kvco_step_accuracy` / `pushing_step_accuracy` (MHz) | <= 0.1 | 0.0058 / 0.0035 | 0.0074 / 0.0035 | 0.0039 / 0.0017 | 0.0023 / 0.0013 | second review, case 2 |
+| `pushing_settled` (MHz) | <= 0.1 | 0.0027 | 0.0004 | 0.0041 | 0.0005 | T3, P5 |
+| `kvco_step_accuracy` / `pushing_step_accuracy` (MHz) | <= 0.1 | 0.0058 / 0.0035 | 0.0074 / 0.0035 | 0.0039 / 0.0023 | 0.0023 / 0.0013 | second review, case 2 |
 | `disabled_current` (EN low, worse of codes 0 and 3) | <= 10 uA | 5.03 | 4.15 | 3.86 | 6.43 | R10 |
 | `disabled_clock_low` | <= 0.1 V | 0.5 uV | 4.2 uV | 3 nV | 0.4 uV | R10 |
 | `band_order`, `startup_every_corner` | 1 | 1 | 1 | 1 | 1 | R3; second review, case 1 |
@@ -87,15 +87,15 @@ signoff/vco.toml` ended `SIGNOFF OPEN vco (not signed off)`, 24 of 25
 specification items passed, the open one the model's row (not built yet;
 `signoff/pending`); `signoff run signoff/vco_core.toml` ended `SIGNOFF PASS
 vco_core` (DRC zero errors, LVS match, the extraction matched, the core row
-at four corners, the layout fault caught). Wall time 986 s (16.4 min) on
+at four corners, the layout fault caught). Wall time 952 s (15.9 min) on
 this 8-core machine, `make layout` and `make pex` included; CPU time of the
-whole run 6311.0 s user + 32.8 s sys = 105.7 core-minutes (`/usr/bin/time`
+whole run 6065.2 s user + 31.3 s sys = 101.6 core-minutes (`/usr/bin/time`
 around `.ci/run`), under the 150 core-minutes that a 2-core machine can carry
-in CI's 120 minutes. The run of commit ed3318a (the same layout and
-extraction, its capacitors written in another order, before a comment-only
-change of the passive part) gave the same figures to the digits shown, but
-for the pushing rows' step and settling checks at ss_1v62_m20 (0.0023 and
-0.0041 MHz there).
+in CI's 120 minutes. The runs of commits ed3318a and
+ea214e8 (the same layout and extraction, the extraction's capacitors written
+in another order) gave the same figures to the digits shown, but for the
+pushing rows' step and settling checks at ss_1v62_m20 in the second (0.0017
+and 0.0038 MHz).
 
 Outside CI: every bench at five crossings of the specification's ranges, on
 the schematic of commit c460e0c (runs/crossings/README.md); the three rows
