@@ -230,3 +230,45 @@ case "-zeta2near: z2min (algorithm) or z2max (text) near gbest, bad values refus
     check_error {ebpso::minimize sq {{x -5 5}} {-zeta2near max}} *-zeta2near* *algorithm* *text* *'max'*
     check_error {ebpso::minimize sq {{x -5 5}} {-zeta2near {}}} *-zeta2near*
 }
+
+# issue 8: bad bounds are refused before any cost call
+proc counted {x} { incr ::calls; expr {[lindex $x 0] ** 2} }
+# refused SCRIPT PATTERN...: an error matching every PATTERN, no cost call
+proc refused {bounds args} {
+    set ::calls 0
+    set msg [check_error [list ebpso::minimize counted $bounds {-population 2 -iterations 1}] {*}$args]
+    check {$::calls == 0} "bounds {$bounds}: $::calls cost calls before the refusal"
+    return $msg
+}
+case "a bound whose span is not finite is refused before any cost call, naming the variable" {
+    foreach {lo hi} {-Inf 5  0 Inf  -Inf Inf  NaN 1  0 NaN  0 1e999  -1e999 0
+                     abc 1  0 {}  -1e308 1e308  -1.7e308 1.7e308} {
+        refused [list {a -1 1} [list width $lo $hi]] *'width'* *finite*
+    }
+}
+case "a bound entry that is not a list of three is refused, naming its index and text" {
+    foreach entry [list {w 0 1 2} {} {w} {w 0} "w \{0 1" {w 0 1 {} x}] {
+        refused [list {a -1 1} $entry] {*entry 1*} *[string map {\\ \\\\ * \\* ? \\? [ \\[ ] \\]} $entry]*
+    }
+    refused {{w 0 1 2}} {*entry 0*}
+}
+
+# issue 8: a cost that ends with break, continue, return or another code
+proc ends_with {x} { lappend ::asked $x; return -code $::code "" }
+case "a cost ending with break, continue, return or another code is an error with the code and the point" {
+    foreach ::code {break continue return 7} num {3 4 2 7} {
+        set ::asked {}
+        set msg [check_error {ebpso::minimize ends_with {{x -5 5} {y 0 1}}} "*code $num*" *$::code*]
+        check {[llength $::asked] == 1} "code $::code: [llength $::asked] cost calls, not 1"
+        lassign [lindex $::asked 0] x y
+        check {[string match "*x = $x*" $msg] && [string match "*y = $y*" $msg]} "code $::code: the point x = $x, y = $y is not in '$msg'"
+    }
+}
+proc fails_at {x} { lappend ::asked $x; return -code error -errorcode {SIM DIED} "simulator died" }
+case "an error of the cost is passed on with its code and the point, named" {
+    set ::asked {}
+    set msg [check_error {ebpso::minimize fails_at {{x -5 5} {y 0 1}}} {*simulator died*}]
+    check {$::errorCode eq {SIM DIED}} "the cost's error code became '$::errorCode'"
+    lassign [lindex $::asked 0] x y
+    check {[string match "*x = $x*" $msg] && [string match "*y = $y*" $msg]} "the point x = $x, y = $y is not in '$msg'"
+}
