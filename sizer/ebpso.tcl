@@ -15,9 +15,12 @@
 # COSTCMD  a command prefix, called at global level with one argument, the
 #          list of values in BOUNDS order; it returns a number. A non-numeric
 #          or non-finite answer (NaN, Inf, -Inf, "", text) counts as +Inf.
-#          An error raised by COSTCMD is passed on, with the point.
-# BOUNDS   a list of {name lo hi} triples; every variable needs both bounds
-#          and lo < hi.
+#          An error raised by COSTCMD is passed on, with its error code and
+#          the point (name = value); any other code but ok (break, continue,
+#          return, ...) is an error naming the code and the point.
+# BOUNDS   a list of {name lo hi} triples; every variable needs both bounds,
+#          finite, with lo < hi and a finite span. A bad entry is refused,
+#          named by its index (from 0) and text, before any cost call.
 # OPTIONS  a dict; keys and defaults (the architecture's section "Sizer"):
 #          -population 35  -iterations 100 (N)  -c1 3  -c2 1
 #          -w 1  -wdamp 0.995  -zeta1 {0.1 1}  -zeta2 {0 1}
@@ -94,11 +97,14 @@ proc ebpso::Rand {} {
     return [expr {$rngState / 281474976710656.0}]
 }
 
+# a finite number? (x - x fails in Tcl for NaN and +-Inf)
+proc ebpso::Finite {v} {
+    expr {[string is double -strict $v] && ![catch {expr {$v - $v}}]}
+}
+
 # ---- a cost answer as a number: non-numeric or non-finite -> +Inf ----------
 proc ebpso::AsCost {value} {
-    if {![string is double -strict $value]} { return Inf }
-    # x - x fails in Tcl for NaN and for +-Inf: exactly the non-finite ones
-    if {[catch {expr {$value - $value}}]} { return Inf }
+    if {![Finite $value]} { return Inf }
     return [expr {double($value)}]
 }
 
@@ -119,26 +125,33 @@ proc ebpso::CheckBounds {bounds} {
         Fail "BOUNDS must be a non-empty list of {name lo hi} triples"
     }
     set names {}; set lo {}; set hi {}
+    set i 0
     foreach b $bounds {
+        # entry shape: a list of three
+        set entry "bound entry $i {$b}"
+        set three "$entry is not a list of three (name lo hi)"
+        if {[catch {llength $b} len]} { Fail "$three: it is not a list" }
+        if {$len == 0} { Fail "$three: it is empty" }
         set name [lindex $b 0]
-        if {$name eq ""} { Fail "a bound entry has no variable name: {$b}" }
-        if {$name in $names} { Fail "variable '$name' is bounded twice" }
-        if {[llength $b] < 3} {
-            Fail "variable '$name' needs both bounds (lo and hi), got {$b}"
-        }
-        if {[llength $b] > 3} {
-            Fail "variable '$name': a bound entry is {name lo hi}, got {$b}"
-        }
+        if {$len < 3} { Fail "$three: variable '$name' needs both bounds (lo and hi)" }
+        if {$len > 3} { Fail "$three: variable '$name' has $len elements" }
         lassign $b name l h
+        if {$name eq ""} { Fail "$entry has no variable name" }
+        if {$name in $names} { Fail "variable '$name' is bounded twice (again in $entry)" }
+        # finite bounds, finite span
         foreach {which v} [list lower $l upper $h] {
-            if {![string is double -strict $v] || [catch {expr {$v - $v}}]} {
+            if {![Finite $v]} {
                 Fail "variable '$name' needs both bounds: its $which bound '$v' is not a finite number"
             }
+        }
+        if {![Finite [expr {double($h) - double($l)}]]} {
+            Fail "variable '$name': its span hi - lo = $h - ($l) is not finite"
         }
         if {!($l < $h)} {
             Fail "variable '$name': lower bound $l must be below upper bound $h"
         }
         lappend names $name; lappend lo [expr {double($l)}]; lappend hi [expr {double($h)}]
+        incr i
     }
     return [list $names $lo $hi]
 }
@@ -160,7 +173,7 @@ proc ebpso::CheckOptions {options} {
     if {[dict get $o -iterations] < 0} { Fail "option -iterations must be at least 0" }
     foreach k {-c1 -c2 -w -wdamp -alpha1 -alpha2 -vmax -tol} {
         set v [dict get $o $k]
-        if {![string is double -strict $v] || [catch {expr {$v - $v}}] || $v < 0} {
+        if {![Finite $v] || $v < 0} {
             Fail "option $k must be a finite number >= 0, got '$v'"
         }
     }
@@ -172,8 +185,7 @@ proc ebpso::CheckOptions {options} {
         set v [dict get $o $k]
         if {[llength $v] != 2} { Fail "option $k must be {min max}, got {$v}" }
         lassign $v mn mx
-        if {![string is double -strict $mn] || ![string is double -strict $mx]
-                || [catch {expr {$mn - $mn + $mx - $mx}}] || $mn > $mx} {
+        if {![Finite $mn] || ![Finite $mx] || $mn > $mx} {
             Fail "option $k must be {min max} with finite min <= max, got {$v}"
         }
     }
@@ -194,13 +206,23 @@ proc ebpso::Clamp {v lo hi} {
     expr {$v < $lo ? $lo : ($v > $hi ? $hi : $v)}
 }
 
-# the cost at point x, as a number (+Inf for anything non-finite)
-proc ebpso::Cost {costcmd x} {
-    if {[catch {uplevel #0 [linsert $costcmd end $x]} answer opts]} {
+# a point as "name = value, ..."
+proc ebpso::Point {names x} {
+    join [lmap n $names v $x {string cat $n " = " $v}] ", "
+}
+
+# the cost at point x, as a number (+Inf for anything non-finite); an error
+# of the cost, or any code but ok and error, is an error naming the point
+proc ebpso::Cost {costcmd names x} {
+    set code [catch {uplevel #0 [linsert $costcmd end $x]} answer opts]
+    if {$code == 0} { return [AsCost $answer] }
+    if {$code == 1} {
         return -code error -errorcode [dict get $opts -errorcode] \
-            "ebpso::minimize: the cost command failed at {$x}: $answer"
+            "ebpso::minimize: the cost command failed at [Point $names $x]: $answer"
     }
-    return [AsCost $answer]
+    set what [expr {$code in {2 3 4} ? " ([lindex {- - return break continue} $code])" : ""}]
+    return -code error -errorcode [list EBPSO CODE $code] \
+        "ebpso::minimize: the cost command ended with code $code$what, not a value, at [Point $names $x]"
 }
 
 # zeta1 and zeta2 (eq. 7, as decided in the header) for normalised errors
@@ -249,7 +271,7 @@ proc ebpso::minimize {costcmd bounds {options {}}} {
             lappend x [expr {$l + [Rand] * $s}]
             lappend v [expr {(2.0 * [Rand] - 1.0) * $vm}]
         }
-        set c [Cost $costcmd $x]; incr evals
+        set c [Cost $costcmd $names $x]; incr evals
         lappend X $x; lappend V $v; lappend PB $x; lappend PC $c
         if {[Lower $c $gcost]} { set gbest $x; set gcost $c }
     }
@@ -278,7 +300,7 @@ proc ebpso::minimize {costcmd bounds {options {}}} {
                 if {$xi > $h} { set xi $h; set vi 0.0 }
                 lappend nx $xi; lappend nv $vi
             }
-            set c [Cost $costcmd $nx]; incr evals
+            set c [Cost $costcmd $names $nx]; incr evals
             lset X $j $nx; lset V $j $nv
             if {[Lower $c [lindex $PC $j]]} { lset PB $j $nx; lset PC $j $c }
             if {[Lower $c $gcost]} { set gbest $nx; set gcost $c }

@@ -22,10 +22,6 @@ set misses {}
 
 # known misses: cases that fail today, kept in and printed, not failing CI
 set known {
-    "a bound whose span is not finite is refused before any cost call, naming the variable"
-    "a bound entry that is not a list of three is refused, naming its index and text"
-    "a cost ending with break, continue, return or another code is an error with the code and the point"
-    "an error of the cost is passed on with its code and the point, named"
 }
 set listed {}
 set seen {}
