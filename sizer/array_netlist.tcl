@@ -1,34 +1,14 @@
 # ----------------------------------------------------------------------
-# sizer/array_netlist.tcl: writer of the array sized section
+# sizer/array_netlist.tcl: writer of the array's sized section
 # ----------------------------------------------------------------------
-# sizer/array_netlist.tcl: the writer of vco_varactor_array's sized section.
-# Definitions only: sourcing writes nothing.
+# Writes vco_varactor_array's sized section, between its two marker lines,
+# from taps (V) and unit widths (um). Definitions only.
 #
-#   arraynet::sizes TAPS WIDTHS       drawn sizes (5 nm grid) for taps (V) and
-#                                     unit widths (um): a dict per unit and
-#                                     per ladder segment, with realised taps
-#   arraynet::lines TAPS WIDTHS ?NOTE?  the literal lines of the sized section
-#   arraynet::markers FILE            the two marker lines' indices; an error
-#                                     if a marker is missing, doubled or out
-#                                     of order
-#   arraynet::replace FILE LINES      put LINES between the two marker lines
-#                                     of FILE, nothing else changed (markers
-#                                     checked as above)
-#
-# Each unit i, on both sides (P on OUTP, N on OUTN):
-#   XVP<i>   the pfet: W_i in nf fingers of ~settings::finger_w (finger_w_wellvc
-#            with the n-well on VCTRL), L = settings::lu,
-#            AS/AD/PS/PD of 0.29 um diffusions (source and drain both VCTRL);
-#            its body (n-well) on VDD, or on VCTRL for the lowest
-#            settings::well_vctrl units (settings::well)
-#   XCP<i>   its Cc, cap_mim_m3_1 square: >= cc_ratio x its largest C
-#            (settings::cmax_of its well, x W_i); c0 (top plate) on the gate,
-#            c1 on the tank
-#   XRBP<i>  R_b, res_high_po_0p35, settings::r_b with its head counted, to
-#            tap t<i>, or to VSS for unit 0 with settings::tap0_vss
-# Ladder XRL0 (VSS-t0) .. XRL<N> (t<N-1>-VREF), res_high_po of ladder_w, each
-# segment's length from its share of r_ladder with its head counted; with
-# settings::tap0_vss there is no XRL0 and XRL1 runs from VSS to t1.
+#   arraynet::sizes TAPS WIDTHS         drawn sizes (5 nm grid), realised taps
+#   arraynet::lines TAPS WIDTHS ?NOTE?  the section's lines
+#   arraynet::markers FILE              the markers' line indices (checked)
+#   arraynet::replace FILE LINES        LINES between FILE's markers, nothing
+#                                       else changed
 
 source [file join [file dirname [info script]] settings.tcl]
 
@@ -43,7 +23,8 @@ proc arraynet::grid {x} { expr {round($x / 0.005) * 0.005} }
 proc arraynet::fmt {x} { format %.3f $x }
 
 # the mosfet's sizes for total width w, n-well on WELL (its finger width,
-# settings::finger_of): dict nf wf w ad as pd ps
+# settings::finger_of), diffusions 0.29 um as the kit draws them:
+# dict nf wf w ad as pd ps
 proc arraynet::mos {w {well vdd}} {
     set nf [expr {max(1, int(round($w / [settings::finger_of $well])))}]
     set wf [grid [expr {$w / $nf}]]
@@ -111,7 +92,16 @@ proc arraynet::sizes {taps widths} {
         rb [settings::res_high_po $settings::rb_w $rb_l] r_ladder $rsum
 }
 
-# the sized section's lines (without the markers)
+# the sized section's lines (without the markers). Unit i, each side (P on
+# OUTP, N on OUTN):
+#   XV<side><i>   pfet: W_i in fingers of ~settings::finger_of its well,
+#                 L = settings::lu, 0.29 um diffusions; source, drain on
+#                 VCTRL; body on VDD, or VCTRL (settings::well)
+#   XC<side><i>   Cc: square cap_mim_m3_1 >= cc_ratio x its largest C
+#   XRB<side><i>  R_b: res_high_po 0.35, settings::r_b, head counted; to tap
+#                 t<i>, or VSS for unit 0 (settings::tap0_vss)
+# Ladder XRL<k>, t(k-1) to t(k) (VSS below, VREF above): res_high_po of
+# ladder_w, each length from its share of r_ladder, head counted
 proc arraynet::lines {taps widths {note "sizes by hand"}} {
     set s [sizes $taps $widths]
     set dev $settings::device

@@ -1,24 +1,19 @@
 # ----------------------------------------------------------------------
 # sizer/compare.tcl: EB-PSO against plain PSO
 # ----------------------------------------------------------------------
-# sizer/compare.tcl ?OUT? -- EB-PSO against plain PSO, side by side
-#
-#   tclsh sizer/compare.tcl runs/sizer/convergence.txt
-#
-# Plain PSO is the same swarm (population, seed, c1, c2, w, damping, velocity
-# limit) with zeta1 = zeta2 = 1: options -zeta1 {1 1} -zeta2 {1 1}, no switch.
-# For each seed it prints the iteration after which gbest no longer changed
-# by more than the tolerance ("converged", sizer/ebpso.tcl) and the best cost.
-#   1. x squared on [-5, 5], seeds 1..20; also the first iteration whose gbest
-#      is within 1e-3 of the minimum (0).
-#   2. the varactor cost at tt (sizer/cost.tcl), seeds 1..5, if that file
-#      exists: on the unit's C-V table build/size/cv_<flavour>_tt.csv when
-#      present (left by make size or make cv), else after one ngspice sweep.
+#   tclsh sizer/compare.tcl ?OUT?    (recorded: runs/sizer/convergence.txt)
+# Plain PSO: the same swarm and seed with -zeta1 {1 1} -zeta2 {1 1}. For
+# each seed, the "converged" iteration (sizer/ebpso.tcl) and the best cost:
+#   1. x squared on [-5, 5], seeds 1-20, and the first iteration within
+#      1e-3 of the minimum
+#   2. the varactor cost at tt, seeds 1-5, on the C-V tables under
+#      build/size (left by make size or make cv), else one sweep each
 # Writes OUT (default: stdout).
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here ebpso.tcl]
+source [file join $here runstats.tcl]
 
 set out stdout
 if {[llength $argv] >= 1} { set out [open [lindex $argv 0] w] }
@@ -34,13 +29,6 @@ proc reached {history target tol} {
     }
     return -
 }
-
-proc median {xs} {
-    set s [lsort -real $xs]; set n [llength $s]
-    if {$n % 2} { return [lindex $s [expr {$n / 2}]] }
-    expr {([lindex $s [expr {$n / 2 - 1}]] + [lindex $s [expr {$n / 2}]]) / 2.0}
-}
-proc mean {xs} { expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])} }
 
 set plain {-zeta1 {1 1} -zeta2 {1 1}}
 puts $out "# EB-PSO against plain PSO (the same swarm, zeta1 = zeta2 = 1)"
@@ -70,39 +58,31 @@ flush $out
 
 puts $out ""
 puts $out "## varactor cost at tt (sizer/cost.tcl)"
-if {![file exists [file join $here cost.tcl]]} {
-    puts $out "not run: sizer/cost.tcl does not exist"
-} else {
-    source [file join $here cost.tcl]
-    # the unit's tables at tt, one for each n-well the array uses
-    set wells [expr {[info commands ::varcost::wells] ne "" ? [varcost::wells] : "vdd"}]
-    foreach well $wells {
-        set name [expr {$well eq "vdd" ? "cv_${settings::flavour}_tt.csv"
-                                       : "cv_${settings::flavour}_wellvc_tt.csv"}]
-        set csv [file join $root build size $name]
-        if {[file exists $csv]} {
-            if {$well eq "vdd"} { varcost::load_csv tt $csv } else { varcost::load_csv tt $csv $well }
-            puts $out "C-V table: build/size/$name (made by sim/cv.sh before this run)"
-        } elseif {$well eq "vdd"} {
-            varcost::sweep tt [file join $root build size]
-            puts $out "C-V table: one sweep by sim/cv.sh at tt in this run (n-well on VDD)"
-        } else {
-            varcost::sweep tt [file join $root build size] $well
-            puts $out "C-V table: one sweep by sim/cv.sh at tt in this run (n-well on VCTRL)"
-        }
-        if {$well eq "vdd"} { varcost::tabulate tt } else { varcost::tabulate tt $well }
+source [file join $here cost.tcl]
+# tt tables, one a well of the array
+foreach well [varcost::wells] {
+    set name [expr {$well eq "vdd" ? "cv_${settings::flavour}_tt.csv"
+                                   : "cv_${settings::flavour}_wellvc_tt.csv"}]
+    set csv [file join $root build size $name]
+    if {[file exists $csv]} {
+        varcost::load_csv tt $csv $well
+        puts $out "C-V table: build/size/$name (made by sim/cv.sh before this run)"
+    } else {
+        varcost::sweep tt [file join $root build size] $well
+        puts $out "C-V table: one sweep by sim/cv.sh at tt in this run (n-well on [string toupper $well])"
     }
-    puts $out [format "%-5s | %-9s %-10s | %-9s %-10s" seed eb_conv eb_cost pso_conv pso_cost]
-    set ebc {}; set psc {}
-    for {set seed 1} {$seed <= 5} {incr seed} {
-        set o [dict merge $settings::pso_options [list -seed $seed]]
-        set e [ebpso::minimize {varcost::cost tt} [varcost::bounds] $o]
-        set p [ebpso::minimize {varcost::cost tt} [varcost::bounds] [dict merge $o $plain]]
-        lappend ebc [dict get $e converged]; lappend psc [dict get $p converged]
-        puts $out [format "%-5d | %-9d %-10.4f | %-9d %-10.4f" $seed \
-            [dict get $e converged] [dict get $e cost] [dict get $p converged] [dict get $p cost]]
-        flush $out
-    }
-    puts $out [format "mean  | %-9.1f %-10s | %-9.1f" [mean $ebc] "" [mean $psc]]
+    varcost::tabulate tt $well
 }
+puts $out [format "%-5s | %-9s %-10s | %-9s %-10s" seed eb_conv eb_cost pso_conv pso_cost]
+set ebc {}; set psc {}
+for {set seed 1} {$seed <= 5} {incr seed} {
+    set o [dict merge $settings::pso_options [list -seed $seed]]
+    set e [ebpso::minimize {varcost::cost tt} [varcost::bounds] $o]
+    set p [ebpso::minimize {varcost::cost tt} [varcost::bounds] [dict merge $o $plain]]
+    lappend ebc [dict get $e converged]; lappend psc [dict get $p converged]
+    puts $out [format "%-5d | %-9d %-10.4f | %-9d %-10.4f" $seed \
+        [dict get $e converged] [dict get $e cost] [dict get $p converged] [dict get $p cost]]
+    flush $out
+}
+puts $out [format "mean  | %-9.1f %-10s | %-9.1f" [mean $ebc] "" [mean $psc]]
 if {$out ne "stdout"} { close $out }

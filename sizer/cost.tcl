@@ -1,69 +1,27 @@
 # ----------------------------------------------------------------------
 # sizer/cost.tcl: varactor array cost for EB-PSO
 # ----------------------------------------------------------------------
-# sizer/cost.tcl: the varactor array's cost for EB-PSO (architecture, "Sizer";
-# finding R4). Definitions only: sourcing runs nothing; ngspice runs only
-# when varcost::sweep is called.
+# The varactor array's cost (the architecture, section "Sizer"; finding
+# R4): the KVCO ratio over the 12 steps of 0.1 V, plus range and ladder
+# penalties, from the unit's C-V table. Definitions only: ngspice runs only
+# in varcost::sweep. Each equation stands beside the proc that computes it.
 #
-#   source sizer/cost.tcl
-#   varcost::prepare CORNER       one ngspice C-V sweep of the unit at CORNER
-#                                 (sim/cv.sh), kept in memory for the run,
-#                                 then the series-capacitance table; a
-#                                 second sweep with the n-well on VCTRL when
-#                                 settings::well_vctrl > 0
-#   varcost::cost CORNER X        X = {gap_0 .. gap_N-1 width_0 .. width_N-1}
-#                                 (gap_1 .. with unit 0's tap on VSS,
-#                                 settings::tap0_vss)
-#   varcost::cost all X           the worst over settings::corners
-#   varcost::bounds               the BOUNDS list for ebpso::minimize
-#   varcost::evaluate CORNER TAPS WIDTHS   the terms for given taps and widths
-#   varcost::accumulation CORNER TAP ?VC?   the well-on-VCTRL unit's side
-#                                 above VCTRL at tap TAP, control VC (0.3 V)
-# Without ngspice (tests): varcost::load_csv CORNER FILE, then
-# varcost::tabulate CORNER, then cost/terms/evaluate as above; with
-# settings::well_vctrl > 0 also varcost::load_csv CORNER FILE2 vctrl and
-# varcost::tabulate CORNER vctrl (the unit with its n-well on VCTRL).
-#
-# The model (R4):
-#   C(vg, vc)          the unit's small-signal gate capacitance, from a 2-D
-#                      sweep: gate bias vg x VCTRL vc, well at the corner's VDD
-#                      or, for the lowest settings::well_vctrl units, its own
-#                      table with the well on VCTRL (gate above VCTRL too:
-#                      the accumulation side)
-#   C_eff(V, vc; a)    = (2/pi) Int_0^pi C(V + a cos t, vc) sin^2 t dt, the
-#                      first-harmonic capacitance under a gate swing a
-#   a_i                = A Cc_i/(Cc_i + C_i): each unit's own swing, solved
-#                      with its own C_i (fixed point); A, the tank's swing a
-#                      side at the corner and control (settings::amp)
-#   C_i                = (W_i/W_u) C_eff(V_i, vc; a_i); Cc_i = cc_ratio
-#                      Cmax W_i mim_scale(corner), Cmax of the unit's well
-#                      (settings::cmax_of)
-#   C_var,diff         = 1/2 sum_i Cc_i C_i/(Cc_i + C_i)  (one side's units,
-#                      the differential share is half)
-#   f                  = 1/(2 pi sqrt(L (C_fix + C_var,diff))), C_fix of
-#                      the corner (varcost::cfix, from make tank)
-#   cost               = max|KVCO|/min|KVCO| over the 12 steps of 0.1 V across
-#                      0.3-1.5 V (99 if KVCO changes sign or is zero)
-#                      + range_weight (range_min - R)/range_min if the code
-#                      range R = f(0.3) - f(1.5) is under range_min
-#                      + 100 + 100 (excess/V) if the taps leave the last
-#                      ladder segment shorter than the floor
-# Since Cc_i and C_i both scale with W_i, Cc_i C_i/(Cc_i + C_i) = (W_i/W_u)
-# S_u(V_i, vc), with S_u the unit's series capacitance: prepare tabulates S_u
-# once per corner and well on a 5 mV tap grid, and a cost call only
-# interpolates it. A non-finite result is returned as Inf.
+#   varcost::prepare CORNER|all           C-V sweeps (sim/cv.sh), S_u tables
+#   varcost::cost CORNER|all X            X: gaps, then widths (the worst corner)
+#   varcost::bounds                       BOUNDS for ebpso::minimize
+#   varcost::evaluate CORNER TAPS WIDTHS  the cost's terms for given sizes
+#   varcost::accumulation CORNER TAP ?VC? well-on-VCTRL unit above VCTRL
+# Without ngspice (tests): varcost::load_csv CORNER FILE ?WELL?, then
+# varcost::tabulate CORNER ?WELL?, for each well of varcost::wells.
 
 namespace eval varcost {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    # tables are kept by key: CORNER for the unit with its n-well on VDD,
-    # CORNER/wellvc with it on VCTRL (varcost::key)
-    # tab(KEY) = dict: vg0 dvg ng vc0 dvc nc c (flat list, index jc*ng+kg,
-    # in F)
+    # tables by key (varcost::key): CORNER, or CORNER/wellvc
+    # tab(KEY): C-V grid, dict vg0 dvg ng vc0 dvc nc c (F, index jc*ng+kg)
     variable tab
-    # ser(KEY) = dict: v0 dv nv (tap grid), rows (one list a control
-    # point: S_u in F at each tap)
+    # ser(KEY): S_u on the tap grid, dict v0 dv nv rows (a row a control)
     variable ser
-    variable tgrid_step 0.005
+    variable tgrid_step 0.005  ;# tap grid (V): 5 mV, interpolated
     variable nint 32           ;# points of the C_eff integral (midpoint rule)
     variable fixiter 3         ;# fixed-point passes for a_i
     variable cfix_of           ;# C_fix by corner (varcost::cfix)
@@ -71,15 +29,16 @@ namespace eval varcost {
 
 source [file join $varcost::root sizer settings.tcl]
 
+# a finite number? (x - x fails in Tcl for NaN and +-Inf)
+proc varcost::finite {v} {
+    expr {[string is double -strict $v] && ![catch {expr {$v - $v}}]}
+}
+
 # ---- the C-V table ------------------------------------------------------------
 
-# the key of a corner's table for a unit with its n-well on WELL (vdd, vctrl)
+# a table's key: corner and n-well (vdd, vctrl)
 proc varcost::key {corner {well vdd}} {
-    switch -- $well {
-        vdd     { return $corner }
-        vctrl   { return $corner/wellvc }
-        default { error "varcost: unknown well '$well' (known: vdd vctrl)" }
-    }
+    settings::by_well $well $corner $corner/wellvc
 }
 
 # read a table written by sim/cv_unit.sp (vg_v,vctrl_v,c_ff; vg fastest) into
@@ -98,7 +57,7 @@ proc varcost::load_csv {corner file {well vdd}} {
     foreach line [lrange $lines 1 end] {
         lassign [split $line ,] vg vc c
         foreach v [list $vg $vc $c] {
-            if {![string is double -strict $v] || [catch {expr {$v - $v}}]} {
+            if {![finite $v]} {
                 error "varcost: $file has a non-numeric or non-finite entry: '$line'"
             }
         }
@@ -147,6 +106,14 @@ proc varcost::sweep {corner {dir ""} {well vdd}} {
     load_csv $corner [file join $dir $name.csv] $well
 }
 
+# grid cell of v on v0 + i dv (i = 0 .. n-1), clamped: {i fraction}
+proc varcost::cell {v v0 dv n} {
+    set x [expr {($v - $v0) / $dv}]
+    if {$x < 0} { set x 0.0 } elseif {$x > $n - 1} { set x [expr {$n - 1.0}] }
+    set i [expr {min(int($x), $n - 2)}]
+    list $i [expr {$x - $i}]
+}
+
 # small-signal C (F) at gate vg, control vc: bilinear, clamped at the edges
 # (CORNER: a table's key, varcost::key)
 proc varcost::cv {corner vg vc} {
@@ -155,12 +122,8 @@ proc varcost::cv {corner vg vc} {
         error "varcost: no C-V table '$corner': load or sweep it first"
     }
     dict with tab($corner) {}
-    set x [expr {($vg - $vg0) / $dvg}]
-    set y [expr {($vc - $vc0) / $dvc}]
-    if {$x < 0} { set x 0.0 } elseif {$x > $ng - 1} { set x [expr {$ng - 1.0}] }
-    if {$y < 0} { set y 0.0 } elseif {$y > $nc - 1} { set y [expr {$nc - 1.0}] }
-    set k [expr {min(int($x), $ng - 2)}]; set fx [expr {$x - $k}]
-    set j [expr {min(int($y), $nc - 2)}]; set fy [expr {$y - $j}]
+    lassign [cell $vg $vg0 $dvg $ng] k fx
+    lassign [cell $vc $vc0 $dvc $nc] j fy
     set i [expr {$j * $ng + $k}]
     set c00 [lindex $c $i]; set c01 [lindex $c [expr {$i + 1}]]
     set c10 [lindex $c [expr {$i + $ng}]]; set c11 [lindex $c [expr {$i + $ng + 1}]]
@@ -181,8 +144,10 @@ proc varcost::ceff {corner v vc a} {
     expr {2.0 * $s / $nint}
 }
 
-# the unit's (width W_u, n-well on WELL) C_eff at tap v and control vc with
-# its own swing a = A Cc/(Cc + C), and its series capacitance Cc C/(Cc + C);
+# the unit (W_u, n-well on WELL) at tap v, control vc:
+#   Cc = cc_ratio Cmax(well) W_u mim_scale(corner)
+#   a  = A Cc/(Cc + C_eff(a)), fixed point; A = settings::amp
+#   S  = Cc C_eff/(Cc + C_eff), the series capacitance
 # returns {C_eff S a}
 proc varcost::unit_series {corner v vc {well vdd}} {
     variable fixiter
@@ -239,8 +204,9 @@ proc varcost::vctrl_points {} {
     return $pts
 }
 
-# tabulate S_u of the unit with its n-well on WELL over taps 0 .. VREF
-# (tgrid_step) at each control point
+# S_u over taps 0 .. VREF at each control point. Cc_i and C_i both scale
+# with W_i, so unit i's series C is (W_i/W_u) S_u(t_i, vc): tabulated once,
+# interpolated by each cost call
 proc varcost::tabulate {corner {well vdd}} {
     variable ser; variable tgrid_step
     set nv [expr {int(round($settings::VREF / $tgrid_step)) + 1}]
@@ -344,9 +310,7 @@ proc varcost::unit_caps {corner t w {well vdd}} {
         error "varcost: no capacitance table with the n-well on VCTRL at corner '$corner' (settings::well_vctrl = $settings::well_vctrl): call varcost::prepare $corner, or varcost::load_csv $corner FILE vctrl and varcost::tabulate $corner vctrl"
     }
     dict with ser($k) {}
-    set x [expr {($t - $v0) / $dv}]
-    if {$x < 0} { set x 0.0 } elseif {$x > $nv - 1} { set x [expr {$nv - 1.0}] }
-    set j [expr {min(int($x), $nv - 2)}]; set fx [expr {$x - $j}]
+    lassign [cell $t $v0 $dv $nv] j fx
     set out {}
     foreach row $rows {
         set s [expr {(1 - $fx) * [lindex $row $j] + $fx * [lindex $row [expr {$j + 1}]]}]
@@ -356,7 +320,9 @@ proc varcost::unit_caps {corner t w {well vdd}} {
 }
 
 # frequencies (Hz) at the control points for taps and widths (um); unit i
-# (0 = the lowest tap) takes the table of its well, settings::well
+# takes its well's table (settings::well)
+#   C_var,diff = 1/2 sum_i (W_i/W_u) S_u(t_i, vc)   (one side, halved)
+#   f = 1/(2 pi sqrt(L (C_fix + C_var,diff)))
 proc varcost::freqs {corner taps widths} {
     set twopi [expr {2 * acos(-1)}]
     set cfix [cfix $corner]
@@ -407,7 +373,10 @@ proc varcost::terms {corner x} {
     evaluate $corner [taps [lrange $x 0 [expr {$g - 1}]]] [lrange $x $g end]
 }
 
-# the same for given taps (V) and widths (um), e.g. the drawn ones
+# the same for given taps (V) and widths (um), e.g. the drawn ones:
+#   cost = ratio + range_weight (range_min - R)/range_min if R < range_min
+#          + 100 + 100 (excess/V) if the last segment is under the floor
+#   R = f(0.3 V) - f(1.5 V), the code's range
 proc varcost::evaluate {corner taps widths} {
     set fs [freqs $corner $taps $widths]
     set r [ratio $fs]
@@ -418,7 +387,7 @@ proc varcost::evaluate {corner taps widths} {
     }
     set last [lindex [segments $taps] end]
     set floor [settings::floor_gap]
-    # (1e-9 V: segments are differences of sums, equal to the floor to ~1e-16)
+    # 1e-9 V: rounding of sums, not a real shortfall
     if {$last < $floor - 1e-9} { set pen [expr {$pen + 100.0 + 100.0 * ($floor - $last)}] }
     dict create ratio $r range $range penalty $pen cost [expr {$r + $pen}] freqs $fs taps $taps
 }
@@ -428,9 +397,9 @@ proc varcost::cost {corner x} {
     set list [expr {$corner eq "all" ? $settings::corners : [list $corner]}]
     set worst -Inf
     foreach c $list {
-        # an error (no table, a wrong X) is passed on; a non-finite number is +Inf
+        # errors passed on; non-finite: +Inf
         set v [dict get [terms $c $x] cost]
-        if {![string is double -strict $v] || [catch {expr {$v - $v}}]} { return Inf }
+        if {![finite $v]} { return Inf }
         if {$v > $worst} { set worst $v }
     }
     return $worst

@@ -1,92 +1,46 @@
 # ----------------------------------------------------------------------
 # sizer/ebpso.tcl: Error-Bound Particle Swarm Optimization
 # ----------------------------------------------------------------------
-# sizer/ebpso.tcl -- Error-Bound Particle Swarm Optimization (EB-PSO)
-#
-# The algorithm of "An Error Bound Particle Swarm Optimization for Analog
-# Circuit Sizing" (references/error-bound-pso-for-analog-circuit-sizing.txt):
-# its Algorithm 1, velocity update eq. (6), position update eq. (2), and the
-# error-dependent weights zeta1, zeta2 of eq. (7). This file holds the
-# algorithm only; the cost lives in sizer/cost.tcl.
+# EB-PSO of "An Error Bound Particle Swarm Optimization for Analog Circuit
+# Sizing": Algorithm 1, velocity eq. (6), position eq. (2), weights eq. (7),
+# decided where the paper is loose as the architecture, section "Sizer",
+# and the design notes, "The sizer", say. The algorithm only, no cost.
 #
 #   source sizer/ebpso.tcl
 #   set r [ebpso::minimize COSTCMD BOUNDS ?OPTIONS?]
 #
-# COSTCMD  a command prefix, called at global level with one argument, the
-#          list of values in BOUNDS order; it returns a number. A non-numeric
-#          or non-finite answer (NaN, Inf, -Inf, "", text) counts as +Inf.
-#          An error raised by COSTCMD is passed on, with its error code and
-#          the point (name = value); any other code but ok (break, continue,
-#          return, ...) is an error naming the code and the point.
-# BOUNDS   a list of {name lo hi} triples; every variable needs both bounds,
-#          finite, with lo < hi and a finite span. A bad entry is refused,
-#          named by its index (from 0) and text, before any cost call.
-# OPTIONS  a dict; keys and defaults (the architecture's section "Sizer"):
-#          -population 35  -iterations 100 (N)  -c1 3  -c2 1
-#          -w 1  -wdamp 0.995  -zeta1 {0.1 1}  -zeta2 {0 1}
-#          -alpha1 0.01  -alpha2 0.05  -vmax 0.2 (share of each span)
-#          -seed 1  -tol 1e-6 (for "converged", below)
-#          -zeta2near text (zeta2 once |e2| <= alpha2: "text", z2max, as
-#          the abstract and Section III's last paragraph; "algorithm",
-#          z2min, as Algorithm 1 and eq. 7; finding T8, chosen by the
-#          comparison of sizer/readings.tcl, runs/size/readings.txt)
-#
-# Returns a dict:
-#   best        values of the best point found (gbest), in BOUNDS order
-#   named       the same as a dict name -> value
-#   cost        its cost
-#   iterations  iterations run (always -iterations: there is no early stop)
-#   history     gbest cost after the initial swarm (element 0) and after
-#               each iteration k = 1..iterations (element k)
-#   converged   the first index k of history such that every later element
-#               stays within tol * max(1, |final cost|) of the final cost:
-#               the iteration after which gbest no longer changed by more
-#               than that tolerance (0 = the initial swarm already had it)
-#   evaluations number of cost calls
-#   near        velocity updates made with |e2| <= alpha2 (zeta2 = z2near)
-#
-# Decisions where the paper is loose (architecture, section "Sizer"):
-#   - e1 = pbest - x and e2 = gbest - x per particle, each component divided
-#     by its variable's span (hi - lo); |e| is the largest component.
-#   - if |e2| > alpha2:      z2 = z2max e^(-k/N), z1 = z1min
-#     else if |e1| > alpha1: z1 = z1max - (z1max - z1min) e^(-k/N), z2 = z2near
-#     else:                  z1 = z1max, z2 = z2near
-#     z2near = z2min ("algorithm") or z2max ("text"), option -zeta2near
-#     k counts the velocity updates from 0 (the first one) to N-1. Each zeta
-#     is then held inside its own [min, max], as the paper's abstract says
-#     ("vary exponentially, within the bounds"); at the defaults this never
-#     acts (z2max e^(-k/N) >= 0.37 > z2min = 0), and with -zeta1 {1 1}
-#     -zeta2 {1 1} it makes z1 = z2 = 1: plain PSO, eq. (1), with the same
-#     swarm, seed and damping, and no special switch.
-#   - v = w v + z1 c1 r1 (pbest - x) + z2 c2 r2 (gbest - x)    (eq. 6)
-#     with r1, r2 drawn per component; |v_i| <= vmax * span_i; x = x + v
-#     (eq. 2); x_i clamped to [lo_i, hi_i], and a clamped component's
-#     velocity set to zero (the wall absorbs it, so the particle does not keep
-#     pressing on it).
-#   - w starts at -w and is multiplied by -wdamp after each iteration.
-#   - Start: positions uniform in the bounds, velocities uniform in
-#     +-vmax*span (the paper: "uniform random velocity and position").
-#   - gbest starts at +Inf and changes only on a strictly lower cost, so the
-#     point kept does not depend on the order in which costs arrive, and a
-#     NaN can never become gbest (in Tcl, NaN < x and x < NaN are both 0:
-#     a NaN gbest would freeze). pbest follows the same rule.
-#   - If every cost evaluated is non-finite there is no best point: an error.
-#   - Random numbers come from this file's own generator (the 48-bit linear
-#     congruential one of drand48), seeded by -seed, so a run does not
-#     depend on, or disturb, Tcl's rand().
+# COSTCMD  command prefix, called at global level with the point (values in
+#          BOUNDS order); a non-numeric or non-finite answer counts as +Inf
+# BOUNDS   {name lo hi} triples: both bounds finite, lo < hi, span finite
+# OPTIONS  a dict over ebpso::defaults (below)
+# Returns a dict: best named cost iterations history converged evaluations near
 
 package require Tcl 8.6
 
 namespace eval ebpso {
     namespace export minimize
-    variable defaults [dict create \
-        -population 35 -iterations 100 -c1 3.0 -c2 1.0 -w 1.0 -wdamp 0.995 \
-        -zeta1 {0.1 1.0} -zeta2 {0.0 1.0} -alpha1 0.01 -alpha2 0.05 \
-        -vmax 0.2 -seed 1 -tol 1e-6 -zeta2near text]
+    variable defaults [dict create]
+    # the architecture's section "Sizer", from the paper
+    dict set defaults -population 35        ;# particles
+    dict set defaults -iterations 100       ;# N; no early stop
+    dict set defaults -c1 3.0               ;# pull to pbest
+    dict set defaults -c2 1.0               ;# pull to gbest
+    dict set defaults -w 1.0                ;# inertia at start
+    dict set defaults -wdamp 0.995          ;# inertia x this per iteration
+    dict set defaults -zeta1 {0.1 1.0}      ;# zeta1 {min max}, eq. 7
+    dict set defaults -zeta2 {0.0 1.0}      ;# zeta2 {min max}, eq. 7
+    dict set defaults -alpha1 0.01          ;# |e1| threshold, share of span
+    dict set defaults -alpha2 0.05          ;# |e2| threshold, share of span
+    dict set defaults -vmax 0.2             ;# |v| limit, share of span
+    # the project's
+    dict set defaults -seed 1               ;# fixed: repeatable runs
+    dict set defaults -tol 1e-6             ;# "converged" band, relative
+    dict set defaults -zeta2near text       ;# finding T8: z2max near gbest
     variable rngState 0
 }
 
-# ---- random numbers: drand48's LCG, x' = (a x + c) mod 2^48 ----------------
+# ---- random numbers: drand48's LCG, own state, not Tcl's rand() ----------
+# x' = (a x + c) mod 2^48
 proc ebpso::Seed {seed} {
     variable rngState
     set rngState [expr {(((wide($seed) & 0xFFFFFFFF) << 16) | 0x330E) & 0xFFFFFFFFFFFF}]
@@ -225,8 +179,8 @@ proc ebpso::Cost {costcmd names x} {
         "ebpso::minimize: the cost command ended with code $code$what, not a value, at [Point $names $x]"
 }
 
-# zeta1 and zeta2 (eq. 7, as decided in the header) for normalised errors
-# e1, e2 at velocity update k of N; READING: zeta2 near gbest (-zeta2near);
+# zeta1, zeta2 (eq. 7) at normalised errors e1, e2, update k of N;
+# READING: zeta2 near gbest (-zeta2near); each held in its {min max};
 # returns {z1 z2}
 proc ebpso::Zeta {e1 e2 k N z1min z1max z2min z2max alpha1 alpha2 reading} {
     set decay [expr {exp(-double($k) / max($N, 1))}]
@@ -249,7 +203,7 @@ proc ebpso::minimize {costcmd bounds {options {}}} {
     lassign [CheckBounds $bounds] names lo hi
     set o [CheckOptions $options]
     dict with o {}
-    # (dict with set the local variables -population, -iterations, ...)
+    # (locals -population, -iterations, ... from dict with)
     set P ${-population}; set N ${-iterations}
     set c1 ${-c1}; set c2 ${-c2}; set w ${-w}; set wdamp ${-wdamp}
     lassign ${-zeta1} z1min z1max
@@ -263,7 +217,7 @@ proc ebpso::minimize {costcmd bounds {options {}}} {
     }
     Seed ${-seed}
 
-    # initial swarm (Algorithm 1, lines 3-9)
+    # initial swarm (Algorithm 1, lines 3-9): uniform positions, velocities
     set gbest {}; set gcost Inf; set evals 0; set near 0
     for {set j 0} {$j < $P} {incr j} {
         set x {}; set v {}
@@ -286,8 +240,7 @@ proc ebpso::minimize {costcmd bounds {options {}}} {
             set e2 [expr {$gcost == Inf ? Inf : [Err $gbest $x $span]}]
             if {$e2 <= $alpha2} { incr near }
             lassign [Zeta $e1 $e2 $k $N $z1min $z1max $z2min $z2max $alpha1 $alpha2 $reading] z1 z2
-            # velocity (eq. 6) and position (eq. 2); with no gbest yet (every
-            # cost so far non-finite) the social term is left out
+            # velocity (eq. 6), position (eq. 2); no gbest yet: no social term
             set gb [expr {$gcost == Inf ? $x : $gbest}]
             set nx {}; set nv {}
             foreach xi $x vi $v pi $pb gi $gb l $lo h $hi vm $vlim {
@@ -296,12 +249,14 @@ proc ebpso::minimize {costcmd bounds {options {}}} {
                                        + $z2 * $c2 * $r2 * ($gi - $xi)}]
                 set vi [Clamp $vi [expr {-$vm}] $vm]
                 set xi [expr {$xi + $vi}]
+                # wall: position clamped, velocity absorbed
                 if {$xi < $l} { set xi $l; set vi 0.0 }
                 if {$xi > $h} { set xi $h; set vi 0.0 }
                 lappend nx $xi; lappend nv $vi
             }
             set c [Cost $costcmd $names $nx]; incr evals
             lset X $j $nx; lset V $j $nv
+            # pbest, gbest: strictly lower cost only
             if {[Lower $c [lindex $PC $j]]} { lset PB $j $nx; lset PC $j $c }
             if {[Lower $c $gcost]} { set gbest $nx; set gcost $c }
         }
@@ -313,7 +268,8 @@ proc ebpso::minimize {costcmd bounds {options {}}} {
         return -code error -errorcode {EBPSO NOFINITE} \
             "ebpso::minimize: every cost was non-finite or non-numeric ($evals evaluations): no best point"
     }
-    # converged: first history index after which gbest stays within tolerance
+    # converged: first history index from which gbest stays within
+    # tol x max(1, |final|) of the final cost (0: the initial swarm)
     set band [expr {$tol * max(1.0, abs($gcost))}]
     set converged [expr {[llength $history] - 1}]
     for {set i [expr {[llength $history] - 1}]} {$i >= 0} {incr i -1} {
@@ -323,6 +279,8 @@ proc ebpso::minimize {costcmd bounds {options {}}} {
     }
     set named [dict create]
     foreach n $names b $gbest { dict set named $n $b }
+    # best: gbest's values; named: name -> value; history: gbest cost after
+    # the initial swarm and each iteration; near: updates with |e2| <= alpha2
     return [dict create best $gbest named $named cost $gcost iterations $N \
                 history $history converged $converged evaluations $evals near $near]
 }

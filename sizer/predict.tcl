@@ -2,17 +2,15 @@
 # sizer/predict.tcl: the cost model's KVCO for a written array
 # ----------------------------------------------------------------------
 #   tclsh sizer/predict.tcl ?-bench FILE? ?-tables DIR? ?NETLIST?
-# Reads the taps and widths that make size wrote into NETLIST's sized
-# section (default spice/vco_varactor_array.spice; its "* unit i: tap ..."
-# lines) and prints, at each corner, the model's 13 frequencies, 12 KVCO
-# steps, ratio and code range. With -bench FILE, a record of the kvco bench
-# (runs/kvco/: a section "## CORNER" a corner, holding the figures that
-# `signoff sim signoff/vco.toml kvco --corner CORNER` printed, NAME = VALUE):
-# the model is then taken at the bench's code (C_fix moved by the bench's own
-# 1/(w^2 L) at VCTRL 0.9 V between that code and code 3, the code of make
-# tank) and the bench's ratio and steps are printed under it, with the
-# prediction's error. C-V tables from DIR (default build/size; one sweep
-# each when missing).
+# From NETLIST's sized section (default spice/vco_varactor_array.spice;
+# its "* unit i: tap ..." lines), prints at each corner the model's 13
+# frequencies, 12 KVCO steps, ratio and code range.
+# -bench FILE: a kvco record (runs/kvco/: "## CORNER" sections of the
+# figures that `signoff sim signoff/vco.toml kvco --corner CORNER` printed,
+# NAME = VALUE); the model is taken at the bench's code (C_fix moved by the
+# bench's own 1/(w^2 L) at VCTRL 0.9 V from code 3, make tank's code) and
+# printed over the bench's ratio and steps, with the prediction's error.
+# -tables DIR: C-V tables (default build/size; one sweep each if missing).
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]

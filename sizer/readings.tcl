@@ -2,20 +2,21 @@
 # sizer/readings.tcl: the two readings of zeta2 near gbest
 # ----------------------------------------------------------------------
 #   tclsh sizer/readings.tcl ?-varactor CORNER? ?OUT?
-# Finding T8: zeta2 once |e2| <= alpha2 is z2min in Algorithm 1 and eq. (7)
-# ("algorithm") and z2max in the abstract and Section III ("text"). Both run
-# with the sizer's options, seeds 1-10, 100 iterations, on: x squared on
-# [-5, 5]; Rosenbrock in 10 variables on [-2, 2]; a shifted ellipsoid in 12
-# variables (condition 1e4); and, with -varactor, the varactor cost at
-# CORNER, seeds 1-5 (tables from build/size, or one sweep each). Prints per case and
-# reading (and plain PSO, for reference): median and worst final cost, seeds
-# on target, mean "converged" iteration, seeds still improving after
-# iteration 90, share of velocity updates near gbest.
+# Finding T8: zeta2 with |e2| <= alpha2 is z2min in Algorithm 1 and eq. (7)
+# ("algorithm"), z2max in the abstract and Section III ("text"). Both, and
+# plain PSO, with the sizer's options, seeds 1-10, on: x squared on [-5, 5];
+# Rosenbrock, 10 variables on [-2, 2]; a shifted ellipsoid, 12 variables,
+# condition 1e4; with -varactor, the varactor cost at CORNER, seeds 1-5
+# (tables from build/size, else one sweep each). Prints per case and
+# reading: median and worst cost, seeds on target, mean "converged"
+# iteration, seeds still improving after iteration 90, share of updates
+# near gbest.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here ebpso.tcl]
 source [file join $here settings.tcl]
+source [file join $here runstats.tcl]
 
 set cmdline [join $argv { }]
 set vcorner ""
@@ -44,13 +45,6 @@ proc ellip {x} {
     }
     return $s
 }
-
-proc median {xs} {
-    set s [lsort -real $xs]; set n [llength $s]
-    if {$n % 2} { return [lindex $s [expr {$n / 2}]] }
-    expr {([lindex $s [expr {$n / 2 - 1}]] + [lindex $s [expr {$n / 2}]]) / 2.0}
-}
-proc mean {xs} { expr {[tcl::mathop::+ {*}$xs] / double([llength $xs])} }
 
 # one case: NAME COSTCMD BOUNDS TARGET SEEDS; both readings
 proc compare {name cmd bounds target seeds} {

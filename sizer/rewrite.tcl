@@ -1,14 +1,13 @@
 # ----------------------------------------------------------------------
 # sizer/rewrite.tcl: the sized section again, same sizes
 # ----------------------------------------------------------------------
-# tclsh sizer/rewrite.tcl ?NETLIST?: `make rewrite`
-#
-# Reads each unit's width from the sized section's comment lines and its
-# tap from the ladder's drawn lengths (as realised), and writes the section again under today's settings (sizer/settings.tcl),
-# with no search: for a change of a drawing rule, such as the shortest
-# ladder segment. Taps below the floor above the one beneath are lifted to
-# it, as the cost's own gaps are (varcost::taps). The first line keeps the
+#   tclsh sizer/rewrite.tcl ?NETLIST?    (make rewrite)
+# Writes the sized section again under today's settings, with no search:
+# widths from the section's unit lines, taps from the ladder's drawn
+# lengths (as realised). Each tap is lifted to a floor gap above the one
+# beneath, as the cost's gaps are (varcost::taps). The note line keeps the
 # search's note and says it was rewritten.
+
 set here [file dirname [file normalize [info script]]]
 source [file join $here settings.tcl]
 source [file join $here array_netlist.tcl]

@@ -1,21 +1,17 @@
 # ----------------------------------------------------------------------
 # sizer/size.tcl: make size: EB-PSO sizing of the array
 # ----------------------------------------------------------------------
-# sizer/size.tcl ?-wellvc K? CORNER ?NETLIST?: `make size CORNER=...`
-#
-# Sizes vco_varactor_array by EB-PSO (sizer/ebpso.tcl) on the cost of
-# sizer/cost.tcl at CORNER (tt, ss_1v62_100, ss_1v62_m20, ff_1v98_m20, or all:
-# the worst of the four), with the options and seed of sizer/settings.tcl.
-# Prints the best cost and the predicted KVCO ratio and code range at every
-# corner, which units have their n-well on VCTRL, the accumulation check of
-# those units, and each Cc over its unit's largest C at every corner; then
-# rewrites the sized section of NETLIST (default spice/vco_varactor_array.spice)
-# through sizer/array_netlist.tcl.
-# -wellvc K: K of the lowest units with their n-well on VCTRL for this run
-# (default settings::well_vctrl; for trials on a copy of the netlist: the
-# project's array follows sizer/settings.tcl).
-# An unknown corner or a K outside 0..N is refused (exit 2); a failed sweep
-# or search exits 1. The unit's C-V tables are kept under build/size/.
+#   tclsh sizer/size.tcl ?-wellvc K? CORNER ?NETLIST?    (make size CORNER=...)
+# Sizes vco_varactor_array by EB-PSO on the varactor cost at CORNER (one of
+# settings::corners, or all: the worst of them) with settings::pso_options.
+# Prints the best cost, the predicted KVCO ratio and range at every corner,
+# the wells, the accumulation check of the well-on-VCTRL units, the oxide
+# window and Cc over Cmax; then writes NETLIST's sized section (default
+# spice/vco_varactor_array.spice).
+# -wellvc K: the lowest K units' n-well on VCTRL for this run only (trials
+# on a copy; the project's array follows sizer/settings.tcl).
+# Exit 2: unknown corner or K; exit 1: a failed sweep, search or check.
+# C-V tables are kept under build/size/.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -44,7 +40,7 @@ if {![file writable $netlist]} { puts stderr "size.tcl: can't write $netlist"; e
 source [file join $here ebpso.tcl]
 source [file join $here cost.tcl]
 source [file join $here array_netlist.tcl]
-# (after the sources: each of them reads settings.tcl again)
+# override after the sources (each reloads settings.tcl)
 if {[info exists wellvc_opt]} { set settings::well_vctrl $wellvc_opt }
 
 if {[catch {arraynet::markers $netlist} msg]} { puts stderr "size.tcl: $msg"; exit 2 }
@@ -86,11 +82,7 @@ foreach c $settings::corners {
         [expr {[dict get $t range] / 1e6}] [expr {[lindex $fs 0] / 1e9}] [expr {[lindex $fs end] / 1e9}] $ks]
 }
 
-# the accumulation side of each unit with its well on VCTRL: at VCTRL 0.3 V
-# its gate may swing above VCTRL; C_eff holds that part of the cycle (acc:
-# C_eff less C_eff with the table's C above VCTRL held at gate = VCTRL).
-# steps_up: of the 12 KVCO steps, those in which the unit's own capacitance
-# falls as VCTRL rises (against the array's KVCO < 0)
+# accumulation check: well-on-VCTRL units, gate above VCTRL at 0.3 V
 if {$nv > 0} {
     puts "accumulation check (a: the gate's swing; above: its peak over VCTRL; t_above: share of the"
     puts "  cycle above VCTRL; Cpk: C at that peak; acc: C_eff less C_eff with C above VCTRL held at"
@@ -112,11 +104,9 @@ for {set i 0} {$i < $nv} {incr i} {
     }
 }
 
-# the oxide window (finding T1): each unit's source and drain sit on VCTRL,
-# so its largest gate-source voltage is VCTRL - tap + a, at VCTRL 1.5 V
-# (vsg_max, steady state: the gate's mean is its tap); room: 2.08 V less it,
-# what a transient below the tap (the enable step) may add. reach: the
-# gate's peak V_SG at VCTRL 0.3 V, against the unit's threshold
+# oxide window (finding T1), steady state (gate mean = tap):
+#   vsg_max = VCTRL - tap + a at VCTRL 1.5 V; room = v_oxide - vsg_max,
+#   left for the enable step; reach = peak V_SG at VCTRL 0.3 V
 puts [format "oxide window (steady state; rule: V_GS, V_GD <= %.2f V): per unit, vsg_max / room at VCTRL %.1f V, reach at %.1f V" \
     $settings::v_oxide $settings::vctrl_hi $settings::vctrl_lo]
 puts [format "  %-12s %s" corner [join [lmap i [lsearch -all [lrepeat $N x] x] {format "%-20s" "unit $i"}] ""]]
@@ -139,9 +129,8 @@ foreach c $settings::corners {
 puts [format "oxide room: at least %.3f V (%s)" $worst_room $worst_unit]
 if {$worst_room < 0} { puts stderr "size.tcl: a unit's gate-source voltage exceeds $settings::v_oxide V in steady state ($worst_unit)"; exit 1 }
 
-# Cc over its unit's largest small-signal C at every corner (gate
-# -0.45..1.65 V, VCTRL 0.3..1.5 V of the corner's table for the unit's well):
-# at least 4 (settings::cc_ratio with the MIM's corner)
+# Cc over its unit's largest C (gate -0.45..1.65 V, VCTRL 0.3..1.5 V),
+# every corner and well: at least 4
 set worst_cc Inf
 foreach c $settings::corners {
     foreach well [varcost::wells] {

@@ -221,6 +221,95 @@ Fix: amp_final_v is half the differential peak-to-peak over that window;
 the fault then reads 0.08 mV and 100 ns, and the design 8.48 ns
 (`signoff sim signoff/vco.toml startup --corner ss_1v62_100 --samples 0`).
 
+## The sizer
+
+The EB-PSO sizer of the varactor array (`make size`; sizer/). The
+architecture, section "Sizer", gives the algorithm and the cost; this
+section holds what the sources leave out: the choices where the paper is
+loose, the sizer's bad inputs, and the runs behind its settings.
+
+**EB-PSO where the paper is loose.** sizer/ebpso.tcl follows "An Error
+Bound Particle Swarm Optimization for Analog Circuit Sizing", Algorithm 1
+with eq. (2), (6) and (7), decided as follows:
+- Errors: e1 = pbest - x and e2 = gbest - x per particle, each component
+  over its variable's span (hi - lo); |e| is the largest component.
+- Weights: if |e2| > alpha2, z2 = z2max e^(-k/N) and z1 = z1min; else if
+  |e1| > alpha1, z1 = z1max - (z1max - z1min) e^(-k/N) and z2 = z2near;
+  else z1 = z1max, z2 = z2near. z2near is z2max (`-zeta2near text`, the
+  default; "EB-PSO near gbest" below) or z2min (`algorithm`). k counts the
+  velocity updates from 0 to N - 1. Each zeta is held inside its own [min,
+  max], as the abstract says ("vary exponentially, within the bounds"): at
+  the defaults this never acts (z2max e^(-k/N) >= 0.37 > z2min = 0), and
+  with `-zeta1 {1 1} -zeta2 {1 1}` it gives z1 = z2 = 1, plain PSO (eq. 1)
+  with the same swarm, seed and damping, and no switch of its own.
+- Motion: v = w v + z1 c1 r1 (pbest - x) + z2 c2 r2 (gbest - x), r1 and r2
+  drawn per component; |v_i| <= vmax span_i; x = x + v, clamped to [lo,
+  hi], and a clamped component's velocity set to zero (the wall absorbs
+  it, so the particle does not keep pressing on it). w starts at `-w` and
+  is multiplied by `-wdamp` after each iteration.
+- Start: positions uniform in the bounds, velocities uniform in +-vmax span
+  (the paper: "uniform random velocity and position").
+- Best points: gbest starts at +Inf and moves only on a strictly lower
+  cost, so the point kept does not depend on the order in which costs
+  arrive, and a NaN never becomes gbest (in Tcl, NaN < x and x < NaN are
+  both false: a NaN gbest would freeze); pbest alike. A non-numeric or
+  non-finite cost counts as +Inf; if every cost is, there is no best point:
+  an error.
+- Random numbers: the file's own generator (drand48's 48-bit linear
+  congruential one), seeded by `-seed`, so a run neither depends on nor
+  disturbs Tcl's rand().
+- "converged": the first index of the gbest history from which every later
+  entry stays within tol x max(1, |final cost|) of the final cost.
+
+**Bad bounds and cost return codes (issue 8).** What failed: bounds
+-1e308 and 1e308 passed the checks (each finite), the span overflowed to
+Inf, the cost was called twice at non-finite points, and the run ended in
+a bare "domain error" naming nothing; a bound entry that was empty or not a
+list gave "a bound entry has no variable name" or Tcl's own "unmatched open
+brace in list", with no index; a cost ending with `return -code break`
+(continue, return, any code but ok and error) gave 'key "-errorcode" not
+known in dictionary', and an error of the cost gave the point's values
+without their names. Cause: the bounds were checked value by value, never
+as a span or as a list of three, and the cost's catch read an error code
+that only errors carry. Fix: ebpso::minimize refuses, before any cost
+call, a bound entry that is not a list of three (named by its index from 0
+and its text) and a bound or span that is not finite (named by its
+variable); a cost ending with any code but ok and error is an error naming
+the code and the point (name = value); an error of the cost keeps its
+error code and names the point. Cases in tests/test_ebpso.tcl (`make
+test-sizer`); all four failed before the fix (commit 554e02b) and pass
+after it.
+
+**Settings' figures.** The runs behind sizer/settings.tcl's values that
+other notes do not give:
+- Cmax, the unit's largest small-signal C per um of width: 2.928 fF/um
+  (pfet_01v8_lvt, n-well on VDD, ff_1v98_m20; `make cv`,
+  runs/cv/reach.csv), 2.934 fF/um over the wider gate range of a 0.45 V
+  swing (-0.45 to 1.65 V; runs/cv/reach_wellvc.csv), so Cc/Cmax is still 5
+  x 0.89 x 2.93/2.934 = 4.44 at the low cap corner; with the n-well on
+  VCTRL, 1 um fingers: 2.944 fF/um at ff_1v98_m20 (gate -0.45 to 1.65 V,
+  VCTRL 0.3 to 1.5 V; the same record). The settings take 2.93 and 2.95.
+- Units with the n-well on VCTRL, tied to source and drain: no body effect,
+  so from a 0 V tap they reach VCTRL 0.17-0.42 V against 0.40-0.63 V over
+  the four corners (`make cv`, runs/cv/reach_wellvc.csv), with a higher
+  C_min (0.79 against 0.51 fF/um at tt) and the n-well's junction on VCTRL.
+  Their own C-V table holds the gate's excursions above VCTRL (the
+  accumulation side, which `make size` prints). Two such units: "KVCO
+  ratio: the lowest units' n-well on VCTRL" below; their 1 um fingers and
+  unit 0's tap on VSS: "KVCO ratio, attempt 4" below.
+- R_b's share of the tank's loss: 25 kOhm (after "R_b too small" below).
+  The settings file's former comment gave, for the sizes of well_vctrl = 2,
+  the whole array at 2.86% (tt) and 3.18% (ff_1v98_m20), R_b 2.3% and 2.6%
+  of it by difference with R_b opened (units' own loss 0.57% and 0.56%),
+  and 2.69% for R_b with the hand sizes at ff_1v98_m20; the run of those
+  figures is not kept. The recorded one, on the array of `make size
+  CORNER=tt` (runs/cv/cv_array_check.txt, `sim/cv.sh run cv_array CORNER`):
+  R_b 2.01-2.64% at VCTRL 0.3 V over the four corners, under the 3% budget
+  of R_b and ladder. R_b's share hardly moves with the sizes: each gate
+  swings Cc/(Cc + C) = 0.83-0.97 of the tank's swing whatever its width.
+  The ladder carries no differential current: the P and N units of one
+  offset share a tap and swing in opposite phase.
+
 ## Design failures
 
 **Make targets outside the kit's ngspice mode.** `make kvco CORNER=tt` read
@@ -786,8 +875,7 @@ same swarm with zeta1 = zeta2 = 1 (medians 27.0 and 27.5); on the varactor
 cost at tt (seeds 1-5) 95.2 against 95.2, with best costs 1.155-1.171
 for both (the second recording, on the C-V table made with the kit's
 ngspice start-up file; the first read 92.6 against 94.0). The paper's faster convergence did not reproduce in these runs. The
-algorithm's choices where the paper is loose are in the header of
-sizer/ebpso.tcl.
+algorithm's choices where the paper is loose are in "The sizer" above.
 
 **EB-PSO near gbest: the paper's two readings (T8).** Algorithm 1 and eq. (7)
 of "An Error Bound Particle Swarm Optimization for Analog Circuit Sizing" set
