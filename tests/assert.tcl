@@ -1,8 +1,7 @@
 # ----------------------------------------------------------------------
 # tests/assert.tcl: what a test case states
 # ----------------------------------------------------------------------
-# tests/assert.tcl -- what a case states; loaded by tests/run.tcl into each
-# test file's interpreter.
+# Loaded by tests/run.tcl into each test file's interpreter.
 
 # check EXPR ?MESSAGE?: EXPR (an expr, evaluated in the caller) must hold
 proc check {cond {msg ""}} {

@@ -2,17 +2,15 @@
 # ----------------------------------------------------------------------
 # tests/run.tcl: the sizer test runner
 # ----------------------------------------------------------------------
-# tests/run.tcl -- the sizer's test runner: tclsh tests/run.tcl
-#
-# Sources every tests/test_*.tcl, each in a fresh interpreter started in the
-# checkout's root, where `case NAME BODY` runs one case and `check`,
-# `check_error` (tests/assert.tcl) state what must hold. A case passes when
-# its body finishes without an error; any error, including a missing file or
-# proc of the code under test, is a failure (there is no skip), except for a
-# case on the list of known misses below: printed as MISS, not failing. A
-# listed case that passes, or that never runs, fails. Prints one line a
-# case, the known misses and the failed cases again, and as its last line
-# alone "N passed, N failed"; exits 1 if any case failed.
+#   tclsh tests/run.tcl    (make test-sizer)
+# Sources each tests/test_*.tcl in a fresh interpreter in the checkout's
+# root; `case NAME BODY` runs one case, `check`, `check_error` and `need`
+# (tests/assert.tcl) state what must hold. A case passes when its body ends
+# without an error; any error, a missing file or proc included, fails it
+# (no skip). A case on the known misses below prints MISS and does not
+# fail; a listed case that passes, or never runs, fails. Prints a line a
+# case, the misses and failures again, and last, alone, "N passed, N
+# failed"; exits 1 on any failure.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root

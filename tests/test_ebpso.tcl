@@ -1,8 +1,7 @@
 # ----------------------------------------------------------------------
 # tests/test_ebpso.tcl: cases of the EB-PSO algorithm
 # ----------------------------------------------------------------------
-# tests/test_ebpso.tcl -- cases of the EB-PSO algorithm (sizer/ebpso.tcl).
-# No ngspice: every cost here is a Tcl proc.
+# Cases of sizer/ebpso.tcl. No ngspice: every cost here is a Tcl proc.
 
 source sizer/ebpso.tcl
 
@@ -15,8 +14,7 @@ proc zeta_is {e1 e2 k reading z1want z2want what} {
     check {abs($z1 - $z1want) < 1e-12 && abs($z2 - $z2want) < 1e-12} "$what gave $z1 $z2"
 }
 
-# A cost that answers from a queue, whatever the point, and records each
-# point it was asked about: with it a case decides which cost arrives first.
+# a cost from a queue, whatever the point; records each point asked
 proc queued {x} {
     global queue asked
     lappend asked $x
@@ -170,7 +168,8 @@ case "an error of the cost command is passed on with the point" {
     check_error {ebpso::minimize boom {{x -5 5}}} {*cost command failed*} {*simulator died*}
 }
 
-# eq. (7) as decided (architecture, "Sizer"), at the defaults and in plain mode
+# eq. (7) as decided (the architecture, section "Sizer"), at the defaults
+# and in plain mode
 case "zeta1 and zeta2 follow eq. 7 (algorithm reading); {1 1} bounds give plain PSO" {
     # far from gbest: z2 = z2max e^(-k/N), z1 = z1min
     zeta_is 0.5 0.2 30 algorithm 0.1 [expr {exp(-0.3)}] "global branch"
@@ -233,7 +232,7 @@ case "-zeta2near: z2min (algorithm) or z2max (text) near gbest, bad values refus
 
 # issue 8: bad bounds are refused before any cost call
 proc counted {x} { incr ::calls; expr {[lindex $x 0] ** 2} }
-# refused SCRIPT PATTERN...: an error matching every PATTERN, no cost call
+# refused BOUNDS PATTERN...: an error matching every PATTERN, no cost call
 proc refused {bounds args} {
     set ::calls 0
     set msg [check_error [list ebpso::minimize counted $bounds {-population 2 -iterations 1}] {*}$args]

@@ -1,10 +1,9 @@
 # ----------------------------------------------------------------------
 # tests/test_sizer_cost.tcl: cases of the varactor cost and make size
 # ----------------------------------------------------------------------
-# tests/test_sizer_cost.tcl -- cases of the varactor cost and of `make size`
-# (sizer/cost.tcl, sizer/settings.tcl, sizer/array_netlist.tcl,
-# sizer/size.tcl). No ngspice: the cost runs on a synthetic C-V table that the
-# case writes itself (varcost::load_csv), never on the kit's sweep. A missing
+# Cases of sizer/cost.tcl, sizer/settings.tcl, sizer/array_netlist.tcl and
+# sizer/size.tcl. No ngspice: the cost runs on a synthetic C-V table that
+# the case writes (varcost::load_csv), never on the kit's sweep. A missing
 # file of the code under test fails the case (`need`), never skips it.
 
 # a scratch folder for this file's cases, removed at the end
@@ -60,6 +59,16 @@ proc load_cost {} {
     }
 }
 
+# TAPS from unit V0 on rise from 0 V by at least the floor gap
+proc floor_apart {taps v0 what} {
+    set floor [settings::floor_gap]
+    set prev 0.0
+    foreach t [lrange $taps $v0 end] {
+        check {$t - $prev >= $floor - 1e-12} "$what: taps {$taps} closer than the floor $floor"
+        set prev $t
+    }
+}
+
 # R4(e): clamped offsets land equal; the cost's gaps keep them a floor apart
 case "the varactor cost's offsets respect the floor when the swarm pushes them equal" {
     load_cost
@@ -83,11 +92,7 @@ case "the varactor cost's offsets respect the floor when the swarm pushes them e
         set taps [varcost::taps $gaps]
         check {[llength $taps] == $N} "gaps {$gaps}: [llength $taps] taps"
         if {$v0} { check {[lindex $taps 0] == 0} "unit 0's tap [lindex $taps 0] V, not VSS" }
-        set prev 0.0
-        foreach t [lrange $taps $v0 end] {
-            check {$t - $prev >= $floor - 1e-12} "gaps {$gaps}: taps {$taps} closer than the floor $floor"
-            set prev $t
-        }
+        floor_apart $taps $v0 "gaps {$gaps}"
         set x [concat $gaps [lrepeat $N 20.0]]
         set c [varcost::cost tt $x]
         check {[string is double -strict $c] && $c == $c && $c < Inf} "gaps {$gaps}: cost '$c' is not finite"
@@ -108,13 +113,7 @@ case "the varactor cost's offsets respect the floor when the swarm pushes them e
     }
     source sizer/ebpso.tcl
     set r [ebpso::minimize watched [varcost::bounds] {-population 8 -iterations 6 -seed 2}]
-    foreach taps $::seen {
-        set prev 0.0
-        foreach t [lrange $taps $v0 end] {
-            check {$t - $prev >= $floor - 1e-12} "the swarm's taps {$taps} are closer than the floor"
-            set prev $t
-        }
-    }
+    foreach taps $::seen { floor_apart $taps $v0 "the swarm" }
     check {[string is double -strict [dict get $r cost]] && [dict get $r cost] < Inf} "swarm cost [dict get $r cost]"
 }
 
