@@ -114,8 +114,9 @@ proc varcost::cell {v v0 dv n} {
     list $i [expr {$x - $i}]
 }
 
-# small-signal C (F) at gate vg, control vc: bilinear, clamped at the edges
-# (CORNER: a table's key, varcost::key)
+# C(vg, vc): the unit's small-signal gate C (F) of the 2-D sweep, gate
+# bias x VCTRL (n-well on VCTRL: the gate above VCTRL too); bilinear,
+# clamped at the edges (CORNER: a table's key, varcost::key)
 proc varcost::cv {corner vg vc} {
     variable tab
     if {![info exists tab($corner)]} {
@@ -130,8 +131,9 @@ proc varcost::cv {corner vg vc} {
     expr {(1 - $fy) * ((1 - $fx) * $c00 + $fx * $c01) + $fy * ((1 - $fx) * $c10 + $fx * $c11)}
 }
 
-# C_eff = (2/pi) Int_0^pi C(v + a cos t, vc) sin^2 t dt, midpoint rule with
-# nint points (exact for a = 0: (2/n) sum sin^2 = 1)
+# first-harmonic C under a gate swing a, midpoint rule of nint points
+# (exact for a = 0: (2/n) sum sin^2 = 1):
+#   C_eff = (2/pi) Int_0^pi C(v + a cos t, vc) sin^2 t dt
 proc varcost::ceff {corner v vc a} {
     variable nint
     set s 0.0

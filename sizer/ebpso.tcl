@@ -10,7 +10,8 @@
 #   set r [ebpso::minimize COSTCMD BOUNDS ?OPTIONS?]
 #
 # COSTCMD  command prefix, called at global level with the point (values in
-#          BOUNDS order); a non-numeric or non-finite answer counts as +Inf
+#          BOUNDS order); a non-numeric or non-finite answer counts as +Inf;
+#          its error, break, continue or return: an error naming the point
 # BOUNDS   {name lo hi} triples: both bounds finite, lo < hi, span finite
 # OPTIONS  a dict over ebpso::defaults (below)
 # Returns a dict: best named cost iterations history converged evaluations near
@@ -20,7 +21,7 @@ package require Tcl 8.6
 namespace eval ebpso {
     namespace export minimize
     variable defaults [dict create]
-    # the architecture's section "Sizer", from the paper
+    # the architecture, section "Sizer"
     dict set defaults -population 35        ;# particles
     dict set defaults -iterations 100       ;# N; no early stop
     dict set defaults -c1 3.0               ;# pull to pbest
