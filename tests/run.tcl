@@ -2,15 +2,15 @@
 # ----------------------------------------------------------------------
 # tests/run.tcl: the sizer test runner
 # ----------------------------------------------------------------------
-# tests/run.tcl -- the sizer's test runner: tclsh tests/run.tcl
-#
-# Sources every tests/test_*.tcl, each in a fresh interpreter started in the
-# checkout's root, where `case NAME BODY` runs one case and `check`,
-# `check_error` (tests/assert.tcl) state what must hold. A case passes when
-# its body finishes without an error; any error, including a missing file or
-# proc of the code under test, is a failure (there is no skip). Prints one
-# line a case, the failed cases again, and as its last line alone
-# "N passed, N failed"; exits 1 if any case failed.
+#   tclsh tests/run.tcl    (make test-sizer)
+# Sources each tests/test_*.tcl in a fresh interpreter in the checkout's
+# root; `case NAME BODY` runs one case, `check`, `check_error` and `need`
+# (tests/assert.tcl) state what must hold. A case passes when its body ends
+# without an error; any error, a missing file or proc included, fails it
+# (no skip). A case on the known misses below prints MISS and does not
+# fail; a listed case that passes, or never runs, fails. Prints a line a
+# case, the misses and failures again, and last, alone, "N passed, N
+# failed"; exits 1 on any failure.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -18,15 +18,30 @@ set passed 0
 set failed 0
 set misses {}
 
+# known misses: cases that fail today, kept in and printed, not failing CI
+set known {
+}
+set listed {}
+set seen {}
+
 proc case {interp name body} {
-    global passed failed misses
+    global passed failed misses known listed seen
+    lappend seen $name
     set t0 [clock milliseconds]
     set bad [catch {$interp eval $body} msg]
     set ms [expr {[clock milliseconds] - $t0}]
-    if {$bad} {
+    if {$bad && $name in $known} {
+        lappend listed $name
+        puts "MISS $name ($ms ms, a known miss): $msg"
+    } elseif {$bad} {
         incr failed
         lappend misses $name
         puts "FAIL $name ($ms ms): $msg"
+    } elseif {$name in $known} {
+        # a listed miss that passes: the list is stale
+        incr failed
+        lappend misses "$name (passes: take it off the known misses)"
+        puts "FAIL $name ($ms ms): passes, but is listed as a known miss"
     } else {
         incr passed
         puts "ok   $name ($ms ms)"
@@ -53,6 +68,15 @@ foreach f $files {
     }
     interp delete $i
     cd $root
+}
+foreach name $known {
+    if {$name ni $seen} {
+        incr failed
+        lappend misses "$name (listed as a known miss, but no such case ran)"
+    }
+}
+if {[llength $listed]} {
+    puts "known misses ([llength $listed], not failing): [join $listed {; }]"
 }
 if {$failed} {
     puts "missed: [join $misses {; }]"
