@@ -20,7 +20,7 @@
 *   passes 1-4 25 ns each: each slow node's mean over the same window;
 *              its start moved by (target - mean) over the node's slope
 *              (secant, held in 0.7-1.2); stop once every residual is
-*              under 0.5 mV. The mirror gate starts so that its mean over
+*              under 0.5 mV (rd_res). The mirror gate starts so that its mean over
 *              3-8 ns meets the window's.
 *   reading    jt + 11.5 ns: 20 periods from jt, amplitude before and
 *              after within 1% (a repeat: this pass alone)
@@ -46,6 +46,12 @@ let ici = 0
 let tgm = vector(3)
 let pass = 0
 let res = 0
+* knobs a deck may set first: rd_res, the refining passes' stop (mV,
+* 0.5); rd_cm (see pass 0 below)
+let rtol = 0.5
+if $?rd_res
+  let rtol = $rd_res
+end
 if cmguess = 0
   let cmguess = 0.7*js[jnext]
 end
@@ -86,6 +92,13 @@ while jnext < njob
   end
   destroy all
   let const.pass = 0
+  * rd_cm set: after the first job, the tank starts at the last reading's
+  * common mode, with no pass 0
+  if $?rd_cm
+    if k > 0
+      let const.pass = 1
+    end
+  end
   let const.icn = tgt
   * ---- a job that repeats job jsrc starts where that one did
   let src = jsrc[k]
@@ -204,7 +217,7 @@ while jnext < njob
       end
       let const.jres[k] = res
       if pass > 0
-        if res < 0.5
+        if res < rtol
           let const.pass = 4
         end
       end

@@ -12,7 +12,9 @@
 #                                     it on VCTRL (WELL vctrl: the array's
 #                                     lowest units, settings::well_vctrl);
 #                                     NF: the unit's fingers, for a trial
-#                                     (default: the settings' for WELL)
+#                                     (default: the settings' for WELL);
+#                                     CV_HEADER=FILE: models from FILE
+#                                     (the model bench under sign-off)
 #   sim/cv.sh [all [OUTDIR]]          all four corners x both flavours, well
 #                                     on VDD, and the lvt unit with its well on
 #                                     VCTRL (default OUTDIR build/cv), then the
@@ -47,7 +49,13 @@ one() {   # one CORNER FLAVOUR OUTDIR [WELL [NF]]
   esac
   mkdir -p "$out"
   local run; run=$(mktemp -d "$out/run_${name#cv_}.XXXX")
-  "$here/rundir.sh" "$corner" "$run" || { rm -rf "$run"; return 2; }
+  # the corner's models: sign-off's header (CV_HEADER, with its start-up
+  # file already set), else sim/header.sh's
+  if [ -n "${CV_HEADER:-}" ]; then
+    echo ".include $CV_HEADER" > "$run/header.spice"
+  else
+    "$here/rundir.sh" "$corner" "$run" || { rm -rf "$run"; return 2; }
+  fi
   # the n-well: the corner's VDD (.param vdd of the header), or VCTRL
   if [ "$well" = vdd ]; then
     echo "Vw vw 0 dc {vdd}" > "$run/cv_well.spice"
