@@ -3,15 +3,19 @@
 CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: test test-sizer signoff size kvco cv headroom tank lock clean layout pex pexcheck rewrite layout-png
+.PHONY: test test-sizer test-model signoff size kvco cv headroom tank lock clean layout pex pexcheck rewrite layout-png model
 
 # The README's test command (and CI's): the sizer's tests, the drawn core
 # built from its script and extracted, then the sign-off of every
 # configuration in signoff/, then the list of what is still open.
-test: test-sizer pex signoff
+test: test-sizer test-model pex signoff
 
 test-sizer:
 	tclsh tests/run.tcl
+
+# The model's self-checking Icarus bench, and its planted cases.
+test-model:
+	tests/model.sh
 
 signoff:
 	@status=0; \
@@ -32,6 +36,20 @@ size:
 # settings (a drawing rule changed), no search.
 rewrite:
 	tclsh sizer/rewrite.tcl
+
+# The model at CORNER on the extracted core (needs make pex): the fit and
+# check of the model bench (runs/model/CORNER.txt, transistors against
+# model), the parameter file for the PLL designer (model/params/), and the
+# model's 8 codes x 13 points linearity table (runs/model/table_CORNER.txt).
+model:
+	mkdir -p build/model
+	model/run.sh $(CORNER) build/model/$(CORNER) > build/model/$(CORNER).out
+	grep -v '^f_' build/model/$(CORNER).out
+	mkdir -p model/params runs/model
+	cp build/model/$(CORNER)/vco_$(CORNER).params model/params/
+	{ echo "# make model CORNER=$(CORNER): the model bench outside sign-off (model/run.sh)"; \
+	  grep -v '^f_' build/model/$(CORNER).out; cat build/model/$(CORNER)/fit.log; } > runs/model/$(CORNER).txt
+	tclsh model/table.tcl model/params/vco_$(CORNER).params build/model/$(CORNER) > runs/model/table_$(CORNER).txt
 
 # The full sweep: 8 codes x 13 control points, frequency and KVCO.
 kvco:
