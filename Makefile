@@ -33,8 +33,9 @@ size:
 rewrite:
 	tclsh sizer/rewrite.tcl
 
-# The full sweep: 8 codes x 13 control points, frequency and KVCO.
-kvco:
+# The full sweep: 8 codes x 13 control points, frequency and KVCO, on
+# the extracted core.
+kvco: pex
 	sim/kvco_sweep.sh $(CORNER)
 
 # R1: unit varactor C-V at the four corners, pfet_01v8 and pfet_01v8_lvt.

@@ -1,51 +1,49 @@
 * ----------------------------------------------------------------------
-* kvco_sweep: one code over VCTRL 0.3-1.5 V in 0.1 V steps
+* kvco_sweep: eight codes over VCTRL 0.3-1.5 V
 * ----------------------------------------------------------------------
-* The full sweep behind `make kvco` (sim/kvco_sweep.sh runs it once a code,
-* setting sw_code). Each frequency as in the kvco bench
-* (benches/reading.inc, settled for 35 ns; -1 when not settled).
-* Prints f_pt0..f_pt12 in GHz.
-.param sw_code=0
+* `make kvco CORNER=C` (sim/kvco_sweep.sh). One queue of 104 jobs: job
+* 13 code + p is code 0-7 at VCTRL 0.3 + 0.1 p V. Each frequency a
+* settled reading (benches/reading.inc, 35 ns; -1 when not settled) of
+* the frequency benches' DUT (benches/tank_dut.inc).
+* Prints f_ptK (GHz), K = 13 code + p.
 .include $ROOT/spice/vco_core.spice
 .include $ROOT/benches/tank_dut.inc
 .include $ROOT/benches/dut_sources.inc
-VCODE vcode 0 {sw_code}
-.save v(vcode)
 
 .control
 set num_threads=1
 setplot const
 let vn = 0
-let code = 0
 op
 let const.vn = v(vdd)
-let const.code = v(vcode)
 destroy all
-let njob = 13
+* ---- queue: 8 codes x 13 controls
+let njob = 104
 let jnext = 0
 let cmguess = 0
-let jc = vector(13)*0 + code
-let jv = vector(13)
-let js = vector(13)*0 + vn
-let jt = vector(13)*0 + 35
-let jf = vector(13)*0
-let jfr = vector(13)*0 - 1
-let ja = vector(13)*0
-let jcm = vector(13)*0
-let jres = vector(13)*0
-let jsrc = vector(13)*0 - 1
-let icst = vector(143)
-let cmst = vector(13)
+let jc = vector(104)
+let jv = vector(104)
+let js = vector(104)*0 + vn
+let jt = vector(104)*0 + 35
+let jf = vector(104)*0
+let jfr = vector(104)*0 - 1
+let ja = vector(104)*0
+let jcm = vector(104)*0
+let jres = vector(104)*0
+let jsrc = vector(104)*0 - 1
+let icst = vector(1144)
+let cmst = vector(104)
 let k = 0
-while k < 13
-  let jv[k] = 0.3 + 0.1*k
+while k < 104
+  let jc[k] = floor(k/13)
+  let jv[k] = 0.3 + 0.1*(k - 13*floor(k/13))
   let k = k + 1
 end
 .endc
 .include $ROOT/benches/reading.inc
 .control
 let k = 0
-while k < 13
+while k < 104
   let fshow = jfr[k]
   echo "f_pt$&k = $&fshow"
   let k = k + 1
