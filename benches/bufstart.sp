@@ -1,33 +1,20 @@
 * ----------------------------------------------------------------------------
 * bufstart: clock buffer bias start-up in the VCO's power-up order
 * ----------------------------------------------------------------------------
-* The whole VCO (vco_top), code 3 at VCTRL 0.9 V (the band's centre), in the
-* order of a real power-up: the supply first, EN low, then EN.
-*   0-2 ns   the supply on, EN held low by the kit's inverter: the run starts
-*            from the operating point with EN low, where the disabled core
-*            leaves the tank (near VDD) and b is held at VSS. The supply
-*            comes up microseconds before EN; after a ramp the tank's nodes
-*            creep up through the pfets' leakage (1.17 V at 10 ns, 1.31 V at
-*            150 ns at tt), so a short run from the ramp would understate
-*            the step at EN.
-*   2 ns     EN rises (the inverter's input falls in 100 ps); the tail turns
-*            on, the tank's common mode steps down through the coupling cap
-*            onto b, and a 1 mV differential kick at 3 ns starts the
-*            oscillation
-* The bias is the self-biased inverter's input of the clock buffer,
-* v(XDUT.XBUFP.b), taken as its mean over the last four periods of the
-* tank (a moving mean on the 5 ps grid; the tank's swing rides on b).
+* The whole VCO (vco_top), code 3 at VCTRL 0.9 V, in a real power-up
+* order: the run starts from the operating point with EN low (supply long
+* up, tank near VDD, b held at VSS); EN rises at 2 ns (inverter input,
+* 100 ps edge); a 1 mV differential kick at 3 ns.
+* The bias: mean of v(XDUT.XBUFP.b) over the last four tank periods (a
+* moving mean on the 5 ps grid).
 *   bias_final_v   that mean over 140-160 ns
-*   settle_ns      from EN's edge (2 ns) to the last time the mean leaves 1%
-*                  of final
-*   overshoot_pct  how far its peak after EN passes final, in % of final
-*                  (0 when it never does)
-*   bias_off_v, tank_cm_off_v  b and the tank's common mode just before EN
-* A bias that does not settle (final below 0.1 V, no oscillation to time
-* the mean, or the mean still outside the band at the end) prints settle_ns
-* 200 and overshoot_pct 100.
-* Sources: VREF through 100 Ohm, VCTRL through 10 kOhm, IREF 100 uA from a
-* bench node. Trapezoidal, maximum step 5 ps, reltol 1e-4.
+*   settle_ns      EN's edge (2 ns) to the last exit from 1% of final
+*   overshoot_pct  its peak after EN over final, % (0 if never over)
+*   bias_off_v, tank_cm_off_v  b and the tank's common mode before EN
+* No settling (final under 0.1 V, no oscillation, or outside the band at
+* the end): settle_ns 200, overshoot_pct 100.
+* Sources: VREF 100 Ohm, VCTRL 10 kOhm, IREF 100 uA from a bench node.
+* Trapezoidal, maximum step 5 ps, reltol 1e-4.
 
 .include $ROOT/spice/vco_core.spice
 .include $ROOT/spice/vco_top.spice

@@ -1,25 +1,18 @@
 * ----------------------------------------------------------------------------
 * duty: the clock at the flop's pin, duty and rail excursions
 * ----------------------------------------------------------------------------
-* At the highest-frequency point (code 0, VCTRL 0.3 V), where the buffer has
-* the least time to swing. The VCO starts from its settled operating point and
-* a differential kick (as in the tuning bench). Over the 20 clock cycles from
-* the first rise after 80 ns (after the bias settling that the tuning bench
-* describes):
-*   duty_pct          100 x (time above VDD/2) / (time of 20 periods)
-*   clk_low_v         the highest of the 20 cycle minima
-*   clk_high_v        the lowest of the 20 cycle maxima
-*   clk_overshoot_v   the highest cycle maximum less VDD (0 when the pin
-*                     never passes VDD)
-*   clk_undershoot_v  0 V less the lowest cycle minimum (0 when the pin
-*                     never passes 0 V)
-* A clock that does not reach logic levels is no clock: duty_pct is printed
-* as 0 (a failing value) unless every cycle goes below 0.1 VDD and above
-* 0.9 VDD, and likewise when a crossing is not found; the two excursions
-* are then printed as 99 V.
-* Sources: EN from the kit's inverter (held enabled), VREF through 100 Ohm
-* (a reference follower's closed-loop output), VCTRL through 10 kOhm.
-* Trapezoidal, maximum step 2 ps, reltol 1e-4. Under the mismatch run each
+* Code 0 at VCTRL 0.3 V, the highest frequency: the buffer's least time to
+* swing. From the settled operating point and a differential kick; over
+* the 20 clock cycles from the first rise after 80 ns:
+*   duty_pct          100 x (time above VDD/2) / (20 periods)
+*   clk_low_v         highest of the 20 cycle minima
+*   clk_high_v        lowest of the 20 cycle maxima
+*   clk_overshoot_v   highest cycle maximum less VDD (0 if never over)
+*   clk_undershoot_v  0 V less the lowest cycle minimum (0 if never under)
+* A clock not below 0.1 VDD and above 0.9 VDD in every cycle, or a
+* crossing not found: duty_pct 0 and both excursions 99 V.
+* Sources: EN from the kit's inverter (enabled), VREF 100 Ohm, VCTRL
+* 10 kOhm. Trapezoidal, maximum step 2 ps, reltol 1e-4. Each mismatch
 * sample is one run of this deck.
 
 .include $ROOT/spice/vco_core.spice

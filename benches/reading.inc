@@ -1,30 +1,21 @@
 * ----------------------------------------------------------------------
 * reading: settled frequency of each queued job
 * ----------------------------------------------------------------------
-* Included by tuning, kvco and pushing after their circuit and queue;
-* each include runs the jobs queued since the last one.
-* Queue (const vectors of the bench): jc code, jv control (V), js supply
-* (V), jt settling time (ns), jf fine (1: half step, tenth reltol); njob
-* queued, jnext next to run; cmguess (0 at the start); jsrc
-* (-1, or the job whose starting state a repeat takes: the settling and
-* step checks read the same start again), icst (11 a job) and cmst.
-* Results: jfr frequency (GHz; -1 when not settled), ja differential
-* peak-to-peak (V), jcm tank common mode (V), jres largest slow-node
-* residual of the last refining pass (mV).
-* Method (design notes, "Settled readings"): each slow node (varactor
-* gates, band-switch nodes, VCTRL, the tail mirror's gate) starts where
-* its mean will be, so no R_b (Cc + C) ~ 50 ns wait is needed.
-*   op         targets: each slow node's DC (a gate's is its tap)
-*   pass 0     25 ns, slow nodes at their targets: the tank's common
-*              mode over 14 whole periods from 14 ns
-*   passes 1-4 25 ns each: each slow node's mean over the same window;
-*              its start moved by (target - mean) over the node's slope
-*              (secant, held in 0.7-1.2); stop once every residual is
-*              under 0.5 mV. The mirror gate starts so that its mean over
-*              3-8 ns meets the window's.
-*   reading    jt + 11.5 ns: 20 periods from jt, amplitude before and
-*              after within 1% (a repeat: this pass alone)
-* Every pass of a job starts the tank at pass 0's common mode.
+* Included by the frequency benches after their circuit and queue; each
+* include runs the jobs queued since the last one.
+* Queue (const vectors): jc code, jv control (V), js supply (V), jt
+* settling (ns), jf fine (1: half step, tenth reltol); njob, jnext;
+* cmguess (0 at first); jsrc (-1, or the job whose start a repeat takes);
+* icst (11 a job), cmst. Results: jfr frequency (GHz; -1 not settled), ja
+* differential peak-to-peak (V), jcm common mode (V), jres residual (mV).
+* Method (design notes, "Settled readings"): each slow node starts where
+* its mean will be, so no R_b (Cc + C) ~ 50 ns wait.
+*   op          targets: each slow node's DC (a gate's is its tap)
+*   pass 0      25 ns at the targets: the tank's common mode
+*   passes 1-4  25 ns: starts moved by (target - mean)/slope (secant,
+*               0.7-1.2) until every residual < 0.5 mV; mirror gate
+*               matched over 3-8 ns
+*   reading     jt + 11.5 ns: 20 periods from jt, amplitude within 1%
 
 .control
 setplot const

@@ -1,28 +1,20 @@
 * ----------------------------------------------------------------------------
 * startup: start-up of arete-vco from enable, at its hardest point
 * ----------------------------------------------------------------------------
-* The lowest-frequency code (7) at VCTRL 1.5 V: the largest tank capacitance
-* and the inductor's series loss at its worst, so the least net gm.
-* EN comes from the kit's inverter, its input falling at 1 ns with a 100 ps
-* edge; every time counts from the start of that edge (1 ns).
-* The inverter has its own rail VDDE (at VDD): the current that charges EN
-* is not the VCO's supply current.
-* Run 1 (20 ns, no kick): EN rises; bias_ns is the time from EN to
-* 95% of the supply current of the idle VCO over 15-20 ns (the tail's 2 mA
-* and the buffers' bias; the tail is most of it). The idle tank starts by
-* itself from the solver's noise within ~15 ns, so run 1 holds it still with
-* a 50 Ohm differential damper (no common-mode current flows in it); a
-* tank still swinging over 50 mV peak-to-peak there leaves bias_ns at -1,
-* run 2 is not run and settle_ns reads 100. Run 2 lifts the damper.
-* Run 2 (100 ns): the same enable, and a 1 mV differential kick (3.25 fC
-* into ~6.5 pF a side) fired at that 95% point. amp_final_v is the
-* differential swing's half peak-to-peak over 90-100 ns (a latched tank,
-* however far apart its sides, reads ~0); settle_ns runs from EN to the first
-* time v(OUTP)-v(OUTN) exceeds 90% of amp_final_v after the kick. It is the
-* run length (100) unless amp_final_v >= 0.3 V and the crossing follows the
-* kick; started is 1 then, else 0.
-* VREF through 100 Ohm (a reference follower), VCTRL through 10 kOhm.
-* Trapezoidal, maximum step 5 ps (T/90 at 2.25 GHz), reltol 1e-4.
+* Code 7 at VCTRL 1.5 V, the hardest start: most tank capacitance, least
+* net gm. EN from the kit's inverter (own rail VDDE, so EN's charge is not
+* VCO current), input falling at 1 ns in 100 ps; times count from 1 ns.
+* Run 1 (20 ns, no kick, 50 Ohm differential damper holding the tank):
+*   bias_ns  EN to 95% of the idle VCO's supply current over 15-20 ns;
+*            -1, and no run 2 (settle_ns 100), if the tank swings >50 mV
+* Run 2 (100 ns, damper lifted, 1 mV kick of 3.25 fC at the 95% point):
+*   amp_final_v  half the differential peak-to-peak over 90-100 ns (a
+*                latched tank reads ~0)
+*   settle_ns    EN to the first time v(OUTP)-v(OUTN) passes 90% of it
+*                after the kick; 100 unless amp_final_v >= 0.3 V
+*   started      1 when settle_ns is a crossing, else 0
+* VREF 100 Ohm, VCTRL 10 kOhm. Trapezoidal, maximum step 5 ps (T/90 at
+* 2.25 GHz), reltol 1e-4.
 
 .include $ROOT/spice/vco_core.spice
 .include $ROOT/spice/vco_top.spice

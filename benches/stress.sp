@@ -1,26 +1,20 @@
 * ----------------------------------------------------------------------
 * stress: core device voltages through enable and held
 * ----------------------------------------------------------------------
-* Codes 0 and 7 at VCTRL 1.5 and 0.3 V. Each case runs twice:
-*   enable: EN rises at 1 ns through the kit inverter, 100 ns (two
-*           R_b (Cc + C) time constants past the step's peak at 2-5 ns)
-*   held:   EN high from the enabled operating point, kicked, 60 ns:
-*           bias nodes start on their taps and m<k>, the tank's common
-*           mode ~0.2 V under its running level
-* No DC current reaches a varactor gate or switch node, so each relaxes
-* to its tap or m<k> (R_b (Cc + C) ~ 50 ns, the bank's ~0.6 us): the two
-* cases approach that settled level from either side, and their peaks
-* bound its stress.
-* Every MOS of vco_core (table below; END's vector is ven). vmax_v: the largest |V_GS|, |V_GD|
-* or |V_DS|; vfwd_v: the largest junction forward bias (nfet: body less
-* source or drain; pfet: source or drain less n-well). The log names the
-* device, case and time of each, and every device's enable peak, enable
-* end (last 10 ns) and held peak, and each bias node's excursion from its
-* level at time 0. A case that stops early prints 99.
-* Trapezoidal, maximum step 10 ps (T/40 at 2.5 GHz): a peak is read over
-* hundreds of cycles at a drifting sample phase; every device's peak is
-* within 2 mV of a 5 ps run at tt, and 20 ps runs no faster (design notes,
-* "Device stress and the enable step").
+* Codes 0 and 7 at VCTRL 1.5 and 0.3 V, each case twice:
+*   enable: EN rises at 1 ns through the kit inverter, 100 ns
+*   held:   EN high from the enabled operating point, kicked, 60 ns
+* Gates and switch nodes relax to their tap or m<k> (R_b (Cc + C) ~ 50
+* ns, the bank's ~0.6 us); the two cases approach from either side and
+* their peaks bound the settled stress.
+* Every MOS of vco_core (table below; END's vector is ven):
+*   vmax_v  largest |V_GS|, |V_GD| or |V_DS|
+*   vfwd_v  largest junction forward bias (nfet: body less source or
+*           drain; pfet: source or drain less n-well)
+* The log names the device, case and time of each, every device's peaks,
+* each bias node's excursion. A case that stops early prints 99.
+* Trapezoidal, maximum step 10 ps (T/40 at 2.5 GHz): every peak within
+* 2 mV of a 5 ps run at tt.
 
 .include $ROOT/spice/vco_core.spice
 

@@ -14,11 +14,9 @@
 *         (p/n 3.2) for gain near the trip point at ss_1v62_m20; INV3, INV4
 *         switch rail to rail, in pfet_01v8/nfet_01v8 at L 0.15.
 * Load    ~10 fF: 8 fF of clock wire (vco_top) and the flop's pin (~2 fF).
-* Budget  duty 50 +-2 % at the four corners, 0.2-0.4 V, 1.98-2.53 GHz;
-*         the clock pin within 0.1 V of the rails; <= 0.8 mA at tt.
-* Checked sim/buffer_check.sh at the four corners: duty 48.7-52.0 %, pin
+* Budget  duty 50 +-2 %, pin within 0.1 V of the rails, <= 0.8 mA at tt
+*         (0.2-0.4 V, 1.98-2.53 GHz); make buffer: duty 48.7-52.0 %, pin
 *         -0.044 V to VDD + 0.070 V, 0.43-0.51 mA at tt.
-* Sizes   um (the kit's scale); AS/AD/PS/PD for 0.29 um diffusions.
 .subckt vco_buffer IN OUT EN VDD VSS
 
 * ---- input coupling and bias
@@ -27,18 +25,22 @@ XCC b IN sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * XCB 2.5 x 2.5 um MIM, 12.5 fF: offsets INV1's pfet gate on a supply ramp
 XCB b VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
-* ---- INV1, self-biased at its trip point (nfet in one finger)
+* ---- INV1, self-biased at its trip point
+* lvt 4/12.8 um, p/n 3.2: gain at the trip point at ss_1v62_m20; nfet in
+* one finger
 XM1N o1 b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM1P o1 b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.35 nf=2 ad=1.856 as=3.712 pd=13.38 ps=26.76
 * feedback: res_high_po 0.35 x 50 um, ~51 kOhm: settles b in ~2 ns,
 * far above b's ~0.7 kOhm at 1.98 GHz
 XRF o1 r VSS sky130_fd_pr__res_high_po w=0.35 l=50
 * feedback gate: transmission gate, open when EN is low
+* 1/2 um: in series with 51 kOhm, its on-resistance is negligible
 XMS  r EN  b VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSP r enb b VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * EN low: b to VSS, so o1 high, o2 low, o3 high, OUT low
+* 0.42 um, minimum: holds b against XRF only
 XMD b enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* enb = not EN (EN is static)
+* enb = not EN; minimum size, EN is static
 XMEN enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMEP enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

@@ -1,8 +1,6 @@
 * ----------------------------------------------------------------------
 * vco_core: the drawn core, hierarchy only
 * ----------------------------------------------------------------------
-* vco_core: the drawn core of arete-vco (hierarchy only)
-*
 * The gm cell, its tail mirror, the enable block (supply header, the tank's
 * common-mode hold while disabled, the enable order), the distributed-bias
 * varactor array and the 3-bit band bank on the tank nodes OUTP and OUTN.

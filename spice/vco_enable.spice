@@ -35,7 +35,7 @@ XIFN ENBF EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=
 
 * ---- END = NOR(ENB, ENBF): tail on after the header, off before it
 * series pfets 32 um each (16 um alone): END holds VDD against
-* XMSW's C_gd and the tail's ripple (4/2 um let END ride 0.1 V over VDD)
+* XMSW's C_gd and the tail's ripple (END <= VDD + 0.05 V)
 XNPA NX ENBF VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 XNPB END ENB NX VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 * 8 um each: END falls in ~0.1 ns through ~0.2 pF

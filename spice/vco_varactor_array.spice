@@ -1,31 +1,20 @@
 * ----------------------------------------------------------------------
 * vco_varactor_array: distributed-bias MOS varactor array of the tank
 * ----------------------------------------------------------------------
-* 6 inversion-mode pfet_01v8_lvt units a side. Unit i: gate gp<i>/gn<i>
-* AC-coupled to OUTP/OUTN by its own MIM Cc (top plate on the gate), biased
-* from ladder tap t<i> through R_b; source and drain on VCTRL; n-well on VDD,
-* units 0-1 on VCTRL. A unit inverts, and its C rises, as VCTRL passes its
-* tap plus |V_th|: KVCO < 0. P and N units of one offset share a tap: the
-* ladder carries no differential current.
-* Device: pfet_01v8_lvt, as the design review's rule R1 allows (make cv:
-*   pfet_01v8 first moves 10% at VCTRL 0.63-0.87 V from a 0 V tap).
-* Units 0-1, the bottom of the tuning range (their reasons in the design
-*   notes, "KVCO ratio"):
-*   n-well on VCTRL      no body effect: reach 0.17-0.42 V, not 0.40-0.63 V
-*   1 um fingers         |V_th| 24 mV lower than 5 um fingers (ss, -20 C)
-*   unit 0's R_b on VSS  tap 0 V: the lowest the ladder can give
-*   oxide                V_SG <= 1.5 V - tap + a <= 1.88 V in steady state
-*                        (rule 2.08 V; make size prints each unit's room)
-* Cc >= 5 x the unit's largest C: the gate swings 0.83-0.97 of the tank.
-* R_b 25 kOhm: the whole array costs 2.76% (tt) and 3.08% (ff_1v98_m20) of
-*   the tank's loss at VCTRL 0.3 V; R_b's own share, 2.0-2.6% on the array
-*   before (R_b opened), hardly moves with the sizes (budget 3% with the
-*   ladder; sim/cv.sh run cv_array CORNER, runs/cv/cv_array_check.txt).
-* Ladder: one res_high_po 1.41 um string, ~20 kOhm from VREF (1.2 V, the
-*   bench's reference, never the supply) to VSS; taps are ratios of one
-*   string; shortest segment 0.5 um = 24 mV.
-* The sized section is written by `make size` (sizer/size.tcl through
-* sizer/array_netlist.tcl); not edited by hand.
+* Ports  OUTP OUTN tank; VCTRL control (KVCO < 0); VREF 1.2 V ladder top
+* 6 inversion-mode pfet_01v8_lvt units a side (R1: pfet_01v8 can't reach
+* VCTRL 0.3 V). Unit i: gate gp<i>/gn<i> AC-coupled to OUTP/OUTN by its
+* MIM Cc, biased from ladder tap t<i> through R_b; source and drain on
+* VCTRL; n-well on VDD (units 0-1: VCTRL). Its C rises as VCTRL passes
+* its tap plus |V_th|. P and N units share a tap: no differential ladder
+* current. Units 0-1, the bottom of the range:
+*   n-well on VCTRL      no body effect: reach 0.17-0.42 V
+*   1 um fingers         |V_th| 24 mV lower than 5 um (ss, -20 C)
+*   unit 0's R_b on VSS  tap 0 V, the ladder's lowest
+*   oxide                V_SG <= 1.88 V steady (rule 2.08 V)
+* Sized section (written by `make size`, sizer/size.tcl; not by hand):
+* Cc >= 5 x the unit's C: gate swings 0.83-0.97 of the tank; R_b 25 kOhm:
+* array <= 3.1% of the tank's loss; ladder 1.41 um wide: 24 mV segments.
 .subckt vco_varactor_array OUTP OUTN VCTRL VREF VDD VSS
 * --- begin sized section: written by make size (sizer/size.tcl); do not edit by hand ---
 * sizes by make size CORNER=all (EB-PSO seed 1, cost 1.5977, n-well on VCTRL: units 0-1), rewritten by sizer/rewrite.tcl (shortest segment 0.51 um)
@@ -83,9 +72,7 @@ XRL5 t4 t5 VSS sky130_fd_pr__res_high_po_1p41 l=16.535
 XRL6 t5 VREF VSS sky130_fd_pr__res_high_po_1p41 l=1.230
 * ladder segments (Ohm, tt): 396 9997 408 4546 4092 562
 * --- end sized section ---
-* VCTRL decoupling: 30 x 30 um MIM, 1.82 pF (c0 on VCTRL). With the bench's
-* 10 kOhm source it makes a pole at 1/(2 pi 10k 1.82p) = 8.7 MHz, well above
-* a clock PLL's loop bandwidth; it keeps VCTRL an RF ground for the units'
-* source/drain currents at 2f and in common mode.
+* VCTRL decoupling, c0 on VCTRL: RF ground for the units' 2f currents
+* 30 um square, 1.82 pF: pole 8.7 MHz with 10 kOhm, above the PLL's loop
 XCDEC VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends vco_varactor_array
