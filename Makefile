@@ -1,9 +1,12 @@
-# arete-vco: daily targets. CORNER is one of the locked corners:
-# tt, ss_1v62_100, ss_1v62_m20, ff_1v98_m20 (make size also takes CORNER=all).
+# ----------------------------------------------------------------------
+# Makefile: daily targets of arete-vco
+# ----------------------------------------------------------------------
+# CORNER is one of the locked corners: tt, ss_1v62_100, ss_1v62_m20,
+# ff_1v98_m20 (make size also takes CORNER=all).
 CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: test test-sizer signoff size kvco cv headroom tank lock clean layout pex pexcheck rewrite layout-png
+.PHONY: test test-sizer signoff size kvco cv headroom tank blocks buffer geometry lock clean layout pex pexcheck rewrite layout-png
 
 # The README's test command (and CI's): the sizer's tests, the drawn core
 # built from its script and extracted, then the sign-off of every
@@ -45,6 +48,29 @@ cv:
 # R2: tail V_DS and current, pair gm and loop gain at the balanced point.
 headroom:
 	sim/headroom.sh
+
+# R3, R6: the array's C and loss against VCTRL, the bank's C and Q per
+# code, the bank switches' voltages, at one corner (build/blocks/).
+blocks:
+	for d in cv_array bandbank_ac bandbank_dc; do \
+	  sim/cv.sh run $$d $(CORNER) build/blocks || exit 1; done
+
+# The clock buffer alone at the four corners: duty, levels, current,
+# then its bias start-up (build/buffer/).
+buffer:
+	sim/buffer_check.sh -o build/buffer tt ss_1v62_100 ss_1v62_m20 ff_1v98_m20
+	sim/buffer_check.sh -o build/buffer --start tt ss_1v62_100 ss_1v62_m20 ff_1v98_m20
+
+# The lvt unit's threshold against channel length and finger width, and
+# the lowest unit's step ratio against finger count (recorded in
+# runs/cv/vth_geometry.txt and runs/cv/fingers.txt).
+GEO_CORNERS = tt ss_1v62_100 ss_1v62_m20 ff_1v98_m20
+geometry:
+	for c in $(GEO_CORNERS); do \
+	  echo "## $$c"; sim/run_deck.sh $$c sim/vth_geometry.sp build/vthg/$$c || exit 1; done
+	for n in 2 10 20; do for c in $(GEO_CORNERS); do \
+	  sim/cv.sh $$c 01v8_lvt build/cvf$$n vctrl $$n || exit 1; done; done
+	tclsh sim/cv_fingers.tcl build/cvf2 2 build/cvf10 10 build/cvf20 20
 
 # The drawn core: GDS from layout/vco_core.tcl (the kit's generators),
 # then the project's extraction (layout/pex.tcl: the drawn devices with the

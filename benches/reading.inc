@@ -1,21 +1,21 @@
 * ----------------------------------------------------------------------
 * reading: settled frequency of each queued job
 * ----------------------------------------------------------------------
-* Included by the frequency benches after their circuit and queue; each
-* include runs the jobs queued since the last one.
+* Included after a bench's circuit and queue: runs the jobs queued since.
 * Queue (const vectors): jc code, jv control (V), js supply (V), jt
 * settling (ns), jf fine (1: half step, tenth reltol); njob, jnext;
 * cmguess (0 at first); jsrc (-1, or the job whose start a repeat takes);
 * icst (11 a job), cmst. Results: jfr frequency (GHz; -1 not settled), ja
 * differential peak-to-peak (V), jcm common mode (V), jres residual (mV).
-* Method (design notes, "Settled readings"): each slow node starts where
-* its mean will be, so no R_b (Cc + C) ~ 50 ns wait.
+* Method (design notes, "Settled readings"): slow nodes start at means.
 *   op          targets: each slow node's DC (a gate's is its tap)
-*   pass 0      25 ns at the targets: the tank's common mode
+*   pass 0      25 ns at the targets: the tank's common mode, where
+*               every later pass of the job starts
 *   passes 1-4  25 ns: starts moved by (target - mean)/slope (secant,
 *               0.7-1.2) until every residual < 0.5 mV; mirror gate
 *               matched over 3-8 ns
 *   reading     jt + 11.5 ns: 20 periods from jt, amplitude within 1%
+*               (a repeat: this pass alone)
 
 .control
 setplot const

@@ -1,14 +1,13 @@
 * ----------------------------------------------------------------------
 * bandbank_ac: band bank capacitance and loss per code
 * ----------------------------------------------------------------------
-* bandbank_ac.sp: vco_band_bank's small-signal capacitance and loss per side
-* for each code (sim/cv.sh run bandbank_ac CORNER). The tank nodes are driven
-* in differential mode (OUTP +1/2, OUTN -1/2 V AC) at 2.25 GHz around a
-* 0.9 V common mode; B0-B2 at the rails, VDD at the corner's. Per side:
-* Y = I(OUTP)/V(OUTP), C = Im(Y)/w, G = Re(Y), Q = Im(Y)/Re(Y). Includes the
-* fixed MIM pair. A bit's switch Q is read from the change of Y when that bit
-* alone turns on: Q_k = Im(Y(2^k) - Y(0))/Re(Y(2^k) - Y(0)), the added
-* capacitance over the added loss (a bound below the branch's own Q).
+* `make blocks` (sim/cv.sh run bandbank_ac CORNER): vco_band_bank's
+* small-signal C and loss a side for each code. Tank nodes driven
+* differentially (OUTP +1/2, OUTN -1/2 V AC) at 2.25 GHz around 0.9 V;
+* B0-B2 at the rails, VDD the corner's; fixed MIM pair included.
+* Per side: Y = I(OUTP)/V(OUTP), C = Im(Y)/w, G = Re(Y), Q = Im(Y)/Re(Y).
+* Bit k's switch Q from the change of Y when it alone turns on:
+* Q_k = Im(Y(2^k) - Y(0))/Re(Y(2^k) - Y(0)), a bound below the branch's.
 * Run from a folder holding header.spice and dut.spice (sim/cv.sh run).
 * Writes bandbank_ac.csv.
 .include header.spice

@@ -1,16 +1,15 @@
 * ----------------------------------------------------------------------
 * bandbank_dc: band-bank switch bias at the highest supply
 * ----------------------------------------------------------------------
-* bandbank_dc.sp: the band bank's switch bias check (finding R3), run at
-* ff_1v98_m20 (sim/cv.sh run bandbank_dc ff_1v98_m20): the highest supply.
-* For code 7 (every switch on) and code 0 (every switch off): the DC
-* operating point of each switch XSW<k> (drain sa<k>, gate B<k>, source
-* sb<k>, body VSS), then a 5 ns transient with the tank swinging 0.3 V peak
-* a side at 2.25 GHz in opposite phase around a 0.9 V common mode, and the
-* largest |voltage| of each terminal pair over its last 4 ns. Junctions:
-* the lowest drain and source voltage against the body (>= 0: reverse
-* biased). Run from a folder holding header.spice and dut.spice
-* (sim/cv.sh run). Writes bandbank_dc.csv, one row a switch and state.
+* `make blocks` (sim/cv.sh run bandbank_dc CORNER; R3 at ff_1v98_m20, the
+* highest supply). Codes 7 (every switch on) and 0 (every switch off):
+* each switch XSW<k>'s operating point (drain sa<k>, gate B<k>, source
+* sb<k>, body VSS), then 5 ns with the tank at 0.3 V peak a side, 2.25
+* GHz, opposite phases around 0.9 V: the largest |voltage| of each
+* terminal pair over the last 4 ns; junctions: the lowest drain and
+* source voltage against the body (>= 0: reversed).
+* Run from a folder holding header.spice and dut.spice (sim/cv.sh run).
+* Writes bandbank_dc.csv, one row a switch and state.
 .include header.spice
 .include dut.spice
 

@@ -1,24 +1,21 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------
-# sim/buffer_check.sh: clock buffer checks at each corner
+# buffer_check: clock buffer checks at each corner
 # ----------------------------------------------------------------------
-# sim/buffer_check.sh [-o DIR] CORNER...        vco_buffer at each corner
-# sim/buffer_check.sh [-o DIR] --mismatch N     N fixed-seed mismatch samples at tt
-# sim/buffer_check.sh [-o DIR] --start CORNER...  bias start-up (sim/buffer_start.sp)
-#
-# Runs sim/buffer_check.sp (or sim/buffer_start.sp) with ngspice, one process
-# at a time, each in its own folder under DIR (default build/buffer): the
-# corner's header and the kit's ngspice start-up file (sim/rundir.sh), the
-# kit's dfxtp_1 subcircuit copied from $PDK_ROOT (never into the checkout)
-# and buffer_opts.spice. Prints each
-# deck's result lines, prefixed by the corner (or the sample), then a summary
-# against the budgets of the architecture:
-#   duty 50 +-2 % at every corner, amplitude and frequency (45-55 % over the
-#   mismatch samples), every cycle below 0.1 VDD and above 0.9 VDD at
-#   2.53 GHz, <= 0.8 mA at tt and 2.25 GHz, output low and no current when
-#   disabled; start-up: bias within 1 % of final by 50 ns, overshoot <= 10 %.
-# Exit status: 0 if every figure was measured and within its budget, 1 if a
-# figure is out of budget, 2 if a run failed or printed no figure.
+# sim/buffer_check.sh [-o DIR] CORNER...          vco_buffer at each corner
+# sim/buffer_check.sh [-o DIR] --mismatch N       N mismatch samples at tt
+# sim/buffer_check.sh [-o DIR] --start CORNER...  bias start-up
+# `make buffer`. Runs sim/buffer_check.sp (or sim/buffer_start.sp), one
+# ngspice at a time, each in a folder under DIR (default build/buffer)
+# with the corner's header and start-up file (sim/rundir.sh), the kit's
+# dfxtp_1 and buffer_opts.spice. Prints each result line, then a summary
+# against the buffer's budgets (the architecture, section "Blocks, ports
+# and budgets"):
+#   duty 50 +-2 % (45-55 % over mismatch samples); every cycle below
+#   0.1 VDD and above 0.9 VDD at 2.53 GHz; <= 0.8 mA at tt, 2.25 GHz;
+#   low and no current when disabled; bias within 1% by 50 ns, overshoot
+#   <= 10%.
+# Exit 0 all within budget, 1 a figure out of budget, 2 a run failed.
 set -u
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(dirname "$here")

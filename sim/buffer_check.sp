@@ -1,30 +1,19 @@
 * ----------------------------------------------------------------------
 * buffer_check: clock buffer on a tank-like sine
 * ----------------------------------------------------------------------
-* buffer_check.sp: vco_buffer driven by an ideal tank-like sine, loaded by
-* the clock wire's 8 fF (as in vco_top) and the clock pin of one
-* sky130_fd_sc_hd__dfxtp_1 (D tied low). Prints, at the
-* corner of header.spice:
-*   for each input amplitude (0.2, 0.3, 0.4 V peak) and frequency (1.98,
-*   2.25, 2.53 GHz), over 20 cycles after a 10 ns settling:
-*     duty_pct     mean duty at the flop's CLK pin, threshold VDD/2
-*     lo_max_v     the highest low level of any of the 20 cycles
-*     hi_min_v     the lowest high level of any of the 20 cycles
-*     peak_v, trough_v  the highest and lowest level of all 20 (overshoot)
-*     ibuf_ma      the buffer's mean supply current (the flop has its own)
-*     cin_ff       the input's effective capacitance at the fundamental
-*   the input capacitance by .ac at the operating point (cin_ac_ff) and,
-*   with EN low, the output level and the buffer's supply current (R10).
-* A failed measurement prints a value that fails (duty -1, levels and
-* current 99) and ok=0, never an old value.
-* In mismatch mode (buffer_opts.spice: .csparam mc=1) it runs only 0.3 V at
-* 2.25 GHz, once, for the fixed-seed mismatch samples of sim/buffer_check.sh.
-*
-* Run by sim/buffer_check.sh from its output folder, which holds:
-*   header.spice        the corner's models (sim/header.sh CORNER [mismatch])
-*   dfxtp_1.spice       the kit's sky130_fd_sc_hd__dfxtp_1 subcircuit
-*   buffer_opts.spice   .csparam mc=0|1 (and .options seed=K for mismatch)
-* Timestep: at most 1/100 of the period; reltol 1e-4.
+* `make buffer` (sim/buffer_check.sh): vco_buffer on an ideal tank-like
+* sine, loaded by 8 fF of clock wire and one dfxtp_1 clock pin (D low).
+* For each amplitude (0.2, 0.3, 0.4 V peak) and frequency (1.98, 2.25,
+* 2.53 GHz), over 20 cycles after 10 ns:
+*   duty_pct  lo_max_v  hi_min_v  peak_v  trough_v  ibuf_ma  cin_ff
+*   (duty at VDD/2, worst low and high levels, extremes, buffer current,
+*   input capacitance at the fundamental)
+* Then cin_ac_ff by .ac, and with EN low the output level and current.
+* A failed measurement prints a failing value (duty -1, levels and current
+* 99) and ok=0. Mismatch mode (buffer_opts.spice: .csparam mc=1): 0.3 V at
+* 2.25 GHz only, once a sample.
+* Folder (sim/buffer_check.sh): header.spice, dfxtp_1.spice,
+* buffer_opts.spice. Timestep at most 1/100 period; reltol 1e-4.
 .include header.spice
 .include buffer_opts.spice
 .include dfxtp_1.spice

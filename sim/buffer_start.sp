@@ -1,20 +1,15 @@
 * ----------------------------------------------------------------------
 * buffer_start: buffer self-bias start-up after a supply ramp
 * ----------------------------------------------------------------------
-* buffer_start.sp: start-up of vco_buffer's self-biased node after a supply
-* ramp (the architecture's bench `bufstart`, as a make-target deck). The VCO
-* is disabled: IN sits at half the supply (a quiet tank), following the ramp
-* through an ideal source; EN rises with the supply; the flop's clock pin
-* is the load. For each ramp, 0 to VDD in 1 ns and in 10 ns, both starting
-* at t = 0, it prints:
-*   bias_final_v   the bias node (the first inverter's input, b) at 200 ns
-*   settle_ns      the last time b is more than 1 % of its final value away
-*                  from it, counted from the start of the ramp
-*   overshoot_pct  the largest excess of b over its final value, in % of it
-*                  (0 if b never exceeds it)
-* ok=0 with failing values (settle 999, overshoot 999) if a measurement fails.
-* Run by sim/buffer_check.sh --start CORNER from a folder holding
-* header.spice, dfxtp_1.spice and buffer_opts.spice. Timestep <= 20 ps.
+* `make buffer` (sim/buffer_check.sh --start): vco_buffer's self-biased
+* node after a supply ramp, the VCO disabled: IN at half the supply
+* through an ideal source, EN rising with the supply, a flop pin as load.
+* For ramps of 1 and 10 ns from t = 0:
+*   bias_final_v   b at 200 ns
+*   settle_ns      last time b is over 1% from final, from the ramp's start
+*   overshoot_pct  largest excess of b over final, % (0 if none)
+* A failed measurement: settle 999, overshoot 999, ok=0.
+* Folder: header.spice, dfxtp_1.spice, buffer_opts.spice. Timestep <= 20 ps.
 .include header.spice
 .include buffer_opts.spice
 .include dfxtp_1.spice

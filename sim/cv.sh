@@ -1,34 +1,22 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------
-# sim/cv.sh: varactor unit and array C-V tables
+# cv: varactor unit and array C-V tables
 # ----------------------------------------------------------------------
-# sim/cv.sh: the varactor unit's C-V table (finding R1; `make cv`).
-#
+# Varactor unit C-V tables (`make cv`, R1) and the block decks
+# (`make blocks`). Usage:
 #   sim/cv.sh CORNER FLAVOUR OUTDIR [WELL [NF]]
-#                                     one table: OUTDIR/cv_FLAVOUR_CORNER.csv
-#                                     with the n-well on the corner's VDD
-#                                     (WELL vdd, the default), or
-#                                     OUTDIR/cv_FLAVOUR_wellvc_CORNER.csv with
-#                                     it on VCTRL (WELL vctrl: the array's
-#                                     lowest units, settings::well_vctrl);
-#                                     NF: the unit's fingers, for a trial
-#                                     (default: the settings' for WELL)
-#   sim/cv.sh [all [OUTDIR]]          all four corners x both flavours, well
-#                                     on VDD, and the lvt unit with its well on
-#                                     VCTRL (default OUTDIR build/cv), then the
-#                                     reach summary and the plot in runs/cv/
-#   sim/cv.sh run DECK CORNER [OUTDIR]  a block deck, sim/DECK.sp, with the
-#                                     array and the band bank included:
-#                                     cv_array (the array's per-side C and loss
-#                                     against VCTRL), bandbank_ac (the bank's
-#                                     per-side C and Q per code), bandbank_dc
-#                                     (the switches' terminal voltages)
-#
-# CORNER: tt ss_1v62_100 ss_1v62_m20 ff_1v98_m20.  FLAVOUR: 01v8 or 01v8_lvt
-# (sky130_fd_pr__pfet_FLAVOUR). The unit's size (W_u, L, fingers) comes from
-# sizer/settings.tcl, so the table is the sizer's own unit. The deck is
-# sim/cv_unit.sp; one ngspice process per table, at most two at a time.
-# Exit non-zero if any table is missing or short: a sweep that can't run fails.
+#       one table, OUTDIR/cv_FLAVOUR_CORNER.csv (WELL vdd, the default) or
+#       cv_FLAVOUR_wellvc_CORNER.csv (WELL vctrl, the lowest units); NF
+#       the unit's fingers (default: the settings' for WELL)
+#   sim/cv.sh [all [OUTDIR]]
+#       four corners x both flavours, well on VDD, and the lvt unit with
+#       its well on VCTRL (OUTDIR build/cv); reach and plot in runs/cv/
+#   sim/cv.sh run DECK CORNER [OUTDIR]
+#       sim/DECK.sp with the array and band bank: cv_array, bandbank_ac,
+#       bandbank_dc
+# FLAVOUR 01v8 or 01v8_lvt. The unit's W_u, L, fingers from
+# sizer/settings.tcl: the sizer's own unit. Deck sim/cv_unit.sp; one
+# ngspice a table, at most two at a time. A missing or short table fails.
 set -eu
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/.." && pwd)

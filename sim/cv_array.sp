@@ -1,16 +1,14 @@
 * ----------------------------------------------------------------------
 * cv_array: varactor array capacitance and loss against VCTRL
 * ----------------------------------------------------------------------
-* cv_array.sp: small-signal capacitance and loss of vco_varactor_array, per
-* side, against VCTRL (sim/cv.sh run cv_array CORNER). The tank nodes are driven in
-* differential mode (OUTP +1/2, OUTN -1/2 V AC, 0.9 V common mode, as the gm
-* cell holds them), at 2.25 GHz; VREF = 1.2 V ideal, VDD at the corner's,
-* VCTRL from an ideal source (the block's own decoupling MIM stays on it).
-* Per side: C = Im(Y)/w and R_par = 1/Re(Y) with Y = I(OUTP)/V(OUTP), and
-* the differential loss share R_p/(2 R_par) for the tank's R_p = 210 Ohm.
-* Run from a folder holding header.spice (sim/header.sh CORNER) and
-* dut.spice (.include of the blocks), as sim/cv.sh run cv_array CORNER
-* does. Writes cv_array.csv.
+* `make blocks` (sim/cv.sh run cv_array CORNER): vco_varactor_array's
+* small-signal C and loss a side against VCTRL. Tank nodes driven
+* differentially (OUTP +1/2, OUTN -1/2 V AC) at 2.25 GHz around 0.9 V;
+* VREF 1.2 V ideal, VDD the corner's, VCTRL ideal (its MIM stays on).
+* Per side: C = Im(Y)/w, R_par = 1/Re(Y), Y = I(OUTP)/V(OUTP); loss share
+* R_p/(2 R_par) for R_p = 210 Ohm.
+* Run from a folder holding header.spice and dut.spice (sim/cv.sh run).
+* Writes cv_array.csv.
 .include header.spice
 .include dut.spice
 

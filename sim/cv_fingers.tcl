@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# sim/cv_fingers.tcl: the lowest unit's KVCO shape against finger width
+# cv_fingers: the lowest unit's KVCO shape against finger width
 # ----------------------------------------------------------------------
 #   tclsh sim/cv_fingers.tcl DIR NF ?DIR NF ...?
 # Each DIR holds the four corners' tables of the unit with its n-well on

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# sim/cv_plot.py: plot of the unit C-V curves
+# cv_plot: plot of the unit C-V curves
 # ----------------------------------------------------------------------
 """sim/cv_plot.py OUTDIR: the plot of finding R1 (make cv), from the CSVs that
 sim/cv_reach.tcl wrote in OUTDIR: the unit's small-signal C and its C_eff at a

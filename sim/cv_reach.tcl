@@ -1,25 +1,19 @@
 # ----------------------------------------------------------------------
-# sim/cv_reach.tcl: reach of the varactor unit from its tables
+# cv_reach: reach of the varactor unit from its tables
 # ----------------------------------------------------------------------
-# sim/cv_reach.tcl TABLEDIR OUTDIR: finding R1's numbers from the unit's C-V
-# tables (sim/cv.sh all). Run by sim/cv.sh from the project's root.
-# For each corner and flavour, a unit on a 0 V tap with a gate swing of
-# A = 0.25 V: its large-signal capacitance C_eff(VCTRL) (the sizer's own
-# varcost::ceff), its range over VCTRL 0-1.5 V, and the reach: the lowest
-# VCTRL at which C_eff has risen by 10% of that range. Writes
-#   OUTDIR/reach.csv      flavour,corner,vdd_v,ceff_min_ff,ceff_max_ff,reach_v,cmax_ss_ff_per_um
-#   OUTDIR/ceff_tap0.csv  vctrl_v and C_eff (fF) at tap 0 for each flavour_corner
-#   OUTDIR/cv_gate0.csv   vctrl_v and the small-signal C (fF) at gate 0 V
-# and prints the reach table. cmax_ss is the largest small-signal C per um of
-# width over gate -0.35..1.55 V and VCTRL 0.3..1.5 V (the sizer's Cc ratio).
-# Then the lvt unit with its n-well on VCTRL (tables cv_01v8_lvt_wellvc_*,
-# settings::well_vctrl) beside the same unit with its well on VDD:
-#   OUTDIR/reach_wellvc.csv  well,corner,vdd_v,ceff_min_ff,ceff_max_ff,reach_v,
-#                            cmin_ss_ff_per_um,cmax_ss_ff_per_um
-# reach as above (tap 0 V, A = 0.25 V); here cmin_ss and cmax_ss span gate
-# -0.45..1.65 V (taps 0..1.2 V with the tank's A = 0.45 V) and every VCTRL
-# point of the table in 0.3..1.5 V: cmax_ss sets settings::cmax_per_um and
-# settings::cmax_per_um_wellvc.
+# tclsh sim/cv_reach.tcl TABLEDIR OUTDIR, run by sim/cv.sh all (R1).
+# For each corner and flavour, a unit on a 0 V tap with 0.25 V of gate
+# swing: C_eff(VCTRL) (varcost::ceff), its range over 0-1.5 V, and the
+# reach, the lowest VCTRL where C_eff has risen 10% of that range.
+#   reach.csv         flavour,corner,vdd_v,ceff_min_ff,ceff_max_ff,reach_v,
+#                     cmax_ss_ff_per_um
+#   ceff_tap0.csv     C_eff (fF) against vctrl_v at tap 0
+#   cv_gate0.csv      small-signal C (fF) against vctrl_v at gate 0 V
+#   reach_wellvc.csv  the lvt unit, well on VCTRL and on VDD: reach and
+#                     cmin_ss/cmax_ss (gate -0.45..1.65 V, VCTRL 0.3..1.5
+#                     V), which set settings::cmax_per_um(_wellvc)
+# cmax_ss in reach.csv: the largest small-signal C per um over gate
+# -0.35..1.55 V and VCTRL 0.3..1.5 V. Prints the reach table.
 source sizer/cost.tcl
 lassign $argv tabdir outdir
 if {$outdir eq ""} { puts stderr "usage: tclsh sim/cv_reach.tcl TABLEDIR OUTDIR"; exit 2 }

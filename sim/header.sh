@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------
-# sim/header.sh: kit model header for one corner
+# header: kit model header for one corner
 # ----------------------------------------------------------------------
 # sim/header.sh CORNER [mismatch]
 # Prints the SPICE lines that load SKY130's device models at one of the

@@ -1,10 +1,10 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------
-# sim/headroom.sh: make headroom at every corner
+# headroom: make headroom at every corner
 # ----------------------------------------------------------------------
-# sim/headroom.sh: `make headroom` (design review R2). sim/headroom.sp at the
-# four locked corners, one ngspice run each, in build/headroom/CORNER/;
-# prints each corner's figures and exits non-zero if a run fails.
+# `make headroom` (R2): sim/headroom.sp at the four locked corners, one
+# ngspice run each, in build/headroom/CORNER/; prints each corner's
+# figures and exits non-zero if a run fails.
 set -eu
 root=$(cd "$(dirname "$0")/.." && pwd)
 status=0

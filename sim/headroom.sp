@@ -1,34 +1,22 @@
 * ----------------------------------------------------------------------
 * headroom: gm cell on tail at the balanced point
 * ----------------------------------------------------------------------
-* headroom: vco_gm on vco_tail at the balanced point, one corner a run (R2).
-*
-* Run (the corner comes from the header in the current directory):
-*   sim/rundir.sh CORNER RUNDIR && cd RUNDIR && ngspice -b CHECKOUT/sim/headroom.sp
-*
-* Balanced point: OUTP = OUTN through RSH (1 mOhm, the inductor as a short), IREF = 100 uA
-* from a bench node, EN at VDD.  Prints
-*   tail_vds_v    V(TAIL), the tail's whole V_DS (mirror + enable switch)
-*   mirror_vds_v  the mirror's own V_DS (vco_tail's node D)
-*   tail_ma       tail current, mean of 40-50 ns of a transient with EN stepped at 5 ns
-*   bias_ns       EN (50%) to the tail current first reaching 95% of tail_ma
-*   tail_peak_ma  the tail current's peak from 1 ns after EN (the mirror gate's kick, see
-*                 vco_tail; the first ns holds the discharge of TAIL's own capacitance)
-*   settle5_ns    EN (50%) to the tail current's last fall through 105% of tail_ma
-*   idd_off_ua    VDD current with EN low (1-4.5 ns of the same transient)
-*   gm_n_ms gm_p_ms gds_n_ms gds_p_ms   one side's nfet (two instances) and pfet, at the
-*                 operating point of the same circuit (small-signal values only)
-*   loop_gain_rp200, loop_gain_rp283   (gm_n + gm_p)/2 x R_p, R_p = 200 and 283 Ohm
-*   loop_gain_net_rp200   ((gm_n + gm_p) - (gds_n + gds_p))/2 x 200: the cell's own g_ds
-*                 counted as tank loss
-*   c_side_pf     the cell's capacitance per side (single-ended differential-mode
-*                 equivalent, 2 x C_diff) at 2.25 GHz, from .ac with RSH opened and a
-*                 1 H inductor holding the DC point
-*   g_diff_ms     the cell's differential conductance at 2.25 GHz (negative: it gives gain)
-*   dc_dvdd_ff_per_v   d(c_side)/dVDD per side; step +0.1 V at 1.62 V, -0.1 V at 1.98 V,
-*                 +-50 mV at 1.8 V (as the pushing bench steps, R7)
-* A quantity that can't be measured prints "FAILED" and the deck exits with status 1.
-* Timestep 5 ps max, reltol 1e-4.
+* `make headroom` (sim/headroom.sh; R2), one corner a run, from a folder
+* made by sim/rundir.sh. Balanced point: OUTP = OUTN through RSH (1 mOhm),
+* IREF 100 uA from a bench node, EN at VDD. Prints
+*   tail_vds_v, mirror_vds_v   V(TAIL), and the mirror's own V_DS (node D)
+*   tail_ma, bias_ns           mean of 40-50 ns, EN stepped at 5 ns; EN
+*                              to 95% of it
+*   tail_peak_ma, settle5_ns   peak from 1 ns after EN (the first ns is
+*                              TAIL's own discharge); EN to the last
+*                              fall through 105%
+*   idd_off_ua                 VDD current with EN low (1-4.5 ns)
+*   gm_n_ms gm_p_ms gds_n_ms gds_p_ms   one side, operating point
+*   loop_gain_rp200, _rp283, _net_rp200 (gm_n + gm_p)/2 x R_p; net of g_ds
+*   c_side_pf, g_diff_ms       cell C a side, differential G at 2.25 GHz
+*                              (.ac, RSH opened, 1 H holding the DC point)
+*   dc_dvdd_ff_per_v           d(c_side)/dVDD, steps as the pushing bench
+* Unmeasured: "FAILED", exit status 1. Timestep 5 ps max, reltol 1e-4.
 
 .include header.spice
 .include ../spice/vco_gm.spice

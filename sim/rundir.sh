@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------
-# sim/rundir.sh: run folder with the kit start-up file
+# rundir: run folder with the kit start-up file
 # ----------------------------------------------------------------------
 # sim/rundir.sh CORNER DIR [mismatch]
 # Makes DIR a run folder for the decks of the make targets: header.spice (the

@@ -1,11 +1,12 @@
 * ----------------------------------------------------------------------
 * vth_geometry: the lvt unit's threshold against length and finger width
 * ----------------------------------------------------------------------
-* `sim/run_deck.sh CORNER sim/vth_geometry.sp DIR`: one pfet_01v8_lvt
-* finger, body on source (as the units with their n-well on VCTRL), source
-* 0.3 V, drain 50 mV below; |V_SG| at 100 nA x W/L. Prints vth_len_K for W
-* = 5 um and L = 0.35 0.42 0.5 0.65 0.8 1 1.5 2 4 um (K = 0 .. 8), and
-* vth_wid_K for L = 0.35 um and W = 0.42 0.55 0.75 1 1.5 2 3 5 7 um.
+* `make geometry` (sim/run_deck.sh CORNER sim/vth_geometry.sp DIR): one
+* pfet_01v8_lvt finger, body on source (the units with their n-well on
+* VCTRL), source 0.3 V, drain 50 mV below; |V_SG| at 100 nA x W/L.
+* Prints vth_len_K for W 5 um, L = 0.35 0.42 0.5 0.65 0.8 1 1.5 2 4 um
+* (K = 0 .. 8), and vth_wid_K for L 0.35 um, W = 0.42 0.55 0.75 1 1.5 2
+* 3 5 7 um.
 XM d g s s sky130_fd_pr__pfet_01v8_lvt w={ww} l={ll} nf=1 ad={ww*0.29}
 + as={ww*0.29} pd={2*ww+0.58} ps={2*ww+0.58}
 .param ww=5 ll=0.35
