@@ -126,8 +126,8 @@ lock:
 clean:
 	rm -rf build
 
-# Three settled transients of the whole VCO at code 3, VCTRL 0.3 / 0.9 /
-# 1.5 V: the frequency and tank swing from which sizer/settings.tcl takes
-# each corner's C_fix and A (recorded in runs/tank/).
-tank:
-	sim/run_deck.sh $(CORNER) sim/tank_point.sp build/tank/$(CORNER)
+# Three settled readings of the whole VCO on the extracted core, code 3 at
+# VCTRL 0.3 / 0.9 / 1.5 V: the frequency and tank swing from which
+# sizer/settings.tcl takes each corner's C_fix and A (runs/tank/).
+tank: pex
+	sim/run_deck.sh -x build/pex/vco_core.spice $(CORNER) sim/tank_point.sp build/tank/$(CORNER)

@@ -1,12 +1,12 @@
 * ----------------------------------------------------------------------
 * tank_point: settled tank swing and frequency at three controls
 * ----------------------------------------------------------------------
-* `make tank CORNER=C` (sim/run_deck.sh): the whole VCO (benches/
-* top_dut.inc), code 3 at VCTRL 0.3, 0.9 and 1.5 V, each a settled
-* reading (benches/reading.inc, 35 ns). Prints per point P (0, 1, 2):
-* tank_vctrl_pP, tank_f_ghz_pP (-1 when not settled), tank_amp_side_v_pP
-* (a quarter of the differential peak-to-peak), tank_cm_v_pP: the sizer's
-* C_fix and A (sizer/settings.tcl).
+* `make tank CORNER=C` (sim/run_deck.sh -x, the extracted core): the
+* whole VCO (benches/top_dut.inc), code 3 at VCTRL 0.3, 0.9 and 1.5 V,
+* each a settled reading (benches/reading.inc, 35 ns). Prints per point
+* P (0, 1, 2): tank_vctrl_pP, tank_f_ghz_pP (-1 when not settled),
+* tank_amp_side_v_pP (a quarter of the differential peak-to-peak) and
+* tank_cm_v_pP: the sizer's C_fix and A (sizer/settings.tcl).
 .include $ROOT/spice/vco_core.spice
 .include $ROOT/spice/vco_inductor.spice
 .include $ROOT/spice/vco_buffer.spice
