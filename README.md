@@ -171,18 +171,23 @@ is an equal copy of the shared lock, and `signoff run` compares the two.
 |---|---|
 | `make test` | `tclsh tests/run.tcl` (the sizer's tests; last line `N passed, N failed`), then `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
 | `make size CORNER=tt` | EB-PSO sizing of the varactor array at a corner (`CORNER=all`: the worst of the four); rewrites only the marked lines of `spice/vco_varactor_array.spice` |
-| `make kvco CORNER=...` | the full sweep (8 codes x 13 control points, settled readings), into `runs/kvco/CORNER.csv`: 314 s wall, 1242 s CPU at tt on 4 workers, on the design of commit bafe7d5 (was 19 minutes) |
+| `make kvco CORNER=...` | the full sweep on the extracted core (builds `make pex`): 8 codes x 13 control points, one queue of 104 settled readings (benches/reading.inc) in one ngspice run, into `runs/kvco/CORNER.csv` KVCO_TIME |
 | `make cv` | the unit varactor's C-V at the four corners, both flavours (design review R1) |
 | `make headroom` | tail V_DS and current, pair gm and loop gain at the balanced point (R2) |
 | `make layout`, `make pex` | the core's GDS from layout/vco_core.tcl (build/layout/), then its extraction (build/pex/vco_core.spice), which sign-off simulates; `make test` runs both |
 | `make pexcheck` | the core bench at tt on the project's extraction and on Magic's own (runs/pex/compare.txt, design review P3) |
 | `make layout-png` | docs/layout.png from the GDS |
 | `make rewrite` | the array's sized section written again with the same sizes under today's sizer settings (a drawing rule changed), no search |
-| `make tank CORNER=tt` | settled transients of the whole VCO at code 3 and three controls, from which the sizer takes each corner's C_fix and swing (`runs/tank/`) |
+| `make tank CORNER=tt` | settled readings (benches/reading.inc) of the whole VCO on the extracted core at code 3 and three controls, from which the sizer takes each corner's C_fix and swing (`runs/tank/`) |
+| `make blocks CORNER=tt` | the varactor array's C and loss against VCTRL, the band bank's C and Q per code, its switches' voltages (design review R3, R6; build/blocks/) |
+| `make buffer` | the clock buffer alone at the four corners: duty, levels, current, input capacitance, then its bias start-up (build/buffer/) |
+| `make geometry` | the lvt unit's threshold against channel length and finger width, and the lowest unit's step ratio against finger count (runs/cv/vth_geometry.txt, runs/cv/fingers.txt) |
 
-The make targets that run decks of `sim/` (`kvco`, `tank`, `cv`,
-`headroom`, and `size` through its tables) simulate the schematic core,
-with no wiring capacitance; sign-off's benches simulate the extraction.
+`make kvco` and `make tank` simulate the extracted core, as sign-off's
+benches do (`sim/run_deck.sh -x`: the extraction's flat inner nets,
+xcore.xvar_gp0 for the schematic's xcore.xvar.gp0); `cv`, `headroom`,
+`blocks`, `buffer`, `geometry` and `size` (through its tables) simulate
+blocks alone, from their schematics.
 
 ## Where things are
 

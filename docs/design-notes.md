@@ -1,10 +1,121 @@
 # arete-vco: design notes
 
-Each design failure met while building the VCO: what failed, its cause, its fix.
-Each figure names the run that made it (a make target or a `signoff sim` call,
-with its corner); recorded results lie under `runs/`.
+The design of the VCO block by block, the decisions taken on recorded runs,
+and each design failure met while building it: what failed, its cause, its
+fix. Each figure names the run that made it (a make target or a `signoff
+sim` call, with its corner); recorded results lie under `runs/`.
 
-## Decisions of the design review's first runs
+## The design
+
+**The VCO.** arete-vco is a complementary cross-coupled LC VCO for a
+processor core's clock PLL: 2.1-2.4 GHz in eight overlapping bands over a
+control of 0.3-1.5 V, on SKY130 at 1.62-1.98 V. The tank is a 2 nH, Q 10
+inductor (the specification's lumped model, not drawn) with the gm cell's,
+the band bank's, the varactor array's and the wiring's capacitance. KVCO is
+negative and kept flat by a distributed-bias varactor array. vco_core, the
+drawn core, holds vco_gm, vco_tail, vco_enable, vco_varactor_array and
+vco_band_bank; vco_top adds the inductor, two clock buffers and their flop
+loads. Pins: OUTP, OUTN, VCTRL, VREF (1.2 V), IREF (100 uA), EN, B0-B2,
+CLK, VDD, VSS.
+
+**Negative resistance (vco_gm).** Complementary pairs, pfet_01v8 2 x 400 um
+and nfet_01v8 2 x 200 um a device at L 0.15 um, each device two instances
+for ABBA quads in the layout. At the balanced point (1 mA a device) the
+loop gain (gm_n + gm_p)/2 x R_p is 2.75 at ss_1v62_100 for R_p 200 Ohm
+(3.89 at the inductor's own 283 Ohm, 2.59 with the cell's g_ds counted as
+tank loss), and the pairs leave the tail 0.25-0.51 V at three corners
+(`make headroom`). The nfets run at 2.5 uA/um (gm/I_D 16 /V, moderate
+inversion), the pfets at half that density for their third of the
+mobility; a wider pfet buys little V_SG (-17 mV at 1000 um) for 0.15 pF
+more a side. The cell is the tank's largest capacitance: 2.20 pF a side
+small-signal at 2.25 GHz (2.17-2.20 pF over the corners), 1.78-1.92 pF at
+0.54-0.80 V peak differential. Where the tail is saturated, dC/dVDD is -39
+to -46 fF/V a side: OUTP and OUTN ride VDD - V_SG, so the nfets' drain
+junctions and bias move with VDD (zeroing the nfet AD/PD in a scratch run,
+before the make targets used the kit's start-up file, left -26 of -40 fF/V
+at tt). The cell and tail alone push +11.7 to +21.3 MHz/V at ~2 GHz
+(runs/headroom/gm_push.txt).
+
+**Tail (vco_tail).** A 1:20 nfet_01v8 mirror of 80/1 um units sinks
+2.0 mA +-5% from 100 uA of IREF: 1.25 uA/um (gm/I_D 16 /V, V_dsat
+0.10-0.13 V, saturated from ~0.15 V of V_DS), L 1 um for matching and
+output resistance, each unit its own instance, interdigitated with dummies
+in the layout. RDS (res_high_po 0.35 x 2.5 um, 3.45 kOhm at tt) in the
+diode connection puts the reference at the outputs' V_DS ("Tail mirror
+ratio"); its +-14% moves the current ~1%, and its noise reaches the current
+only through XMR's g_ds. The enable switch XMSW (120/0.15 um, R_on 5-12
+Ohm) costs 10-25 mV at 2 mA. The reference leg carries IREF whatever EN,
+so the ~10 pF mirror gate stays biased (R5) and the tail reaches 95% of
+its current with EN's edge; four MOS capacitors on an inverted EN take back
+the output units' channel charge at enable ("Tail overshoot at enable").
+At ss_1v62_m20 the pairs leave the tail 0.04 V at the balanced point and
+it is starved (0.97 mA), as R2 expected; oscillating, it draws its 2 mA.
+
+**Enable (vco_enable).** A pfet_01v8 header (1920/0.25 um, ~7 mV at 2 mA)
+puts the pfet pair's sources on VP only while EN is high. With EN low, a
+2/0.15 um pfet replica at 1-2 uA sets VH = VDD - V_SG and two 1/0.15 um
+switches hold the tank there, at or below its running common mode at every
+locked corner: enable steps the tank up, and the MIMs carry no downward
+step onto the varactor gates and switch nodes (T1, P1). Order: ENB falls
+(header on) before END rises (tail on); at disable END falls first and ENB
+rises over ~5 ns, once the tank has rung down ("The enable block").
+
+**Varactor array (vco_varactor_array).** Six inversion-mode pfet_01v8_lvt
+units a side ("R1, the varactor unit"), each gate AC-coupled to its tank
+node by a MIM Cc (at least five times the unit's largest C, so that the
+gate swings 0.83-0.97 of the tank) and biased through R_b = 25 kOhm from a
+tap of a res_high_po ladder (1.41 um wide, ~20 kOhm) from VREF. Source and
+drain sit on VCTRL: a unit inverts, and its capacitance rises, as VCTRL
+passes its tap plus |V_th|, so KVCO < 0 and the taps spread the units'
+turn-on over the control range. P and N units of one offset share a tap,
+so the ladder carries no differential current. Units 0-1, the bottom of
+the range, have their n-well on VCTRL (no body effect: reach 0.17-0.42 V
+against 0.40-0.63 V), 1 um fingers, and unit 0's R_b on VSS (tap 0 V)
+("KVCO ratio, attempt 4"). The array costs 2.8-3.1% of the tank's loss at
+VCTRL 0.3 V (budget 3% with the ladder; `make blocks`,
+runs/cv/cv_array_check.txt); R_b's own share, on the array before, was
+2.0-2.6%, and hardly moves with the sizes. VCTRL's 1.82 pF MIM makes a
+pole at 8.7 MHz with the 10 kOhm source, above a clock PLL's loop
+bandwidth, and holds VCTRL at RF ground for the units' 2f and common-mode
+currents. `make size` writes the sized section (EB-PSO, sizer/).
+
+**Band bank (vco_band_bank).** Three binary bits of unit MIM pairs
+(13.08 um squares, 0.350 pF), each bit switched differentially by an
+nfet_01v8 (135 um at L 0.15 for the LSB, doubled per bit: Q >= 48 at every
+corner against a budget of 40); code 7 is the lowest band. A step of
+~65 MHz at 2.25 GHz needs dC_diff = 2 (S/f) C_diff = 0.144 pF of ~2.5 pF,
+0.289 pF a side; the off switch leaves ~17% of the MIM in series with its
+junctions, so the LSB step is 0.291 pF a side at tt (`make blocks`). The
+switch nodes are biased through 50 kOhm from m<k>, a 640k/960k divider on
+the bit's complement: 0 V when on (V_GS = VDD), 0.6 VDD when off, where the
+junctions stay reversed and no terminal pair exceeds ~1.5 V with the tank
+swinging (R3; bandbank_dc at ff_1v98_m20). The bias resistors load the
+tank only while a bit is off, at most 0.6% of its loss; the MIMs' bottom
+plates face the tank, so their parasitic is fixed capacitance. A fixed MIM
+pair (two 4.50 um squares in opposite orientations) centres code 3 at
+VCTRL 0.9 V at 2.245 GHz on the extracted core at tt.
+
+**Clock buffers (vco_buffer).** Each tank node drives a four-stage buffer:
+a 32 fF MIM into a self-biased lvt inverter (INV1, held at its trip point
+through 51 kOhm), a second lvt inverter at half size, then pfet_01v8 /
+nfet_01v8 inverters at L 0.15 um (INV3, INV4) that switch rail to rail
+into ~10 fF (8 fF of estimated clock wire and the flop's pin). EN low
+pulls the bias node to VSS and opens the feedback: the clock is held low
+with no current (R10). Budgets: duty 50 +-2% at 0.2-0.4 V and 1.98-2.53
+GHz, the pin within 0.1 V of the rails, at most 0.8 mA at tt (`make
+buffer`). The buffer on OUTN drives an equal load, so both tank sides are
+loaded alike; the flop is a load (D low), not a divider, since a toggling
+flop can't meet its clock-to-Q at 2.4 GHz.
+
+**The drawn core.** Magic draws vco_core from the kit's generators, every
+size read from the block's spice file (`make layout`); sign-off simulates
+the project's extraction, the drawn devices with the schematic's fingering
+and Magic's wiring capacitance (`make pex`, "The drawn core" below). The
+inductor stays the specification's model: Magic extracts no inductance.
+
+## Decisions
+
+### The design review's first runs (R1, R2)
 
 **R1, the varactor unit: pfet_01v8_lvt.** `make cv` (sim/cv.sh: a 2-D
 small-signal C-V sweep of a 10/0.35 um unit, gate bias x VCTRL, n-well on
@@ -46,7 +157,7 @@ runs/headroom/gm_osc.txt). No recorded run
 shows a binding row lost at a slow corner, so the pairs keep the specified
 flavours.
 
-## Settled readings (findings T3, P5)
+### Settled readings (findings T3, P5)
 
 Every frequency that `tuning`, `kvco`, `pushing` and `make kvco` print comes
 from benches/reading.inc: one procedure, one reading a job.
@@ -77,33 +188,6 @@ from benches/reading.inc: one procedure, one reading a job.
   at ss_1v62_m20 and 0.5-0.7 MHz high at tt, code 3's KVCO within 0.1%, code
   0's pushing within 0.7 MHz/V (runs/settle/load_check.txt).
 
-Failures met on the way (scratch decks, 2 to 6 readings each):
-- **Starting at the targets is not settled.** Once the tank swings, the
-  varactors' nonlinear charge moves each gate's mean by several mV; it then
-  returns with R_b (Cc + C). Fix: start each node off its target by the
-  measured shift.
-- **A common mode that changed between passes.** With the tank's start taken
-  from one pass and used in the next, the Cc-coupled step differed between
-  the pass that measured the shift and the reading: at ss_1v62_m20 (1.8 V
-  supply) code 3 read 0.29-0.53 MHz apart at 35 and 70 ns. Fix: every pass of
-  a job starts at the same common mode.
-- **An early window sees the start-up transient.** The mirror gate is bumped
-  ~1.4 mV by the onset of oscillation and recovers in ~8 ns; the amplitude
-  and the common mode follow it, so gates matched to their taps over 5.5-12
-  ns sat 1-4 mV off by 20 ns (ss_1v62_100, code 0, VCTRL 0.3 V: 0.10 MHz
-  between 35 and 70 ns). Fix: a window from 14 ns and the mirror gate's start
-  matched as above; the same reading then moves 0.01 MHz from 35 to 60 ns.
-- **Passes that chased each other** (crossing ss_1v62_m20 with passives
-  low, code 7 at VCTRL 1.5 V: `tuning_settled` 0.28 MHz, runs/crossings/).
-  The common mode taken again after each pass moved the Cc-coupled nodes
-  under the secant, and a slope clamp down to 0.3 let a node's step grow
-  3.3 times. Fix: the common mode from one first pass, the clamp at 0.7.
-- **A repeat that did not start where its original did.** The repeat kept
-  the slow nodes' and the common mode's starts but not the mirror gate's:
-  the same case still read 0.10 MHz apart. Fix: the repeat takes the mirror
-  gate's start too: 0.0015 MHz (`signoff sim build/cross/vco.toml tuning
-  --corner ss_1v62_m20_rclow`, the crossings' scratch configuration).
-
 Figures of the whole CI run of commit bafe7d5 (README), tt / ss_1v62_100 /
 ss_1v62_m20 / ff_1v98_m20: `tuning` settle_err_mhz 0.025 / 0.028 / 0.022 /
 0.002; `kvco` 0.0018 / 0.0014 / 0.0029 / 0.0018; `pushing` 0.0004 / 0.0015
@@ -121,7 +205,7 @@ less (runs/kvco/settled_before.txt, recorded before any other change).
 CPU: one corner's `tuning`, `kvco` and `pushing` take 130, 190-200 and
 145-160 s (about 8 minutes a corner for the three, against 45-55 before).
 
-## The drawn core's floorplan loads and bias filtering (findings T9, T7)
+### Floorplan loads and bias filtering (findings T9, T7)
 
 **T9, wire loads from the floorplan.** Before the core was drawn, the
 estimate of 180 fF a side became one from the floorplan of
@@ -158,7 +242,7 @@ conditions), met by a follower bypassed at the pin. The ladder's own
 thermal noise (at most ~9 nV/rtHz at a tap) and R_b's (20 nV/rtHz, its pole
 ~3 MHz) are counted in the phase-noise estimate.
 
-## The drawn core (findings R11, P3, P4)
+### The drawn core (findings R11, P3, P4)
 
 **Drawing.** layout/vco_core.tcl (Magic, `make layout`) sources one file a
 group: layout/part_active.tcl draws vco_gm, vco_tail and vco_enable and
@@ -178,50 +262,55 @@ the schematic's instances (model, length and nets equal; finger counts and
 junction areas summed) and keeps Magic's capacitors. Sign-off matches it
 against the schematic before any bench runs on it.
 
-**MIM plates counted twice.** Magic's rules add met4 over met3 (84 aF/um2)
-where a MIM's top plate lies over its own bottom plate; the capm between
-them shields that path, and the kit's MIM model (2 fF/um2) already holds
-the plates' capacitance: ~4% more Cc on every MIM, 771-792 fF in all.
-Fix: layout/pex.tcl takes 84.03 aF/um2 of each MIM's area off the
-capacitor between its two plates (never below zero) and prints the sum.
+### Clock buffer devices
 
-**Fixed tank capacitance, on the extraction.** The core bench (`signoff sim
-signoff/vco_core.toml core --corner tt`, code 3, VCTRL 0.9 V) read 2.2684
-GHz on the schematic with no wire loads and 2.0097 GHz on the first
-extraction (2.0255 GHz once the MIM overlap was left out): ~1.2 pF a side
-more than the schematic, against the floorplan estimate of 195 fF. Cause:
-the estimate counted straps and plates; the extraction also holds the
-metal beside every finger of the gm pairs (OUTP to VP 105 fF, to TAIL 54
-fF, OUTP to OUTN 124-129 fF, counted twice in differential mode), ~60 fF on
-each varactor gate net (its gate beside its own source and drain strips),
-the band-bank switches' side-to-side coupling (sa2 to sb2 93 fF) and drawn
-junctions larger than the schematic's estimates (OUTP 231 um2, OUTN 265
-um2 of drain against 174). Fix: the fixed MIM pair, which was there to
-complete the tank, shrinks from 11.10 to 4.50 um squares (0.253 to 0.046
-pF each): 2.2877 GHz with no pair, 2.2450 GHz with the 4.50 um pair. The
-inductor keeps the specification's model (2 nH, Q 10): the winding
-capacitance estimated for T9 (30 fF across) is not in the specification's
-model and was taken out again. `tuning` on the extraction: 1.929-2.435 GHz
-at ss_1v62_100, 2.070-2.530 GHz at ff_1v98_m20 (`signoff sim signoff/vco.toml
-tuning --corner C --samples 0`).
+**Buffer gain at ss_1v62_m20: low-threshold devices (a decision).** With
+nfet_01v8 2 um / pfet_01v8 4 um, a self-biased inverter at its trip point
+drew 3.8 uA with a gain of 0.75 at 2.25 GHz at ss_1v62_m20 (a scratch
+small-signal deck of one inverter): the standard thresholds at 1.62 V and
+-20 C leave too little overdrive, and the clock would not reach logic
+levels at the top of the band. The buffer uses nfet_01v8_lvt and
+pfet_01v8_lvt (gain 3.7 at 2.25 GHz, 19 uA for 1/2 um in the same deck). The
+specification names no device for the buffer; the choice stands here and in
+the block's header.
 
-**Area over the budget.** 130,430 um2 against the architecture's 40,000
-um2. The passive group takes 84,716 um2: the varactor row (370 um wide, one
-common-centroid row of 12 units and 2 dummies with its MIMs beside it), the
-band bank's mirrored MIM grids and the bias dividers' 4,800 um of 0.35 um
-res_high_po; the active group 24,881 um2. Not mended here: a second row of
-MIMs over the varactor row and the dividers in a narrower res_high_po
-would take most of it back.
+### EB-PSO against plain PSO, and its readings near gbest (T8)
 
-**Start-up bench: a latched tank passed.** Moving the circuit fault to
-vco_top (P4: the tank inductor with both ends on OUTP) left `startup` met
-at 4.66 ns at ss_1v62_100: amp_final_v was the largest differential
-voltage over 90-100 ns, and a latched pair holds its sides 1.6 V apart.
-Fix: amp_final_v is half the differential peak-to-peak over that window;
-the fault then reads 0.08 mV and 100 ns, and the design 8.48 ns
-(`signoff sim signoff/vco.toml startup --corner ss_1v62_100 --samples 0`).
+**EB-PSO is no faster than plain PSO here (a finding, not a failure).**
+`tclsh sizer/compare.tcl runs/sizer/convergence.txt`: on x squared (seeds
+1-20) the mean converged iteration is 29.4 for EB-PSO against 26.4 for the
+same swarm with zeta1 = zeta2 = 1 (medians 27.0 and 27.5); on the varactor
+cost at tt (seeds 1-5) 95.2 against 95.2, with best costs 1.155-1.171
+for both (the second recording, on the C-V table made with the kit's
+ngspice start-up file; the first read 92.6 against 94.0). The paper's faster convergence did not reproduce in these runs. The
+algorithm's choices where the paper is loose are in the header of
+sizer/ebpso.tcl.
+
+**EB-PSO near gbest: the paper's two readings (T8).** Algorithm 1 and eq. (7)
+of "An Error Bound Particle Swarm Optimization for Analog Circuit Sizing" set
+zeta2 to its minimum (0) once the global error is within alpha2, which drops
+the pull towards gbest; its abstract and the last paragraph of Section III
+hold zeta2 at its maximum (1) there. `tclsh sizer/readings.tcl -varactor all
+runs/size/readings.txt` runs both with the sizer's options (seeds 1-10 on the
+test functions, 1-5 on the varactor cost; 100 iterations; median final cost,
+mean converged iteration):
+
+| case | z2min (Algorithm 1) | z2max (abstract, Section III) | plain PSO |
+|---|---|---|---|
+| x squared on [-5, 5] | 2.6e-12, 29.8 | 2.1e-11, 45.2 | 2.2e-11, 30.4 |
+| Rosenbrock, 10 variables | 9.07, 97.1 | 6.85, 99.0 | 9.48, 97.4 |
+| shifted ellipsoid, 12 variables | 129.4, 99.6 | 16.0, 99.6 | 27.5, 98.7 |
+| varactor cost, all corners, 11 variables | 1.599, 98.4 | 1.598, 92.2 | 1.598, 88.6 |
+
+Chosen: z2max (option -zeta2near text, the default): far lower costs on both
+cases of ten or more variables, the same on the varactor cost, where it
+settles earlier (3 of 5 seeds still improving after iteration 90 against 5
+of 5); on x squared both reach 1e-3 on every seed. The option takes
+"algorithm" or "text"; any other value fails with a message naming both.
 
 ## Design failures
+
+### Make targets and tools
 
 **Make targets outside the kit's ngspice mode.** `make kvco CORNER=tt` read
 2.5247 GHz at code 0, VCTRL 0.3 V, where the `tuning` bench of the whole CI
@@ -245,6 +334,30 @@ failed on a relative run folder (the header's include path); run_deck.sh
 now makes the folder absolute. The records under runs/size other than
 final_tt.txt were made before this fix.
 
+**`make kvco` on the schematic core, four runs at a time.** `make kvco`
+simulated the schematic core (spice/vco_core.spice, no wiring capacitance)
+while sign-off simulates the extraction, and ran eight decks, one a code,
+four at a time: over the two ngspice processes that a worker runs on this
+machine. Cause: sim/run_deck.sh included every block of spice/, and the
+extraction's inner nets are flat (xcore.xvar_gp0 where the schematic has
+xcore.xvar.gp0), so the settled reading's probes and starts could not reach
+them. Fix: `make kvco` builds the extraction (`make pex`) and runs one
+deck, one queue of 104 settled readings (benches/reading.inc), through
+`sim/run_deck.sh -x build/pex/vco_core.spice`, which writes the benches'
+includes inline and maps each xcore.xBLOCK.NET onto xcore.xBLOCK_NET. Two
+of its jobs run alone at tt (a scratch copy of sim/kvco_sweep.sp with two
+jobs) read 2.29846 GHz (code 3, VCTRL 0.3 V) and 2.42678 GHz (code 0,
+0.9 V), the digits of a `signoff sim signoff/vco.toml kvco --corner tt` run
+on the extraction. KVCO_RUN
+
+**`make cv` without a corner.** It called sim/cv.sh with no argument, which
+printed its usage and exited 2. Fix: no argument means all corners.
+
+**Sizer settings overwritten on source.** The first `size.tcl -wellvc` run
+changed nothing: each sourced file reloaded settings.tcl and reset the value.
+Fix: the override is applied after all the sources.
+
+### Tail
 
 **Tail mirror ratio.** A plain diode-connected 1:20 mirror of 80/1 um units
 gave 20 x 0.95-0.98 at the output's working V_DS (0.24-0.5 V) and 0.91 at
@@ -279,6 +392,8 @@ against 2.74 / 3.92 / 10.4 / 2.13 ns (`signoff sim signoff/vco.toml startup
 --corner C`; the row is 50 ns); `current` is met at the four corners (idle
 2.57-3.71 mA, disabled 1.88-2.94 uA).
 
+### Enable and device stress
+
 **Device stress through enable (T1, T5, P1, P2).** The `stress`
 bench failed at all four corners before the enable block (runs/stress/before.txt:
 `signoff sim signoff/vco.toml stress --corner C`, commit 0a0b50c):
@@ -303,6 +418,9 @@ and no junction is forward by more than 12 mV. With the tail's overshoot fixed
 ss_1v62_100 / ss_1v62_m20 / ff_1v98_m20): the step alone still breaks both
 rows.
 Fix: the enable block ("The enable block" below).
+The bench steps at most 10 ps (T/40 at 2.5 GHz) and reads each peak over
+hundreds of cycles at a drifting sample phase: every device's peak is
+within 2 mV of a 5 ps run at tt, and 20 ps runs are no faster.
 
 **The enable step: window (T1, P1).** From the `stress` logs of
 runs/stress/before.txt (the bias nodes' excursions), per unit and switch:
@@ -438,44 +556,17 @@ package would put one in series with the pair's sources too (not run). Not
 fixed: the lead's decision (a decoupling capacitor with the tail's turn-on
 delayed until VP is up, a wider header, or the row as it stands).
 
+### Varactor array and KVCO ratio
+
 **R_b too small.** 20 kOhm bias resistors cost 3.1% of the tank's loss at
 VCTRL 0.3 V, tt (sim/cv.sh run cv_array tt), over the 3% budget: a unit that
 is off passes ~0.97 of the tank swing to its gate, not the 0.83 first
 assumed. Fix: 25 kOhm (2.5% at tt, 2.9% at ff_1v98_m20).
 
-**Band-bank switch Q.** A 105 um LSB switch gave Q 37 at ss_1v62_100 (sim/cv.sh
-run bandbank_ac), under the 40 of the budget. Fix: 135 um (Q >= 47.8 at every
-corner), doubled per bit; the LSB step then fell to 281 fF a side, and the
-unit MIM grew from 12.89 to 13.08 um to bring it back to 291 fF (65.5 MHz at
-2.25 GHz).
-
 **Ladder width.** A 0.35 um ladder's shortest drawable segment (0.5 um) is 88
 mV of tap, which kept the lowest tap far from 0 V (the KVCO ratio of a unit
 at 46 mV was ~12.6 against ~7.6 at 0 V, tt, in the sizer's model). Fix: the
 ladder is res_high_po 1.41 um wide: its shortest segment is 24 mV.
-
-**Fixed tank capacitance.** The fixed MIM pair's first estimate (1.89 pF a
-side) put code 3 at VCTRL 0.9 V at 2.12 GHz on the whole VCO at tt (a probe
-of sim/tank_point.sp): the gm pairs give ~1.85 pF a side at full swing, more
-than the estimate. Trimmed to 1.31 pF a side, the eight codes covered
-1.966-2.482 GHz at tt (`signoff sim signoff/vco.toml tuning --corner tt`),
-centred 1.3% low; trimmed again to 1.18 pF a side. The array sized again with the
-kit's ngspice start-up file (see above) put code 3 at VCTRL 0.9 V at 2.2255
-GHz against 2.2509 (`make tank CORNER=tt`): the pair went from 11.37 to
-10.74 um squares (57 fF differential less), and `make tank` read 2.2494 GHz.
-The array of attempt 4 (below) gives 32 fF differential less at VCTRL 0.9 V,
-tt, in the sizer's model: the pair grew to 11.10 um squares, to hold code 3
-at VCTRL 0.9 V where the settled `make tank CORNER=tt` read 2.245 GHz.
-
-**Frequency read too early.** The benches' first cut read the frequency
-from 21 ns of 32 ns runs; at tt every run failed its own validity test (the
-peak-to-peak before and after the window differed by ~2%). Cause: once the
-tank swings, the varactors' nonlinear charge moves their gates' mean off the
-taps, and it returns through R_b with a time constant of ~20-25 ns (the
-control node, through 10 kOhm and its 1.8 pF decoupling, alike). A 100 ns
-probe at tt, code 3, VCTRL 0.9 V showed the frequency falling 6.4 MHz from
-5 to 88 ns, 0.04 MHz/ns at the end. Fix: runs of 100 ns, the 20-period mean
-read from 80 ns, the amplitude windows at 70-80 and 90-100 ns.
 
 **KVCO ratio: the lowest units' n-well on VCTRL.** With every n-well on VDD
 the array's gain ratio stayed far above 2.0: no unit responds below VCTRL
@@ -627,19 +718,6 @@ a new bias path, so a change of architecture to be reviewed before it is
 built, and was not tried here. Not mended in this issue; ff_1v62_100 goes on
 the list for a fifth locked corner (`signoff/pending`, kvco_ratio_crossing).
 
-**Duty over mismatch at the slow, cold crossing (open).** With its 30
-fixed-seed samples at ss_1v62_m20 with passives low, `duty` read one sample
-at 44.53% (limit 45%; 44.53-52.34% over the 30, nominal 48.19%;
-runs/crossings/README.md). At tt the same 30 read 49.01-52.64% (whole CI
-run of commit bafe7d5). Cause: the buffer's duty falls by ~2% at slow and
-cold (48.5% at ss_1v62_m20) and the spread grew when INV3 and INV4 were made
-smaller to hold the clock pin inside the rails (T4; the clock notes above:
-1.5 times wider cut the spread but rang to VDD + 0.099 V). Not mended in
-this issue: re-centring INV4's p/n for slow and cold, or a larger INV2
-(the stage whose offset sets most of the spread), each with the duty and
-overshoot rows run again at every corner; the corner goes on the list for a
-fifth locked corner (`signoff/pending`, duty_mismatch_crossing).
-
 **Sizer cost read low at the bottom of the range (T2).** The cost predicted
 2.57 at ss_1v62_m20 where the `kvco` bench read 4.61 (first step -48 against
 -28 MHz/V). Causes, in order of weight: (1) the bench's readings were not
@@ -669,12 +747,13 @@ same predicted worst ratio (1.608 against the written array's 1.604:
 runs/size/refresh_all.txt; the optimum is flat); the written array, sized
 with the data before and measured at four corners, stays.
 
-**Sizer settings overwritten on source.** The first `size.tcl -wellvc` run
-changed nothing: each sourced file reloaded settings.tcl and reset the value.
-Fix: the override is applied after all the sources.
+### Band bank and fixed tank capacitance
 
-**`make cv` without a corner.** It called sim/cv.sh with no argument, which
-printed its usage and exited 2. Fix: no argument means all corners.
+**Band-bank switch Q.** A 105 um LSB switch gave Q 37 at ss_1v62_100 (sim/cv.sh
+run bandbank_ac), under the 40 of the budget. Fix: 135 um (Q >= 47.8 at every
+corner), doubled per bit; the LSB step then fell to 281 fF a side, and the
+unit MIM grew from 12.89 to 13.08 um to bring it back to 291 fF (65.5 MHz at
+2.25 GHz).
 
 **Band-bank bias current with EN low.** The `current` bench's disabled state
 read 17.8 uA at tt (`signoff sim signoff/vco.toml current --corner tt`),
@@ -685,15 +764,86 @@ With the enable block's replica (1-2 uA while disabled) the dividers went to
 640k/960k, and `current` reads code 0 (every bit off, every divider drawing)
 as well as code 3 ("The enable block", E5).
 
-**Buffer gain at ss_1v62_m20: low-threshold devices (a decision).** With
-nfet_01v8 2 um / pfet_01v8 4 um, a self-biased inverter at its trip point
-drew 3.8 uA with a gain of 0.75 at 2.25 GHz at ss_1v62_m20 (a scratch
-small-signal deck of one inverter): the standard thresholds at 1.62 V and
--20 C leave too little overdrive, and the clock would not reach logic
-levels at the top of the band. The buffer uses nfet_01v8_lvt and
-pfet_01v8_lvt (gain 3.7 at 2.25 GHz, 19 uA for 1/2 um in the same deck). The
-specification names no device for the buffer; the choice stands here and in
-the block's header.
+**Fixed tank capacitance.** The fixed MIM pair's first estimate (1.89 pF a
+side) put code 3 at VCTRL 0.9 V at 2.12 GHz on the whole VCO at tt (a probe
+of sim/tank_point.sp): the gm pairs give ~1.85 pF a side at full swing, more
+than the estimate. Trimmed to 1.31 pF a side, the eight codes covered
+1.966-2.482 GHz at tt (`signoff sim signoff/vco.toml tuning --corner tt`),
+centred 1.3% low; trimmed again to 1.18 pF a side. The array sized again with the
+kit's ngspice start-up file (see above) put code 3 at VCTRL 0.9 V at 2.2255
+GHz against 2.2509 (`make tank CORNER=tt`): the pair went from 11.37 to
+10.74 um squares (57 fF differential less), and `make tank` read 2.2494 GHz.
+The array of attempt 4 ("KVCO ratio, attempt 4") gives 32 fF differential less at VCTRL 0.9 V,
+tt, in the sizer's model: the pair grew to 11.10 um squares, to hold code 3
+at VCTRL 0.9 V where the settled `make tank CORNER=tt` read 2.245 GHz.
+
+**Fixed tank capacitance, on the extraction.** The core bench (`signoff sim
+signoff/vco_core.toml core --corner tt`, code 3, VCTRL 0.9 V) read 2.2684
+GHz on the schematic with no wire loads and 2.0097 GHz on the first
+extraction (2.0255 GHz once the MIM overlap was left out): ~1.2 pF a side
+more than the schematic, against the floorplan estimate of 195 fF. Cause:
+the estimate counted straps and plates; the extraction also holds the
+metal beside every finger of the gm pairs (OUTP to VP 105 fF, to TAIL 54
+fF, OUTP to OUTN 124-129 fF, counted twice in differential mode), ~60 fF on
+each varactor gate net (its gate beside its own source and drain strips),
+the band-bank switches' side-to-side coupling (sa2 to sb2 93 fF) and drawn
+junctions larger than the schematic's estimates (OUTP 231 um2, OUTN 265
+um2 of drain against 174). Fix: the fixed MIM pair, which was there to
+complete the tank, shrinks from 11.10 to 4.50 um squares (0.253 to 0.046
+pF each): 2.2877 GHz with no pair, 2.2450 GHz with the 4.50 um pair. The
+inductor keeps the specification's model (2 nH, Q 10): the winding
+capacitance estimated for T9 (30 fF across) is not in the specification's
+model and was taken out again. `tuning` on the extraction: 1.929-2.435 GHz
+at ss_1v62_100, 2.070-2.530 GHz at ff_1v98_m20 (`signoff sim signoff/vco.toml
+tuning --corner C --samples 0`).
+
+**MIM plates counted twice.** Magic's rules add met4 over met3 (84 aF/um2)
+where a MIM's top plate lies over its own bottom plate; the capm between
+them shields that path, and the kit's MIM model (2 fF/um2) already holds
+the plates' capacitance: ~4% more Cc on every MIM, 771-792 fF in all.
+Fix: layout/pex.tcl takes 84.03 aF/um2 of each MIM's area off the
+capacitor between its two plates (never below zero) and prints the sum.
+
+### Frequency readings
+
+**Frequency read too early.** The benches' first cut read the frequency
+from 21 ns of 32 ns runs; at tt every run failed its own validity test (the
+peak-to-peak before and after the window differed by ~2%). Cause: once the
+tank swings, the varactors' nonlinear charge moves their gates' mean off the
+taps, and it returns through R_b with a time constant of ~20-25 ns (the
+control node, through 10 kOhm and its 1.8 pF decoupling, alike). A 100 ns
+probe at tt, code 3, VCTRL 0.9 V showed the frequency falling 6.4 MHz from
+5 to 88 ns, 0.04 MHz/ns at the end. Fix: runs of 100 ns, the 20-period mean
+read from 80 ns, the amplitude windows at 70-80 and 90-100 ns.
+
+**Settled readings: failures met on the way** (findings T3, P5; scratch decks, 2 to 6 readings each; the method is under "Settled readings"):
+- **Starting at the targets is not settled.** Once the tank swings, the
+  varactors' nonlinear charge moves each gate's mean by several mV; it then
+  returns with R_b (Cc + C). Fix: start each node off its target by the
+  measured shift.
+- **A common mode that changed between passes.** With the tank's start taken
+  from one pass and used in the next, the Cc-coupled step differed between
+  the pass that measured the shift and the reading: at ss_1v62_m20 (1.8 V
+  supply) code 3 read 0.29-0.53 MHz apart at 35 and 70 ns. Fix: every pass of
+  a job starts at the same common mode.
+- **An early window sees the start-up transient.** The mirror gate is bumped
+  ~1.4 mV by the onset of oscillation and recovers in ~8 ns; the amplitude
+  and the common mode follow it, so gates matched to their taps over 5.5-12
+  ns sat 1-4 mV off by 20 ns (ss_1v62_100, code 0, VCTRL 0.3 V: 0.10 MHz
+  between 35 and 70 ns). Fix: a window from 14 ns and the mirror gate's start
+  matched as above; the same reading then moves 0.01 MHz from 35 to 60 ns.
+- **Passes that chased each other** (crossing ss_1v62_m20 with passives
+  low, code 7 at VCTRL 1.5 V: `tuning_settled` 0.28 MHz, runs/crossings/).
+  The common mode taken again after each pass moved the Cc-coupled nodes
+  under the secant, and a slope clamp down to 0.3 let a node's step grow
+  3.3 times. Fix: the common mode from one first pass, the clamp at 0.7.
+- **A repeat that did not start where its original did.** The repeat kept
+  the slow nodes' and the common mode's starts but not the mirror gate's:
+  the same case still read 0.10 MHz apart. Fix: the repeat takes the mirror
+  gate's start too: 0.0015 MHz (`signoff sim build/cross/vco.toml tuning
+  --corner ss_1v62_m20_rclow`, the crossings' scratch configuration).
+
+### Clock buffer
 
 **Buffer duty 46% at tt (first cut).** An enable switch in series with the
 first inverter only moved its trip point away from the second's. Fix: the
@@ -756,6 +906,19 @@ two VSS lines) slows the edges so that duty falls to ~30 % at ss_1v62_m20 and 2.
 and the pin misses the rails (scratch sweep); a shielded clock wire needs
 INV4 sized again.
 
+**Duty over mismatch at the slow, cold crossing (open).** With its 30
+fixed-seed samples at ss_1v62_m20 with passives low, `duty` read one sample
+at 44.53% (limit 45%; 44.53-52.34% over the 30, nominal 48.19%;
+runs/crossings/README.md). At tt the same 30 read 49.01-52.64% (whole CI
+run of commit bafe7d5). Cause: the buffer's duty falls by ~2% at slow and
+cold (48.5% at ss_1v62_m20) and the spread grew when INV3 and INV4 were made
+smaller to hold the clock pin inside the rails (T4; the clock notes above:
+1.5 times wider cut the spread but rang to VDD + 0.099 V). Not mended in
+this issue: re-centring INV4's p/n for slow and cold, or a larger INV2
+(the stage whose offset sets most of the spread), each with the duty and
+overshoot rows run again at every corner; the corner goes on the list for a
+fifth locked corner (`signoff/pending`, duty_mismatch_crossing).
+
 **Buffer start-up read after a supply ramp.** The `bufstart` bench held the
 buffer's input at VDD/2 and ramped the supply and EN together; with EN low
 the tank sits near VDD (1.80 V at tt) and steps down at enable, which the
@@ -765,6 +928,8 @@ through the pfets' leakage, 1.17 V at 10 ns and 1.31 V at 150 ns at tt (a
 scratch copy of the bench), while a real supply is up microseconds before
 EN. Fix: the bench starts from the operating point with EN low (tank and b
 printed) and times the buffer bias's four-period mean from EN's edge.
+
+### Start-up bench
 
 **Start-up timed from a self-started tank.** With EN from the kit's
 inverter, `startup` at ss_1v62_m20 read bias_ns 25.4 and settle_ns 26.5
@@ -779,37 +944,23 @@ current over 15-20 ns and checks that the tank is still there; the inverter
 has its own rail. Then settle_ns 3.88 / 5.34 / 11.0 / 3.08 ns at tt /
 ss_1v62_100 / ss_1v62_m20 / ff_1v98_m20 (the same command at each corner).
 
-**EB-PSO is no faster than plain PSO here (a finding, not a failure).**
-`tclsh sizer/compare.tcl runs/sizer/convergence.txt`: on x squared (seeds
-1-20) the mean converged iteration is 29.4 for EB-PSO against 26.4 for the
-same swarm with zeta1 = zeta2 = 1 (medians 27.0 and 27.5); on the varactor
-cost at tt (seeds 1-5) 95.2 against 95.2, with best costs 1.155-1.171
-for both (the second recording, on the C-V table made with the kit's
-ngspice start-up file; the first read 92.6 against 94.0). The paper's faster convergence did not reproduce in these runs. The
-algorithm's choices where the paper is loose are in the header of
-sizer/ebpso.tcl.
+**Start-up bench: a latched tank passed.** Moving the circuit fault to
+vco_top (P4: the tank inductor with both ends on OUTP) left `startup` met
+at 4.66 ns at ss_1v62_100: amp_final_v was the largest differential
+voltage over 90-100 ns, and a latched pair holds its sides 1.6 V apart.
+Fix: amp_final_v is half the differential peak-to-peak over that window;
+the fault then reads 0.08 mV and 100 ns, and the design 8.48 ns
+(`signoff sim signoff/vco.toml startup --corner ss_1v62_100 --samples 0`).
 
-**EB-PSO near gbest: the paper's two readings (T8).** Algorithm 1 and eq. (7)
-of "An Error Bound Particle Swarm Optimization for Analog Circuit Sizing" set
-zeta2 to its minimum (0) once the global error is within alpha2, which drops
-the pull towards gbest; its abstract and the last paragraph of Section III
-hold zeta2 at its maximum (1) there. `tclsh sizer/readings.tcl -varactor all
-runs/size/readings.txt` runs both with the sizer's options (seeds 1-10 on the
-test functions, 1-5 on the varactor cost; 100 iterations; median final cost,
-mean converged iteration):
+### Layout
 
-| case | z2min (Algorithm 1) | z2max (abstract, Section III) | plain PSO |
-|---|---|---|---|
-| x squared on [-5, 5] | 2.6e-12, 29.8 | 2.1e-11, 45.2 | 2.2e-11, 30.4 |
-| Rosenbrock, 10 variables | 9.07, 97.1 | 6.85, 99.0 | 9.48, 97.4 |
-| shifted ellipsoid, 12 variables | 129.4, 99.6 | 16.0, 99.6 | 27.5, 98.7 |
-| varactor cost, all corners, 11 variables | 1.599, 98.4 | 1.598, 92.2 | 1.598, 88.6 |
-
-Chosen: z2max (option -zeta2near text, the default): far lower costs on both
-cases of ten or more variables, the same on the varactor cost, where it
-settles earlier (3 of 5 seeds still improving after iteration 90 against 5
-of 5); on x squared both reach 1e-3 on every seed. The option takes
-"algorithm" or "text"; any other value fails with a message naming both.
+**Area over the budget.** 130,430 um2 against the architecture's 40,000
+um2. The passive group takes 84,716 um2: the varactor row (370 um wide, one
+common-centroid row of 12 units and 2 dummies with its MIMs beside it), the
+band bank's mirrored MIM grids and the bias dividers' 4,800 um of 0.35 um
+res_high_po; the active group 24,881 um2. Not mended here: a second row of
+MIMs over the varactor row and the dividers in a narrower res_high_po
+would take most of it back.
 
 **Drawn gm cell: drain-source metal beside each finger.** The first
 drawing of vco_gm (layout/part_active.tcl) strapped every source and drain
@@ -864,3 +1015,20 @@ extracted at 45.36 um against 49.21 um (LVS, 7.8%); the dividers' snakes with
 snake lost 3.86 um of body with its one bend, and an off-grid segment length
 misplaces the bends. Fix: RA/RB straight; RT/RD snakes of an even number of
 segments, each rounded to the 10 nm grid (LVS within 1%).
+
+### Decks that left the tree
+
+**sim/gm_osc.sp, sim/gm_push.sp, sim/kvco_stair.sp.** Each read the
+frequency with its own 20-period measure after a long wait, and no make
+target reached it; they left the tree in the style pass (finding T10), and
+commit 8d99029 holds them (`git show 8d99029:sim/gm_osc.sp`). Their
+records stay, each with the command that made it:
+- gm_osc: vco_gm and vco_tail oscillating on the inductor with ideal
+  capacitors; at ss_1v62_m20 with 6.5 pF a side they start from a 1.4 mV
+  kick in 10.1 ns, 1.73 GHz, and draw 1.95 mA (runs/headroom/gm_osc.txt).
+- gm_push: the same cell and tail's pushing alone, +11.7 to +21.3 MHz/V at
+  the four corners (runs/headroom/gm_push.txt).
+- kvco_stair: a settled staircase at code 3 (VCTRL 0.3 V for 400 ns, then
+  0.1 V every 200 ns) on the array of attempt 4: KVCO ratio 1.64 at tt and
+  1.68 at ss_1v62_m20 (runs/size/stair_tt.txt, stair_ss_1v62_m20.txt).
+  `make kvco` gives every code's staircase from settled readings.

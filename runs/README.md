@@ -10,21 +10,21 @@ file), as `signoff` runs, except where a row says otherwise.
 |---|---|---|
 | `cv/reach.csv`, `cv/reach_wellvc.csv` | `make cv` (sim/cv.sh, sim/cv_reach.tcl) | per corner and flavour (and n-well), the lowest VCTRL at which a unit on a 0 V tap moves its large-signal capacitance by 10% of its range (design review R1) |
 | `cv/ceff_tap0.csv`, `cv/cv_gate0.csv`, `cv/cv_unit.png` | `make cv` (sim/cv.sh, sim/cv_plot.py) | the unit's large-signal and small-signal C against VCTRL at a 0 V tap, both flavours, four corners |
-| `cv/cv_array_CORNER.csv`, `cv/cv_array_check.txt` | `sim/cv.sh run cv_array CORNER` | the array's small-signal capacitance and loss per side against VCTRL, and its comparison with the sizer's cost model |
-| `headroom/*.txt` | `make headroom` (sim/headroom.sp), sim/gm_osc.sp, sim/gm_push.sp | design review R2: tail V_DS and current, gm, loop gain; the gm cell with the tail oscillating on ideal capacitors |
+| `cv/cv_array_CORNER.csv`, `cv/cv_array_check.txt` | `sim/cv.sh run cv_array CORNER` (`make blocks`) | the array's small-signal capacitance and loss per side against VCTRL, and its comparison with the sizer's cost model |
+| `headroom/*.txt` | `make headroom` (sim/headroom.sp); sim/gm_osc.sp and sim/gm_push.sp of commit 8d99029 (they left the tree) | design review R2: tail V_DS and current, gm, loop gain; the gm cell with the tail oscillating on ideal capacitors |
 | `size/final_tt.txt` | `make size CORNER=tt` (sizer/size.tcl; its first line is its command) | the sizer's report behind the array of this commit: best cost, taps, widths, predicted KVCO ratio per corner |
 | `size/attempt3_tt.txt`, `size/wellvc*.txt` | `make size` (each file's first line is its command), before the make targets used the kit's ngspice start-up file | the earlier sizings that the design notes cite ("KVCO ratio"); not the array of this commit |
 | `sizer/convergence.txt` | `tclsh sizer/compare.tcl runs/sizer/convergence.txt` | EB-PSO against the same swarm with zeta1 = zeta2 = 1 |
-| `kvco/CORNER.csv` | `make kvco CORNER=...` (sim/kvco_sweep.sh) | frequency and KVCO, 8 codes x 13 control points |
+| `kvco/CORNER.csv` | `make kvco CORNER=...` (sim/kvco_sweep.sh; the first line names the core simulated) | frequency and KVCO, 8 codes x 13 control points |
 | `kvco/settled_before.txt` | `signoff sim signoff/vco.toml kvco --corner C` (first lines) | the KVCO ratio at four corners with settled readings, on the array before attempt 4 |
 | `kvco/attempt4.txt` | the same, on the array of attempt 4 | the KVCO ratio and steps at four corners behind the design notes' attempt 4 |
 | `settle/load_*.sp`, `settle/tank_top.inc`, `settle/load_check.txt` | `sim/run_deck.sh CORNER runs/settle/load_{core,top}_{tt,ss}.sp DIR` | the frequency benches' DUT (buffer inputs as MIMs) against the whole VCO, same readings |
 | `size/attempt4_all.txt`, `size/refresh_all.txt` | `make size CORNER=all` (first line) | the sizing of attempt 4 (the array of this commit), and a re-sizing with the refreshed tank data (not kept) |
 | `size/predict_attempt4.txt` | `tclsh sizer/predict.tcl -bench runs/kvco/attempt4.txt` | the sizer's predicted ratio against the bench's at four corners |
 | `size/readings.txt` | `tclsh sizer/readings.tcl -varactor all runs/size/readings.txt` | the two readings of zeta2 near gbest (finding T8) |
-| `size/stair_*.txt`, `size/tuning_attempt4.txt` | `sim/run_deck.sh C sim/kvco_stair.sp DIR`; `signoff sim ... tuning` (first lines) | a settled control staircase at code 3; tuning on the array of attempt 4 |
-| `cv/fingers.txt`, `cv/vth_geometry.txt` | `tclsh sim/cv_fingers.tcl ...`; `sim/run_deck.sh C sim/vth_geometry.sp DIR` | the lowest unit's step ratio against finger width; lvt threshold against length and finger width |
-| `tank/CORNER.txt` | `make tank CORNER=...` | code 3 at three controls, settled: the swing and C_fix that the sizer's cost takes |
+| `size/stair_*.txt`, `size/tuning_attempt4.txt` | `sim/run_deck.sh C sim/kvco_stair.sp DIR` (the deck of commit 8d99029; it left the tree); `signoff sim ... tuning` (first lines) | a settled control staircase at code 3; tuning on the array of attempt 4 |
+| `cv/fingers.txt`, `cv/vth_geometry.txt` | `tclsh sim/cv_fingers.tcl ...`; `sim/run_deck.sh C sim/vth_geometry.sp DIR` (both now `make geometry`) | the lowest unit's step ratio against finger width; lvt threshold against length and finger width |
+| `tank/CORNER.txt` | `make tank CORNER=...` as it stood at the file's making (its first line): 400 ns transients of the schematic; the target now takes settled readings on the extraction | code 3 at three controls, settled: the swing and C_fix that the sizer's cost takes |
 | `stress/*.txt` | `signoff sim signoff/vco.toml stress --corner C` (first lines) | device stress before any change, with the tail fix, on the array of attempt 4, and after the enable block |
 | `crossings/README.md`, `crossings/corners.toml` | `signoff sim build/cross/vco.toml BENCH --corner C` (README) | every bench but stress and current at five corners outside the locked four (issue 6, part 4) |
 | `pex/compare.txt` | `make pexcheck` (first lines) | the core bench at tt on the project's extraction, on the same with the MIM plate overlap kept, and on Magic's own finger-by-finger extraction: frequency and CPU time (design review P3) |
