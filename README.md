@@ -171,7 +171,7 @@ is an equal copy of the shared lock, and `signoff run` compares the two.
 |---|---|
 | `make test` | `tclsh tests/run.tcl` (the sizer's tests; last line `N passed, N failed`), then `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
 | `make size CORNER=tt` | EB-PSO sizing of the varactor array at a corner (`CORNER=all`: the worst of the four); rewrites only the marked lines of `spice/vco_varactor_array.spice` |
-| `make kvco CORNER=...` | the full sweep on the extracted core (builds `make pex`): 8 codes x 13 control points, one queue of 104 settled readings (benches/reading.inc) in one ngspice run, into `runs/kvco/CORNER.csv` KVCO_TIME |
+| `make kvco CORNER=...` | the full sweep on the extracted core (builds `make pex`): 8 codes x 13 control points, one queue of 104 settled readings (benches/reading.inc) in one ngspice run, into `runs/kvco/CORNER.csv`: 1486 s wall, 1476 s CPU at tt in one ngspice process, on commit 222c497 |
 | `make cv` | the unit varactor's C-V at the four corners, both flavours (design review R1) |
 | `make headroom` | tail V_DS and current, pair gm and loop gain at the balanced point (R2) |
 | `make layout`, `make pex` | the core's GDS from layout/vco_core.tcl (build/layout/), then its extraction (build/pex/vco_core.spice), which sign-off simulates; `make test` runs both |

@@ -188,7 +188,7 @@ from benches/reading.inc: one procedure, one reading a job.
   at ss_1v62_m20 and 0.5-0.7 MHz high at tt, code 3's KVCO within 0.1%, code
   0's pushing within 0.7 MHz/V (runs/settle/load_check.txt).
 
-Figures of the whole CI run of commit bafe7d5 (README), tt / ss_1v62_100 /
+Figures of the whole CI run of commit bafe7d5 (the sign-off table of that commit), tt / ss_1v62_100 /
 ss_1v62_m20 / ff_1v98_m20: `tuning` settle_err_mhz 0.025 / 0.028 / 0.022 /
 0.002; `kvco` 0.0018 / 0.0014 / 0.0029 / 0.0018; `pushing` 0.0004 / 0.0015
 / 0.0008 / 0.0013. Before the array of attempt 4, with the first cut of this
@@ -348,7 +348,11 @@ includes inline and maps each xcore.xBLOCK.NET onto xcore.xBLOCK_NET. Two
 of its jobs run alone at tt (a scratch copy of sim/kvco_sweep.sp with two
 jobs) read 2.29846 GHz (code 3, VCTRL 0.3 V) and 2.42678 GHz (code 0,
 0.9 V), the digits of a `signoff sim signoff/vco.toml kvco --corner tt` run
-on the extraction. KVCO_RUN
+on the extraction. The whole sweep (`nice make kvco CORNER=tt` on commit
+222c497, runs/kvco/tt.csv; 1486 s wall, 1476 s CPU, one ngspice process)
+reads code 3 at all 13 points as that `kvco` run does (2.29846 to 2.18964
+GHz), code 0 at VCTRL 0.3 V 2.49087 GHz and code 7 at 1.5 V 1.9998 GHz,
+the `tuning` ends of the whole CI run at tt (2.491 and 2.000 GHz).
 
 **`make cv` without a corner.** It called sim/cv.sh with no argument, which
 printed its usage and exited 2. Fix: no argument means all corners.
@@ -842,6 +846,23 @@ read from 80 ns, the amplitude windows at 70-80 and 90-100 ns.
   the same case still read 0.10 MHz apart. Fix: the repeat takes the mirror
   gate's start too: 0.0015 MHz (`signoff sim build/cross/vco.toml tuning
   --corner ss_1v62_m20_rclow`, the crossings' scratch configuration).
+
+**`make tank` with a measure of its own.** The settled reading stood in
+benches/reading.inc for `tuning`, `kvco`, `pushing`, `core` and `make kvco`,
+while `make tank` (sim/tank_point.sp) and three decks of sim/ read 20
+periods after a long wait of their own (400 ns a point for `make tank`) on
+the schematic. Fix: `make tank` takes three settled readings through
+benches/reading.inc, of the whole VCO (benches/top_dut.inc, as the `core`
+bench) on the extracted core; the three decks left the tree ("Decks that
+left the tree"). At tt on the extraction (`sim/run_deck.sh -x
+build/pex/vco_core.spice tt DECK DIR`, the deck of commit 8d99029 and
+today's), VCTRL 0.3 / 0.9 / 1.5 V: the 400 ns deck (2 ps step, read from
+381 ns) 2.29950 / 2.24649 / 2.19041 GHz, swing a side 0.4580 / 0.4479 /
+0.4360 V; the settled readings (5 ps step) 2.29788 / 2.24497 / 2.18899 GHz,
+0.4569 / 0.4467 / 0.4349 V. They are 1.4-1.6 MHz (0.07%) apart, about 3 fF
+of C_fix in the sizer's cost; the step and the settling differ, and were
+not separated. The 0.9 V reading is the `core` bench's, 2.24497 GHz. The
+per-unit gate swings that the old deck printed are no longer printed.
 
 ### Clock buffer
 
