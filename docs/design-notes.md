@@ -253,7 +253,7 @@ schematic's order. Every size comes from the blocks' spice files (the
 array's from its sized section). `signoff run signoff/vco_core.toml --only
 drc,lvs`: zero DRC errors in KLayout's and Magic's rules, LVS match;
 area 130,430 um2 (the architecture's budget is 40,000 um2: missed, see
-below).
+"Area over the budget").
 
 **Extraction (P3).** `make pex` runs Magic's C-only extraction
 (layout/extract.tcl, every finger a device) and layout/pex.tcl, which keeps
