@@ -134,8 +134,9 @@ left out; 39.7 s of CPU against 357 s.
 
 ## Set-up on a fresh machine
 
-The machine needs ngspice, Magic, the SKY130 kit under `$PDK_ROOT`
-(`/opt/pdk`), tclsh with tcllib, make, and `signoff`; `make layout-png`
+The machine needs ngspice, Magic, Icarus Verilog 13 (`iverilog`, `vvp`),
+the SKY130 kit under `$PDK_ROOT` (`/opt/pdk`), tclsh with tcllib, make,
+patch, and `signoff`; `make layout-png`
 needs KLayout's Python module (`$PYTHON_EXE`). `make cv` also draws its plot with Python 3 and
 matplotlib (`python3 -m pip install matplotlib`). The make targets run
 ngspice in folders made by `sim/rundir.sh`, with the kit's own ngspice
@@ -143,7 +144,8 @@ start-up file, as `signoff` does. Then:
 
 ```
 make kvco CORNER=tt     # the full sweep: 8 codes x 13 control points, frequency and KVCO
-make test               # the sizer's tests, then signoff run on every configuration in signoff/
+make model CORNER=tt    # the model's fit and check at a corner, its parameter file
+make test               # the sizer's and the model's tests, then signoff run on every configuration in signoff/
 ```
 
 `make test` is the test command; CI (`.ci/run`) installs the Debian packages
@@ -169,7 +171,9 @@ is an equal copy of the shared lock, and `signoff run` compares the two.
 
 | Target | What it does |
 |---|---|
-| `make test` | `tclsh tests/run.tcl` (the sizer's tests; last line `N passed, N failed`), then `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
+| `make test` | `tclsh tests/run.tcl` (the sizer's tests; last line `N passed, N failed`), `tests/model.sh` (the model's Icarus bench), `make pex`, then `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
+| `make test-model` | the model's self-checking Icarus bench (model/vco_model_tb.sv), then the same bench on each planted case of tests/cases/model_*.patch, each of which it must fail |
+| `make model CORNER=tt` | the model bench outside sign-off on the extracted core (builds nothing: run `make pex` first): 16 transients, the fit, the model in Icarus; writes model/params/vco_CORNER.params (the PLL designer's file), runs/model/CORNER.txt (transistors against model) and runs/model/table_CORNER.txt (the model's 8 codes x 13 points: model figures) |
 | `make size CORNER=tt` | EB-PSO sizing of the varactor array at a corner (`CORNER=all`: the worst of the four); rewrites only the marked lines of `spice/vco_varactor_array.spice` |
 | `make kvco CORNER=...` | the full sweep on the extracted core (builds `make pex`): 8 codes x 13 control points, one queue of 104 settled readings (benches/reading.inc) in one ngspice run, into `runs/kvco/CORNER.csv`: 1486 s wall, 1476 s CPU at tt in one ngspice process, on commit 222c497 |
 | `make cv` | the unit varactor's C-V at the four corners, both flavours (design review R1) |
@@ -203,6 +207,11 @@ blocks alone, from their schematics.
   `benches/reading.inc` (one
   settled reading a job: design notes, "Settled readings"); `sim/`: the decks
   and scripts of the make targets.
+- `model/`: the real-number model (`vco_model.sv`), its Icarus bench
+  (`vco_model_tb.sv`), the model bench (`run.sh`: `transients.sp`,
+  `fit.tcl`, `vco_model_points.sv`, `compare.tcl`), the linearity table
+  (`table.tcl`) and the parameter files of the four corners (`params/`,
+  written by `make model`).
 - `sizer/`: the EB-PSO algorithm (`ebpso.tcl`), the varactor cost, the
   netlist writer, `size.tcl`; `tests/`: its tests; `tests/faults/`: the
   planted faults.

@@ -274,6 +274,60 @@ pfet_01v8_lvt (gain 3.7 at 2.25 GHz, 19 uA for 1/2 um in the same deck). The
 specification names no device for the buffer; the choice stands here and in
 the block's header.
 
+### The real-number model (specification row 7)
+
+**Equation and law.** model/vco_model.sv computes
+f = 1/(2 pi sqrt(L (C_fix + C_lsb code + k C_var(VCTRL)))), with
+C_var = 1/2 sum_i S_i(VCTRL) and S_i unit i's Cc in series with its C_eff
+under the tank swing: the sizer's law (sizer/cost.tcl,
+varcost::unit_series), at the unit's drawn tap and width, from the unit's
+C-V tables at that corner. model/fit.tcl tabulates each S_i on 0-1.6 V in
+50 mV steps and solves C_fix, C_lsb and k by linear least squares on 10
+transients of vco_top on the extracted core (codes 0-7 at 0.9 V; the code
+nearest 2.25 GHz at 0.3 and 1.5 V). Six more transients, never fitted
+(code 0 at 0.3 V, code 7 at 1.5 V, the mid code at 0.6 and 1.2 V, one more
+code each at 1.2 and 0.6 V), are compared with the model run in Icarus.
+
+**Figures** (`make model CORNER=...`, runs/model/CORNER.txt; largest
+error at the check points, then at the fit points):
+
+| corner | err_pct | err_fit_pct | C_fix (pF) | C_lsb (pF) | k |
+|---|---|---|---|---|---|
+| tt | 0.346 | 0.217 | 1.8557 | 0.1254 | 0.9335 |
+| ss_1v62_100 | 0.324 | 0.244 | 1.9418 | 0.1453 | 0.9282 |
+| ss_1v62_m20 | 0.659 | 0.280 | 1.8341 | 0.1536 | 0.9778 |
+| ff_1v98_m20 | 0.260 | 0.122 | 1.7976 | 0.1056 | 0.9315 |
+
+The fit's residuals have one shape at every corner: codes 0 and 7 read
+0.1-0.3% high, the middle codes 0.05-0.15% low. The bank's step is not
+the same at every code (its switches' parasitics and the tank's swing,
+1.96 V pp at code 0 against 1.53 V at code 7 at tt, move with the code),
+while the equation takes one C_lsb. The largest error, +0.66% at
+ss_1v62_m20, code 0, VCTRL 0.3 V, is that shape at its extreme. A C_lsb
+per bit (three bank terms) would take it out, at the cost of a fit with
+five unknowns on ten points; not needed for the 1% row.
+
+**Reading economy.** The model's transients run vco_top (the buffers and
+flops included: the model's fault swaps bits where vco_top connects the
+core), 2.2 times slower a step than the frequency benches' tank. To stay
+inside CI's CPU budget the model's deck sets two knobs of
+benches/reading.inc that the other benches leave off: refining passes stop
+at a 5 mV residual (rd_res; 0.5 mV elsewhere), and after the first job the
+tank starts at the last reading's common mode with no pass 0 (rd_cm).
+Readings settle for 25 ns (35 ns in `tuning`). At tt this read every point
+within 0.01% of the same deck with the benches' settings (35 ns, 0.5 mV)
+and took 4.1 minutes of CPU against 8.1 (build/model runs at tt, not kept).
+
+**Two attempts that failed.** Readings settled for 20 ns: code 6 at 0.9 V
+at tt did not settle (its amplitude moved by more than 1% across the
+reading) and the fit stopped. Readings at a 10 ps step (the passes'):
+every frequency read 0.09-0.13% low against 5 ps, the trapezoidal rule's
+frequency warping, about (w h)^2/12 at 2-2.5 GHz; the readings keep 5 ps.
+
+**The planted fault.** B0 and B2 swapped where vco_top connects the core
+(tests/faults/band_bits_swapped.patch), on a copy of the tree through
+model/run.sh at tt: err_pct 5.53%, err_fit_pct 7.32%.
+
 ### EB-PSO against plain PSO, and its readings near gbest (T8)
 
 **EB-PSO is no faster than plain PSO here (a finding, not a failure).**
