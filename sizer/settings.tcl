@@ -32,8 +32,8 @@ namespace eval settings {
 
     # ---- tank -------------------------------------------------------------
     variable L_tank 2e-9            ;# vco_inductor
-    # settled tank at each corner: make tank CORNER=C (sim/tank_point.sp,
-    # code 3, 400 ns a point, read from 381 ns; runs/tank/C.txt)
+    # settled tank at each corner, code 3: runs/tank/C.txt (recorded
+    # by make tank when it ran 400 ns transients, read from 381 ns)
     variable tank_vc {0.3 0.9 1.5}  ;# controls of those runs (V)
     # frequency (GHz) at tank_vc
     variable tank_f {

@@ -11,9 +11,9 @@ configuration (see the README for the last whole run).
 | ID | Finding | Covered by | Result |
 |---|---|---|---|
 | R1 | The specified pfet_01v8 varactor can't respond below VCTRL ~0.7 V: the KVCO ratio fails | `make cv` (runs/cv/reach.csv); the `kvco` bench | pfet_01v8 reaches only 0.63-0.87 V, pfet_01v8_lvt 0.40-0.63 V: the array uses pfet_01v8_lvt (design notes). lvt alone still missed 0.3 V; the two lowest units' n-well on VCTRL reaches 0.21-0.27 V (0.48 V at ss_1v62_m20). The ratio row: see `kvco` in the README's table and `signoff/pending` |
-| R2 | Headroom: the tail leaves saturation at ss_1v62_m20 | `make headroom` (runs/headroom/headroom.txt); `startup` and `tuning` at the slow corners | Tail V_DS 0.25 V and 2.005 mA at ss_1v62_100, loop gain 2.75 at R_p 200 Ohm; starved at ss_1v62_m20 (0.04 V, 0.97 mA at balance) but oscillating and starting there (sim/gm_osc.sp, 10.1 ns at 6.5 pF a side). Pairs stay pfet_01v8/nfet_01v8. `startup` and `tuning` at both slow corners: see the README's table |
+| R2 | Headroom: the tail leaves saturation at ss_1v62_m20 | `make headroom` (runs/headroom/headroom.txt); `startup` and `tuning` at the slow corners | Tail V_DS 0.25 V and 2.005 mA at ss_1v62_100, loop gain 2.75 at R_p 200 Ohm; starved at ss_1v62_m20 (0.04 V, 0.97 mA at balance) but oscillating and starting there (runs/headroom/gm_osc.txt, 10.1 ns at 6.5 pF a side). Pairs stay pfet_01v8/nfet_01v8. `startup` and `tuning` at both slow corners: see the README's table |
 | R3 | Band-bank switch bias: a pull-up leaves the switch off; >1.95 V across an off switch | `tuning` (row `band_order`: eight distinct, ordered codes); `sim/cv.sh run bandbank_dc ff_1v98_m20` | Complement-code bias through a divider: on V_GS = VDD; off, worst terminal pair 1.418 V at ff_1v98_m20 with 0.3 V a side of swing; junctions reverse-biased by >= 0.92 V. `band_order` met at tt |
-| R4 | Sizer cost: half differential share, per-unit Cc and swing, 2-D table, worst corner, drawable offsets, NaN | `tests/run.tcl` (NaN cost, equal-offset floor, missing bound, x^2, order, `nokit`, marked lines); `make size CORNER=all`; the sizer's predicted ratio against the `kvco` bench | The cost is the architecture's (sizer/cost.tcl); the tests pass (see the README). Prediction against the bench, settled readings, the array of attempt 4: within -9.5% to +4.5% at the four corners (runs/size/predict_attempt4.txt; design notes, "KVCO ratio, attempt 4"); `make size CORNER=all` sized that array |
+| R4 | Sizer cost: half differential share, per-unit Cc and swing, 2-D table, worst corner, drawable offsets, NaN | `tests/run.tcl` (NaN cost, equal-offset floor, missing bound, x^2, order, `nokit`, marked lines; a bound whose span is not finite, a bound entry not a list of three, a cost ending with break, continue or return, an error raised by the cost, each refused with the entry or the point named); `make size CORNER=all`; the sizer's predicted ratio against the `kvco` bench | The cost is the architecture's (sizer/cost.tcl); the tests pass (see the README). Prediction against the bench, settled readings, the array of attempt 4: within -9.5% to +4.5% at the four corners (runs/size/predict_attempt4.txt; design notes, "KVCO ratio, attempt 4"); `make size CORNER=all` sized that array The bad-input cases failed on the code before their fix (design notes, "The sizer") and pass after it: 22 passed, 0 failed (`make test-sizer`; the CI run in the README). |
 | R5 | Start-up bench: kick decays before the tail is on; a dead tank passes | `startup` bench; the planted fault `tests/faults/inductor_one_node.patch` | The kick fires at 95% of the idle supply current; a dead tank prints the run length. Moving the fault to vco_top (P4) showed that a latched tank passed (the largest differential voltage was read as the amplitude): `amp_final_v` is now half the differential peak-to-peak, and the fault reads 100 ns (design notes, "Start-up bench: a latched tank passed"). The fault is caught by `spec:startup` in the whole CI run (README) |
 | R6 | Tank budget: ~3 pF a side had no block; cap corners move frequency +-5.5% | `tuning` at every corner | Fixed MIM pair in the band bank, trimmed on the whole VCO at tt (design notes). `tuning` met at all four corners in the whole CI run of commit bafe7d5: 1.895-2.578 GHz over the corners, least overlap 38.7% (README); the pair re-centred on the array of attempt 4 (11.10 um) |
 | R7 | Pushing bench stepped the supply outside 1.62-1.98 V | `pushing` bench | Steps inside the range (+0.1 V at 1.62 V, -0.1 V at 1.98 V, -+50 mV at 1.8 V); each supply value its own run (second review, case 3) |
@@ -48,7 +48,7 @@ own configuration (`signoff/vco.toml`).
 | T7 | Bias noise and VREF as a second tuning port | the core's bias filtering, decided before drawing; the `pnoise` bench | Decided: no filter in the core. K_VREF up to 116 MHz/V; a pole at 100 kHz would need ~0.8 nF (ten times the core's area budget) or ~320 pF a tap, so the requirement goes to the reference: at most 6.9 nV/rtHz at 1 MHz (design notes, "T7, the taps against VREF's noise"). The phase-noise estimate is open (`signoff/pending`) |
 | T8 | zeta2 near gbest: Algorithm 1 against the abstract | `tclsh sizer/readings.tcl -varactor all runs/size/readings.txt` | Both readings, seeds 1-10 (varactor cost: 5 seeds), 100 iterations: Rosenbrock-10 median 9.07 (Algorithm 1) against 6.85 (abstract), ellipsoid-12 129.4 against 16.0, varactor cost 1.599 against 1.598 with 5/5 against 3/5 seeds still moving after iteration 90. Chosen: the abstract's reading (zeta2 held at its maximum), option `-zeta2near text`, the default; bad bounds and a bad option value fail with a message (tests/) |
 | T9 | Wire-load estimate leaves out coupling and nets | the floorplan estimate, `tuning` at ss_1v62_100 with it; then `tuning` on the extracted core | Floorplan: 195 fF a side, range_high 2.4137 GHz at ss_1v62_100. The extraction held ~1.2 pF a side more than the schematic (finger metal of the gm pairs, varactor gate nets, switch coupling, junctions): the fixed MIM pair shrank from 11.10 to 4.50 um; the core reads 2.245 GHz at tt, `tuning` 1.929-2.435 GHz at ss_1v62_100 and 2.070-2.530 GHz at ff_1v98_m20 (design notes, "Fixed tank capacitance, on the extraction"); every corner in the whole CI run (README) |
-| T10 | Style of the sources and notes | reading, at the next review | Partly done: the blocks and benches touched here open with a ruled banner and carry label comments with reasons; the whole pass comes with the datasheet (`signoff/pending`) |
+| T10 | Style of the sources and notes | reading: every source under spice/, benches/, layout/, sim/, sizer/, tests/, model/ and the Makefile; docs/design-notes.md's order | Done: one ruled banner a file with an opening of about 15 lines at most; label comments with a reason beside each size; histories moved into the design notes, which open with the design, then the decisions, then the failures by block; documents cited by title and section. The non-comment lines of spice/ and benches/ were compared before and after (equal but for the decks changed on purpose), the GDS by a KLayout XOR (0 polygons on every layer), the extraction as a set (equal). sim/ decks with no make target left the tree (their results stay in runs/ and the design notes); `make kvco` reads through benches/reading.inc, the one frequency measure. |
 
 ## Review of the revised plan (findings P1-P5)
 
@@ -57,7 +57,7 @@ own configuration (`signoff/vco.toml`).
 | P1 | The enable step, not only the bottom units, breaks the oxide rule | `stress`, per-unit figures in its log | The window per unit and per switch, the enable step in it: design notes ("The enable step: window"); the enable block removes the step (T1). The `stress` log gives every unit's and switch's peak, enabled and held, and the device and time of each figure (runs/stress/after.txt) |
 | P2 | `stress` at code 0 misses the band-bank switches | `stress` at codes 0 and 7; row `junction_forward` <= 0.3 V | Codes 0 and 7 at both controls in every run. The code-7 switches' nodes were clamped at -0.42 to -0.50 V at enable: 0.503 / 0.453 / 0.498 / 0.497 V forward (runs/stress/before.txt); with the enable block 0.068 / 0.078 / 0.054 / 0.065 V (runs/stress/after.txt); crossings at most 0.080 V. The code-7 switch is the least margin of `device_stress` (2.045 V at ff_1v98_m20, 2.056-2.069 V at the hot fast and cold high-supply crossings) |
 | P3 | The extracted core too slow for CI | `make pexcheck` (runs/pex/compare.txt); CI's CPU time (README) | The project's extraction (layout/pex.tcl: drawn devices and nets, the schematic's fingering, Magic's capacitors less the MIM plate overlap) against Magic's own, one settled core reading at tt: see runs/pex/compare.txt and the README |
-| P4 | Planted faults stop reaching the simulation once the core is drawn | `signoff run`'s faults check | The circuit fault now patches vco_top (the inductor with both ends on OUTP), caught by `spec:startup`; the layout fault patches the layout script with `build = "make layout"`, caught by `lvs` (whole CI run, README) |
+| P4 | Planted faults stop reaching the simulation once the core is drawn | `signoff run`'s faults check | The circuit fault patches vco_top (the inductor with both ends on OUTP), caught by `spec:startup`; the model-moving circuit fault patches vco_top too (band bits B0 and B2 swapped where it connects the core), caught by `spec:model_error` (err_pct 5.53% at tt through model/run.sh on a patched copy; design notes, "The real-number model"); the layout fault patches the layout script with `build = "make layout"`, caught by `lvs` (whole CI run, README) |
 | P5 | A drift bound is not an error bound | `settle_err_mhz`: the deciding reading again from the same start after twice the settling time; rows `*_settled` | Met at four corners (T3) |
 
 ## Review of the enable change (faults E1-E7)
