@@ -5,9 +5,9 @@
 #   command_dir CORNER DIR   make targets: the kit's models (sim/rundir.sh)
 #                            and build/pex/vco_core.spice (make pex)
 #   command_dir              under sign-off: SIGNOFF_DIR, _HEADER, _NETLIST
-# Writes in the folder, and cds there: models.spice and netlist.spice
-# (includes of the corner's models and of the cells: the extracted core,
-# vco_inductor, vco_buffer, the kit's flop and inverter), top.spice, sources.inc and reading.inc (the
+# Writes in the folder, and cds there: header.spice, cells.spice (the
+# extracted core, vco_inductor, vco_buffer and the kit's flop and
+# inverter), top.spice (vco_top), sources.inc and reading.inc (the
 # benches' files, the core's inner nets renamed as cells.spice names them
 # under an instance XTOP of vco_top). Sets corner, dir, and CV_HEADER for
 # sim/cv.sh under sign-off.
@@ -17,8 +17,11 @@ command_dir() {
   if [ $# -eq 0 ]; then
     : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}"
     corner=$SIGNOFF_CORNER; dir=$SIGNOFF_DIR
-    echo ".include $SIGNOFF_HEADER" > "$dir/models.spice"
-    echo ".include $SIGNOFF_NETLIST" > "$dir/netlist.spice"
+    # sign-off may write them there itself: never include a file in itself
+    [ "$SIGNOFF_HEADER" -ef "$dir/header.spice" ] \
+      || echo ".include $SIGNOFF_HEADER" > "$dir/header.spice"
+    [ "$SIGNOFF_NETLIST" -ef "$dir/cells.spice" ] \
+      || echo ".include $SIGNOFF_NETLIST" > "$dir/cells.spice"
     netlist=$SIGNOFF_NETLIST
     export CV_HEADER=$SIGNOFF_HEADER
   else
@@ -27,7 +30,6 @@ command_dir() {
     core=$root/build/pex/vco_core.spice
     [ -s "$core" ] || { echo "command_dir: no extracted core at $core: run make pex" >&2; return 1; }
     "$root/sim/rundir.sh" "$corner" "$dir" || return 1
-    echo ".include $dir/header.spice" > "$dir/models.spice"
     lib=${PDK_ROOT:?}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
     [ -f "$lib" ] || { echo "command_dir: no cell library at $lib" >&2; return 1; }
     netlist=$dir/cells.spice
@@ -36,10 +38,8 @@ command_dir() {
       for c in sky130_fd_sc_hd__dfxtp_1 sky130_fd_sc_hd__inv_4; do
         awk -v c="$c" 'toupper($1) == ".SUBCKT" && $2 == c {p = 1} p {print} p && toupper($1) == ".ENDS" {exit}' "$lib"
       done; } > "$netlist"
-    echo ".include $netlist" > "$dir/netlist.spice"
   fi
   cd "$dir" || return 1
-  [ -s "$netlist" ] || { echo "command_dir: empty netlist $netlist" >&2; return 1; }
   # inner nets: flat in the extraction (xvar_gp0), nested in the schematic
   if grep -q 'xvar_gp0' "$netlist"; then
     map='s/xcore\.xvar\./xtop.xcore.xvar_/g; s/xcore\.xbank\./xtop.xcore.xbank_/g'

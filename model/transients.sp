@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------
 * transients: the whole VCO at the model's fit and check points
 * ----------------------------------------------------------------------
-* Run by model/run.sh in its run folder, which holds models.spice (the
-* corner's models), netlist.spice (the extracted core and the schematic
+* Run by model/run.sh in its run folder, which holds header.spice (the
+* corner's models), cells.spice (the extracted core and the schematic
 * blocks), top.spice (vco_top), and sources.inc and reading.inc (the
 * benches' files, inner nets named as cells.spice names them).
 * Jobs 0-7: codes 0-7 at 0.9 V (fit); 8-9: code m, the nearest 2.25 GHz
@@ -11,8 +11,8 @@
 * when m is 1) at 1.2 V, code b (6, or 5 when m is 6) at 0.6 V.
 * Each frequency: benches/reading.inc, settled for 25 ns; one that does
 * not settle prints -1. Prints "job K: code C, VCTRL V, f F GHz, swing A V pp".
-.include models.spice
-.include netlist.spice
+.include header.spice
+.include cells.spice
 .include top.spice
 XTOP OUTP OUTN VCTRL VREF IREF EN B0 B1 B2 CLK VDD 0 vco_top
 .include sources.inc
