@@ -6,7 +6,7 @@
 CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: test test-sizer test-model signoff size kvco cv headroom tank blocks buffer geometry lock clean layout pex pexcheck rewrite layout-png model
+.PHONY: test test-sizer test-model signoff size kvco cv headroom tank blocks buffer geometry lock clean layout pex pexcheck rewrite layout-png model plots
 
 # The README's test command (and CI's): the sizer's tests, the drawn core
 # built from its script and extracted, then the sign-off of every
@@ -114,6 +114,10 @@ build/pex/vco_core.spice: build/layout/vco_core.gds layout/extract.tcl layout/pe
 	  || { tail -20 magic.log; exit 1; }
 	test -s build/pex/vco_core_magic.spice || { tail -20 build/pex/magic.log; exit 1; }
 	tclsh layout/pex.tcl build/pex/vco_core_magic.spice $@ $(CORE_SCH)
+
+# The datasheet's tuning and KVCO plots from the model's records (committed).
+plots:
+	python3 docs/plots.py
 
 # The layout picture of the README and the datasheet (committed).
 layout-png: layout
