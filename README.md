@@ -29,6 +29,10 @@ band. Supply 1.62-1.98 V, -20 to 100 C.
 
 ## Results
 
+The datasheet (docs/datasheet.md) gives every figure below with its
+source and run, the pins, the operating conditions, the tuning curves
+and the model's use.
+
 Every binding row of the specification from the whole CI run of commit
 b832971 (`.ci/run` on a clean clone with an empty HOME, 2026-12-25): `make
 test`, whose `signoff run signoff/vco.toml` ran every bench at the four
@@ -137,7 +141,7 @@ left out; 39.7 s of CPU against 357 s.
 The machine needs ngspice, Magic, Icarus Verilog 13 (`iverilog`, `vvp`),
 the SKY130 kit under `$PDK_ROOT` (`/opt/pdk`), tclsh with tcllib, make,
 patch, and `signoff`; `make layout-png`
-needs KLayout's Python module (`$PYTHON_EXE`). `make cv` also draws its plot with Python 3 and
+needs KLayout's Python module (`$PYTHON_EXE`). `make cv` and `make plots` draw their plots with Python 3 and
 matplotlib (`python3 -m pip install matplotlib`). The make targets run
 ngspice in folders made by `sim/rundir.sh`, with the kit's own ngspice
 start-up file, as `signoff` does. Then:
@@ -181,6 +185,7 @@ is an equal copy of the shared lock, and `signoff run` compares the two.
 | `make layout`, `make pex` | the core's GDS from layout/vco_core.tcl (build/layout/), then its extraction (build/pex/vco_core.spice), which sign-off simulates; `make test` runs both |
 | `make pexcheck` | the core bench at tt on the project's extraction and on Magic's own (runs/pex/compare.txt, design review P3) |
 | `make layout-png` | docs/layout.png from the GDS |
+| `make plots` | docs/tuning.png and docs/kvco.png, the datasheet's curves, from the model's records runs/model/ (docs/plots.py; no simulation) |
 | `make rewrite` | the array's sized section written again with the same sizes under today's sizer settings (a drawing rule changed), no search |
 | `make tank CORNER=tt` | settled readings (benches/reading.inc) of the whole VCO on the extracted core at code 3 and three controls, from which the sizer takes each corner's C_fix and swing (`runs/tank/`) |
 | `make blocks CORNER=tt` | the varactor array's C and loss against VCTRL, the band bank's C and Q per code, its switches' voltages (design review R3, R6; build/blocks/) |
@@ -217,6 +222,8 @@ blocks alone, from their schematics.
   planted faults.
 - `signoff/`: the configurations (`vco.toml`, the whole VCO; `vco_core.toml`,
   the drawn core), the locked limits, the pending list.
+- `docs/datasheet.md`: the datasheet, with its curves (`docs/plots.py`,
+  `make plots`) and the layout picture.
 - `docs/design-notes.md`: each design failure, its cause and its fix, and
   the decisions of the design review's runs; `docs/review.md`: the review
   table (findings R1-R11 of the first review, cases 1-4 of the second,

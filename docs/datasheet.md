@@ -1,0 +1,406 @@
+# arete-vco: datasheet
+
+2.1-2.4 GHz LC VCO with a linear tuning gain, SKY130 (sky130A), for a
+processor core's clock PLL.
+
+## 1. Description
+
+arete-vco is a complementary cross-coupled LC voltage-controlled oscillator
+that covers 2.1 to 2.4 GHz in eight overlapping bands over a control
+voltage of 0.3 to 1.5 V, at a supply of 1.62 to 1.98 V and -20 to 100 C.
+Its main figure is gain linearity: the varactor is split into six
+inversion-mode units a side, each AC-coupled to the tank by a MIM
+capacitor and biased from its own tap of a resistor ladder on VREF, so
+that the units turn on one after another across the control range. At
+the code nearest 2.25 GHz, the largest over the smallest |KVCO| of the
+twelve 0.1 V steps from 0.3 to 1.5 V is at most 1.880 at the four
+sign-off corners (Section 4).
+
+KVCO is negative: the frequency falls as VCTRL rises. Code 7 is the
+lowest band, code 0 the highest.
+
+- Eight bands, 1.929-2.530 GHz over the four corners, adjacent bands
+  overlapping by at least 42.7% of their range.
+- |KVCO| ratio 1.534-1.880 at the code nearest 2.25 GHz.
+- 3.04 mA from 1.8 V at 27 C, running; 5.03 uA with EN low.
+- 90% of the final amplitude within 17.2 ns of EN at every corner.
+- Rail-to-rail clock at one sky130_fd_sc_hd flip-flop's clock pin, duty
+  48.60-50.55%.
+- A real-number SystemVerilog model with a parameter file per corner,
+  within 0.66% of the transistors in frequency (Section 11).
+
+Block diagram (vco_top; the core is drawn, the rest stays schematic):
+
+```
+ VDD --[vco_enable: header, hold, order]--VP--+   (EN low: tank held near its running level)
+ IREF 100uA -->[vco_tail 1:20]--TAIL--+       |
+ EN --(END)---^                       |       |
+                              +--[vco_gm: PMOS pair / NMOS pair]--+
+                        OUTP  o====[ 2 nH, Q 10 (outside core) ]==o  OUTN
+ VCTRL -[10k source]->--------+--[vco_varactor_array, 6 units/side]+<- VREF 1.2 V
+ B2 B1 B0 (static) ---------->+--[vco_band_bank 4C 2C C + fixed C]-+
+                        [vco_buffer]->CLK->dfxtp_1 CLK   [replica]->equal load
+ core = gm + tail + varactor array + band bank + enable, drawn in Magic (layout/);
+ buffers, inductor, flop stay schematic
+```
+
+| Block | Function |
+|---|---|
+| vco_gm | negative resistance: pfet_01v8 and nfet_01v8 cross-coupled pairs, L 0.15 um |
+| vco_tail | 1:20 nfet_01v8 mirror, 100 uA in, 2.0 mA to the gm cell; output leg switched by EN |
+| vco_enable | supply header of the pfet pair; with EN low, holds the tank near its running common mode; sets the enable order |
+| vco_varactor_array | six pfet_01v8_lvt inversion-mode units a side, MIM-coupled, biased from a res_high_po ladder on VREF |
+| vco_band_bank | three binary MIM bits switched by nfet_01v8 (code on B0-B2) and a fixed MIM pair |
+| vco_inductor | 2 nH, Q 10 at 2.25 GHz: the specification's lumped model, not drawn |
+| vco_buffer | AC-coupled self-biased inverter chain to the clock pin; a replica on OUTN loads the tank equally |
+
+**Devices other than the specification's.** The specification names
+pfet_01v8 for the varactor units. The design review's rule admits
+another device only after a recorded run shows that the specified one
+can't meet a binding row (finding R1). `make cv` (the unit's C-V at the
+four corners, both flavours) gives the lowest VCTRL at which a unit on a
+0 V tap moves its large-signal capacitance by 10% of its range:
+
+| Corner | pfet_01v8 | pfet_01v8_lvt |
+|---|---|---|
+| tt | 0.774 V | 0.463 V |
+| ss_1v62_100 | 0.627 V | 0.400 V |
+| ss_1v62_m20 | 0.850 V | 0.627 V |
+| ff_1v98_m20 | 0.868 V | 0.471 V |
+
+pfet_01v8 responds nowhere near VCTRL 0.3 V, so the KVCO ratio row can't
+be met with it; the units are pfet_01v8_lvt, the same device in its
+low-threshold flavour (design notes, "R1, the varactor unit"). The two
+lowest units also have their n-well on VCTRL. The specification names no
+device for the clock buffer; its first two inverters are lvt devices for
+gain at 1.62 V and -20 C (design notes, "Buffer gain at ss_1v62_m20").
+
+## 2. Pins
+
+The ports of vco_top, in its port order, are listed below.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| OUTP, OUTN | analog, in/out | tank nodes, common mode 0.87-1.41 V running | the tank; the inductor and both clock buffers are inside vco_top. Connect nothing: any load moves the frequency |
+| VCTRL | analog input | 0.3-1.5 V | frequency control, KVCO < 0. Specified driven through a 10 kOhm source; 1.82 pF of MIM on the pin makes a pole at 8.7 MHz with it. The n-well of the two lowest varactor units sits on VCTRL: their junction leakage comes from the control source |
+| VREF | analog input | 1.2 V | top of the varactor offset ladder (~20 kOhm to VSS, ~60 uA). From a reference with an output resistance of 100 Ohm (a follower); its noise is a second tuning input (Section 3) |
+| IREF | current input | 100 uA, pushed in | the tail mirror's reference (diode-connected gate, ~10 pF); sourced from a node other than VDD. Flows with EN high or low |
+| EN | digital input | VSS / VDD | high: running; low: disabled, tank held, CLK held low. Driven in every bench by a sky130_fd_sc_hd__inv_4 with input edges of 100 ps |
+| B0, B1, B2 | digital inputs, static | VSS / VDD | band code = 4 B2 + 2 B1 + B0; code 0 the highest band, code 7 the lowest. Static pins: the bank's switch nodes bias through hundreds of kOhm and settle over hundreds of ns |
+| CLK | digital output | VSS to VDD | the buffered clock, rail to rail; drives one sky130_fd_sc_hd flip-flop's clock pin (a dfxtp_1 in vco_top) and 100 um of met2 (8 fF, in vco_top); low with EN low |
+| VDD | supply | 1.62-1.98 V | core, buffers and enable |
+| VSS | ground | 0 V | ground and substrate |
+
+## 3. Operating conditions
+
+The IP is specified for the conditions below; the figures of Section 4
+are taken at the four sign-off corners inside them.
+
+| Parameter | Min | Typ | Max | Unit | Note |
+|---|---|---|---|---|---|
+| Supply VDD | 1.62 | 1.8 | 1.98 | V | |
+| Temperature | -20 | 27 | 100 | C | |
+| VREF | | 1.2 | | V | source resistance 100 Ohm; noise at most 6.9 nV/rtHz at 1 MHz (below) |
+| IREF | | 100 | | uA | pushed into the pin |
+| VCTRL | 0.3 | | 1.5 | V | through 10 kOhm |
+| EN, B0-B2 | VSS | | VDD | | rail levels |
+| CLK load | | one flop clock pin + 8 fF | | | characterised at this load only |
+
+The taps are fractions of VREF, so VREF tunes the VCO: up to 116 MHz/V
+at the top tap. For its FM noise to stay 10 dB under the phase-noise
+stretch row at 1 MHz, VREF's noise must be at most 6.9 nV/rtHz there;
+the core has no filter of its own (design notes, "T7, the taps against
+VREF's noise").
+
+Sign-off runs every figure at four corners, which the table below gives;
+slow corners take resistors and capacitors high, fast ones low.
+
+| Corner | Process | VDD | Temperature | Resistors, capacitors | Chosen for |
+|---|---|---|---|---|---|
+| tt | typical | 1.8 V | 27 C | typical | typical figures; the supply current and mismatch rows |
+| ss_1v62_100 | slow | 1.62 V | 100 C | high | the start-up row |
+| ss_1v62_m20 | slow | 1.62 V | -20 C | high | least headroom, highest threshold |
+| ff_1v98_m20 | fast | 1.98 V | -20 C | low | highest frequency |
+
+At crossings of the ranges that no sign-off corner holds, three rows
+miss (Section 13).
+
+## 4. Electrical characteristics
+
+The specification's rows are given first, each as the least, the
+typical (tt) and the largest figure over the four corners, with the
+corner of each extreme.
+
+Source: **extracted**: the drawn core's extraction (`make pex`: the drawn
+devices and nets, Magic's wiring capacitance), with the inductor, clock
+buffers and flops from their schematics; the frequency benches load the
+tank with each buffer's input as a 16.2 fF MIM instead of the buffer
+(tuning, KVCO and pushing; design notes, "Settled readings"). **model**: vco_model, against the
+same extracted core. Run: **CI**: the CI run of commit b832971 (`.ci/run`
+on a clean clone: `signoff run` of both sign-off configurations at the
+four corners; the README, "Results"); **make model**: `make model
+CORNER=...` at each corner, recorded with commits 36cc1de and 9cc5632.
+Every frequency is a settled reading (design notes, "Settled readings").
+
+| # | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | Lowest frequency of the eight codes | code 7, VCTRL 1.5 V | 1.929 (ss_1v62_100) | 2.000 | 2.070 (ff_1v98_m20) | <= 2.1 | GHz | extracted | CI |
+| 1 | Highest frequency of the eight codes | code 0, VCTRL 0.3 V | 2.435 (ss_1v62_100) | 2.491 | 2.530 (ff_1v98_m20) | >= 2.4 | GHz | extracted | CI |
+| 1 | Least overlap of adjacent codes | share of the smaller range | 42.7 (ss_1v62_100) | 49.9 | 55.8 (ff_1v98_m20) | >= 20 | % | extracted | CI |
+| 2 | KVCO ratio, max / min \|KVCO\| | code nearest 2.25 GHz at 0.9 V; 0.3-1.5 V in 0.1 V steps | 1.534 (ss_1v62_100) | 1.717 | 1.880 (ff_1v98_m20) | <= 2.0 (stretch <= 1.5) | | extracted | CI |
+| 3 | Start-up: EN to 90% of final amplitude | code 7, VCTRL 1.5 V, 1 mV kick | 4.39 (ff_1v98_m20) | 6.57 | 17.2 (ss_1v62_m20) | <= 50 at ss_1v62_100 (10.00 there) | ns | extracted | CI |
+| 4 | Duty at the flop's clock pin | code 0, VCTRL 0.3 V | 48.60 (ss_1v62_m20) | 50.55 | 50.55 (tt) | 45-55 | % | extracted | CI |
+| 4 | Duty, 30 fixed-seed mismatch samples | tt | 48.88 | | 52.61 | 45-55 | % | extracted | CI |
+| 5 | Pushing, \|df/dVDD\|, worst code | VCTRL 0.9 V | 25.1 (ff_1v98_m20) | 31.3 | 41.0 (ss_1v62_m20) | <= 60 | MHz/V | extracted | CI |
+| 6 | Supply current, running | code 3, VCTRL 0.9 V | 2.52 (ss_1v62_m20) | 3.04 | 3.69 (ff_1v98_m20) | <= 6 at tt | mA | extracted | CI |
+| 7 | Model frequency error against the transistors | six check points never fitted | 0.260 (ff_1v98_m20) | 0.346 | 0.659 (ss_1v62_m20) | <= 1 | % | model | make model |
+| | Buffer bias start-up | EN to within 1% of final | 4.83 (ff_1v98_m20) | 5.24 | 15.8 (ss_1v62_m20) | <= 50 | ns | extracted | CI |
+| | Buffer bias overshoot | same step | 0.14 (ff_1v98_m20) | 0.88 | 6.10 (ss_1v62_m20) | <= 10 | % | extracted | CI |
+| | Phase noise at 1 MHz, estimate (stretch) | Section 10 | not run | not run | not run | <= -115 | dBc/Hz | | |
+| | Core mid-band frequency (drawn core's configuration) | code 3, VCTRL 0.9 V | 2.180 (ss_1v62_100) | 2.245 | 2.300 (ff_1v98_m20) | 2.1-2.4 | GHz | extracted | CI |
+
+Row 7 comes from `make model`, outside CI: the CI run of commit b832971
+predates the model bench, whose sign-off figure comes with the next
+whole CI run.
+
+The project's own rows, from the same run, are given below.
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| Largest V_GS, V_GD or V_DS of a core MOS | enable included; codes 0 and 7, VCTRL 0.3 and 1.5 V | 1.851 (ss_1v62_100) | 1.867 | 2.043 (ff_1v98_m20) | <= 2.08 | V | extracted | CI |
+| Largest junction forward bias | same runs | 0.063 (ff_1v98_m20) | 0.067 | 0.076 (ss_1v62_100) | <= 0.3 | V | extracted | CI |
+| Clock pin above VDD | code 0, VCTRL 0.3 V | 0.007 (ss_1v62_m20) | 0.069 | 0.072 (ff_1v98_m20) | <= 0.1 | V | extracted | CI |
+| Clock pin below 0 V | same run | 0.017 (ss_1v62_100) | 0.038 | 0.044 (ff_1v98_m20) | <= 0.1 | V | extracted | CI |
+| Supply current, EN low | worse of codes 0 and 3 | 3.86 (ss_1v62_m20) | 5.03 | 6.43 (ff_1v98_m20) | <= 10 | uA | extracted | CI |
+| CLK level, EN low | same runs | 3 nV (ss_1v62_m20) | 0.5 uV | 4.2 uV (ss_1v62_100) | <= 0.1 V | | extracted | CI |
+| Tuning reading, change after twice the settling time | the frequency nearest its limit | 0 (ff_1v98_m20, equal readings) | 0.041 | 0.046 (ss_1v62_100) | <= 0.1 | MHz | extracted | CI |
+| KVCO reading, change after twice the settling time | the step of least \|KVCO\| | 0.0007 (ff_1v98_m20) | 0.0016 | 0.0049 (ss_1v62_m20) | <= 0.1 | MHz | extracted | CI |
+| Pushing reading, change after twice the settling time | the worst code | 0.0004 (ss_1v62_100) | 0.0027 | 0.0041 (ss_1v62_m20) | <= 0.1 | MHz | extracted | CI |
+| KVCO step, change at half the time step and a tenth of reltol | the step of least \|KVCO\| | 0.0023 (ff_1v98_m20) | 0.0058 | 0.0074 (ss_1v62_100) | <= 0.1 | MHz | extracted | CI |
+| Pushing difference, change at half the time step and a tenth of reltol | the worst code | 0.0013 (ff_1v98_m20) | 0.0035 | 0.0035 (tt, ss_1v62_100) | <= 0.1 | MHz | extracted | CI |
+| Band order: eight distinct frequencies, falling with the code | VCTRL 0.3 and 1.5 V | 1 | 1 | 1 | 1 | | extracted | CI |
+| Start-up at every corner | code 7, VCTRL 1.5 V | 1 | 1 | 1 | 1 | | extracted | CI |
+
+## 5. Tuning
+
+The curves below are model figures: vco_model, fitted at that corner
+(`make model CORNER=...`), run over the eight codes at thirteen controls.
+The dots are the transistors (the extracted core) at the model bench's
+sixteen points, filled where fitted and open where only checked. The
+model's largest error against the transistors at its check points is
+0.346% at tt, 0.324% at ss_1v62_100, 0.659% at ss_1v62_m20 and 0.260% at
+ff_1v98_m20 (at its fit points 0.217, 0.244, 0.280 and 0.122%).
+
+![Tuning curves, eight codes at four corners (model)](tuning.png)
+
+![|KVCO| against control at four corners (model)](kvco.png)
+
+The model's figures per corner are summarised below (code nearest
+2.25 GHz chosen as the `kvco` bench does, at VCTRL 0.9 V).
+
+| Corner | f, 8 codes, 0.3-1.5 V (GHz) | Code nearest 2.25 GHz | Its \|KVCO\| (MHz/V) | Its ratio | Range of one code (MHz) | Step between codes at 0.9 V (MHz) |
+|---|---|---|---|---|---|---|
+| tt | 2.0052-2.4988 | 3 | 66.4-105.9 | 1.595 | 82-138 | 43.9-68.2 |
+| ss_1v62_100 | 1.9345-2.4424 | 2 | 68.5-107.2 | 1.565 | 74-130 | 45.6-73.8 |
+| ss_1v62_m20 | 1.9517-2.5261 | 3 | 69.2-111.4 | 1.610 | 83-153 | 49.8-84.4 |
+| ff_1v98_m20 | 2.0735-2.5353 | 4 | 64.1-102.9 | 1.605 | 88-139 | 40.8-60.3 |
+
+The model holds frequency, not slope, to its limit. Its KVCO ratio at
+the code nearest 2.25 GHz (1.565-1.610) differs from the transistors'
+(the `kvco` bench, Section 4: 1.534-1.880), and its ratio barely moves
+with the code (1.582-1.611 at tt), while the transistors' does: the full
+sweep of the extracted core at tt (`make kvco CORNER=tt` on commit
+222c497, no netlist change since) gives 1.447 at code 0, 1.715 at code 3
+and 2.223 at code 7, with |KVCO| 42.2-124.4 MHz/V over the eight codes
+against the model's 50.4-134.0 MHz/V. Over those 104 points the model's
+frequency is within -0.17% to +0.32% of the transistors' (the model's
+table at tt against that sweep). A loop design takes its gain spread
+from the transistors' figures.
+
+## 6. Start-up
+
+Start-up is run at code 7 and VCTRL 1.5 V, the most tank capacitance and
+the least net gm. EN comes from a kit inverter whose input falls in
+100 ps; a 1 mV differential kick fires once the idle VCO's supply current
+is at 95% of its final value; the final amplitude is half the
+differential peak-to-peak over 90-100 ns (a latched tank reads ~0); the
+figure is the time from EN to the first crossing of 90% of it after the
+kick. The figures at the four corners are below (extracted, CI).
+
+| | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 | Limit |
+|---|---|---|---|---|---|
+| EN to 90% of final amplitude (ns) | 6.57 | 10.00 | 17.2 | 4.39 | <= 50 at ss_1v62_100 |
+| Buffer bias, EN to within 1% of final (ns) | 5.24 | 7.90 | 15.8 | 4.83 | <= 50 |
+| Buffer bias overshoot (%) | 0.88 | 1.15 | 6.10 | 0.14 | <= 10 |
+
+With EN low the header is off, the tail's output leg is off, the tank is
+held at a replica of its running common mode, and the mirror gate stays
+biased by IREF; at enable the header turns on before the tail, so the
+tank steps up, not down, and no device exceeds 2.08 V (Section 4). The
+buffer's bias is timed from EN's edge in the same power-up order, the
+supply long up.
+
+## 7. Duty cycle and its mismatch run
+
+Duty is read at the flop's clock pin at code 0 and VCTRL 0.3 V, the
+highest frequency, as the share of 20 periods above VDD/2; it reads 0
+unless the clock passes below 0.1 VDD and above 0.9 VDD in every cycle.
+The mismatch run is 30 fixed-seed samples at tt, each device drawn on
+its own. The figures are below (extracted, CI).
+
+| | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 | Limit |
+|---|---|---|---|---|---|
+| Duty (%) | 50.55 | 49.37 | 48.60 | 49.86 | 45-55 |
+| Duty, 30 mismatch samples (%) | 48.88-52.61 | | | | 45-55 |
+| Clock pin above VDD (V) | 0.069 | 0.023 | 0.007 | 0.072 | <= 0.1 |
+| Clock pin below 0 V (V) | 0.038 | 0.017 | 0.041 | 0.044 | <= 0.1 |
+
+The buffers are sized for one flop's clock pin and 8 fF of wire; the
+same wire shielded at minimum spacing (23 fF) slows the edges so that
+duty falls to ~30% at ss_1v62_m20 and 2.5 GHz (a scratch sweep of the
+buffer; design notes, "Clock overshoot past the rails"). At the slow,
+cold crossing with passives low the mismatch run misses (Section 13).
+
+## 8. Pushing
+
+Pushing is |df/dVDD| at VCTRL 0.9 V for each of the eight codes, from two
+supplies inside 1.62-1.98 V (VDD and VDD + 0.1 V at 1.62 V, VDD and
+VDD - 0.1 V at 1.98 V, VDD -+ 50 mV at 1.8 V), each from its own
+operating point; EN and the code pins follow the supply, IREF, VREF and
+VCTRL keep their sources. The worst code's figure is below (extracted,
+CI).
+
+| | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 | Limit |
+|---|---|---|---|---|---|
+| Pushing, worst code (MHz/V) | 31.3 | 37.6 | 41.0 | 25.1 | <= 60 |
+
+## 9. Supply current
+
+The supply current is the mean VDD current of a transient: running at
+code 3 and VCTRL 0.9 V over 21-31 ns, disabled at codes 0 and 3 over
+10-20 ns (the larger is given; at code 0 every band bit is off and each
+bit's bias divider draws). IREF and VREF come from their own sources and are not
+counted. The figures are below (extracted, CI).
+
+| | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 | Limit |
+|---|---|---|---|---|---|
+| Running (mA) | 3.04 | 2.71 | 2.52 | 3.69 | <= 6 at tt |
+| EN low (uA) | 5.03 | 4.15 | 3.86 | 6.43 | <= 10 |
+
+Of the running current, the tail sinks 2.0 mA into the gm cell and each
+clock buffer takes 0.43-0.51 mA at tt (`make buffer`, the buffer alone
+from its schematic). With EN low, IREF (100 uA) still flows into the
+mirror and the ladder still draws ~60 uA from VREF, from their own
+sources.
+
+## 10. Phase noise
+
+An estimate, not a periodic noise analysis (ngspice has none): Leeson's
+tank term from the tank's loss and the measured swing, plus the FM term
+K_i^2 S_v,i / (2 df^2) of each noise source that reaches a varactor or
+the control node (each unit's R_b, the ladder, VREF, IREF through the
+tail, the control source's 10 kOhm), with S_v,i from one `.noise` run and
+K_i from the KVCO bench. The `pnoise` bench prints the estimate at 1 MHz
+and each term; the stretch row is -115 dBc/Hz and gates nothing.
+
+Figures: see signoff/pending.
+
+## 11. The model
+
+model/vco_model.sv is a real-number SystemVerilog model of the VCO for
+simulating a PLL without the transistors. It runs in Icarus Verilog
+(`iverilog -g2012`).
+
+| Port | Type | Function |
+|---|---|---|
+| `vctrl` | input real | control voltage (V) |
+| `code` | input logic [2:0] | band code {B2, B1, B0} |
+| `en` | input logic | enable, active high |
+| `clk` | output logic | the clock, starting at 0 |
+
+| Parameter or plusarg | Function |
+|---|---|
+| `PARAMS` (string) | parameter file; default model/params/vco_tt.params |
+| `+vco_params=FILE` | parameter file at run time, over `PARAMS` |
+
+One parameter file per corner lies in model/params/:
+vco_tt.params, vco_ss_1v62_100.params, vco_ss_1v62_m20.params and
+vco_ff_1v98_m20.params, each written by `make model CORNER=...` from that
+corner's block simulations and not to be edited.
+
+Behaviour:
+- EN low holds CLK low at once; each EN edge starts a new run.
+- With EN high, CLK toggles every half period, each half period computed
+  from the inputs present at its start.
+- EN unknown gives CLK X. CODE unknown, VCTRL not a number, or VCTRL
+  outside the parameter file's grid (0 to 1.6 V) gives CLK X and one
+  error message; CLK resumes once the inputs are known again.
+- A missing or unreadable parameter file stops the simulation.
+
+The model reads like its equation:
+
+    f     = 1 / (2 pi sqrt(L (C_fix + C_lsb code + k C_var(VCTRL))))
+    C_var = 1/2 sum_i S_i(VCTRL)
+
+where S_i is varactor unit i's coupling capacitor in series with its
+effective capacitance under the tank's swing, the law of the sizer's
+cost, tabulated in 50 mV steps from the unit's C-V at that corner and
+interpolated linearly. L is 2 nH; C_fix, C_lsb and k are fitted by
+linear least squares to ten transients of vco_top on the extracted core
+(the eight codes at 0.9 V, the code nearest 2.25 GHz at 0.3 and 1.5 V).
+
+| Corner | C_fix (pF) | C_lsb (pF) | k | Error at 6 check points (%) | Error at 10 fit points (%) |
+|---|---|---|---|---|---|
+| tt | 1.8557 | 0.1254 | 0.9335 | 0.346 | 0.217 |
+| ss_1v62_100 | 1.9418 | 0.1453 | 0.9282 | 0.324 | 0.244 |
+| ss_1v62_m20 | 1.8341 | 0.1536 | 0.9778 | 0.659 | 0.280 |
+| ff_1v98_m20 | 1.7976 | 0.1056 | 0.9315 | 0.260 | 0.122 |
+
+The table gives the fitted parameters and the largest frequency error
+against the transistors (`make model CORNER=...`). The residuals have
+one shape at every corner: codes 0 and 7 read 0.1-0.3% high, the middle
+codes 0.05-0.15% low, since one C_lsb stands for steps that move with
+the code; the largest error is code 0 at VCTRL 0.3 V, ss_1v62_m20. The
+model's KVCO is less close than its frequency (Section 5).
+
+## 12. Layout
+
+![The drawn core](layout.png)
+
+| Figure | Value | Run |
+|---|---|---|
+| Core area | 130,430 um2 (the architecture's budget is 40,000 um2: Section 13) | `signoff run signoff/vco_core.toml` |
+| Extracted wiring capacitance | 4,316 fF in all; OUTP 544 fF, OUTN 551 fF, of which 127 fF between them | `make pex` |
+| DRC, LVS | zero errors (KLayout and Magic rules), match | `signoff run signoff/vco_core.toml` |
+
+The table above gives the drawn core's figures (the README, "The drawn
+core"). The core is drawn in Magic from the kit's generators
+(`make layout`), every size read from the blocks' schematics: vco_gm
+(ABBA quads), vco_tail (interdigitated with dummies) and vco_enable
+above; the varactor array (one common-centroid row of twelve units and
+two dummies, their MIMs beside it) and the band bank (MIM grids mirrored
+about the tank's axis) below; the tank straps OUTP and OUTN on met4 and
+met5. The inductor, the clock buffers, the flops and the clock wire stay
+schematic; Magic extracts no inductance, so the inductor is the
+specification's lumped model. Against Magic's own finger-by-finger
+extraction, the project's extraction reads the core's mid-band frequency
+within 0.027% with the MIM plate overlap kept (`make pexcheck`, tt).
+
+## 13. Not met
+
+The rows below are not met, each with its best figure. The first four
+and the phase-noise estimate are open in the sign-off's pending list;
+the KVCO ratio's stretch row is printed by sign-off and gates nothing.
+
+| Row | Limit | Best figure | Where |
+|---|---|---|---|
+| KVCO ratio at a crossing | <= 2.0 | 2.928 at ff_1v62_100 | fast, 1.62 V, 100 C, passives low: the top units are fully on before VCTRL 1.5 V and no tap can sit above VREF; extracted core |
+| Supply current, EN low, at crossings | <= 10 uA | 11.35 uA at ff_1v62_100; 13.81 uA at ff_1v98_100 with passives low | fast, hot corners: mostly the clock buffers' lvt devices, then the band bank and the enable block (a trace on the schematic); extracted core |
+| Duty over 30 mismatch samples at a crossing | 45-55% | 44.63% (2 of 30 samples outside; nominal 48.37%) | ss_1v62_m20 with passives low; extracted core |
+| Core area | <= 40,000 um2 (the architecture's budget) | 130,430 um2 | the varactor row with its MIMs, the band bank's MIM grids and 4,800 um of divider resistor |
+| KVCO ratio, stretch | <= 1.5 | 1.534 at ss_1v62_100 | met at no corner (CI) |
+| Phase noise at 1 MHz, estimate (stretch) | <= -115 dBc/Hz | not run | the `pnoise` bench (Section 10) |
+
+The three crossings were run on the extracted core outside CI, at
+corners that no sign-off corner holds (the README, "Results"); each is
+proposed as a fifth sign-off corner.
