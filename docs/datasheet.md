@@ -5,11 +5,11 @@ processor core's clock PLL.
 
 ## 1. Description
 
-arete-vco is a complementary cross-coupled LC voltage-controlled oscillator
-that covers 2.1 to 2.4 GHz in eight overlapping bands over a control
-voltage of 0.3 to 1.5 V, at a supply of 1.62 to 1.98 V and -20 to 100 C.
-Its main figure is gain linearity: the varactor is split into six
-inversion-mode units a side, each AC-coupled to the tank by a MIM
+arete-vco is a complementary cross-coupled LC voltage-controlled
+oscillator that covers 2.1 to 2.4 GHz in eight overlapping bands over a
+control voltage of 0.3 to 1.5 V, at a supply of 1.62 to 1.98 V and -20
+to 100 C. Its main figure is gain linearity: the varactor is split into
+six inversion-mode units a side, each AC-coupled to the tank by a MIM
 capacitor and biased from its own tap of a resistor ladder on VREF, so
 that the units turn on one after another across the control range. At
 the code nearest 2.25 GHz, the largest over the smallest |KVCO| of the
@@ -44,6 +44,8 @@ Block diagram (vco_top; the core is drawn, the rest stays schematic):
  buffers, inductor, flop stay schematic
 ```
 
+Its blocks and their functions are listed below.
+
 | Block | Function |
 |---|---|
 | vco_gm | negative resistance: pfet_01v8 and nfet_01v8 cross-coupled pairs, L 0.15 um |
@@ -68,12 +70,13 @@ four corners, both flavours) gives the lowest VCTRL at which a unit on a
 | ss_1v62_m20 | 0.850 V | 0.627 V |
 | ff_1v98_m20 | 0.868 V | 0.471 V |
 
-pfet_01v8 responds nowhere near VCTRL 0.3 V, so the KVCO ratio row can't
-be met with it; the units are pfet_01v8_lvt, the same device in its
-low-threshold flavour (design notes, "R1, the varactor unit"). The two
-lowest units also have their n-well on VCTRL. The specification names no
-device for the clock buffer; its first two inverters are lvt devices for
-gain at 1.62 V and -20 C (design notes, "Buffer gain at ss_1v62_m20").
+pfet_01v8 responds nowhere near VCTRL 0.3 V: no unit would move in the
+first steps of the control range, on which the KVCO ratio row rests. The
+units are pfet_01v8_lvt, the same device in its low-threshold flavour
+(design notes, "R1, the varactor unit"). The two lowest units also have
+their n-well on VCTRL. The specification names no device for the clock
+buffer; its first two inverters are lvt devices for gain at 1.62 V and
+-20 C (design notes, "Buffer gain at ss_1v62_m20").
 
 ## 2. Pins
 
@@ -106,11 +109,11 @@ are taken at the four sign-off corners inside them.
 | EN, B0-B2 | VSS | | VDD | | rail levels |
 | CLK load | | one flop clock pin + 8 fF | | | characterised at this load only |
 
-The taps are fractions of VREF, so VREF tunes the VCO: up to 116 MHz/V
-at the top tap. For its FM noise to stay 10 dB under the phase-noise
-stretch row at 1 MHz, VREF's noise must be at most 6.9 nV/rtHz there;
-the core has no filter of its own (design notes, "T7, the taps against
-VREF's noise").
+The taps are fractions of VREF, so VREF tunes the VCO: up to ~116 MHz/V,
+an estimate from the taps and the largest KVCO step. For its FM noise to
+stay 10 dB under the phase-noise stretch row at 1 MHz, VREF's noise must
+be at most 6.9 nV/rtHz there; the core has no filter of its own (design
+notes, "T7, the taps against VREF's noise").
 
 Sign-off runs every figure at four corners, which the table below gives;
 slow corners take resistors and capacitors high, fast ones low.
@@ -131,16 +134,17 @@ The specification's rows are given first, each as the least, the
 typical (tt) and the largest figure over the four corners, with the
 corner of each extreme.
 
-Source: **extracted**: the drawn core's extraction (`make pex`: the drawn
-devices and nets, Magic's wiring capacitance), with the inductor, clock
-buffers and flops from their schematics; the frequency benches load the
-tank with each buffer's input as a 16.2 fF MIM instead of the buffer
-(tuning, KVCO and pushing; design notes, "Settled readings"). **model**: vco_model, against the
-same extracted core. Run: **CI**: the CI run of commit b832971 (`.ci/run`
-on a clean clone: `signoff run` of both sign-off configurations at the
-four corners; the README, "Results"); **make model**: `make model
-CORNER=...` at each corner, recorded with commits 36cc1de and 9cc5632.
-Every frequency is a settled reading (design notes, "Settled readings").
+Source: **extracted**: the drawn core's extraction (`make pex`: the
+drawn devices and nets, Magic's wiring capacitance), with the inductor,
+clock buffers and flops from their schematics; the frequency benches
+load the tank with each buffer's input as a 16.2 fF MIM instead of the
+buffer (tuning, KVCO and pushing; design notes, "Settled readings").
+**model**: vco_model, against the same extracted core. Run: **CI**:
+the CI run of commit b832971 (`.ci/run` on a clean clone: `signoff run`
+of both sign-off configurations at the four corners; the README,
+"Results"); **make model**: `make model CORNER=...` at each corner,
+recorded with commits 36cc1de and 9cc5632. Every frequency is a settled
+reading (design notes, "Settled readings").
 
 | # | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
@@ -245,8 +249,8 @@ supply long up.
 Duty is read at the flop's clock pin at code 0 and VCTRL 0.3 V, the
 highest frequency, as the share of 20 periods above VDD/2; it reads 0
 unless the clock passes below 0.1 VDD and above 0.9 VDD in every cycle.
-The mismatch run is 30 fixed-seed samples at tt, each device drawn on
-its own. The figures are below (extracted, CI).
+The mismatch run is sign-off's 30 fixed-seed samples at tt. The figures
+are below (extracted, CI).
 
 | | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 | Limit |
 |---|---|---|---|---|---|
@@ -279,8 +283,8 @@ CI).
 The supply current is the mean VDD current of a transient: running at
 code 3 and VCTRL 0.9 V over 21-31 ns, disabled at codes 0 and 3 over
 10-20 ns (the larger is given; at code 0 every band bit is off and each
-bit's bias divider draws). IREF and VREF come from their own sources and are not
-counted. The figures are below (extracted, CI).
+bit's bias divider draws). IREF and VREF come from their own sources and
+are not counted. The figures are below (extracted, CI).
 
 | | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 | Limit |
 |---|---|---|---|---|---|
@@ -309,7 +313,7 @@ Figures: see signoff/pending.
 
 model/vco_model.sv is a real-number SystemVerilog model of the VCO for
 simulating a PLL without the transistors. It runs in Icarus Verilog
-(`iverilog -g2012`).
+(`iverilog -g2012`), at a timescale of 1 ps / 1 fs. Its ports are below.
 
 | Port | Type | Function |
 |---|---|---|
@@ -317,6 +321,8 @@ simulating a PLL without the transistors. It runs in Icarus Verilog
 | `code` | input logic [2:0] | band code {B2, B1, B0} |
 | `en` | input logic | enable, active high |
 | `clk` | output logic | the clock, starting at 0 |
+
+Its parameter file is named by a parameter or, at run time, a plusarg.
 
 | Parameter or plusarg | Function |
 |---|---|
@@ -336,6 +342,9 @@ Behaviour:
   outside the parameter file's grid (0 to 1.6 V) gives CLK X and one
   error message; CLK resumes once the inputs are known again.
 - A missing or unreadable parameter file stops the simulation.
+- `make test-model` runs the model's self-checking Icarus bench (EN low
+  holds CLK low with no X; the period against the equation at three codes
+  and three controls; unknown inputs) and the planted cases it must fail.
 
 The model reads like its equation:
 
@@ -348,6 +357,8 @@ cost, tabulated in 50 mV steps from the unit's C-V at that corner and
 interpolated linearly. L is 2 nH; C_fix, C_lsb and k are fitted by
 linear least squares to ten transients of vco_top on the extracted core
 (the eight codes at 0.9 V, the code nearest 2.25 GHz at 0.3 and 1.5 V).
+The fitted parameters and the largest frequency error against the
+transistors (`make model CORNER=...`) are below.
 
 | Corner | C_fix (pF) | C_lsb (pF) | k | Error at 6 check points (%) | Error at 10 fit points (%) |
 |---|---|---|---|---|---|
@@ -356,8 +367,7 @@ linear least squares to ten transients of vco_top on the extracted core
 | ss_1v62_m20 | 1.8341 | 0.1536 | 0.9778 | 0.659 | 0.280 |
 | ff_1v98_m20 | 1.7976 | 0.1056 | 0.9315 | 0.260 | 0.122 |
 
-The table gives the fitted parameters and the largest frequency error
-against the transistors (`make model CORNER=...`). The residuals have
+The residuals have
 one shape at every corner: codes 0 and 7 read 0.1-0.3% high, the middle
 codes 0.05-0.15% low, since one C_lsb stands for steps that move with
 the code; the largest error is code 0 at VCTRL 0.3 V, ss_1v62_m20. The
@@ -367,14 +377,15 @@ model's KVCO is less close than its frequency (Section 5).
 
 ![The drawn core](layout.png)
 
+The drawn core's figures are below (the README, "The drawn core").
+
 | Figure | Value | Run |
 |---|---|---|
 | Core area | 130,430 um2 (the architecture's budget is 40,000 um2: Section 13) | `signoff run signoff/vco_core.toml` |
 | Extracted wiring capacitance | 4,316 fF in all; OUTP 544 fF, OUTN 551 fF, of which 127 fF between them | `make pex` |
 | DRC, LVS | zero errors (KLayout and Magic rules), match | `signoff run signoff/vco_core.toml` |
 
-The table above gives the drawn core's figures (the README, "The drawn
-core"). The core is drawn in Magic from the kit's generators
+The core is drawn in Magic from the kit's generators
 (`make layout`), every size read from the blocks' schematics: vco_gm
 (ABBA quads), vco_tail (interdigitated with dummies) and vco_enable
 above; the varactor array (one common-centroid row of twelve units and

@@ -328,6 +328,24 @@ frequency warping, about (w h)^2/12 at 2-2.5 GHz; the readings keep 5 ps.
 (tests/faults/band_bits_swapped.patch), on a copy of the tree through
 model/run.sh at tt: err_pct 5.53%, err_fit_pct 7.32%.
 
+**The model's KVCO across codes (open).** What failed: the model holds
+frequency, not slope. Its table at tt (runs/model/table_tt.txt) against
+the transistors' full sweep (`make kvco CORNER=tt`, runs/kvco/tt.csv, the
+extracted core of commit 222c497, no netlist change since): frequency
+within -0.17% to +0.32% at all 104 points, but the KVCO ratio per code is
+1.582-1.611 in the model against 1.447 (code 0) to 2.223 (code 7) in the
+transistors, and |KVCO| over the eight codes 50.4-134.0 against
+42.2-124.4 MHz/V; at the code nearest 2.25 GHz the model reads 1.565-1.610
+over the corners against the `kvco` bench's 1.534-1.880 (the whole CI run
+of commit b832971). Found comparing records for the datasheet; no
+simulation run. Cause, likely and not tested: the units' tables take one
+swing per corner (code 3's, from `make tank`), while the tank's swing
+falls from code 0 to code 7 (1.96 against 1.53 V pp at tt): a smaller
+swing sharpens each unit's C_eff, so the transistors' dips and peaks grow
+with the code. Fix, not made: the units' tables at each code's swing (a
+swing per code from the fit transients). The datasheet says that loop
+gains come from the transistors' figures (datasheet, "Tuning").
+
 ### EB-PSO against plain PSO, and its readings near gbest (T8)
 
 **EB-PSO is no faster than plain PSO here (a finding, not a failure).**
