@@ -36,7 +36,7 @@ for {set c 0} {$c < 8} {incr c} {
     foreach a [lrange $row 0 end-1] b [lrange $row 1 end] { lappend ks [expr {($b - $a) * 1e3 / 0.1}] }
     set mags [lmap k $ks {expr {abs($k)}}]
     set ratio [expr {[tcl::mathfunc::max {*}$mags] / [tcl::mathfunc::min {*}$mags]}]
-    puts "code $c f_ghz [join [lmap x $row {format %.4f $x}] { }]"
+    puts "code $c f_ghz [join [lmap x $row {format %.6f $x}] { }]"
     puts "code $c kvco_mhz_per_v [join [lmap x $ks {format %.1f $x}] { }]"
     puts [format "code %d ratio %.3f" $c $ratio]
 }

@@ -26,8 +26,9 @@ module vco_model_tb;
 
   // ---- the equation, written out with the test file's numbers
   function automatic real f_expected(input int c, input real v);
-    real cvar, ctot;
-    cvar = 0.5 * ((0.2e-12 + 0.1e-12 * v) + (0.4e-12 - 0.05e-12 * v));
+    real a, cvar, ctot;
+    a = 0.45 - 0.01 * c - 0.02 * v;
+    cvar = 0.5 * ((0.2e-12 + 0.1e-12 * v + 0.2e-12 * a) + (0.4e-12 - 0.05e-12 * v - 0.1e-12 * a));
     ctot = 2.0e-12 + 0.1e-12 * c + 1.5 * cvar;
     return 1.0 / (2.0 * 3.14159265358979 * $sqrt(2e-9 * ctot));
   endfunction

@@ -148,15 +148,16 @@ proc varcost::ceff {corner v vc a} {
 
 # the unit (W_u, n-well on WELL) at tap v, control vc:
 #   Cc = cc_ratio Cmax(well) W_u mim_scale(corner)
-#   a  = A Cc/(Cc + C_eff(a)), fixed point; A = settings::amp
+#   a  = A Cc/(Cc + C_eff(a)), fixed point; A = settings::amp, or the
+#        tank swing a side given (the model's fit)
 #   S  = Cc C_eff/(Cc + C_eff), the series capacitance
 # returns {C_eff S a}
-proc varcost::unit_series {corner v vc {well vdd}} {
+proc varcost::unit_series {corner v vc {well vdd} {A ""}} {
     variable fixiter
     set k [key $corner $well]
     set cc [expr {$settings::cc_ratio * [settings::cmax_of $well] * $settings::wu
                   * [dict get $settings::mim_scale $corner]}]
-    set A [settings::amp $corner $vc]
+    if {$A eq ""} { set A [settings::amp $corner $vc] }
     set a [expr {$A * $settings::cc_ratio / ($settings::cc_ratio + 1.0)}]
     for {set it 0} {$it < $fixiter} {incr it} {
         set c [ceff $k $v $vc $a]

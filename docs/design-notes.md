@@ -277,35 +277,58 @@ the block's header.
 ### The real-number model (specification row 7)
 
 **Equation and law.** model/vco_model.sv computes
-f = 1/(2 pi sqrt(L (C_fix + C_lsb code + k C_var(VCTRL)))), with
-C_var = 1/2 sum_i S_i(VCTRL) and S_i unit i's Cc in series with its C_eff
-under the tank swing: the sizer's law (sizer/cost.tcl,
-varcost::unit_series), at the unit's drawn tap and width, from the unit's
-C-V tables at that corner. model/fit.tcl tabulates each S_i on 0-1.6 V in
-50 mV steps and solves C_fix, C_lsb and k by linear least squares on 10
-transients of vco_top on the extracted core (codes 0-7 at 0.9 V; the code
-nearest 2.25 GHz at 0.3 and 1.5 V). Six more transients, never fitted
-(code 0 at 0.3 V, code 7 at 1.5 V, the mid code at 0.6 and 1.2 V, one more
-code each at 1.2 and 0.6 V), are compared with the model run in Icarus.
+f = 1/(2 pi sqrt(L (C_fix + C_lsb code + k C_var(VCTRL, A)))), with
+C_var = 1/2 sum_i S_i(VCTRL, A), S_i unit i's Cc in series with its C_eff
+under the swing: the sizer's law (sizer/cost.tcl, varcost::unit_series,
+given the swing), at the unit's drawn tap and width, from the unit's C-V
+tables at that corner; A = a0 + a1 code + a2 VCTRL is the tank's swing a
+side. model/fit.tcl fits A to the measured swings, tabulates each S_i on
+0-1.6 V in 50 mV steps by five swings over the span of codes 0-7, and
+solves C_fix, C_lsb and k by linear least squares, on 10 transients of
+vco_top on the extracted core (codes 0-7 at 0.9 V; the code nearest
+2.25 GHz at 0.3 and 1.5 V). Six more transients, never fitted (code 0 at
+0.3 V, code 7 at 1.5 V, the mid code at 0.6 and 1.2 V, one more code each
+at 1.2 and 0.6 V), are compared with the model run in Icarus.
 
 **Figures** (`make model CORNER=...`, runs/model/CORNER.txt; largest
-error at the check points, then at the fit points):
+error at the check points, then at the fit points; swing in V):
 
-| corner | err_pct | err_fit_pct | C_fix (pF) | C_lsb (pF) | k |
-|---|---|---|---|---|---|
-| tt | 0.346 | 0.217 | 1.8557 | 0.1254 | 0.9335 |
-| ss_1v62_100 | 0.324 | 0.244 | 1.9418 | 0.1453 | 0.9282 |
-| ss_1v62_m20 | 0.659 | 0.280 | 1.8341 | 0.1536 | 0.9778 |
-| ff_1v98_m20 | 0.260 | 0.122 | 1.7976 | 0.1056 | 0.9315 |
+| corner | err_pct | err_fit_pct | C_fix (pF) | C_lsb (pF) | k | A |
+|---|---|---|---|---|---|---|
+| tt | 0.318 | 0.217 | 1.8548 | 0.1258 | 0.9326 | 0.5087 -0.0154 code -0.0182 VCTRL |
+| ss_1v62_100 | 0.316 | 0.241 | 1.9390 | 0.1458 | 0.9325 | 0.4712 -0.0175 code -0.0169 VCTRL |
+| ss_1v62_m20 | 0.431 | 0.274 | 1.8372 | 0.1524 | 0.9786 | 0.5274 -0.0220 code -0.0230 VCTRL |
+| ff_1v98_m20 | 0.235 | 0.124 | 1.7981 | 0.1060 | 0.9258 | 0.5270 -0.0124 code -0.0185 VCTRL |
 
 The fit's residuals have one shape at every corner: codes 0 and 7 read
-0.1-0.3% high, the middle codes 0.05-0.15% low. The bank's step is not
-the same at every code (its switches' parasitics and the tank's swing,
-1.96 V pp at code 0 against 1.53 V at code 7 at tt, move with the code),
-while the equation takes one C_lsb. The largest error, +0.66% at
-ss_1v62_m20, code 0, VCTRL 0.3 V, is that shape at its extreme. A C_lsb
-per bit (three bank terms) would take it out, at the cost of a fit with
-five unknowns on ten points; not needed for the 1% row.
+0.1-0.3% high, the middle codes 0.05-0.15% low: the bank's step is not
+the same at every code (its switches' parasitics), while the equation
+takes one C_lsb. The largest error, +0.43% at ss_1v62_m20, code 0,
+VCTRL 0.3 V, is that shape at its extreme. A C_lsb per bit would take it
+out, with five unknowns on ten points; not needed for the 1% row.
+
+**Against the transistors' full sweep** (`tclsh model/against_sweep.tcl
+runs/model/table_tt.txt runs/kvco/tt.csv`, runs/model/sweep_tt.txt; the
+sweep is `make kvco CORNER=tt` on the extracted core of commit 222c497,
+no netlist change since):
+
+```
+# tclsh model/against_sweep.tcl runs/model/table_tt.txt runs/kvco/tt.csv
+# code, KVCO ratio (transistors, model), largest frequency error (%), largest KVCO step difference (MHz/V)
+code 0  ratio 1.447 1.351  f_err 0.289%  kvco_diff 8.3 MHz/V
+code 1  ratio 1.530 1.430  f_err 0.104%  kvco_diff 6.2 MHz/V
+code 2  ratio 1.621 1.519  f_err 0.083%  kvco_diff 4.3 MHz/V
+code 3  ratio 1.715 1.617  f_err 0.160%  kvco_diff 2.8 MHz/V
+code 4  ratio 1.822 1.729  f_err 0.158%  kvco_diff 3.9 MHz/V
+code 5  ratio 1.936 1.849  f_err 0.134%  kvco_diff 5.2 MHz/V
+code 6  ratio 2.070 1.983  f_err 0.135%  kvco_diff 6.0 MHz/V
+code 7  ratio 2.223 2.132  f_err 0.219%  kvco_diff 6.5 MHz/V
+```
+
+The model follows the ratio's rise with the code and reads it 0.05-0.13
+low; its KVCO steps lie within 8.3 MHz/V of the transistors' (of 40-130
+MHz/V). Loop-gain figures for a PLL design are the model's to that
+accuracy; the `kvco` bench's are the transistors'.
 
 **Reading economy.** The model's transients run vco_top (the buffers and
 flops included: the model's fault swaps bits where vco_top connects the
@@ -318,33 +341,29 @@ Readings settle for 25 ns (35 ns in `tuning`). At tt this read every point
 within 0.01% of the same deck with the benches' settings (35 ns, 0.5 mV)
 and took 4.1 minutes of CPU against 8.1 (build/model runs at tt, not kept).
 
-**Two attempts that failed.** Readings settled for 20 ns: code 6 at 0.9 V
-at tt did not settle (its amplitude moved by more than 1% across the
-reading) and the fit stopped. Readings at a 10 ps step (the passes'):
-every frequency read 0.09-0.13% low against 5 ps, the trapezoidal rule's
-frequency warping, about (w h)^2/12 at 2-2.5 GHz; the readings keep 5 ps.
-
 **The planted fault.** B0 and B2 swapped where vco_top connects the core
 (tests/faults/band_bits_swapped.patch), on a copy of the tree through
-model/run.sh at tt: err_pct 5.53%, err_fit_pct 7.32%.
+model/run.sh at tt: err_pct 5.53%, err_fit_pct 7.32% (the same with
+the first model and with this one, refitted on the same transients).
 
-**The model's KVCO across codes (open).** What failed: the model holds
-frequency, not slope. Its table at tt (runs/model/table_tt.txt) against
-the transistors' full sweep (`make kvco CORNER=tt`, runs/kvco/tt.csv, the
-extracted core of commit 222c497, no netlist change since): frequency
-within -0.17% to +0.32% at all 104 points, but the KVCO ratio per code is
-1.582-1.611 in the model against 1.447 (code 0) to 2.223 (code 7) in the
-transistors, and |KVCO| over the eight codes 50.4-134.0 against
-42.2-124.4 MHz/V; at the code nearest 2.25 GHz the model reads 1.565-1.610
-over the corners against the `kvco` bench's 1.534-1.880 (the whole CI run
-of commit b832971). Found comparing records for the datasheet; no
-simulation run. Cause, likely and not tested: the units' tables take one
-swing per corner (code 3's, from `make tank`), while the tank's swing
-falls from code 0 to code 7 (1.96 against 1.53 V pp at tt): a smaller
-swing sharpens each unit's C_eff, so the transistors' dips and peaks grow
-with the code. Fix, not made: the units' tables at each code's swing (a
-swing per code from the fit transients). The datasheet says that loop
-gains come from the transistors' figures (datasheet, "Tuning").
+**Design failures of the model.**
+- *Settling.* What failed: readings settled for 20 ns; code 6 at 0.9 V at
+  tt did not settle (its amplitude moved by more than 1% across the
+  reading) and the fit stopped. Fix: 25 ns.
+- *Time step.* What failed: readings at a 10 ps step (the passes') read
+  every frequency 0.09-0.13% low against 5 ps. Cause: the trapezoidal
+  rule's frequency warping, about (w h)^2/12 at 2-2.5 GHz. Fix: 5 ps.
+- *KVCO across codes.* What failed: the first model took one swing a
+  corner (code 3's, sizer/settings.tcl), and its KVCO ratio was
+  1.582-1.611 at every code at tt, against 1.447 (code 0) to 2.223
+  (code 7) for the transistors, while its frequency held within 0.32%
+  (found comparing records for the datasheet). Cause: the tank's swing
+  falls from code 0 to code 7 (1.96 against 1.53 V pp at tt); a smaller
+  swing sharpens each unit's C_eff, so the dips and peaks of KVCO grow
+  with the code. Fix: the swing as a function of code and control, fitted
+  to each transient's swing, and the units' tables over it; the ratio
+  now follows the code (above), and err_pct fell from 0.346 / 0.324 /
+  0.659 / 0.260% to the figures above.
 
 ### EB-PSO against plain PSO, and its readings near gbest (T8)
 
