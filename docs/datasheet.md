@@ -27,7 +27,7 @@ lowest band, code 0 the highest.
 - Rail-to-rail clock at one sky130_fd_sc_hd flip-flop's clock pin, duty
   48.60-50.55%.
 - A real-number SystemVerilog model with a parameter file per corner,
-  within 0.66% of the transistors in frequency (Section 11).
+  within 0.43% of the transistors in frequency (Section 11).
 
 Block diagram (vco_top; the core is drawn, the rest stays schematic):
 
@@ -157,7 +157,7 @@ reading (design notes, "Settled readings").
 | 4 | Duty, 30 fixed-seed mismatch samples | tt | 48.88 | | 52.61 | 45-55 | % | extracted | CI |
 | 5 | Pushing, \|df/dVDD\|, worst code | VCTRL 0.9 V | 25.1 (ff_1v98_m20) | 31.3 | 41.0 (ss_1v62_m20) | <= 60 | MHz/V | extracted | CI |
 | 6 | Supply current, running | code 3, VCTRL 0.9 V | 2.52 (ss_1v62_m20) | 3.04 | 3.69 (ff_1v98_m20) | <= 6 at tt | mA | extracted | CI |
-| 7 | Model frequency error against the transistors | six check points never fitted | 0.260 (ff_1v98_m20) | 0.346 | 0.659 (ss_1v62_m20) | <= 1 | % | model | make model |
+| 7 | Model frequency error against the transistors | six check points never fitted | 0.235 (ff_1v98_m20) | 0.318 | 0.431 (ss_1v62_m20) | <= 1 | % | model | make model |
 | | Buffer bias start-up | EN to within 1% of final | 4.83 (ff_1v98_m20) | 5.24 | 15.8 (ss_1v62_m20) | <= 50 | ns | extracted | CI |
 | | Buffer bias overshoot | same step | 0.14 (ff_1v98_m20) | 0.88 | 6.10 (ss_1v62_m20) | <= 10 | % | extracted | CI |
 | | Phase noise at 1 MHz, estimate (stretch) | Section 10 | not run | not run | not run | <= -115 | dBc/Hz | | |
@@ -192,8 +192,8 @@ The curves below are model figures: vco_model, fitted at that corner
 The dots are the transistors (the extracted core) at the model bench's
 sixteen points, filled where fitted and open where only checked. The
 model's largest error against the transistors at its check points is
-0.346% at tt, 0.324% at ss_1v62_100, 0.659% at ss_1v62_m20 and 0.260% at
-ff_1v98_m20 (at its fit points 0.217, 0.244, 0.280 and 0.122%).
+0.318% at tt, 0.316% at ss_1v62_100, 0.431% at ss_1v62_m20 and 0.235% at
+ff_1v98_m20 (at its fit points 0.217, 0.241, 0.274 and 0.124%).
 
 ![Tuning curves, eight codes at four corners (model)](tuning.png)
 
@@ -204,22 +204,20 @@ The model's figures per corner are summarised below (code nearest
 
 | Corner | f, 8 codes, 0.3-1.5 V (GHz) | Code nearest 2.25 GHz | Its \|KVCO\| (MHz/V) | Its ratio | Range of one code (MHz) | Step between codes at 0.9 V (MHz) |
 |---|---|---|---|---|---|---|
-| tt | 2.0052-2.4988 | 3 | 66.4-105.9 | 1.595 | 82-138 | 43.9-68.2 |
-| ss_1v62_100 | 1.9345-2.4424 | 2 | 68.5-107.2 | 1.565 | 74-130 | 45.6-73.8 |
-| ss_1v62_m20 | 1.9517-2.5261 | 3 | 69.2-111.4 | 1.610 | 83-153 | 49.8-84.4 |
-| ff_1v98_m20 | 2.0735-2.5353 | 4 | 64.1-102.9 | 1.605 | 88-139 | 40.8-60.3 |
+| tt | 2.0042-2.4981 | 3 | 65.7-106.2 | 1.617 | 84-136 | 43.9-68.2 |
+| ss_1v62_100 | 1.9334-2.4424 | 2 | 71.2-105.8 | 1.485 | 75-129 | 45.6-73.7 |
+| ss_1v62_m20 | 1.9523-2.5204 | 3 | 68.9-111.7 | 1.622 | 86-149 | 49.8-84.2 |
+| ff_1v98_m20 | 2.0726-2.5347 | 4 | 60.0-104.7 | 1.745 | 90-137 | 40.8-60.3 |
 
-The model holds frequency, not slope, to its limit. Its KVCO ratio at
-the code nearest 2.25 GHz (1.565-1.610) differs from the transistors'
-(the `kvco` bench, Section 4: 1.534-1.880), and its ratio barely moves
-with the code (1.582-1.611 at tt), while the transistors' does: the full
-sweep of the extracted core at tt (`make kvco CORNER=tt` on commit
-222c497, no netlist change since) gives 1.447 at code 0, 1.715 at code 3
-and 2.223 at code 7, with |KVCO| 42.2-124.4 MHz/V over the eight codes
-against the model's 50.4-134.0 MHz/V. Over those 104 points the model's
-frequency is within -0.17% to +0.32% of the transistors' (the model's
-table at tt against that sweep). A loop design takes its gain spread
-from the transistors' figures.
+Against the transistors' full sweep of the extracted core at tt (`make
+kvco CORNER=tt` on commit 222c497, no netlist change since; `tclsh
+model/against_sweep.tcl runs/model/table_tt.txt runs/kvco/tt.csv`), the
+model's frequency is within 0.29% at all 104 points; its KVCO ratio rises
+with the code as the transistors' does (code 0: 1.447 transistors, 1.351
+model; code 3: 1.715, 1.617; code 7: 2.223, 2.132), reading 0.05-0.13
+low, and each of its KVCO steps lies within 8.3 MHz/V of the
+transistors'. The `kvco` bench (Section 4) gives the transistors' ratio
+at the code nearest 2.25 GHz at every corner.
 
 ## 6. Start-up
 
@@ -348,30 +346,33 @@ Behaviour:
 
 The model reads like its equation:
 
-    f     = 1 / (2 pi sqrt(L (C_fix + C_lsb code + k C_var(VCTRL))))
-    C_var = 1/2 sum_i S_i(VCTRL)
+    f     = 1 / (2 pi sqrt(L (C_fix + C_lsb code + k C_var(VCTRL, A))))
+    A     = a0 + a1 code + a2 VCTRL
+    C_var = 1/2 sum_i S_i(VCTRL, A)
 
-where S_i is varactor unit i's coupling capacitor in series with its
-effective capacitance under the tank's swing, the law of the sizer's
-cost, tabulated in 50 mV steps from the unit's C-V at that corner and
-interpolated linearly. L is 2 nH; C_fix, C_lsb and k are fitted by
-linear least squares to ten transients of vco_top on the extracted core
-(the eight codes at 0.9 V, the code nearest 2.25 GHz at 0.3 and 1.5 V).
+where A is the tank's swing a side and S_i is varactor unit i's coupling
+capacitor in series with its effective capacitance under that swing,
+the law of the sizer's cost, tabulated in 50 mV steps of VCTRL and five
+steps of A from the unit's C-V at that corner and interpolated linearly.
+L is 2 nH; a0-a2 are fitted to the measured swings, then C_fix, C_lsb
+and k by linear least squares, on ten transients of vco_top on the
+extracted core (the eight codes at 0.9 V, the code nearest 2.25 GHz at
+0.3 and 1.5 V).
 The fitted parameters and the largest frequency error against the
 transistors (`make model CORNER=...`) are below.
 
-| Corner | C_fix (pF) | C_lsb (pF) | k | Error at 6 check points (%) | Error at 10 fit points (%) |
-|---|---|---|---|---|---|
-| tt | 1.8557 | 0.1254 | 0.9335 | 0.346 | 0.217 |
-| ss_1v62_100 | 1.9418 | 0.1453 | 0.9282 | 0.324 | 0.244 |
-| ss_1v62_m20 | 1.8341 | 0.1536 | 0.9778 | 0.659 | 0.280 |
-| ff_1v98_m20 | 1.7976 | 0.1056 | 0.9315 | 0.260 | 0.122 |
+| Corner | C_fix (pF) | C_lsb (pF) | k | A (V) | Error at 6 check points (%) | Error at 10 fit points (%) |
+|---|---|---|---|---|---|---|
+| tt | 1.8548 | 0.1258 | 0.9326 | 0.5087 - 0.0154 code - 0.0182 VCTRL | 0.318 | 0.217 |
+| ss_1v62_100 | 1.9390 | 0.1458 | 0.9325 | 0.4712 - 0.0175 code - 0.0169 VCTRL | 0.316 | 0.241 |
+| ss_1v62_m20 | 1.8372 | 0.1524 | 0.9786 | 0.5274 - 0.0220 code - 0.0230 VCTRL | 0.431 | 0.274 |
+| ff_1v98_m20 | 1.7981 | 0.1060 | 0.9258 | 0.5270 - 0.0124 code - 0.0185 VCTRL | 0.235 | 0.124 |
 
 The residuals have
 one shape at every corner: codes 0 and 7 read 0.1-0.3% high, the middle
 codes 0.05-0.15% low, since one C_lsb stands for steps that move with
 the code; the largest error is code 0 at VCTRL 0.3 V, ss_1v62_m20. The
-model's KVCO is less close than its frequency (Section 5).
+model's KVCO against the transistors' full sweep is in Section 5.
 
 ## 12. Layout
 
