@@ -3,7 +3,7 @@
 CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: test test-sizer signoff size kvco cv headroom tank lock clean layout pex pexcheck rewrite layout-png
+.PHONY: test test-sizer signoff size kvco cv headroom tank lock clean layout pex pexcheck rewrite layout-png pnoise
 
 # The README's test command (and CI's): the sizer's tests, the drawn core
 # built from its script and extracted, then the sign-off of every
@@ -104,3 +104,8 @@ clean:
 # each corner's C_fix and A (recorded in runs/tank/).
 tank:
 	sim/run_deck.sh $(CORNER) sim/tank_point.sp build/tank/$(CORNER)
+
+# The phase-noise estimate at one corner (the pnoise bench outside
+# sign-off): Leeson's tank term and the FM terms, on the extracted core.
+pnoise: pex
+	benches/pnoise.sh $(CORNER) build/pnoise/$(CORNER)

@@ -17,8 +17,11 @@ command_dir() {
   if [ $# -eq 0 ]; then
     : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}"
     corner=$SIGNOFF_CORNER; dir=$SIGNOFF_DIR
-    echo ".include $SIGNOFF_HEADER" > "$dir/header.spice"
-    echo ".include $SIGNOFF_NETLIST" > "$dir/cells.spice"
+    # sign-off may write them there itself: never include a file in itself
+    [ "$SIGNOFF_HEADER" -ef "$dir/header.spice" ] \
+      || echo ".include $SIGNOFF_HEADER" > "$dir/header.spice"
+    [ "$SIGNOFF_NETLIST" -ef "$dir/cells.spice" ] \
+      || echo ".include $SIGNOFF_NETLIST" > "$dir/cells.spice"
     netlist=$SIGNOFF_NETLIST
     export CV_HEADER=$SIGNOFF_HEADER
   else
