@@ -115,9 +115,9 @@ end
 * the deck's .save list and gmin again for the transients
 delete all
 option gmin=1e-12
-* ---- readings: reading.inc's knobs, refining stops at 1 mV (0.03 MHz
+* ---- readings: reading.inc's knobs, refining stops at 2 mV (0.05 MHz
 * of a step), one pass 0 for the three jobs
-set rd_res = 1
+set rd_res = 2
 set rd_cm
 let vh = 0
 let vl = 0

@@ -156,7 +156,9 @@ So the core has none, and the requirement goes to the reference: VREF's
 noise at most 6.9 nV/rtHz at 1 MHz offset (the datasheet's operating
 conditions), met by a follower bypassed at the pin. The ladder's own
 thermal noise (at most ~9 nV/rtHz at a tap) and R_b's (20 nV/rtHz, its pole
-~3 MHz) are counted in the phase-noise estimate.
+~3 MHz) are counted in the phase-noise estimate ("Phase-noise estimate"
+below: at tt, R_b and ladder -132.6 and -134.1 dBc/Hz, VREF at 6.9
+nV/rtHz -142.5; the tail's term dominates).
 
 ## The drawn core (findings R11, P3, P4)
 
@@ -220,6 +222,128 @@ voltage over 90-100 ns, and a latched pair holds its sides 1.6 V apart.
 Fix: amp_final_v is half the differential peak-to-peak over that window;
 the fault then reads 0.08 mV and 100 ns, and the design 8.48 ns
 (`signoff sim signoff/vco.toml startup --corner ss_1v62_100 --samples 0`).
+
+## Phase-noise estimate (findings R9, T7)
+
+ngspice has no periodic noise analysis: the `pnoise` bench
+(benches/pnoise.sh, benches/pnoise.sp, benches/pnoise.tcl) gives an estimate
+from `.noise`, and says so in every line it prints. vco_top with the
+extracted core, code 3, VCTRL 0.9 V, IREF 100 uA, at 1 MHz offset; CPU 65-80
+s a corner (`make pnoise`; `signoff sim` adds its own).
+
+**Operating point.** `.noise` runs about the balanced DC point of the
+enabled VCO (OUTP = OUTN; 1.053 V at tt), each gate pair at its tap, the
+mirror gate at its DC (0.668 V at tt). The bench fails unless the two tank
+nodes agree within 1 mV.
+
+**Tank term (Leeson).** L_tank = 2 F k T / P_s (1 + (f0 / (2 Q df))^2). A
+.noise run across the tank from a 1 A differential probe gives |Z|^2 (output
+over input noise) and each source's share; the loss sources (the inductor's
+series resistance, the varactor array, the band bank) give 4 k T / R_p, so
+R_p = 4 k T |Z|^2 / S_v,loss and Q = R_p / (2 pi f0 L). F = 1 + (S_v,active
+/ S_v,loss) G_p / G_m: the active devices' noise at the balanced point (the
+gm pairs' channel noise, nearly all of it), scaled by G_p / G_m, since in
+steady state the pair's average negative conductance equals the tank's loss
+(G_m from an `ac` run: G_p - Re(1/Z)). At the balanced point alone F reads
+5.97 at tt, which would count the pair at four times its time-averaged
+conductance. P_s = A^2 / (2 R_p), A half the differential peak-to-peak of
+the settled readings. The tail's noise near f0 and 2 f0 (its up-conversion
+in the switching pair) is left out of F.
+
+**FM terms.** Each source's K^2 S_v / (2 df^2) through one frequency node,
+fm = KVCO (v(VCTRL) + sum sh_i (v(gp_i) + v(gn_i))/2) + K_I v(IREF), so that
+correlated paths (R_b, the ladder and VREF reach several gates) add as
+voltages. KVCO from two settled readings, VCTRL 0.85 and 0.95 V; sh_i, unit
+i's share, from the sizer's law (model/fit.tcl's S_i = (W_i/W_u) S_u(tap_i,
+VCTRL)): sh_i = (dS_i/dtap) / sum_j (dS_j/dVCTRL), both derivatives taken
+from the law, not assumed equal (KVCO < 0, so a gate's K_i = sh_i KVCO is
+positive where sh_i < 0). At tt sh_i is -0.197, -0.170, -0.378, -0.120,
++0.003, +0.010 (units 0-5), summing to -0.85: the rest of KVCO is VCTRL's
+own pull on the units whose n-well sits on VDD (V_SB moves with VCTRL); at
+ss_1v62_m20 units 0-1 hold -0.49 and -0.40. K_I is the frequency's
+sensitivity to the mirror gate, from a third reading with IREF 110 uA and
+the gate's DC in both: -1229 MHz/V at tt (-0.77 MHz per uA of IREF). The
+estimate counts a gate pair's common mode only: for a linear, symmetric tank
+the differential part moves the capacitance to second order (the two sides'
+units move in opposite directions). Checked, it does not hold: a scratch run
+of five readings at tt (runs/pnoise/gate_pair.sp and .txt) moved f by
++0.190, -0.204 and +0.097 MHz for +10, -10 and +5 mV of unit 2's
+differential, odd and linear, first order at 19.7 MHz/V; +10 mV of its
+common mode moved it by +0.352 MHz, 35.2 MHz/V, where the law's share gives
+24.8. The R_b terms may then read low, by about 1.2 dB from the differential
+part (each R_b sits on one side) and 3 dB from the share at unit 2; the
+tail's term, which dominates, takes no share. Not mended: a differential law
+per unit is open. The tail's 20 output units' own drain noise is not seen at
+the mirror gate and is left out (1/20 of the reference unit's mirrored noise
+in power). The noise runs come before the readings ("A failing op" below),
+when KVCO and K_I are not known yet, so the bench runs three frequency nodes
+(fma: VCTRL and the gates weighted by sh_i; fmb: the mirror gate; fmc: their
+sum) and rebuilds each source's share of S_f: KVCO^2 A + K_I^2 B + KVCO K_I
+(C - A - B), correlations kept.
+
+**Poly resistors.** res_high_po makes noise in `.noise`: its body and head
+resistors appear as sources (R_b of unit 0: 2.93e-2 Hz^2/Hz of S_f at tt;
+the ladder 7.76e-2), and the log prints the check.
+
+**Figures** (`make pnoise CORNER=C`, which runs benches/pnoise.sh C
+build/pnoise/C on the extraction of `make pex`; `signoff sim
+signoff/vco.toml pnoise --corner tt --samples 0` reads the same at tt).
+Terms in dBc/Hz at 1 MHz, all estimates:
+
+| term | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 |
+|---|---|---|---|---|
+| f0 (GHz), KVCO (MHz/V) | 2.245, 65.5 | 2.180, 69.1 | 2.221, 87.6 | 2.300, 65.2 |
+| K_I at the mirror gate (MHz/V) | -1229 | -879 | -148 | -1751 |
+| swing A (V), R_p (Ohm), Q, F | 0.894, 266, 9.45, 2.25 | 0.807, 248, 9.05, 2.30 | 0.883, 259, 9.28, 2.14 | 0.948, 283, 9.78, 2.26 |
+| tank (Leeson) | -127.6 | -125.8 | -128.5 | -128.6 |
+| tail (mirror gate) | **-104.4** | **-106.4** | -123.3 | **-101.9** |
+| control source, 10 kOhm | -124.8 | -123.4 | -123.1 | -125.5 |
+| R_b, largest unit | -132.6 (2) | -130.4 (2) | -128.5 (0) | -132.7 (2) |
+| ladder | -134.1 | -131.7 | -144.3 | -134.3 |
+| VREF, the bench's 100 Ohm | -157.1 | -155.2 | -182.7 | -156.5 |
+| VREF at the budget, 6.9 nV/rtHz | -142.5 | -141.5 | -167.4 | -141.2 |
+| all FM | -104.3 | -106.2 | -119.2 | -101.8 |
+| **l_1mhz_dbc** | **-104.3** | **-106.2** | **-118.7** | **-101.8** |
+
+The stretch row (-115 dBc/Hz) is met at ss_1v62_m20 only. The FM terms
+dominate at every corner. At tt, ss_1v62_100 and ff_1v98_m20 one source
+does: the tail mirror's reference unit XMR (98.8% of S_f at tt; its flicker
+noise about 57% of that at 1 MHz, its channel thermal noise the rest). At
+ss_1v62_m20 the control source (41%) and XMR (39%) share it. XMR's noise at
+the mirror gate (7 nV/rtHz at tt) is mirrored twenty times into the tail;
+the tank's swing follows the tail current (IREF +10%: swing +6.5% at tt),
+and the varactors' large-signal capacitance follows the swing: AM to FM. At
+ss_1v62_m20 the starved tail (R2) and the units there (units 0-1, on VCTRL,
+carry most of KVCO) give K_I one eighth of tt's. The R_b, ladder, VREF and
+control terms sit under the hand estimate of T7 (-118, -119) because KVCO at
+code 3 is 65-88 MHz/V, not 128, and each unit holds a share of it.
+
+What would lower it: filtering the mirror gate, not the varactor bias. The
+output units' gates (~8.6 pF) behind ~190 kOhm of res_high_po (~200 um of
+0.35 um) from XMR's gate put a pole at 100 kHz, 20 dB at 1 MHz, which brings
+the tail term under -120 at tt and ff_1v98_m20; the enable kick on those
+gates (T5) would then recover in R C ~ 1.6 us, not through 1/g_m, so the
+filter needs a bypass during enable or the charge cancel matched more
+closely, and `startup` and `stress` run again. A longer, wider reference
+unit takes off the flicker part (at most ~3.7 dB at tt). Less swing
+dependence of the varactors' capacitance would lower K_I itself. The same
+path carries a real reference's noise, which the bench's ideal IREF leaves
+out: for IREF's own term to stay 10 dB under the row, IREF needs at most
+about 1 pA/rtHz at 1 MHz (1.0 at tt, 0.78 MHz/uA; 0.8 at ff_1v98_m20, 0.99
+MHz/uA), an operating condition for the datasheet. Not changed here: the
+circuit is not this bench's part.
+
+**A failing op (ff_1v98_m20).** The first cut ran the noise point's `op` and
+the `.noise` runs after the three readings; at ff_1v98_m20 the `.noise`
+run's own operating point failed (gmin and source stepping) and fell back to
+a transient op, still running after 3 minutes (an oscillator has no steady
+DC state); at ss_1v62_100 the op of a reading failed the same way. Cause:
+Newton's method reaches the enabled VCO's balanced point (an unstable
+equilibrium) there only by source stepping, and the stepping failed at the
+default gmin of 1e-12 S. Fix: the noise runs come first, at gmin 1e-10 S
+(only for them: the readings run at the default), and a `.nodeset` puts both
+tank nodes at 0.6 VDD, near the balanced point (0.59-0.61 VDD at tt and
+ff_1v98_m20). All four corners then run with no transient op.
 
 ## The sizer
 

@@ -18,7 +18,7 @@ configuration (see the README for the last whole run).
 | R6 | Tank budget: ~3 pF a side had no block; cap corners move frequency +-5.5% | `tuning` at every corner | Fixed MIM pair in the band bank, trimmed on the whole VCO at tt (design notes). `tuning` met at all four corners in the whole CI run of commit bafe7d5: 1.895-2.578 GHz over the corners, least overlap 38.7% (README); the pair re-centred on the array of attempt 4 (11.10 um) |
 | R7 | Pushing bench stepped the supply outside 1.62-1.98 V | `pushing` bench | Steps inside the range (+0.1 V at 1.62 V, -0.1 V at 1.98 V, -+50 mV at 1.8 V); each supply value its own run (second review, case 3) |
 | R8 | CI time | CI's wall and CPU time, in the README | Each frequency reading starts settled (benches/reading.inc: passes of 25 ns, a reading at 35 ns) on the core with the buffers' input load (the buffers and flops stay in duty, current, start-up, bufstart, stress); each deck loops in one ngspice process. The whole CI run of commit bafe7d5: 728 s wall on 8 cores, 86.6 core-minutes of CPU (budget 150) |
-| R9 | Phase-noise estimate misses FM noise of the bias resistors | `pnoise` bench | Open: comes with the model and the phase-noise estimate (`signoff/pending`) |
+| R9 | Phase-noise estimate misses FM noise of the bias resistors | `pnoise` bench (stretch row `phase_noise`, printed as an estimate) | Leeson's tank term plus the FM terms of R_b, ladder, VREF, the tail mirror and the control source, each K_i^2 S_v,i / (2 df^2) from one set of `.noise` runs with correlations kept, K_i from settled readings (KVCO, and IREF +10% for the tail) split by the sizer's law (design notes, "Phase-noise estimate"). `l_1mhz_dbc` -104.3 / -106.2 / -118.7 / -101.8 dBc/Hz at tt / ss_1v62_100 / ss_1v62_m20 / ff_1v98_m20 (`make pnoise CORNER=C`; at tt also `signoff sim signoff/vco.toml pnoise --corner tt --samples 0`): the stretch row is met at ss_1v62_m20 only. The tank term is -125.8 to -128.6; the tail mirror's reference unit dominates the FM terms (AM to FM through the swing), the R_b, ladder and control terms lie at -123 to -134. A gate pair's differential part, left out, moves f to first order (runs/pnoise/gate_pair.txt): the R_b terms may read a few dB low |
 | R10 | Buffer idles mid-rail with EN low | `current` bench, rows `disabled_current` and `disabled_clock_low`; `bufstart` | With EN low: 2.3 uA from VDD and the clock pin at 7.5 uV at tt |
 | R11 | Layout fault invisible to LVS | the `lvs` check of `signoff/vco_core.toml`; `tests/faults/cross_strap.patch` (build `make layout`) | The planted strap (XM1Pa's gates on its own drain) leaves DRC clean and fails lvs; caught in the whole CI run (README) |
 
@@ -45,7 +45,7 @@ own configuration (`signoff/vco.toml`).
 | T4 | Clock pin rings to 2.27-2.28 V at ff_1v98_m20 | `duty` prints `clk_overshoot_v` and `clk_undershoot_v`; rows `clk_overshoot`, `clk_undershoot` <= 0.1 V | INV3/INV4 in pfet_01v8/nfet_01v8 at L 0.15 um, an 8 fF clock wire in vco_top: overshoot 0.068 / 0.022 / 0.005 / 0.071 V, undershoot 0.038 / 0.017 / 0.041 / 0.044 V (tt / ss_1v62_100 / ss_1v62_m20 / ff_1v98_m20, `signoff sim ... duty --samples 0`); 30 mismatch samples at ff_1v98_m20: at most 0.076 / 0.046 V |
 | T5 | Tail overshoot at enable, 3.5-5.1 mA | `make headroom`; `stress` over the enable transient | Four mirror units as MOS capacitors on an inverted EN take back the output units' channel charge: peak 2.01 / 2.14 / 0.97 / 2.08 mA (was 4.38 / 3.47 / 1.01 / 5.09), within 5% 0.5-1.1 ns after EN (design notes). Start-up slows: 12.0 / 15.8 / 16.5 / 10.0 ns (`signoff sim ... startup`, with the clock branch's bench), under the 50 ns row |
 | T6 | Ideal bench sources | the benches | EN from `sky130_fd_sc_hd__inv_4` with 100 ps input edges in every bench that moves or holds EN; VREF through 100 Ohm (a reference follower's output resistance); `bufstart` runs the whole VCO from the operating point with EN low (tank near VDD, the buffer's input on VSS) and times the bias from EN's edge |
-| T7 | Bias noise and VREF as a second tuning port | the core's bias filtering, decided before drawing; the `pnoise` bench | Decided: no filter in the core. K_VREF up to 116 MHz/V; a pole at 100 kHz would need ~0.8 nF (ten times the core's area budget) or ~320 pF a tap, so the requirement goes to the reference: at most 6.9 nV/rtHz at 1 MHz (design notes, "T7, the taps against VREF's noise"). The phase-noise estimate is open (`signoff/pending`) |
+| T7 | Bias noise and VREF as a second tuning port | the core's bias filtering, decided before drawing; the `pnoise` bench | Decided: no filter in the core. K_VREF up to 116 MHz/V; a pole at 100 kHz would need ~0.8 nF (ten times the core's area budget) or ~320 pF a tap, so the requirement goes to the reference: at most 6.9 nV/rtHz at 1 MHz (design notes, "T7, the taps against VREF's noise"). The `pnoise` bench counts them: at tt R_b -132.6 dBc/Hz (largest unit), ladder -134.1, the bench's 100 Ohm VREF -157.1 and a 6.9 nV/rtHz reference -142.5, the control source -124.8; all under the tail's -104.4 (R9) |
 | T8 | zeta2 near gbest: Algorithm 1 against the abstract | `tclsh sizer/readings.tcl -varactor all runs/size/readings.txt` | Both readings, seeds 1-10 (varactor cost: 5 seeds), 100 iterations: Rosenbrock-10 median 9.07 (Algorithm 1) against 6.85 (abstract), ellipsoid-12 129.4 against 16.0, varactor cost 1.599 against 1.598 with 5/5 against 3/5 seeds still moving after iteration 90. Chosen: the abstract's reading (zeta2 held at its maximum), option `-zeta2near text`, the default; bad bounds and a bad option value fail with a message (tests/) |
 | T9 | Wire-load estimate leaves out coupling and nets | the floorplan estimate, `tuning` at ss_1v62_100 with it; then `tuning` on the extracted core | Floorplan: 195 fF a side, range_high 2.4137 GHz at ss_1v62_100. The extraction held ~1.2 pF a side more than the schematic (finger metal of the gm pairs, varactor gate nets, switch coupling, junctions): the fixed MIM pair shrank from 11.10 to 4.50 um; the core reads 2.245 GHz at tt, `tuning` 1.929-2.435 GHz at ss_1v62_100 and 2.070-2.530 GHz at ff_1v98_m20 (design notes, "Fixed tank capacitance, on the extraction"); every corner in the whole CI run (README) |
 | T10 | Style of the sources and notes | reading, at the next review | Partly done: the blocks and benches touched here open with a ruled banner and carry label comments with reasons; the whole pass comes with the datasheet (`signoff/pending`) |
