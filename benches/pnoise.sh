@@ -38,7 +38,8 @@ done
 # ---- shares of KVCO, the readings and the noise runs
 tclsh "$root/benches/pnoise.tcl" shares "$corner" cv pnoise_k.inc > shares.log \
   || fail "shares failed: $(tail -1 shares.log)"
-ngspice -b pnoise.sp > pnoise.log 2>&1 || fail "ngspice failed (pnoise.log)"
+# its messages apart: interleaved, they split the printed lines
+ngspice -b pnoise.sp > pnoise.log 2> pnoise.err || fail "ngspice failed (pnoise.log, pnoise.err)"
 grep -q '^done' pnoise.log || fail "pnoise.log ends early: $(tail -1 pnoise.log)"
 
 # ---- the estimate

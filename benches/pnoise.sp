@@ -6,13 +6,13 @@
 * KVCO from benches/pnoise.tcl). Inner nets are written as the schematic
 * names them (xcore.xvar.gp0); pnoise.sh maps them as command_dir does.
 * Code 3 (B0 B1 high), the core bench's code. The noise runs come first,
-* from the deck's first op (every later op starts after a transient):
+* at gmin 1e-10 S (design notes, "Phase-noise estimate", the failing op):
 *   op         VCTRL 0.9 V, IREF 100 uA: the balanced DC point, enabled
 *   noise fm   at 1 MHz, each source's share, of fma (VCTRL and the gate
 *              pairs' common modes, weighted by the shares), fmb (the
 *              mirror gate) and fmc = fma + fmb: any K_VCTRL fma + K_I fmb
 *              follows with its correlations (benches/pnoise.tcl)
-*   noise tank v(outp,outn) from ITK at 2.15, 2.25, 2.35 GHz: |Z|^2,
+*   noise tank v(outp,outn) from ITK at 2.05-2.45 GHz by 0.1: |Z|^2,
 *              each source's share; ac: Z (Re(1/Z): the pair's net
 *              conductance); pnoise.tcl takes them at f0
 *   readings   jobs 0-1: VCTRL 0.85, 0.95 V; job 2: 0.95 V, IREF 110 uA;
@@ -57,9 +57,8 @@ alterparam b0v = $&vn
 alterparam b1v = $&vn
 alterparam b2v = 0
 alterparam vcv = 0.9
-* gmin 1e-10 S for the noise runs: at ff_1v98_m20 the op of .noise fails
-* at the default 1e-12 S (gmin and source stepping), 1e-10 converges
 reset
+* gmin 1e-10 S, after reset: the op of .noise converges at ff_1v98_m20
 option gmin=1e-10
 save all
 op
@@ -94,10 +93,10 @@ echo "begin noise_fmc"
 print all
 echo "end noise_fmc"
 destroy all
-* ---- tank: across it from ITK, 2.15-2.35 GHz
+* ---- tank: across it from ITK, 2.05-2.45 GHz
 let j = 0
-while j < 3
-  let ft = 2.15e9 + 0.1e9*j
+while j < 5
+  let ft = 2.05e9 + 0.1e9*j
   noise v(outp,outn) itk lin 1 $&ft $&ft 1
   echo "begin noise_tank$&j"
   print all

@@ -18,7 +18,7 @@
 #           noise at the balanced point, scaled by G_p / G_m (G_m = G_p -
 #           Re(1/Z)): in steady state the pair's average negative
 #           conductance equals the tank's loss; R_p, F, G_m linear in f
-#           between 2.15, 2.25 and 2.35 GHz, taken at f0
+#           between 2.05 and 2.45 GHz (0.1 GHz apart), taken at f0
 #   FM      L_fm = S_f / (2 df^2); each source's S_f =
 #           KVCO^2 A + K_I^2 B + KVCO K_I (C - A - B), A, B, C its shares
 #           of fma, fmb, fmc (correlations kept); KVCO from readings 0-1,
@@ -246,7 +246,10 @@ proc report {corner log files} {
     regexp {\nop_vctrl (\S+)} $text -> vc
     regexp {\nop_iref (\S+)} $text -> vir
     if {![info exists vp] || abs($vp - $vn) > 1e-3} { die "the .noise operating point is not the balanced one" }
-    if {[string first "Transient op started" $text] >= 0} {
+    set err [file rootname $log].err
+    set etext ""
+    if {[file readable $err]} { set fh [open $err r]; set etext [read $fh]; close $fh }
+    if {[string first "Transient op started" $text$etext] >= 0} {
         puts "note: an op fell back to a transient op (ngspice's gmin and source stepping failed)"
     }
     puts [format "operating point of .noise: balanced DC point, enabled, code 3, VCTRL %.4f V, IREF 100 uA, OUTP %.4f V, OUTN %.4f V, mirror gate %.4f V" $vc $vp $vn $vir]
@@ -281,11 +284,12 @@ proc report {corner log files} {
         puts [format "  %-60s %.4e  %5.1f%%  (%s)" $n $v [expr {$sf > 0 ? 100 * $v / $sf : 0}] $g]
     }
     set lfm [expr {$sf / (2 * $df * $df)}]
-    # ---- tank term: R_p, F and G_m/G_p at f0, linear between the three
-    set tks [lmap j {0 1 2} { tank_at $text $j $T }]
-    set j [expr {$f0 < [lindex $tks 1 0] ? 0 : 1}]
+    # ---- tank term: R_p, F and G_m/G_p at f0, linear between the five
+    set tks [lmap j {0 1 2 3 4} { tank_at $text $j $T }]
+    set j 0
+    while {$j < 3 && $f0 > [lindex $tks [expr {$j + 1}] 0]} { incr j }
     set x [expr {($f0 - [lindex $tks $j 0]) / ([lindex $tks [expr {$j + 1}] 0] - [lindex $tks $j 0])}]
-    set x [expr {min(max($x, -0.5), 1.5)}]
+    if {$x < -0.5 || $x > 1.5} { die "f0 [expr {$f0 / 1e9}] GHz outside the tank's noise runs" }
     foreach p {1 2 3 4} name {rp fdc F lg} {
         set $name [expr {(1 - $x) * [lindex $tks $j $p] + $x * [lindex $tks [expr {$j + 1}] $p]}]
     }

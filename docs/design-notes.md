@@ -238,17 +238,18 @@ nodes agree within 1 mV.
 
 **Tank term (Leeson).** L_tank = 2 F k T / P_s (1 + (f0 / (2 Q df))^2). A
 .noise run across the tank from a 1 A differential probe gives |Z|^2 (output
-over input noise) and each source's share; the loss sources (the inductor's
-series resistance, the varactor array, the band bank) give 4 k T / R_p, so
-R_p = 4 k T |Z|^2 / S_v,loss and Q = R_p / (2 pi f0 L). F = 1 + (S_v,active
-/ S_v,loss) G_p / G_m: the active devices' noise at the balanced point (the
-gm pairs' channel noise, nearly all of it), scaled by G_p / G_m, since in
-steady state the pair's average negative conductance equals the tank's loss
-(G_m from an `ac` run: G_p - Re(1/Z)). At the balanced point alone F reads
-5.97 at tt, which would count the pair at four times its time-averaged
-conductance. P_s = A^2 / (2 R_p), A half the differential peak-to-peak of
-the settled readings. The tail's noise near f0 and 2 f0 (its up-conversion
-in the switching pair) is left out of F.
+over input noise) and each source's share, at 2.05 to 2.45 GHz in 0.1 GHz
+steps, taken at f0; the loss sources (the inductor's series resistance, the
+varactor array, the band bank) give 4 k T / R_p, so R_p = 4 k T |Z|^2 /
+S_v,loss and Q = R_p / (2 pi f0 L). F = 1 + (S_v,active / S_v,loss) G_p /
+G_m: the active devices' noise at the balanced point (the gm pairs' channel
+noise, nearly all of it), scaled by G_p / G_m, since in steady state the
+pair's average negative conductance equals the tank's loss (G_m from an `ac`
+run: G_p - Re(1/Z)). At the balanced point alone F reads 5.97 at tt, which
+would count the pair at four times its time-averaged conductance. P_s = A^2
+/ (2 R_p), A half the differential peak-to-peak of the settled readings. The
+tail's noise near f0 and 2 f0 (its up-conversion in the switching pair) is
+left out of F.
 
 **FM terms.** Each source's K^2 S_v / (2 df^2) through one frequency node,
 fm = KVCO (v(VCTRL) + sum sh_i (v(gp_i) + v(gn_i))/2) + K_I v(IREF), so that
@@ -286,9 +287,9 @@ resistors appear as sources (R_b of unit 0: 2.93e-2 Hz^2/Hz of S_f at tt;
 the ladder 7.76e-2), and the log prints the check.
 
 **Figures** (`make pnoise CORNER=C`, which runs benches/pnoise.sh C
-build/pnoise/C on the extraction of `make pex`; `signoff sim
-signoff/vco.toml pnoise --corner tt --samples 0` reads the same at tt).
-Terms in dBc/Hz at 1 MHz, all estimates:
+build/pnoise/C on the extraction of `make pex`; recorded in
+runs/pnoise/C.txt; `signoff sim signoff/vco.toml pnoise --corner C
+--samples 0` reads the same). Terms in dBc/Hz at 1 MHz, all estimates:
 
 | term | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 |
 |---|---|---|---|---|
