@@ -282,6 +282,9 @@ when KVCO and K_I are not known yet, so the bench runs three frequency nodes
 sum) and rebuilds each source's share of S_f: KVCO^2 A + K_I^2 B + KVCO K_I
 (C - A - B), correlations kept.
 
+**Solver.** ngspice's default sparse solver (the log names it); KLU, which
+breaks `.noise` here, is never set.
+
 **Poly resistors.** res_high_po makes noise in `.noise`: its body and head
 resistors appear as sources (R_b of unit 0: 2.93e-2 Hz^2/Hz of S_f at tt;
 the ladder 7.76e-2), and the log prints the check.
@@ -345,6 +348,12 @@ default gmin of 1e-12 S. Fix: the noise runs come first, at gmin 1e-10 S
 (only for them: the readings run at the default), and a `.nodeset` puts both
 tank nodes at 0.6 VDD, near the balanced point (0.59-0.61 VDD at tt and
 ff_1v98_m20). All four corners then run with no transient op.
+
+**A split log line (ff_1v98_m20).** Under `signoff sim` the report stopped
+at ff_1v98_m20 with a noise source missing from one of the three FM runs:
+ngspice's stepping messages, written unbuffered into the same file as its
+buffered printed lines, had cut a line in two. Fix: the messages go to their
+own file (pnoise.err); a source missing from any run still fails the bench.
 
 ## The sizer
 
