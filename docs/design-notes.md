@@ -227,10 +227,10 @@ the fault then reads 0.08 mV and 100 ns, and the design 8.48 ns
 
 ngspice has no periodic noise analysis: the `pnoise` bench
 (benches/pnoise.sh, benches/pnoise.sp, benches/pnoise.tcl) gives an estimate
-from `.noise`, and says so in every line it prints. vco_top with the
-extracted core, code 3, VCTRL 0.9 V, IREF 100 uA, at 1 MHz offset; CPU 57-79
-s a corner with `make pnoise`, 66-98 s under `signoff sim` on the shared
-machine.
+from `.noise`, and labels the figure and each term an estimate, in the
+figure's line and in the log. vco_top with the extracted core, code 3, VCTRL
+0.9 V, IREF 100 uA, at 1 MHz offset; CPU 57-79 s a corner with `make
+pnoise`, 66-98 s under `signoff sim` on the shared machine.
 
 **Operating point.** `.noise` runs about the balanced DC point of the
 enabled VCO (OUTP = OUTN; 1.053 V at tt), each gate pair at its tap, the
