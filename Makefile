@@ -6,7 +6,7 @@
 CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: test test-sizer test-model signoff size kvco cv headroom tank blocks buffer geometry lock clean layout pex pexcheck rewrite layout-png model plots
+.PHONY: test test-sizer test-model signoff size kvco cv headroom tank blocks buffer geometry lock clean layout pex pexcheck rewrite layout-png model plots pnoise
 
 # The README's test command (and CI's): the sizer's tests, the drawn core
 # built from its script and extracted, then the sign-off of every
@@ -153,3 +153,8 @@ clean:
 # sizer/settings.tcl takes each corner's C_fix and A (runs/tank/).
 tank: pex
 	sim/run_deck.sh -x build/pex/vco_core.spice $(CORNER) sim/tank_point.sp build/tank/$(CORNER)
+
+# The phase-noise estimate at one corner (the pnoise bench outside
+# sign-off): Leeson's tank term and the FM terms, on the extracted core.
+pnoise: pex
+	benches/pnoise.sh $(CORNER) build/pnoise/$(CORNER)
