@@ -176,6 +176,7 @@ is an equal copy of the shared lock, and `signoff run` compares the two.
 | Target | What it does |
 |---|---|
 | `make test` | `tclsh tests/run.tcl` (the sizer's tests; last line `N passed, N failed`), `tests/model.sh` (the model's Icarus bench), `make pex`, then `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
+| `make pnoise CORNER=tt` | the phase-noise estimate outside sign-off on the extracted core (benches/pnoise.sh; runs/pnoise/CORNER.txt): Leeson's tank term and the FM terms of the bias, control and tail sources, labelled an estimate |
 | `make test-model` | the model's self-checking Icarus bench (model/vco_model_tb.sv), then the same bench on each planted case of tests/cases/model_*.patch, each of which it must fail |
 | `make model CORNER=tt` | the model bench outside sign-off on the extracted core (builds nothing: run `make pex` first): 16 transients, the fit, the model in Icarus; writes model/params/vco_CORNER.params (the PLL designer's file), runs/model/CORNER.txt (transistors against model) and runs/model/table_CORNER.txt (the model's 8 codes x 13 points: model figures) |
 | `make size CORNER=tt` | EB-PSO sizing of the varactor array at a corner (`CORNER=all`: the worst of the four); rewrites only the marked lines of `spice/vco_varactor_array.spice` |

@@ -299,13 +299,34 @@ sources.
 
 An estimate, not a periodic noise analysis (ngspice has none): Leeson's
 tank term from the tank's loss and the measured swing, plus the FM term
-K_i^2 S_v,i / (2 df^2) of each noise source that reaches a varactor or
-the control node (each unit's R_b, the ladder, VREF, IREF through the
-tail, the control source's 10 kOhm), with S_v,i from one `.noise` run and
-K_i from the KVCO bench. The `pnoise` bench prints the estimate at 1 MHz
-and each term; the stretch row is -115 dBc/Hz and gates nothing.
+K_i^2 S_v,i / (2 df^2) of each noise source that reaches a varactor, the
+control node or the tail (each unit's R_b, the ladder, VREF, IREF through
+the tail mirror, the control source's 10 kOhm), with S_v,i from `.noise`
+about the balanced DC point (code 3, VCTRL 0.9 V) and K_i from the
+bench's own settled readings (KVCO between 0.85 and 0.95 V, the tail from
+IREF at 110 uA) split among the units by the sizer's law. The stretch row
+is -115 dBc/Hz and gates nothing.
 
-Figures: see signoff/pending.
+The estimate at 1 MHz offset and its main terms are below, in dBc/Hz
+(`make pnoise CORNER=...`, runs/pnoise/CORNER.txt).
+
+| Term (estimate) | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 |
+|---|---|---|---|---|
+| Tank (Leeson) | -127.6 | -125.8 | -128.5 | -128.6 |
+| Tail mirror (IREF's mirror gate) | -104.4 | -106.4 | -123.3 | -101.9 |
+| Control source, 10 kOhm | -124.8 | -123.4 | -123.1 | -125.5 |
+| R_b, largest unit | -132.6 | -130.4 | -128.5 | -132.7 |
+| Ladder | -134.1 | -131.7 | -144.3 | -134.3 |
+| VREF, the bench's 100 Ohm / a 6.9 nV/rtHz reference | -157.1 / -142.5 | -155.2 / -141.5 | -182.7 / -167.4 | -156.5 / -141.2 |
+| **Estimate, l_1mhz_dbc** | **-104.3** | **-106.2** | **-118.7** | **-101.8** |
+
+The stretch row is met only at ss_1v62_m20. The tail mirror's reference
+device dominates (98.8% of the FM noise at tt): its noise is mirrored
+twenty times into the tail current, the tank's swing follows the tail
+current, and the varactor units' effective capacitance follows the swing.
+A reference current for this IP must therefore be quiet at 1 MHz (about
+1 pA/rtHz or less); an RC filter on the mirror gate would lower the term
+(design notes, "Phase-noise estimate").
 
 ## 11. The model
 
