@@ -3,7 +3,8 @@
 * ----------------------------------------------------------------------------
 * Code 0 at VCTRL 0.3 V, the highest frequency: the buffer's least time to
 * swing. From the settled operating point and a differential kick; over
-* the 20 clock cycles from the first rise after 80 ns:
+* the 20 clock cycles from the first rise after 40 ns (design notes,
+* "Duty read from 40 ns"):
 *   duty_pct          100 x (time above VDD/2) / (20 periods)
 *   clk_low_v         highest of the 20 cycle minima
 *   clk_high_v        lowest of the 20 cycle maxima
@@ -52,11 +53,11 @@ let under = 99
 let ok = 1
 let thigh = 0
 let tr1 = 0
-tran 2p 100n 0 2p
+tran 2p 50n 0 2p
 let vn = v(vnom)[0]
 let vh = vn/2
 let tra = -1
-meas tran tra when v(clk)=vh rise=1 td=80n
+meas tran tra when v(clk)=vh rise=1 td=40n
 let const.tr1 = tra
 if tra < 0
   let const.ok = 0

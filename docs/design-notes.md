@@ -276,6 +276,22 @@ pfet_01v8_lvt (gain 3.7 at 2.25 GHz, 19 uA for 1/2 um in the same deck). The
 specification names no device for the buffer; the choice stands here and in
 the block's header.
 
+### Duty read from 40 ns (CI's CPU budget)
+
+The whole CI run of commit 73d34f8 took 151.5 core-minutes of CPU, over
+the budget of 150; its `duty` runs (4 corners and 30 mismatch samples,
+each 100 ns at a 2 ps step, read from 80 ns) took 1929 s of it, the most
+of any bench. The duty depends on the buffer's bias (within 1% 5-16 ns
+after EN, `bufstart`) and on the tank's swing, not on the varactor
+gates' slow settling, which moves the frequency by ~0.1%. Read from 40
+ns (`tran 2p 50n`), `signoff sim signoff/vco.toml duty` gave at tt /
+ss_1v62_100 / ss_1v62_m20 / ff_1v98_m20 50.562 / 49.371 / 48.597 /
+49.874% against 50.552 / 49.366 / 48.602 / 49.859% from 80 ns in that CI
+run, the clock's excursions within 0.3 mV, and mismatch samples 1-3 at
+tt 49.388 / 50.834 / 50.310% against 49.380 / 50.825 / 50.300%: within
+0.02% of duty everywhere, against a margin of 3.6% to the nearest limit.
+The bench now reads from 40 ns and stops at 50 ns.
+
 ### The real-number model (specification row 7)
 
 **Equation and law.** model/vco_model.sv computes
