@@ -230,7 +230,7 @@ case "-zeta2near: z2min (algorithm) or z2max (text) near gbest, bad values refus
     check_error {ebpso::minimize sq {{x -5 5}} {-zeta2near {}}} *-zeta2near*
 }
 
-# issue 8: bad bounds are refused before any cost call
+# bad bounds: refused before any cost call
 proc counted {x} { incr ::calls; expr {[lindex $x 0] ** 2} }
 # refused BOUNDS PATTERN...: an error matching every PATTERN, no cost call
 proc refused {bounds args} {
@@ -252,7 +252,7 @@ case "a bound entry that is not a list of three is refused, naming its index and
     refused {{w 0 1 2}} {*entry 0*}
 }
 
-# issue 8: a cost that ends with break, continue, return or another code
+# a cost that ends with break, continue, return or another code
 proc ends_with {x} { lappend ::asked $x; return -code $::code "" }
 case "a cost ending with break, continue, return or another code is an error with the code and the point" {
     foreach ::code {break continue return 7} num {3 4 2 7} {

@@ -33,30 +33,33 @@ The datasheet (docs/datasheet.md) gives every figure below with its
 source and run, the pins, the operating conditions, the tuning curves
 and the model's use.
 
-Every binding row of the specification from the whole CI run of commit
-b832971 (`.ci/run` on a clean clone with an empty HOME, 2026-12-25): `make
-test`, whose `signoff run signoff/vco.toml` ran every bench at the four
-locked corners on the drawn core's extraction (`make pex`), with the
-inductor, clock buffers and flops from their SPICE. The locked corners: tt
-(1.8 V, 27 C), ss_1v62_100, ss_1v62_m20, ff_1v98_m20 (slow with res and cap
-high, fast with low).
+Every row of the specification from the whole CI run of commit 9723d70
+(`.ci/run` on a clean clone with an empty HOME, 2026-12-26): `make test`,
+whose `signoff run signoff/vco.toml` ran every bench at the four locked
+corners on the drawn core's extraction (`make pex`), with the inductor,
+clock buffers and flops from their SPICE (signoff's table says "met on the
+schematic" for these blocks, which have no layout). The locked corners: tt
+(1.8 V, 27 C), ss_1v62_100, ss_1v62_m20, ff_1v98_m20 (slow with res and
+cap high, fast with low). Source: "extracted" is a bench on the extracted
+core; "model" is vco_model in Icarus against the transistors on the
+extracted core; "estimate" is the phase-noise estimate.
 
-| Row | Limit | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 | Bench |
-|---|---|---|---|---|---|---|
-| 1 Lowest frequency, eight codes | <= 2.1 GHz | 2.000 | 1.929 | 1.949 | 2.070 | `tuning` |
-| 1 Highest frequency | >= 2.4 GHz | 2.491 | 2.435 | 2.510 | 2.530 | `tuning` |
-| 1 Least overlap of adjacent codes | >= 20% | 49.9 | 42.7 | 43.6 | 55.8 | `tuning` |
-| 2 KVCO ratio, code nearest 2.25 GHz | <= 2.0 (stretch 1.5) | 1.717 | 1.534 | 1.753 | 1.880 | `kvco` |
-| 3 Start-up to 90% | <= 50 ns at ss_1v62_100 | 6.57 | 10.00 | 17.2 | 4.39 | `startup` |
-| 4 Duty at the flop's clock pin | 45-55% | 50.55 | 49.37 | 48.60 | 49.86 | `duty` |
-| 4 Duty, 30 mismatch samples at tt | 45-55% | 48.88-52.61 | | | | `duty` |
-| 5 Pushing, worst code | <= 60 MHz/V | 31.3 | 37.6 | 41.0 | 25.1 | `pushing` |
-| 6 Supply current | <= 6 mA at tt | 3.04 | 2.71 | 2.52 | 3.69 | `current` |
-| 7 Model against transistors | <= 1% | not built yet | | | | `model` |
-| Buffer bias start-up | <= 50 ns | 5.24 | 7.90 | 15.8 | 4.83 | `bufstart` |
-| Buffer bias overshoot | <= 10% | 0.88 | 1.15 | 6.10 | 0.14 | `bufstart` |
-| Phase noise at 1 MHz (stretch) | <= -115 dBc/Hz | not built yet | | | | `pnoise` |
-| Core mid-band, code 3, VCTRL 0.9 V (`signoff/vco_core.toml`) | 2.1-2.4 GHz | 2.245 | 2.180 | 2.220 | 2.300 | `core` |
+| Row | Limit | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 | Bench | Source |
+|---|---|---|---|---|---|---|---|
+| 1 Lowest frequency, eight codes | <= 2.1 GHz | 2.000 | 1.929 | 1.949 | 2.070 | `tuning` | extracted |
+| 1 Highest frequency | >= 2.4 GHz | 2.491 | 2.435 | 2.510 | 2.530 | `tuning` | extracted |
+| 1 Least overlap of adjacent codes | >= 20% | 49.9 | 42.7 | 43.6 | 55.8 | `tuning` | extracted |
+| 2 KVCO ratio, code nearest 2.25 GHz | <= 2.0 (stretch 1.5) | 1.717 | 1.534 | 1.753 | 1.880 | `kvco` | extracted |
+| 3 Start-up to 90% | <= 50 ns at ss_1v62_100 | 6.57 | 10.00 | 17.2 | 4.39 | `startup` | extracted |
+| 4 Duty at the flop's clock pin | 45-55% | 50.56 | 49.37 | 48.60 | 49.87 | `duty` | extracted |
+| 4 Duty, 30 mismatch samples at tt | 45-55% | 48.89-52.62 | | | | `duty` | extracted |
+| 5 Pushing, worst code | <= 60 MHz/V | 31.3 | 37.6 | 41.0 | 25.1 | `pushing` | extracted |
+| 6 Supply current | <= 6 mA at tt | 3.04 | 2.71 | 2.52 | 3.69 | `current` | extracted |
+| 7 Model against transistors, check points (fit points) | <= 1% | 0.318 (0.217) | 0.316 (0.241) | 0.431 (0.274) | 0.235 (0.124) | `model` | model |
+| Buffer bias start-up | <= 50 ns | 5.24 | 7.90 | 15.8 | 4.83 | `bufstart` | extracted |
+| Buffer bias overshoot | <= 10% | 0.88 | 1.15 | 6.10 | 0.14 | `bufstart` | extracted |
+| Phase noise at 1 MHz (stretch) | <= -115 dBc/Hz | -104.3 | -106.2 | -118.7 | -101.8 | `pnoise` | estimate |
+| Core mid-band, code 3, VCTRL 0.9 V (`signoff/vco_core.toml`) | 2.1-2.4 GHz | 2.245 | 2.180 | 2.220 | 2.300 | `core` | extracted |
 
 The project's own rows, same run:
 
@@ -82,27 +85,34 @@ highest frequency, and reads 0 unless the clock goes below 0.1 VDD and above
 the real power-up order. Supply current is a limit at tt only; the others
 are the same bench's. Every frequency is a settled reading (design notes,
 "Settled readings"). The KVCO ratio meets the stretch 1.5 at none of the
-corners (1.534 at ss_1v62_100). Both planted faults were caught: the tank
-inductor with both ends on OUTP by the start-up row, the cross-coupling
-strap drawn to the wrong drain by lvs.
+corners (1.534 at ss_1v62_100). The model's row is its largest error at
+six points never fitted; the model's own figures (the 8 codes x 13 points
+linearity table, the tuning and KVCO plots of the datasheet) come from
+`make model`, not from CI, and are labelled model figures.
 
-The same CI run: the sizer's tests 18 passed, 0 failed; `signoff run
-signoff/vco.toml` ended `SIGNOFF OPEN vco (not signed off)`, 24 of 25
-specification items passed, the open one the model's row (not built yet;
-`signoff/pending`); `signoff run signoff/vco_core.toml` ended `SIGNOFF PASS
-vco_core` (DRC zero errors, LVS match, the extraction matched, the core row
-at four corners, the layout fault caught). Wall time 952 s (15.9 min) on
+The same CI run: the sizer's tests 22 passed, 0 failed; the model's
+Icarus bench passed (19 checks) and failed on both planted cases (bits
+swapped, a clock with no start value); `signoff run signoff/vco.toml` ended
+`SIGNOFF PASS vco` (25 of 25 specification items, the stretch rows printed
+as missed, both circuit faults caught: the tank inductor with both ends on
+OUTP by the start-up row, 100 ns; band bits B0 and B2 swapped where vco_top
+connects the core by the model's row, err_pct 5.28-6.10% at the four
+corners); `signoff run signoff/vco_core.toml` ended `SIGNOFF PASS vco_core`
+(DRC zero errors, LVS match, the extraction matched, the core row at four
+corners, the layout fault caught by lvs). Wall time 1387 s (23.1 min) on
 this 8-core machine, `make layout` and `make pex` included; CPU time of the
-whole run 6065.2 s user + 31.3 s sys = 101.6 core-minutes (`/usr/bin/time`
-around `.ci/run`), under the 150 core-minutes that a 2-core machine can carry
-in CI's 120 minutes. The runs of commits ed3318a and
-ea214e8 (the same layout and extraction, the extraction's capacitors written
-in another order) gave the same figures to the digits shown, but for the
-pushing rows' step and settling checks at ss_1v62_m20 in the second (0.0017
-and 0.0038 MHz).
+whole run 8082.8 s user + 68.6 s sys = 135.9 core-minutes (`/usr/bin/time`
+around `.ci/run`), under the 150 core-minutes that a 2-core machine can
+carry in CI's 120 minutes. The run of commit 73d34f8 before it (the duty
+bench then read from 80 ns) gave the same figures but for duty (within
+0.02%) and took 151.5 core-minutes, over the budget (design notes, "Duty
+read from 40 ns"). The phase-noise estimate and the stretch KVCO ratio are
+open in `signoff/pending` with their figures; the tail mirror's reference
+device dominates the estimate (design notes, "Phase-noise estimate").
 
 Outside CI: every bench at five crossings of the specification's ranges, on
-the schematic of commit c460e0c (runs/crossings/README.md); the three rows
+the schematic (runs/crossings/README.md names each run's tree: commit
+40952a2, and c460e0c for the runs repeated after the enable change); the three rows
 missed there were run again on the extracted core (runs/crossings/extracted.txt)
 and stay open in `signoff/pending`, at corners that no locked corner holds:
 the KVCO ratio at ff_1v62_100 (2.928), the disabled current at ff_1v62_100

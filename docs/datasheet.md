@@ -25,7 +25,7 @@ lowest band, code 0 the highest.
 - 3.04 mA from 1.8 V at 27 C, running; 5.03 uA with EN low.
 - 90% of the final amplitude within 17.2 ns of EN at every corner.
 - Rail-to-rail clock at one sky130_fd_sc_hd flip-flop's clock pin, duty
-  48.60-50.55%.
+  48.60-50.56%.
 - A real-number SystemVerilog model with a parameter file per corner,
   within 0.43% of the transistors in frequency (Section 11).
 
@@ -140,10 +140,10 @@ clock buffers and flops from their schematics; the frequency benches
 load the tank with each buffer's input as a 16.2 fF MIM instead of the
 buffer (tuning, KVCO and pushing; design notes, "Settled readings").
 **model**: vco_model, against the same extracted core. Run: **CI**:
-the CI run of commit b832971 (`.ci/run` on a clean clone: `signoff run`
+the CI run of commit 9723d70 (`.ci/run` on a clean clone: `signoff run`
 of both sign-off configurations at the four corners; the README,
 "Results"); **make model**: `make model CORNER=...` at each corner,
-recorded with commits 36cc1de and 9cc5632. Every frequency is a settled
+recorded in runs/model/ (the same figures as CI's model bench). Every frequency is a settled
 reading (design notes, "Settled readings").
 
 | # | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Run |
@@ -153,19 +153,18 @@ reading (design notes, "Settled readings").
 | 1 | Least overlap of adjacent codes | share of the smaller range | 42.7 (ss_1v62_100) | 49.9 | 55.8 (ff_1v98_m20) | >= 20 | % | extracted | CI |
 | 2 | KVCO ratio, max / min \|KVCO\| | code nearest 2.25 GHz at 0.9 V; 0.3-1.5 V in 0.1 V steps | 1.534 (ss_1v62_100) | 1.717 | 1.880 (ff_1v98_m20) | <= 2.0 (stretch <= 1.5) | | extracted | CI |
 | 3 | Start-up: EN to 90% of final amplitude | code 7, VCTRL 1.5 V, 1 mV kick | 4.39 (ff_1v98_m20) | 6.57 | 17.2 (ss_1v62_m20) | <= 50 at ss_1v62_100 (10.00 there) | ns | extracted | CI |
-| 4 | Duty at the flop's clock pin | code 0, VCTRL 0.3 V | 48.60 (ss_1v62_m20) | 50.55 | 50.55 (tt) | 45-55 | % | extracted | CI |
-| 4 | Duty, 30 fixed-seed mismatch samples | tt | 48.88 | | 52.61 | 45-55 | % | extracted | CI |
+| 4 | Duty at the flop's clock pin | code 0, VCTRL 0.3 V | 48.60 (ss_1v62_m20) | 50.56 | 50.56 (tt) | 45-55 | % | extracted | CI |
+| 4 | Duty, 30 fixed-seed mismatch samples | tt | 48.89 | | 52.62 | 45-55 | % | extracted | CI |
 | 5 | Pushing, \|df/dVDD\|, worst code | VCTRL 0.9 V | 25.1 (ff_1v98_m20) | 31.3 | 41.0 (ss_1v62_m20) | <= 60 | MHz/V | extracted | CI |
 | 6 | Supply current, running | code 3, VCTRL 0.9 V | 2.52 (ss_1v62_m20) | 3.04 | 3.69 (ff_1v98_m20) | <= 6 at tt | mA | extracted | CI |
-| 7 | Model frequency error against the transistors | six check points never fitted | 0.235 (ff_1v98_m20) | 0.318 | 0.431 (ss_1v62_m20) | <= 1 | % | model | make model |
+| 7 | Model frequency error against the transistors | six check points never fitted | 0.235 (ff_1v98_m20) | 0.318 | 0.431 (ss_1v62_m20) | <= 1 | % | model | CI; make model |
 | | Buffer bias start-up | EN to within 1% of final | 4.83 (ff_1v98_m20) | 5.24 | 15.8 (ss_1v62_m20) | <= 50 | ns | extracted | CI |
 | | Buffer bias overshoot | same step | 0.14 (ff_1v98_m20) | 0.88 | 6.10 (ss_1v62_m20) | <= 10 | % | extracted | CI |
-| | Phase noise at 1 MHz, estimate (stretch) | Section 10 | not run | not run | not run | <= -115 | dBc/Hz | | |
+| | Phase noise at 1 MHz, estimate (stretch) | Section 10 | -118.7 (ss_1v62_m20) | -104.3 | -101.8 (ff_1v98_m20) | <= -115 | dBc/Hz | estimate | CI |
 | | Core mid-band frequency (drawn core's configuration) | code 3, VCTRL 0.9 V | 2.180 (ss_1v62_100) | 2.245 | 2.300 (ff_1v98_m20) | 2.1-2.4 | GHz | extracted | CI |
 
-Row 7 comes from `make model`, outside CI: the CI run of commit b832971
-predates the model bench, whose sign-off figure comes with the next
-whole CI run.
+Row 7 is the `model` bench of the same CI run; `make model` gave the
+same figures outside sign-off (runs/model/).
 
 The project's own rows, from the same run, are given below.
 
@@ -252,8 +251,8 @@ are below (extracted, CI).
 
 | | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 | Limit |
 |---|---|---|---|---|---|
-| Duty (%) | 50.55 | 49.37 | 48.60 | 49.86 | 45-55 |
-| Duty, 30 mismatch samples (%) | 48.88-52.61 | | | | 45-55 |
+| Duty (%) | 50.56 | 49.37 | 48.60 | 49.87 | 45-55 |
+| Duty, 30 mismatch samples (%) | 48.89-52.62 | | | | 45-55 |
 | Clock pin above VDD (V) | 0.069 | 0.023 | 0.007 | 0.072 | <= 0.1 |
 | Clock pin below 0 V (V) | 0.038 | 0.017 | 0.041 | 0.044 | <= 0.1 |
 
@@ -308,7 +307,7 @@ IREF at 110 uA) split among the units by the sizer's law. The stretch row
 is -115 dBc/Hz and gates nothing.
 
 The estimate at 1 MHz offset and its main terms are below, in dBc/Hz
-(`make pnoise CORNER=...`, runs/pnoise/CORNER.txt).
+(`make pnoise CORNER=...`, runs/pnoise/CORNER.txt; the CI run's `pnoise` bench gave the same estimates).
 
 | Term (estimate) | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 |
 |---|---|---|---|---|
@@ -421,9 +420,9 @@ within 0.027% with the MIM plate overlap kept (`make pexcheck`, tt).
 
 ## 13. Not met
 
-The rows below are not met, each with its best figure. The first four
-and the phase-noise estimate are open in the sign-off's pending list;
-the KVCO ratio's stretch row is printed by sign-off and gates nothing.
+The rows below are not met, each with its best figure; every one is a
+row of the sign-off's pending list (`signoff/pending`). The two stretch
+rows gate nothing and are printed by sign-off as missed.
 
 | Row | Limit | Best figure | Where |
 |---|---|---|---|
@@ -432,7 +431,7 @@ the KVCO ratio's stretch row is printed by sign-off and gates nothing.
 | Duty over 30 mismatch samples at a crossing | 45-55% | 44.63% (2 of 30 samples outside; nominal 48.37%) | ss_1v62_m20 with passives low; extracted core |
 | Core area | <= 40,000 um2 (the architecture's budget) | 130,430 um2 | the varactor row with its MIMs, the band bank's MIM grids and 4,800 um of divider resistor |
 | KVCO ratio, stretch | <= 1.5 | 1.534 at ss_1v62_100 | met at no corner (CI) |
-| Phase noise at 1 MHz, estimate (stretch) | <= -115 dBc/Hz | not run | the `pnoise` bench (Section 10) |
+| Phase noise at 1 MHz, estimate (stretch) | <= -115 dBc/Hz | -118.7 at ss_1v62_m20, met only there; -101.8 at ff_1v98_m20 | the tail mirror's reference device dominates (Section 10; CI) |
 
 The three crossings were run on the extracted core outside CI, at
 corners that no sign-off corner holds (the README, "Results"); each is

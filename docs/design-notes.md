@@ -589,7 +589,7 @@ with eq. (2), (6) and (7), decided as follows:
 - "converged": the first index of the gbest history from which every later
   entry stays within tol x max(1, |final cost|) of the final cost.
 
-**Bad bounds and cost return codes (issue 8).** What failed: bounds
+**Bad bounds and cost return codes.** What failed: bounds
 -1e308 and 1e308 passed the checks (each finite), the span overflowed to
 Inf, the cost was called twice at non-finite points, and the run ended in
 a bare "domain error" naming nothing; a bound entry that was empty or not a
@@ -797,7 +797,7 @@ overshoot's share. With the tail's charge-cancelling units added as well:
 reviewed before it was built, and built with the review's faults fixed
 ("The enable block").
 
-**The enable block (T1, P1, P2; issue 6, part 2).** What failed: the
+**The enable block (T1, P1, P2).** What failed: the
 enable step (above). Cause: with EN low the pfet pair's sources sat on VDD
 and nothing sank current, so the tank floated to 1.52-1.96 V and dropped
 0.49-0.63 V at enable. Fix: `vco_enable` (spice/vco_enable.spice), a block

@@ -26,7 +26,7 @@ file), as `signoff` runs, except where a row says otherwise.
 | `cv/fingers.txt`, `cv/vth_geometry.txt` | `tclsh sim/cv_fingers.tcl ...`; `sim/run_deck.sh C sim/vth_geometry.sp DIR` (both now `make geometry`) | the lowest unit's step ratio against finger width; lvt threshold against length and finger width |
 | `tank/CORNER.txt` | `make tank CORNER=...` as it stood at the file's making (its first line): 400 ns transients of the schematic; the target now takes settled readings on the extraction | code 3 at three controls, settled: the swing and C_fix that the sizer's cost takes |
 | `stress/*.txt` | `signoff sim signoff/vco.toml stress --corner C` (first lines) | device stress before any change, with the tail fix, on the array of attempt 4, and after the enable block |
-| `crossings/README.md`, `crossings/corners.toml` | `signoff sim build/cross/vco.toml BENCH --corner C` (README) | every bench but stress and current at five corners outside the locked four (issue 6, part 4) |
+| `crossings/README.md`, `crossings/corners.toml` | `signoff sim build/cross/vco.toml BENCH --corner C` (README) | every bench but stress and current at five corners outside the locked four |
 | `pex/compare.txt` | `make pexcheck` (first lines) | the core bench at tt on the project's extraction, on the same with the MIM plate overlap kept, and on Magic's own finger-by-finger extraction: frequency and CPU time (design review P3) |
 | `crossings/extracted.txt` | `signoff sim build/cross/vco.toml BENCH --corner C` (first lines) | the three missed crossings again, on the extracted core |
 | `pnoise/CORNER.txt` | `make pnoise CORNER=...` (benches/pnoise.sh; first line) | the phase-noise estimate and its terms at four corners (findings R9, T7) |

@@ -1,4 +1,4 @@
-# Crossings of the specification's ranges (issue 6, part 4), outside CI
+# Crossings of the specification's ranges, outside CI
 
 Each bench of `signoff/vco.toml` except `stress` and `current` (run again
 after the enable change; see the end) once at each of five corners outside
