@@ -104,7 +104,7 @@ are taken at the four sign-off corners inside them.
 | Supply VDD | 1.62 | 1.8 | 1.98 | V | |
 | Temperature | -20 | 27 | 100 | C | |
 | VREF | | 1.2 | | V | source resistance 100 Ohm; noise at most 6.9 nV/rtHz at 1 MHz (below) |
-| IREF | | 100 | | uA | pushed into the pin |
+| IREF | | 100 | | uA | pushed into the pin; noise about 1 pA/rtHz or less at 1 MHz for the phase noise of Section 10 (an estimate) |
 | VCTRL | 0.3 | | 1.5 | V | through 10 kOhm |
 | EN, B0-B2 | VSS | | VDD | | rail levels |
 | CLK load | | one flop clock pin + 8 fF | | | characterised at this load only |
