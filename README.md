@@ -220,8 +220,10 @@ blocks alone, from their schematics.
 - `benches/`: the sign-off benches (plain ngspice decks); the frequency
   benches share `benches/tank_dut.inc` (the core with its inductor and the
   buffers' input capacitance), `benches/dut_sources.inc` (their sources) and
-  `benches/reading.inc` (one
-  settled reading a job: design notes, "Settled readings"); `sim/`: the decks
+  `benches/reading.inc` (one settled reading a job: design notes, "Settled
+  readings"); the phase-noise estimate is a command bench
+  (`benches/pnoise.sh` with `pnoise.sp` and `pnoise.tcl`), whose run folder,
+  like the model bench's, `benches/command_dir.sh` makes; `sim/`: the decks
   and scripts of the make targets.
 - `model/`: the real-number model (`vco_model.sv`), its Icarus bench
   (`vco_model_tb.sv`), the model bench (`run.sh`: `transients.sp`,
