@@ -9,10 +9,13 @@
 # extracted core, vco_inductor, vco_buffer and the kit's flop and
 # inverter), top.spice (vco_top), sources.inc and reading.inc (the
 # benches' files, the core's inner nets renamed as cells.spice names them
-# under an instance XTOP of vco_top). Sets corner, dir, and CV_HEADER for
-# sim/cv.sh under sign-off.
+# under an instance XTOP of vco_top). Sets corner, dir, net_map (for
+# map_nets) and CV_HEADER for sim/cv.sh under sign-off.
+#   map_nets FILE > OUT      a deck's xcore.BLOCK.NET renamed as above
+#   unit_tables              the unit's C-V tables at the corner, both
+#                            wells, in cv/ (sim/cv.sh)
 command_dir() {
-  local root netlist map core lib c
+  local root netlist core lib c
   root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
   if [ $# -eq 0 ]; then
     : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_CORNER:?}"
@@ -42,11 +45,26 @@ command_dir() {
   cd "$dir" || return 1
   # inner nets: flat in the extraction (xvar_gp0), nested in the schematic
   if grep -q 'xvar_gp0' "$netlist"; then
-    map='s/xcore\.xvar\./xtop.xcore.xvar_/g; s/xcore\.xbank\./xtop.xcore.xbank_/g'
+    net_map='s/xcore\.xvar\./xtop.xcore.xvar_/g; s/xcore\.xbank\./xtop.xcore.xbank_/g'
   else
-    map='s/xcore\./xtop.xcore./g'
+    net_map='s/xcore\./xtop.xcore./g'
   fi
-  sed -e "$map" "$root/benches/dut_sources.inc" > sources.inc
-  sed -e "$map" "$root/benches/reading.inc" > reading.inc
+  map_nets "$root/benches/dut_sources.inc" > sources.inc
+  map_nets "$root/benches/reading.inc" > reading.inc
   echo ".include $root/spice/vco_top.spice" > top.spice
+}
+
+map_nets() {
+  sed -e "$net_map" "$1"
+}
+
+unit_tables() {
+  local root well
+  root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+  mkdir -p cv
+  for well in vdd vctrl; do
+    "$root/sim/cv.sh" "$corner" 01v8_lvt cv "$well" > "cv_$well.log" 2>&1 || {
+      echo "unit_tables: C-V sweep failed (n-well on $well): $(tail -1 "cv_$well.log")" >&2
+      return 1; }
+  done
 }

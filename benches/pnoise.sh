@@ -20,20 +20,8 @@ fail() { echo "benches/pnoise.sh: $*" >&2; exit 1; }
 [ $# -eq 0 ] || [ $# -eq 2 ] || fail "usage: benches/pnoise.sh [CORNER DIR]"
 command_dir "$@" || fail "no run folder"
 
-# ---- inner nets as sources.inc names them (extraction or schematic)
-if grep -q 'xtop\.xcore\.xvar_gp0' sources.inc; then
-  map='s/xcore\.xvar\./xtop.xcore.xvar_/g; s/xcore\.xbank\./xtop.xcore.xbank_/g'
-else
-  map='s/xcore\./xtop.xcore./g'
-fi
-sed -e "$map" "$root/benches/pnoise.sp" > pnoise.sp
-
-# ---- unit C-V tables at the corner, both wells
-mkdir -p cv
-for well in vdd vctrl; do
-  "$root/sim/cv.sh" "$corner" 01v8_lvt cv "$well" > "cv_$well.log" 2>&1 \
-    || fail "C-V sweep failed (n-well on $well): $(tail -1 "cv_$well.log")"
-done
+map_nets "$root/benches/pnoise.sp" > pnoise.sp
+unit_tables || fail "no C-V tables"
 
 # ---- shares of KVCO, the readings and the noise runs
 tclsh "$root/benches/pnoise.tcl" shares "$corner" cv pnoise_k.inc > shares.log \

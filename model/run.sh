@@ -22,12 +22,7 @@ fail() { echo "model/run.sh: $*" >&2; exit 1; }
 command_dir "$@" || fail "no run folder"
 cp "$root/model/transients.sp" .
 
-# ---- unit C-V tables at the corner, both wells
-mkdir -p cv
-for well in vdd vctrl; do
-  "$root/sim/cv.sh" "$corner" 01v8_lvt cv "$well" > "cv_$well.log" 2>&1 \
-    || fail "C-V sweep failed (n-well on $well): $(tail -1 "cv_$well.log")"
-done
+unit_tables || fail "no C-V tables"
 
 # ---- the transients
 ngspice -b transients.sp > transients.log 2>&1 || fail "ngspice failed (transients.log)"
