@@ -32,27 +32,13 @@ source [file join $root sizer cost.tcl]
 
 proc die {msg} { puts stderr "pnoise.tcl: $msg"; exit 1 }
 
-# ---- the drawn array's taps and widths (its sized section)
-proc array_sizes {} {
-    global root
-    set fh [open [file join $root spice vco_varactor_array.spice] r]
-    set taps {}; set widths {}
-    foreach line [split [read $fh] \n] {
-        if {[regexp {^\* unit (\d+): tap t\d+ = ([0-9.]+) V, W = (\d+) x ([0-9.]+) um} $line -> i t nf wf]} {
-            lappend taps $t; lappend widths [expr {$nf * $wf}]
-        }
-    }
-    close $fh
-    if {[llength $taps] != $settings::N} { die "[llength $taps] units, not $settings::N" }
-    list $taps $widths
-}
-
 proc shares {corner cvdir inc} {
     foreach well {vdd vctrl} {
         set name [expr {$well eq "vdd" ? "cv_$settings::flavour\_$corner" : "cv_$settings::flavour\_wellvc_$corner"}]
         varcost::load_csv $corner [file join $cvdir $name.csv] $well
     }
-    lassign [array_sizes] taps widths
+    if {[catch {varcost::drawn_units} units]} { die $units }
+    lassign $units taps widths
     set vc 0.9; set h 0.01
     set dt {}; set dv {}; set sum 0.0
     for {set i 0} {$i < $settings::N} {incr i} {

@@ -35,15 +35,8 @@ close $fh
 if {[llength $jobs] != 16} { puts stderr "fit.tcl: [llength $jobs] jobs, not 16"; exit 1 }
 
 # ---- the drawn array: taps and widths (its sized section)
-set fh [open [file join $root spice vco_varactor_array.spice] r]
-set taps {}; set widths {}
-foreach line [split [read $fh] \n] {
-    if {[regexp {^\* unit (\d+): tap t\d+ = ([0-9.]+) V, W = (\d+) x ([0-9.]+) um} $line -> i t nf wf]} {
-        lappend taps $t; lappend widths [expr {$nf * $wf}]
-    }
-}
-close $fh
-if {[llength $taps] != $settings::N} { puts stderr "fit.tcl: [llength $taps] units, not $settings::N"; exit 1 }
+if {[catch {varcost::drawn_units} units]} { puts stderr "fit.tcl: $units"; exit 1 }
+lassign $units taps widths
 
 # ---- linear least squares: rows {a_1 .. a_n y}, returns x (n of them)
 proc lsq {rows} {

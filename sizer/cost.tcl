@@ -274,6 +274,26 @@ proc varcost::cfix {corner} {
 
 # ---- the sizes ------------------------------------------------------------
 
+# the written array's taps (V) and widths (um), from NETLIST's sized
+# section ("* unit i: tap ..." lines; default the array's own file);
+# errors on units out of order or not settings::N of them
+proc varcost::drawn_units {{netlist ""}} {
+    variable root
+    if {$netlist eq ""} { set netlist [file join $root spice vco_varactor_array.spice] }
+    set fh [open $netlist r]; set text [read $fh]; close $fh
+    set taps {}; set widths {}
+    foreach line [split $text \n] {
+        if {[regexp {^\* unit (\d+): tap t\d+ = ([0-9.]+) V, W = (\d+) x ([0-9.]+) um} $line -> i t nf wf]} {
+            if {$i != [llength $taps]} { error "varcost: unit $i out of order in $netlist" }
+            lappend taps $t; lappend widths [expr {$nf * $wf}]
+        }
+    }
+    if {[llength $taps] != $settings::N} {
+        error "varcost: found [llength $taps] units in $netlist, not $settings::N"
+    }
+    list $taps $widths
+}
+
 # the number of gap variables: N, or N - 1 with unit 0's tap on VSS
 # (settings::tap0_vss)
 proc varcost::ngaps {} {

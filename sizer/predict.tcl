@@ -23,17 +23,8 @@ while {[lindex $argv 0] in {-bench -tables}} {
     set argv [lrange $argv 2 end]
 }
 set netlist [expr {[llength $argv] ? [lindex $argv 0] : [file join $root spice vco_varactor_array.spice]}]
-set fh [open $netlist r]; set text [read $fh]; close $fh
-set taps {}; set widths {}
-foreach line [split $text \n] {
-    if {[regexp {^\* unit (\d+): tap t\d+ = ([0-9.]+) V, W = (\d+) x ([0-9.]+) um} $line -> i t nf wf]} {
-        if {$i != [llength $taps]} { puts stderr "predict.tcl: unit $i out of order in $netlist"; exit 1 }
-        lappend taps $t; lappend widths [expr {$nf * $wf}]
-    }
-}
-if {[llength $taps] != $settings::N} {
-    puts stderr "predict.tcl: found [llength $taps] units in $netlist, not $settings::N"; exit 1
-}
+if {[catch {varcost::drawn_units $netlist} units]} { puts stderr "predict.tcl: $units"; exit 1 }
+lassign $units taps widths
 
 # the kvco record's figures by corner: dict CORNER -> dict NAME -> VALUE
 proc bench_figures {file} {
