@@ -12,9 +12,8 @@
 *   clk_undershoot_v  0 V less the lowest cycle minimum (0 if never under)
 * A clock not below 0.1 VDD and above 0.9 VDD in every cycle, or a
 * crossing not found: duty_pct 0 and both excursions 99 V.
-* Sources: EN from the kit's inverter (enabled), VREF 100 Ohm, VCTRL
-* 10 kOhm. Trapezoidal, maximum step 2 ps, reltol 1e-4. Each mismatch
-* sample is one run of this deck.
+* EN from the kit's inverter, VREF 100 Ohm, VCTRL 10 kOhm. Trapezoidal,
+* maximum step 2 ps, reltol 1e-4; 50 ns holds 20 cycles down to 2.1 GHz.
 
 .include $ROOT/spice/vco_core.spice
 .include $ROOT/spice/vco_top.spice

@@ -1,23 +1,16 @@
 * ----------------------------------------------------------------------
 * pnoise: .noise and readings of the phase-noise estimate
 * ----------------------------------------------------------------------
-* Run by benches/pnoise.sh in its run folder (header.spice, cells.spice,
-* top.spice, sources.inc, reading.inc; pnoise_k.inc, the units' shares of
-* KVCO from benches/pnoise.tcl). Inner nets are written as the schematic
-* names them (xcore.xvar.gp0); pnoise.sh maps them as command_dir does.
-* Code 3 (B0 B1 high), the core bench's code. The noise runs come first,
-* at gmin 1e-10 S (design notes, "Phase-noise estimate", the failing op):
+* Run by benches/pnoise.sh in its run folder (command_dir's files and
+* pnoise_k.inc, the units' KVCO shares from benches/pnoise.tcl); inner
+* nets as the schematic names them, mapped by map_nets. Code 3. Noise
+* runs first, at gmin 1e-10 S (design notes, "Phase-noise estimate"):
 *   op         VCTRL 0.9 V, IREF 100 uA: the balanced DC point, enabled
-*   noise fm   at 1 MHz, each source's share, of fma (VCTRL and the gate
-*              pairs' common modes, weighted by the shares), fmb (the
-*              mirror gate) and fmc = fma + fmb: any K_VCTRL fma + K_I fmb
-*              follows with its correlations (benches/pnoise.tcl)
-*   noise tank v(outp,outn) from ITK at 2.05-2.45 GHz by 0.1: |Z|^2,
-*              each source's share; ac: Z (Re(1/Z): the pair's net
-*              conductance); pnoise.tcl takes them at f0
-*   readings   jobs 0-1: VCTRL 0.85, 0.95 V; job 2: 0.95 V, IREF 110 uA;
-*              the mirror gate's DC from jobs 1 and 2's op
-* Prints "key value" lines for benches/pnoise.tcl; the figures are its.
+*   noise fm   1 MHz, each source's share of fma (VCTRL and the gate
+*              pairs' common modes by share), fmb (mirror gate), fmc
+*   noise tank v(outp,outn) from ITK at 2.05-2.45 GHz; ac: Z
+*   readings   VCTRL 0.85, 0.95 V; 0.95 V with IREF 110 uA
+* Prints "key value" lines; benches/pnoise.tcl makes the figures.
 .include header.spice
 .include cells.spice
 .include top.spice

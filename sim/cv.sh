@@ -14,9 +14,8 @@
 #   sim/cv.sh run DECK CORNER [OUTDIR]
 #       sim/DECK.sp with the array and band bank: cv_array, bandbank_ac,
 #       bandbank_dc
-# FLAVOUR 01v8 or 01v8_lvt. The unit's W_u, L, fingers from
-# sizer/settings.tcl: the sizer's own unit. Deck sim/cv_unit.sp; one
-# ngspice a table, at most two at a time. A missing or short table fails.
+# FLAVOUR 01v8 or 01v8_lvt; the unit from sizer/settings.tcl. Deck
+# sim/cv_unit.sp, one ngspice a table; a missing or short table fails.
 # CV_HEADER=FILE: the models from FILE (a command bench under sign-off).
 set -eu
 here=$(cd "$(dirname "$0")" && pwd)
