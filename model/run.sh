@@ -7,8 +7,8 @@
 # make model: model/run.sh CORNER DIR, with the kit's models
 # (sim/header.sh) and build/pex/vco_core.spice (make pex).
 # Steps: the unit's C-V tables (sim/cv.sh, both wells); 16 transients of
-# the whole VCO (model/transients.sp); the fit (model/fit.tcl: linear
-# least squares for C_fix, C_lsb and k on jobs 0-9); the model in Icarus
+# the whole VCO (model/transients.sp); the fit (model/fit.tcl: the swing,
+# then C_fix, C_lsb and k by least squares on jobs 0-9); the model in Icarus
 # at all 16 points (model/vco_model_points.sv). Prints err_pct (largest
 # error of the check points 10-15, never fitted) and err_fit_pct (of the
 # fit points), in %, and writes DIR/vco_CORNER.params. Exits non-zero when
@@ -30,7 +30,7 @@ grep -q '^job 15:' transients.log || fail "transients.log has no job 15"
 grep '^job ' transients.log > jobs.txt
 
 # ---- the fit, then the model in Icarus at every point
-tclsh "$root/model/fit.tcl" "$corner" jobs.txt cv "vco_$corner.params" points.txt > fit.log \
+tclsh "$root/model/fit.tcl" "$corner" jobs.txt cv "vco_$corner.params" points.txt > fit.log 2>&1 \
   || fail "fit failed: $(tail -1 fit.log)"
 iverilog -g2012 -o points.vvp "$root/model/vco_model.sv" "$root/model/vco_model_points.sv" \
   || fail "iverilog failed"
