@@ -33,7 +33,7 @@ The datasheet (docs/datasheet.md) gives every figure below with its
 source and run, the pins, the operating conditions, the tuning curves
 and the model's use.
 
-Every row of the specification from the whole CI run of commit 9723d70
+Every row of the specification from the whole CI run of commit 761e161
 (`.ci/run` on a clean clone with an empty HOME, 2026-12-26): `make test`,
 whose `signoff run signoff/vco.toml` ran every bench at the four locked
 corners on the drawn core's extraction (`make pex`), with the inductor,
@@ -99,11 +99,14 @@ OUTP by the start-up row, 100 ns; band bits B0 and B2 swapped where vco_top
 connects the core by the model's row, err_pct 5.28-6.10% at the four
 corners); `signoff run signoff/vco_core.toml` ended `SIGNOFF PASS vco_core`
 (DRC zero errors, LVS match, the extraction matched, the core row at four
-corners, the layout fault caught by lvs). Wall time 1387 s (23.1 min) on
+corners, the layout fault caught by lvs). Wall time 1388 s (23.1 min) on
 this 8-core machine, `make layout` and `make pex` included; CPU time of the
-whole run 8082.8 s user + 68.6 s sys = 135.9 core-minutes (`/usr/bin/time`
+whole run 8111.4 s user + 65.7 s sys = 136.3 core-minutes (`/usr/bin/time`
 around `.ci/run`), under the 150 core-minutes that a 2-core machine can
-carry in CI's 120 minutes. The run of commit 73d34f8 before it (the duty
+carry in CI's 120 minutes. The run of commit 9723d70 (before the review's
+mends: one net map and one C-V step for the command benches, one reader
+of the array's sizes, comments) gave the same figures to the digits shown
+in 1387 s and 135.9 core-minutes. The run of commit 73d34f8 before it (the duty
 bench then read from 80 ns) gave the same figures but for duty (within
 0.02%) and took 151.5 core-minutes, over the budget (design notes, "Duty
 read from 40 ns"). The phase-noise estimate and the stretch KVCO ratio are

@@ -140,7 +140,7 @@ clock buffers and flops from their schematics; the frequency benches
 load the tank with each buffer's input as a 16.2 fF MIM instead of the
 buffer (tuning, KVCO and pushing; design notes, "Settled readings").
 **model**: vco_model, against the same extracted core. Run: **CI**:
-the CI run of commit 9723d70 (`.ci/run` on a clean clone: `signoff run`
+the CI run of commit 761e161 (`.ci/run` on a clean clone: `signoff run`
 of both sign-off configurations at the four corners; the README,
 "Results"); **make model**: `make model CORNER=...` at each corner,
 recorded in runs/model/ (the same figures as CI's model bench). Every frequency is a settled
