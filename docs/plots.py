@@ -21,7 +21,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from PIL import Image  # noqa: E402  (matplotlib's own dependency)
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ["tt", "ss_1v62_100", "ss_1v62_m20", "ff_1v98_m20"]
+CORNERS = ["tt", "ss_1v62_100", "ss_1v62_m20", "ff_1v98_m20", "ff_1v62_100"]
 VCTRL = [round(0.3 + 0.1 * i, 1) for i in range(13)]   # table grid (V)
 F_MID = 2.25                                           # kvco bench's target (GHz)
 V_MID = 0.9                                            # at this control (V)
@@ -135,7 +135,7 @@ def plot_tuning(data):
     for ax in axs[1]:
         ax.set_xlabel("VCTRL (V)")
     legend(fig, axs)
-    fig.suptitle("arete-vco tuning: eight codes at four corners (lines model, "
+    fig.suptitle("arete-vco tuning: eight codes at five corners (lines model, "
                  "dots transistors: filled fit, open check; band 2.1-2.4 GHz shaded)",
                  fontsize=9)
     footer(fig, "; transistor points (extracted core) from runs/model/CORNER.txt")
@@ -166,7 +166,7 @@ def plot_kvco(data):
         ax.legend(fontsize=6, ncol=3, loc="lower center")
     for ax in axs[1]:
         ax.set_xlabel("VCTRL (V), middle of each 0.1 V step")
-    fig.suptitle("arete-vco |KVCO| against control at four corners (KVCO < 0; "
+    fig.suptitle("arete-vco |KVCO| against control at five corners (KVCO < 0; "
                  "model figures, 0.1 V steps)", fontsize=9)
     footer(fig, "")
     fig.tight_layout(rect=(0, 0.04, 1, 0.96))

@@ -9,7 +9,7 @@
 #       cv_FLAVOUR_wellvc_CORNER.csv (WELL vctrl, the lowest units); NF
 #       the unit's fingers (default: the settings' for WELL)
 #   sim/cv.sh [all [OUTDIR]]
-#       four corners x both flavours, well on VDD, and the lvt unit with
+#       five corners x both flavours, well on VDD, and the lvt unit with
 #       its well on VCTRL (OUTDIR build/cv); reach and plot in runs/cv/
 #   sim/cv.sh run DECK CORNER [OUTDIR]
 #       sim/DECK.sp with the array and band bank: cv_array, bandbank_ac,
@@ -20,7 +20,7 @@
 set -eu
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/.." && pwd)
-corners="tt ss_1v62_100 ss_1v62_m20 ff_1v98_m20"
+corners="tt ss_1v62_100 ss_1v62_m20 ff_1v98_m20 ff_1v62_100"
 flavours="01v8 01v8_lvt"
 rows_expected=$((89 * 65))
 

@@ -31,7 +31,7 @@ def main():
         for r in csv.DictReader(fh):
             reach[r["flavour"] + "_" + r["corner"]] = float(r["reach_v"])
     colours = {"tt": "k", "ss_1v62_100": "tab:red", "ss_1v62_m20": "tab:blue",
-               "ff_1v98_m20": "tab:green"}
+               "ff_1v98_m20": "tab:green", "ff_1v62_100": "tab:orange"}
     fig, axes = plt.subplots(1, 2, figsize=(9, 3.6), sharey=True)
     for ax, data, title in ((axes[0], cg, "small-signal C, gate at 0 V"),
                             (axes[1], ce, "C_eff, tap 0 V, swing 0.25 V")):

@@ -19,7 +19,7 @@ lassign $argv tabdir outdir
 if {$outdir eq ""} { puts stderr "usage: tclsh sim/cv_reach.tcl TABLEDIR OUTDIR"; exit 2 }
 file mkdir $outdir
 set A 0.25
-set vdd {tt 1.8 ss_1v62_100 1.62 ss_1v62_m20 1.62 ff_1v98_m20 1.98}
+set vdd {tt 1.8 ss_1v62_100 1.62 ss_1v62_m20 1.62 ff_1v98_m20 1.98 ff_1v62_100 1.62}
 set flavours {01v8 01v8_lvt}
 set vcs {}
 for {set j 0} {$j <= 60} {incr j} { lappend vcs [expr {0.025 * $j}] }

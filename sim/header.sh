@@ -18,7 +18,8 @@ case "$corner" in
   ss_1v62_100) fet=ss; rc=high; rescap=res_high__cap_high;       vdd=1.62; temp=100 ;;
   ss_1v62_m20) fet=ss; rc=high; rescap=res_high__cap_high;       vdd=1.62; temp=-20 ;;
   ff_1v98_m20) fet=ff; rc=low;  rescap=res_low__cap_low;         vdd=1.98; temp=-20 ;;
-  *) echo "header.sh: unknown corner '$corner' (known: tt ss_1v62_100 ss_1v62_m20 ff_1v98_m20)" >&2; exit 2 ;;
+  ff_1v62_100) fet=ff; rc=low;  rescap=res_low__cap_low;         vdd=1.62; temp=100 ;;
+  *) echo "header.sh: unknown corner '$corner' (known: tt ss_1v62_100 ss_1v62_m20 ff_1v98_m20 ff_1v62_100)" >&2; exit 2 ;;
 esac
 mmsw=0; [ "$mm" = mismatch ] && mmsw=1
 cat <<HDR

@@ -2,13 +2,13 @@
 # ----------------------------------------------------------------------
 # headroom: make headroom at every corner
 # ----------------------------------------------------------------------
-# `make headroom` (R2): sim/headroom.sp at the four locked corners, one
+# `make headroom` (R2): sim/headroom.sp at the five locked corners, one
 # ngspice run each, in build/headroom/CORNER/; prints each corner's
 # figures and exits non-zero if a run fails.
 set -eu
 root=$(cd "$(dirname "$0")/.." && pwd)
 status=0
-for c in tt ss_1v62_100 ss_1v62_m20 ff_1v98_m20; do
+for c in tt ss_1v62_100 ss_1v62_m20 ff_1v98_m20 ff_1v62_100; do
   out=$root/build/headroom/$c
   mkdir -p "$out"
   "$root/sim/rundir.sh" "$c" "$out"
