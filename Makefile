@@ -2,11 +2,11 @@
 # Makefile: daily targets of arete-vco
 # ----------------------------------------------------------------------
 # CORNER is one of the locked corners: tt, ss_1v62_100, ss_1v62_m20,
-# ff_1v98_m20 (make size also takes CORNER=all).
+# ff_1v98_m20, ff_1v62_100 (make size also takes CORNER=all).
 CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: test test-sizer test-model signoff size kvco cv headroom tank blocks buffer geometry lock clean layout pex pexcheck rewrite layout-png model plots pnoise
+.PHONY: test test-sizer test-model signoff size kvco cv headroom tank blocks buffer geometry lock clean layout pex pexcheck rewrite layout-png model plots pnoise turnon
 
 # The README's test command (and CI's): the sizer's tests, the drawn core
 # built from its script and extracted, then the sign-off of every
@@ -35,6 +35,11 @@ signoff:
 size:
 	tclsh sizer/size.tcl $(CORNER)
 
+# Where each unit of the written array turns on against VCTRL at every
+# corner, by the sizer's law (tables of make cv, the tank's swing).
+turnon:
+	tclsh sizer/turnon.tcl
+
 # The sized section written again with the same sizes under today's
 # settings (a drawing rule changed), no search.
 rewrite:
@@ -59,7 +64,7 @@ model:
 kvco: pex
 	sim/kvco_sweep.sh $(CORNER)
 
-# R1: unit varactor C-V at the four corners, pfet_01v8 and pfet_01v8_lvt.
+# R1: unit varactor C-V at the five corners, pfet_01v8 and pfet_01v8_lvt.
 cv:
 	sim/cv.sh
 
@@ -73,16 +78,16 @@ blocks:
 	for d in cv_array bandbank_ac bandbank_dc; do \
 	  sim/cv.sh run $$d $(CORNER) build/blocks || exit 1; done
 
-# The clock buffer alone at the four corners: duty, levels, current,
+# The clock buffer alone at the five corners: duty, levels, current,
 # then its bias start-up (build/buffer/).
 buffer:
-	sim/buffer_check.sh -o build/buffer tt ss_1v62_100 ss_1v62_m20 ff_1v98_m20
-	sim/buffer_check.sh -o build/buffer --start tt ss_1v62_100 ss_1v62_m20 ff_1v98_m20
+	sim/buffer_check.sh -o build/buffer tt ss_1v62_100 ss_1v62_m20 ff_1v98_m20 ff_1v62_100
+	sim/buffer_check.sh -o build/buffer --start tt ss_1v62_100 ss_1v62_m20 ff_1v98_m20 ff_1v62_100
 
 # The lvt unit's threshold against channel length and finger width, and
 # the lowest unit's step ratio against finger count (recorded in
 # runs/cv/vth_geometry.txt and runs/cv/fingers.txt).
-GEO_CORNERS = tt ss_1v62_100 ss_1v62_m20 ff_1v98_m20
+GEO_CORNERS = tt ss_1v62_100 ss_1v62_m20 ff_1v98_m20 ff_1v62_100
 geometry:
 	for c in $(GEO_CORNERS); do \
 	  echo "## $$c"; sim/run_deck.sh $$c sim/vth_geometry.sp build/vthg/$$c || exit 1; done

@@ -12,8 +12,8 @@
 # under an instance XTOP of vco_top). Sets corner, dir, net_map (for
 # map_nets) and CV_HEADER for sim/cv.sh under sign-off.
 #   map_nets FILE > OUT      a deck's xcore.BLOCK.NET renamed as above
-#   unit_tables              the unit's C-V tables at the corner, both
-#                            wells, in cv/ (sim/cv.sh)
+#   unit_tables              the unit's C-V tables at the corner, each
+#                            unit kind, in cv/ (sim/cv.sh)
 command_dir() {
   local root netlist core lib c
   root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -62,9 +62,16 @@ unit_tables() {
   local root well
   root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
   mkdir -p cv
-  for well in vdd vctrl; do
-    "$root/sim/cv.sh" "$corner" 01v8_lvt cv "$well" > "cv_$well.log" 2>&1 || {
-      echo "unit_tables: C-V sweep failed (n-well on $well): $(tail -1 "cv_$well.log")" >&2
+  # each unit kind the array uses: its flavour and n-well (sizer/settings.tcl)
+  local kinds fl
+  kinds=$(cd "$root" && tclsh <<'TCL'
+source sizer/cost.tcl
+foreach w [varcost::wells] { puts "[settings::flavour_of $w] [expr {$w eq {hvt} ? {vdd} : $w}]" }
+TCL
+) || { echo "unit_tables: can't read the unit kinds from sizer/settings.tcl" >&2; return 1; }
+  while read -r fl well; do
+    "$root/sim/cv.sh" "$corner" "$fl" cv "$well" > "cv_${fl}_$well.log" 2>&1 || {
+      echo "unit_tables: C-V sweep failed ($fl, n-well on $well): $(tail -1 "cv_${fl}_$well.log")" >&2
       return 1; }
-  done
+  done <<< "$kinds"
 }

@@ -33,9 +33,8 @@ source [file join $root sizer cost.tcl]
 proc die {msg} { puts stderr "pnoise.tcl: $msg"; exit 1 }
 
 proc shares {corner cvdir inc} {
-    foreach well {vdd vctrl} {
-        set name [expr {$well eq "vdd" ? "cv_$settings::flavour\_$corner" : "cv_$settings::flavour\_wellvc_$corner"}]
-        varcost::load_csv $corner [file join $cvdir $name.csv] $well
+    foreach well [varcost::wells] {
+        varcost::load_csv $corner [file join $cvdir [settings::cv_name $corner $well].csv] $well
     }
     if {[catch {varcost::drawn_units} units]} { die $units }
     lassign $units taps widths

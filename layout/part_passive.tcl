@@ -243,43 +243,47 @@ proc pas::draw_varactor_array {} {
         set l [pas::p $v l]
         set well [pas::node $v 3]
         if {$well ne [pas::node [dict get $u N v] 3]} { error "pas: unit $i wells differ" }
+        set model [dict get $v model]
+        if {$model ne [dict get $u N v model]} { error "pas: unit $i devices differ" }
         set hi [expr {($nf+1)/2}]
         set lo [expr {$nf/2}]
-        lappend pieces [list $i P N $hi $lo $fw $l $well]
+        lappend pieces [list $i P N $hi $lo $fw $l $well $model]
         incr i
     }
     set last [lindex $pieces end]
     # end dummy: 2 fingers of the outer unit, all terminals on VCTRL
-    set dum [list D D D 2 2 [lindex $last 5] [lindex $last 6] VCTRL]
+    set dum [list D D D 2 2 [lindex $last 5] [lindex $last 6] VCTRL [lindex $last 8]]
 
     set place {}
     foreach side {-1 1} {
         set seq {}
         foreach pc $pieces {
-            lassign $pc i a b hi lo fw l well
+            lassign $pc i a b hi lo fw l well model
             if {$side < 0} {
-                lappend seq [list P$i gp$i $hi $fw $l $well] [list N$i gn$i $lo $fw $l $well]
+                lappend seq [list P$i gp$i $hi $fw $l $well $model] [list N$i gn$i $lo $fw $l $well $model]
             } else {
-                lappend seq [list N$i gn$i $hi $fw $l $well] [list P$i gp$i $lo $fw $l $well]
+                lappend seq [list N$i gn$i $hi $fw $l $well $model] [list P$i gp$i $lo $fw $l $well $model]
             }
         }
-        lappend seq [list D VCTRL 2 [lindex $dum 5] [lindex $dum 6] VCTRL]
+        lappend seq [list D VCTRL 2 [lindex $dum 5] [lindex $dum 6] VCTRL [lindex $dum 8]]
         set cur [expr {$Gs/2.0}]
-        set prevwell ""
+        set prevgrp ""
         set n 0
         foreach s $seq {
-            lassign $s tag gnet nfp fw l well
+            lassign $s tag gnet nfp fw l well model
             set par [list w $fw l $l nf $nfp guard 1 topc 1 botc 0 viagl 100 viagr 100]
-            lassign [pas::size_of sky130_fd_pr__pfet_01v8_lvt $par] pw ph
-            if {$prevwell ne ""} {
-                set cur [expr {$cur + ($prevwell eq $well ? $Gs : $Gd)}]
+            lassign [pas::size_of $model $par] pw ph
+            # one n-well a net and flavour: lvt and pfet_01v8 apart
+            set grp [list $well $model]
+            if {$prevgrp ne ""} {
+                set cur [expr {$cur + ($prevgrp eq $grp ? $Gs : $Gd)}]
             }
             set cx [expr {$side*($cur + $pw/2.0)}]
             set name [expr {$side < 0 ? "L" : "R"}]${tag}_$n
-            set ab [pas::dev sky130_fd_pr__pfet_01v8_lvt $name $cx [expr {$ph/2.0}] $par]
-            lappend place [list $name $ab $gnet $nfp $fw $well $tag]
+            set ab [pas::dev $model $name $cx [expr {$ph/2.0}] $par]
+            lappend place [list $name $ab $gnet $nfp $fw $well $tag $model]
             set cur [expr {$cur + $pw}]
-            set prevwell $well
+            set prevgrp $grp
             incr n
         }
         set va(halfw$side) $cur
@@ -290,7 +294,7 @@ proc pas::draw_varactor_array {} {
     set prev {}
     foreach e $sorted {
         set p [lindex $e 1]
-        if {$prev ne "" && [lindex $prev 5] eq [lindex $p 5]} {
+        if {$prev ne "" && [lindex $prev 5] eq [lindex $p 5] && [lindex $prev 7] eq [lindex $p 7]} {
             lassign [lindex $prev 1] ax1 ay1 ax2 ay2
             lassign [lindex $p 1] bx1 by1 bx2 by2
             pas::rect nwell [expr {$ax2-0.3}] -0.265 [expr {$bx1+0.3}] [expr {min($ay2,$by2)+0.265}]

@@ -94,9 +94,8 @@ proc swing {c v} { global a0 a1 a2; expr {$a0 + $a1 * $c + $a2 * $v} }
 
 # ---- the law: S_i on the model's grid, VCTRL 0 .. 1.6 V (the C-V
 # tables' span) x the swing over codes 0-7 and that span
-foreach well {vdd vctrl} {
-    set name [expr {$well eq "vdd" ? "cv_$settings::flavour\_$corner" : "cv_$settings::flavour\_wellvc_$corner"}]
-    varcost::load_csv $corner [file join $cvdir $name.csv] $well
+foreach well [varcost::wells] {
+    varcost::load_csv $corner [file join $cvdir [settings::cv_name $corner $well].csv] $well
 }
 set v0 0.0; set dv 0.05; set ng 33
 set alo Inf; set ahi -Inf

@@ -23,10 +23,11 @@ proc arraynet::grid {x} { expr {round($x / 0.005) * 0.005} }
 proc arraynet::fmt {x} { format %.3f $x }
 
 # the mosfet's sizes for total width w, n-well on WELL (its finger width,
-# settings::finger_of), diffusions 0.29 um as the kit draws them:
+# settings::finger_of; at least two fingers, one a half of the layout's
+# common-centroid row), diffusions 0.29 um as the kit draws them:
 # dict nf wf w ad as pd ps
 proc arraynet::mos {w {well vdd}} {
-    set nf [expr {max(1, int(round($w / [settings::finger_of $well])))}]
+    set nf [expr {max(2, int(round($w / [settings::finger_of $well])))}]
     set wf [grid [expr {$w / $nf}]]
     set nd [expr {($nf + 1) / 2}]; set ns [expr {($nf + 2) / 2}]
     dict create nf $nf wf $wf w [expr {$nf * $wf}] \
@@ -96,7 +97,8 @@ proc arraynet::sizes {taps widths} {
 # OUTP, N on OUTN):
 #   XV<side><i>   pfet: W_i in fingers of ~settings::finger_of its well,
 #                 L = settings::lu, 0.29 um diffusions; source, drain on
-#                 VCTRL; body on VDD, or VCTRL (settings::well)
+#                 VCTRL; body on VDD, or VCTRL (settings::well); the
+#                 top hvt_top units pfet_01v8, the others lvt
 #   XC<side><i>   Cc: square cap_mim_m3_1 >= cc_ratio x its largest C
 #   XRB<side><i>  R_b: res_high_po 0.35, settings::r_b, head counted; to tap
 #                 t<i>, or VSS for unit 0 (settings::tap0_vss)
@@ -104,13 +106,16 @@ proc arraynet::sizes {taps widths} {
 # ladder_w, each length from its share of r_ladder, head counted
 proc arraynet::lines {taps widths {note "sizes by hand"}} {
     set s [sizes $taps $widths]
-    set dev $settings::device
     set rbw [string map {. p} [format %.2f $settings::rb_w]]
     set lw  [string map {. p} [format %.2f $settings::ladder_w]]
     set out {}
     lappend out "* $note"
-    lappend out [format "* %d units a side on %s, L = %s um; Cc >= %.1f x the unit's Cmax (%.2f fF/um of W);" \
-        $settings::N $dev $settings::lu $settings::cc_ratio [expr {$settings::cmax_per_um * 1e15}]]
+    set nh $settings::hvt_top
+    set lvt [expr {$settings::N - $nh}]
+    set on [expr {$nh > 0 ? "$lvt units a side on $settings::device, $nh on [settings::device_of hvt]" \
+                            : "$settings::N units a side on $settings::device"}]
+    lappend out [format "* %s, L = %s um; Cc >= %.1f x the unit's Cmax (%.2f fF/um of W);" \
+        $on $settings::lu $settings::cc_ratio [expr {$settings::cmax_per_um * 1e15}]]
     set nv $settings::well_vctrl
     if {$nv > 0} {
         set which [expr {$nv == 1 ? "unit 0" : "units 0-[expr {$nv - 1}]"}]
@@ -124,9 +129,11 @@ proc arraynet::lines {taps widths {note "sizes by hand"}} {
     set i 0
     foreach u [dict get $s units] rt [dict get $s taps] {
         dict with u {}
-        set body [expr {$well eq "vctrl" ? "VCTRL" : "VDD"}]
-        lappend out [format "* unit %d: tap t%d = %.3f V, W = %d x %s um, Cc = %.1f fF (%s um square), n-well on %s" \
-            $i $i $rt $nf [fmt $wf] [expr {$cc * 1e15}] [fmt $cc_side] $body]
+        set body [settings::body_of $well]
+        set dev [settings::device_of $well]
+        set kind [expr {$well eq "hvt" ? ", pfet_01v8" : ""}]
+        lappend out [format "* unit %d: tap t%d = %.3f V, W = %d x %s um, Cc = %.1f fF (%s um square), n-well on %s%s" \
+            $i $i $rt $nf [fmt $wf] [expr {$cc * 1e15}] [fmt $cc_side] $body $kind]
         set geo [format "w=%s l=%s nf=%d ad=%s as=%s pd=%s ps=%s" [fmt $w] $settings::lu $nf \
             [fmt $ad] [fmt $as] [fmt $pd] [fmt $ps]]
         foreach side {P N} g [list gp$i gn$i] {

@@ -61,8 +61,7 @@ puts $out "## varactor cost at tt (sizer/cost.tcl)"
 source [file join $here cost.tcl]
 # tt tables, one a well of the array
 foreach well [varcost::wells] {
-    set name [expr {$well eq "vdd" ? "cv_${settings::flavour}_tt.csv"
-                                   : "cv_${settings::flavour}_wellvc_tt.csv"}]
+    set name [settings::cv_name tt $well].csv
     set csv [file join $root build size $name]
     if {[file exists $csv]} {
         varcost::load_csv tt $csv $well

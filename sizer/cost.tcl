@@ -16,7 +16,7 @@
 
 namespace eval varcost {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    # tables by key (varcost::key): CORNER, or CORNER/wellvc
+    # tables by key (varcost::key): CORNER, CORNER/wellvc or CORNER/hvt
     # tab(KEY): C-V grid, dict vg0 dvg ng vc0 dvc nc c (F, index jc*ng+kg)
     variable tab
     # ser(KEY): S_u on the tap grid, dict v0 dv nv rows (a row a control)
@@ -36,9 +36,9 @@ proc varcost::finite {v} {
 
 # ---- the C-V table ------------------------------------------------------------
 
-# a table's key: corner and n-well (vdd, vctrl)
+# a table's key: corner and unit kind (vdd, vctrl, hvt)
 proc varcost::key {corner {well vdd}} {
-    settings::by_well $well $corner $corner/wellvc
+    settings::by_well $well $corner $corner/wellvc $corner/hvt
 }
 
 # read a table written by sim/cv_unit.sp (vg_v,vctrl_v,c_ff; vg fastest) into
@@ -99,11 +99,11 @@ proc varcost::sweep {corner {dir ""} {well vdd}} {
     }
     if {$dir eq ""} { set dir [file join $root build size] }
     file mkdir $dir
-    if {[catch {exec [file join $root sim cv.sh] $corner $settings::flavour $dir $well 2>@1} msg]} {
-        error "varcost: the C-V sweep at $corner (n-well on [string toupper $well]) failed: $msg"
+    set cvwell [expr {$well eq "hvt" ? "vdd" : $well}]
+    if {[catch {exec [file join $root sim cv.sh] $corner [settings::flavour_of $well] $dir $cvwell 2>@1} msg]} {
+        error "varcost: the C-V sweep at $corner ([settings::device_of $well], n-well on [settings::body_of $well]) failed: $msg"
     }
-    set name [expr {$well eq "vdd" ? "cv_$settings::flavour\_$corner" : "cv_$settings::flavour\_wellvc_$corner"}]
-    load_csv $corner [file join $dir $name.csv] $well
+    load_csv $corner [file join $dir [settings::cv_name $corner $well].csv] $well
 }
 
 # grid cell of v on v0 + i dv (i = 0 .. n-1), clamped: {i fraction}
@@ -224,9 +224,13 @@ proc varcost::tabulate {corner {well vdd}} {
     set ser([key $corner $well]) [dict create v0 0.0 dv $tgrid_step nv $nv rows $rows]
 }
 
-# the wells the array uses: vdd, and vctrl if settings::well_vctrl > 0
+# the unit kinds the array uses: vdd, vctrl if settings::well_vctrl > 0,
+# hvt if settings::hvt_top > 0
 proc varcost::wells {} {
-    expr {$settings::well_vctrl > 0 ? {vdd vctrl} : {vdd}}
+    set w vdd
+    if {$settings::well_vctrl > 0} { lappend w vctrl }
+    if {$settings::hvt_top > 0} { lappend w hvt }
+    return $w
 }
 
 # sweep (if needed) and tabulate one corner, or every corner for "all", for
@@ -329,6 +333,9 @@ proc varcost::unit_caps {corner t w {well vdd}} {
     if {![info exists ser($k)]} {
         if {$well eq "vdd"} {
             error "varcost: no capacitance table at corner '$corner': call varcost::prepare $corner first"
+        }
+        if {$well eq "hvt"} {
+            error "varcost: no pfet_01v8 capacitance table at corner '$corner' (settings::hvt_top = $settings::hvt_top): call varcost::prepare $corner, or varcost::load_csv $corner FILE hvt and varcost::tabulate $corner hvt"
         }
         error "varcost: no capacitance table with the n-well on VCTRL at corner '$corner' (settings::well_vctrl = $settings::well_vctrl): call varcost::prepare $corner, or varcost::load_csv $corner FILE vctrl and varcost::tabulate $corner vctrl"
     }

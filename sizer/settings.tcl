@@ -11,9 +11,9 @@
 namespace eval settings {
     # ---- corners ----------------------------------------------------------
     # sized for the worst of these (make size CORNER=all)
-    variable corners {tt ss_1v62_100 ss_1v62_m20 ff_1v98_m20}
+    variable corners {tt ss_1v62_100 ss_1v62_m20 ff_1v98_m20 ff_1v62_100}
     # MIM C per area over tt: kit's sw_cap_mim_ca, 2.0 fF/um2 +0.23/-0.22
-    variable mim_scale {tt 1.0 ss_1v62_100 1.115 ss_1v62_m20 1.115 ff_1v98_m20 0.89}
+    variable mim_scale {tt 1.0 ss_1v62_100 1.115 ss_1v62_m20 1.115 ff_1v98_m20 0.89 ff_1v62_100 0.89}
 
     # ---- the varactor unit ------------------------------------------------
     variable flavour 01v8_lvt       ;# reaches lowest VCTRL (finding R1)
@@ -28,12 +28,17 @@ namespace eval settings {
     variable nfu_wellvc 10          ;# W_u in 1 um fingers
     variable N 6                    ;# units a side (4-8 allowed)
     variable well_vctrl 2           ;# lowest units, well on VCTRL: reach 0.3 V
+    # top units of pfet_01v8, the specification's own device (well on VDD):
+    # turn on inside the range only where lvt's threshold sags (fast, hot)
+    variable hvt_top 0
+    variable flavour_hvt 01v8
     variable tap0_vss 1             ;# unit 0's R_b to VSS: flatter first step
 
     # ---- tank -------------------------------------------------------------
     variable L_tank 2e-9            ;# vco_inductor
     # settled tank at each corner, code 3: runs/tank/C.txt (recorded
-    # by make tank when it ran 400 ns transients, read from 381 ns)
+    # by make tank when it ran 400 ns transients, read from 381 ns;
+    # ff_1v62_100 from its settled readings)
     variable tank_vc {0.3 0.9 1.5}  ;# controls of those runs (V)
     # frequency (GHz) at tank_vc
     variable tank_f {
@@ -41,6 +46,7 @@ namespace eval settings {
         ss_1v62_100 {2.21092 2.16179 2.10861}
         ss_1v62_m20 {2.26001 2.20168 2.1449}
         ff_1v98_m20 {2.37588 2.31857 2.25832}
+        ff_1v62_100 {2.27675 2.23281 2.18702}
     }
     # swing a side (V, half of v(OUTP)'s peak-to-peak) at tank_vc
     variable tank_A {
@@ -48,6 +54,7 @@ namespace eval settings {
         ss_1v62_100 {0.413519 0.402894 0.390519}
         ss_1v62_m20 {0.453571 0.441981 0.423925}
         ff_1v98_m20 {0.489155 0.478336 0.466737}
+        ff_1v62_100 {0.398783 0.390485 0.382418}
     }
     # the array of those runs (taps V, widths um): C_fix less it
     variable tank_array {
@@ -78,6 +85,7 @@ namespace eval settings {
     variable cc_ratio 5.0           ;# >= 4x at the low cap corner (4.45)
     variable cmax_per_um 2.93e-15   ;# make cv: 2.928-2.934 fF/um, well on VDD
     variable cmax_per_um_wellvc 2.95e-15  ;# make cv: 2.944 fF/um, well on VCTRL
+    variable cmax_per_um_hvt 2.86e-15     ;# make cv: 2.837-2.860 fF/um, pfet_01v8
 
     variable cdec_w 30.0            ;# VCTRL decoupling: the MIM's largest, 1.82 pF
     variable v_oxide 2.08           ;# oxide rule (T1): 1.98 V + 0.1 V
@@ -116,24 +124,45 @@ proc settings::floor_gap {} {
     expr {[res_high_po $ladder_w $res_lmin] / $r_ladder * $VREF}
 }
 
-# well of unit I (0 = lowest tap): vctrl for the lowest well_vctrl
+# kind of unit I (0 = lowest tap): vctrl (lvt, n-well on VCTRL) for the
+# lowest well_vctrl, hvt (pfet_01v8, n-well on VDD) for the top hvt_top,
+# else vdd (lvt, n-well on VDD)
 proc settings::well {i} {
-    variable well_vctrl
-    expr {$i < $well_vctrl ? "vctrl" : "vdd"}
+    variable well_vctrl; variable hvt_top; variable N
+    expr {$i < $well_vctrl ? "vctrl" : ($i >= $N - $hvt_top ? "hvt" : "vdd")}
 }
 
-# VDD or VCTRL of a per-well pair; an unknown well is an error
-proc settings::by_well {well vdd vctrl} {
+# the value for a unit kind: VDD's, VCTRL's, or HVT's (default VDD's: the
+# same drawing on the other flavour); an unknown kind is an error
+proc settings::by_well {well vdd vctrl {hvt ""}} {
     switch -- $well {
         vdd     { return $vdd }
         vctrl   { return $vctrl }
-        default { error "settings: unknown well '$well' (known: vdd vctrl)" }
+        hvt     { return [expr {$hvt eq "" ? $vdd : $hvt}] }
+        default { error "settings: unknown well '$well' (known: vdd vctrl hvt)" }
     }
+}
+
+# flavour, device and body net of a unit kind
+proc settings::flavour_of {well} {
+    by_well $well $settings::flavour $settings::flavour $settings::flavour_hvt
+}
+proc settings::device_of {well} {
+    return sky130_fd_pr__pfet_[flavour_of $well]
+}
+proc settings::body_of {well} {
+    by_well $well VDD VCTRL VDD
+}
+
+# the C-V table's file name (no .csv) of a kind at CORNER (sim/cv.sh)
+proc settings::cv_name {corner well} {
+    set f [flavour_of $well]
+    by_well $well cv_${f}_$corner cv_${f}_wellvc_$corner
 }
 
 # largest small-signal C per um of W (F/um): sizes Cc
 proc settings::cmax_of {well} {
-    by_well $well $settings::cmax_per_um $settings::cmax_per_um_wellvc
+    by_well $well $settings::cmax_per_um $settings::cmax_per_um_wellvc $settings::cmax_per_um_hvt
 }
 
 # tank swing a side (V) at CORNER, control VC: tank_A, linear between

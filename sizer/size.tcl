@@ -1,15 +1,16 @@
 # ----------------------------------------------------------------------
 # sizer/size.tcl: make size: EB-PSO sizing of the array
 # ----------------------------------------------------------------------
-#   tclsh sizer/size.tcl ?-wellvc K? CORNER ?NETLIST?    (make size CORNER=...)
+#   tclsh sizer/size.tcl ?-wellvc K? ?-hvt K? CORNER ?NETLIST?  (make size CORNER=...)
 # Sizes vco_varactor_array by EB-PSO on the varactor cost at CORNER (one of
 # settings::corners, or all: the worst of them) with settings::pso_options.
 # Prints the best cost, the predicted KVCO ratio and range at every corner,
 # the wells, the accumulation check of the well-on-VCTRL units, the oxide
 # window and Cc over Cmax; then writes NETLIST's sized section (default
 # spice/vco_varactor_array.spice).
-# -wellvc K: the lowest K units' n-well on VCTRL for this run only (trials
-# on a copy; the project's array follows sizer/settings.tcl).
+# -wellvc K: the lowest K units' n-well on VCTRL, -hvt K: the top K units
+# of pfet_01v8, for this run only (trials on a copy; the project's array
+# follows sizer/settings.tcl).
 # Exit 2: unknown corner or K; exit 1: a failed sweep, search or check.
 # C-V tables are kept under build/size/.
 
@@ -17,15 +18,20 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here settings.tcl]
 
-set usage "usage: tclsh sizer/size.tcl ?-wellvc K? CORNER ?NETLIST?  (CORNER: [join $settings::corners {, }] or all; K: 0..$settings::N)"
-if {[lindex $argv 0] eq "-wellvc"} {
+set usage "usage: tclsh sizer/size.tcl ?-wellvc K? ?-hvt K? CORNER ?NETLIST?  (CORNER: [join $settings::corners {, }] or all; K: 0..$settings::N)"
+while {[lindex $argv 0] in {-wellvc -hvt}} {
+    set opt [lindex $argv 0]
     set k [lindex $argv 1]
     if {![string is integer -strict $k] || $k < 0 || $k > $settings::N} {
-        puts stderr "size.tcl: -wellvc takes 0..$settings::N units, not '$k'"
+        puts stderr "size.tcl: $opt takes 0..$settings::N units, not '$k'"
         exit 2
     }
-    set wellvc_opt $k
+    set [string range $opt 1 end]_opt $k
     set argv [lrange $argv 2 end]
+}
+if {[info exists wellvc_opt] && [info exists hvt_opt] && $wellvc_opt + $hvt_opt > $settings::N} {
+    puts stderr "size.tcl: -wellvc $wellvc_opt and -hvt $hvt_opt overlap in $settings::N units"
+    exit 2
 }
 if {[llength $argv] < 1 || [llength $argv] > 2} { puts stderr $usage; exit 2 }
 set corner [lindex $argv 0]
@@ -42,6 +48,7 @@ source [file join $here cost.tcl]
 source [file join $here array_netlist.tcl]
 # override after the sources (each reloads settings.tcl)
 if {[info exists wellvc_opt]} { set settings::well_vctrl $wellvc_opt }
+if {[info exists hvt_opt]} { set settings::hvt_top $hvt_opt }
 
 if {[catch {arraynet::markers $netlist} msg]} { puts stderr "size.tcl: $msg"; exit 2 }
 
@@ -71,7 +78,7 @@ puts [format "size.tcl: CORNER=%s, EB-PSO %d x %d (seed %s), %d cost calls" $cor
 puts [format "best cost %.4f (converged at iteration %d)" [dict get $r cost] [dict get $r converged]]
 puts "taps (V):    [lmap t $dtaps {format %.3f $t}]"
 puts "widths (um): [lmap w $dwidths {format %.3f $w}]"
-puts "n-well:      [lmap i [lsearch -all [lrepeat $N x] x] {string toupper [settings::well $i]}]  (well_vctrl = $nv)"
+puts "kind:        [lmap i [lsearch -all [lrepeat $N x] x] {string toupper [settings::well $i]}]  (well_vctrl = $nv, hvt_top = $settings::hvt_top; HVT: pfet_01v8, n-well on VDD)"
 puts [format "%-12s %8s %10s %10s %10s %s" corner ratio range/MHz f0.3/GHz f1.5/GHz "KVCO (MHz/V) of the 12 steps"]
 puts [format "(range_min %.2f MHz; KVCO < 0 throughout, or the ratio reads 99)" [expr {$settings::range_min / 1e6}]]
 foreach c $settings::corners {
@@ -155,6 +162,8 @@ puts [format "Cc / Cmax: at least %.2f (%s); the rule is >= 4" $worst_cc $worst_
 if {$worst_cc < 4.0} { puts stderr "size.tcl: Cc is under 4 x Cmax ($worst_at)"; exit 1 }
 
 set wnote [expr {$nv > 0 ? ", n-well on VCTRL: [expr {$nv == 1 ? {unit 0} : "units 0-[expr {$nv - 1}]"}]" : ""}]
+set nh $settings::hvt_top
+if {$nh > 0} { append wnote ", pfet_01v8: [expr {$nh == 1 ? "unit [expr {$N - 1}]" : "units [expr {$N - $nh}]-[expr {$N - 1}]"}]" }
 set note [format "sizes by make size CORNER=%s (EB-PSO seed %s, cost %.4f%s)" $corner \
     [dict get $settings::pso_options -seed] [dict get $r cost] $wnote]
 if {[catch {arraynet::replace $netlist [arraynet::lines $taps $widths $note]} msg]} {
