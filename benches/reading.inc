@@ -3,7 +3,8 @@
 * ----------------------------------------------------------------------
 * Included after a bench's circuit and queue: runs the jobs queued since.
 * Queue (const vectors): jc code, jv control (V), js supply (V), jt
-* settling (ns), jf fine (1: half step, tenth reltol); njob, jnext;
+* settling (ns), jf fine (1: half step, tenth reltol), jtemp (C, read
+* only with rd_temp set); njob, jnext;
 * cmguess (0 at first); jsrc (-1, or the job whose start a repeat takes);
 * icst (11 a job), cmst. Results: jfr frequency (GHz; -1 not settled), ja
 * differential peak-to-peak (V), jcm common mode (V), jres residual (mV).
@@ -38,10 +39,14 @@ let tgm = vector(3)
 let pass = 0
 let res = 0
 * knobs a deck may set first: rd_res, the refining passes' stop (mV,
-* 0.5); rd_cm (see pass 0 below)
+* 0.5); rd_cm (see pass 0 below); rd_temp, each job at jtemp (C), set
+* after every reset (reset reloads the netlist's .temp)
 let rtol = 0.5
 if $?rd_res
   let rtol = $rd_res
+end
+if $?rd_temp
+  let tj = 0
 end
 if cmguess = 0
   let cmguess = 0.7*js[jnext]
@@ -62,6 +67,10 @@ while jnext < njob
   alterparam b2v = $&x2
   alterparam vcv = $&vcv
   reset
+  if $?rd_temp
+    let const.tj = jtemp[k]
+    option temp=$&tj
+  end
   * ---- targets: the DC of each slow node
   op
   let i = 0
@@ -130,6 +139,9 @@ while jnext < njob
       let i = i + 1
     end
     reset
+    if $?rd_temp
+      option temp=$&tj
+    end
     if pass = 5
       let i = 0
       while i < 10
