@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------
 * tank_dut: the frequency benches' VCO with buffer-input loads
 * ----------------------------------------------------------------------
-* Included by tuning, kvco and pushing. The core with its inductor; each
-* clock buffer's input as a MIM of its capacitance
+* Included by tuning, kvco, pushing and drift. The core with its
+* inductor; each clock buffer's input as a MIM of its capacitance
 * (design review R8: the buffers and flops stay in duty, current and
 * start-up). Sources: benches/dut_sources.inc, included after it.
 XCORE OUTP OUTN VCTRL VREF IREF EN B0 B1 B2 VDD 0 vco_core

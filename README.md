@@ -76,6 +76,28 @@ The project's own rows, same run:
 | `disabled_clock_low` | <= 0.1 V | 0.5 uV | 4.2 uV | 3 nV | 0.4 uV | R10 |
 | `band_order`, `startup_every_corner` | 1 | 1 | 1 | 1 | 1 | R3; second review, case 1 |
 
+Lock over temperature (finding D1), the `drift` bench, not in that run:
+`signoff sim signoff/vco.toml drift --corner C --samples 0` on commit
+9814d49 at the five locked corners (runs/drift/README.md). Each code at the
+corner's process and supply, read at -20 C and 100 C (the deck sets the
+temperature); a code picked cold holds lock while the die warms inside
+[f(1.5 V, -20 C), f(0.3 V, 100 C)].
+
+| Row | Limit | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 | ff_1v62_100 | Finding |
+|---|---|---|---|---|---|---|---|
+| `lock_overlap`: least overlap of adjacent codes' windows (MHz) | >= 0 | -11.36 | -8.62 | -8.62 | -13.08 | -8.93 | D1 |
+| `lock_low`: code 7's window low end (GHz) | <= 2.1 | 2.010 | 1.949 | 1.949 | 2.070 | 2.061 | D1 |
+| `lock_high`: code 0's window high end (GHz) | >= 2.4 | 2.439 | 2.435 | 2.435 | 2.442 | 2.434 | D1 |
+| `drift_settled` (MHz) | <= 0.1 | 0.030 | 0.033 | 0.033 | 0.034 | 0.035 | D1 |
+
+`lock_overlap` misses at every corner, always between codes 0 and 1, and
+stands in `signoff/pending`: a code falls 37-72 MHz from -20 to 100 C (code
+3) against windows 38-65 MHz wide. The two slow corners differ only in
+temperature, which the deck sets, and read alike. Each run took 653-696 s
+of CPU on a shared machine, about 1.1 times `tuning` at the same time. No
+whole `signoff run` was made with the bench; with this row pending, one can
+end no better than `SIGNOFF OPEN`.
+
 Start-up runs at code 7 and VCTRL 1.5 V, the hardest start (the locked
 limit names ss_1v62_100; the other figures are the same bench's, from that
 run's logs); its amplitude is half the differential peak-to-peak over
@@ -221,10 +243,12 @@ blocks alone, from their schematics.
   extraction script and the project's extraction (`pex.tcl`), the picture's
   script.
 - `benches/`: the sign-off benches (plain ngspice decks); the frequency
-  benches share `benches/tank_dut.inc` (the core with its inductor and the
-  buffers' input capacitance), `benches/dut_sources.inc` (their sources) and
-  `benches/reading.inc` (one settled reading a job: design notes, "Settled
-  readings"); the phase-noise estimate is a command bench
+  benches (`tuning`, `kvco`, `pushing`, and `drift`, lock over temperature)
+  share `benches/tank_dut.inc` (the core with its inductor and the buffers'
+  input capacitance), `benches/dut_sources.inc` (their sources) and
+  `benches/reading.inc` (one settled reading a job, at a temperature of the
+  deck's where it sets `rd_temp`: design notes, "Settled readings"); the
+  phase-noise estimate is a command bench
   (`benches/pnoise.sh` with `pnoise.sp` and `pnoise.tcl`), whose run folder,
   like the model bench's, `benches/command_dir.sh` makes; `sim/`: the decks
   and scripts of the make targets.

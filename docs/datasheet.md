@@ -429,6 +429,7 @@ rows gate nothing and are printed by sign-off as missed.
 | KVCO ratio at a crossing | <= 2.0 | 2.928 at ff_1v62_100 | fast, 1.62 V, 100 C, passives low: the top units are fully on before VCTRL 1.5 V and no tap can sit above VREF; extracted core |
 | Supply current, EN low, at crossings | <= 10 uA | 11.35 uA at ff_1v62_100; 13.81 uA at ff_1v98_100 with passives low | fast, hot corners: mostly the clock buffers' lvt devices, then the band bank and the enable block (a trace on the schematic); extracted core |
 | Duty over 30 mismatch samples at a crossing | 45-55% | 44.63% (2 of 30 samples outside; nominal 48.37%) | ss_1v62_m20 with passives low; extracted core |
+| Lock over temperature: least overlap of adjacent codes' windows [f(1.5 V, -20 C), f(0.3 V, 100 C)] | >= 0 MHz | -8.62 MHz at ss_1v62_100 and ss_1v62_m20; -11.36 tt, -8.93 ff_1v62_100, -13.08 ff_1v98_m20 | every sign-off corner, always between codes 0 and 1: a code falls 37-72 MHz from -20 to 100 C against windows 38-65 MHz wide; `drift` bench, extracted core (`signoff sim`, runs/drift/README.md) |
 | Core area | <= 40,000 um2 (the architecture's budget) | 130,430 um2 | the varactor row with its MIMs, the band bank's MIM grids and 4,800 um of divider resistor |
 | KVCO ratio, stretch | <= 1.5 | 1.534 at ss_1v62_100 | met at no corner (CI) |
 | Phase noise at 1 MHz, estimate (stretch) | <= -115 dBc/Hz | -118.7 at ss_1v62_m20, met only there; -101.8 at ff_1v98_m20 | the tail mirror's reference device dominates (Section 10; CI) |

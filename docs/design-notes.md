@@ -159,8 +159,8 @@ flavours.
 
 ### Settled readings (findings T3, P5)
 
-Every frequency that `tuning`, `kvco`, `pushing` and `make kvco` print comes
-from benches/reading.inc: one procedure, one reading a job.
+Every frequency that `tuning`, `kvco`, `pushing`, `drift` and `make kvco`
+print comes from benches/reading.inc: one procedure, one reading a job.
 
 - The slow nodes are the varactor gates (R_b (Cc + C) ~ 50 ns for units 0
   and 1), the band-switch nodes and their bias midpoints (hundreds of ns),
@@ -204,6 +204,45 @@ MHz/V; settled they are -51.6 and -82.0 MHz/V, and the ratio misses 2.0 by
 less (runs/kvco/settled_before.txt, recorded before any other change).
 CPU: one corner's `tuning`, `kvco` and `pushing` take 130, 190-200 and
 145-160 s (about 8 minutes a corner for the three, against 45-55 before).
+
+### Lock over temperature (finding D1)
+
+**Method.** A PLL picks its code cold and must hold lock as the die warms.
+With KVCO < 0 and frequency falling as the die warms, a code holds a target
+over -20 to 100 C only inside its window [f(1.5 V, -20 C), f(0.3 V, 100 C)].
+The `drift` bench (benches/drift.sp) reads, at the corner's process,
+supply, res and cap, each code at 1.5 V cold and at 0.3 V hot, and code 3
+at the other two ends: frequency at 100 C must lie below that at -20 C at
+both controls, or every figure fails. Eighteen settled readings, cold jobs
+first; then the two readings that decide the least overlap again after
+70 ns (`settle_err_mhz`, the larger change). The deck sets `rd_temp`, and
+benches/reading.inc runs each job at its `jtemp` by `option temp` after
+every `reset`; a deck that does not set it runs as before (the `tuning`
+log at tt equal byte for byte with and without the change).
+
+**What it reads** (`signoff sim signoff/vco.toml drift --corner C
+--samples 0` on commit 9814d49, runs/drift/README.md): windows 50.9-53.8
+MHz wide at tt, 59.7-65.3 at the slow corners, 37.8-43.5 at ff_1v98_m20,
+42.3-46.8 at ff_1v62_100; code 3 falls 44.6 / 63.8 MHz (1.5 / 0.3 V) from
+-20 to 100 C at tt, 36.6 / 49.6 slow, 50.5 / 72.3 and 46.4 / 71.4 fast.
+`lock_overlap` -11.36 MHz at tt, -8.62 slow, -13.08 at ff_1v98_m20, -8.93
+at ff_1v62_100: the high codes leave gaps (at ff_1v98_m20 every adjacent
+pair), always widest between codes 0 and 1. The covered span's ends meet
+their rows: code 7's low end 1.949-2.070 GHz, code 0's high end 2.434-2.442
+GHz. The two slow corners differ only in temperature, which the deck sets,
+and read alike.
+
+**The temperature takes effect.** One reading (code 3, VCTRL 0.3 V) with
+`option temp=100` at tt, and at a scratch corner tt_1v8_100 whose header
+sets `.temp 100` (scratch configuration under build/, not committed): both
+2.25725 GHz, 20 periods 8.860331 ns, every printed digit equal; at the
+header's 27 C the same reading is 2.29846 GHz.
+
+**Not met.** `lock_overlap` misses at every locked corner (signoff/pending).
+The drift is the circuit's; its fix (less drift, a wider range per code,
+the review's D1) is not made in this part. CPU: 653-696 s a corner on the
+shared machine, about 1.1 times `tuning` run at the same time (18 readings
+and 2 repeats against 16 and 1).
 
 ### Floorplan loads and bias filtering (findings T9, T7)
 
@@ -1193,6 +1232,15 @@ today's), VCTRL 0.3 / 0.9 / 1.5 V: the 400 ns deck (2 ps step, read from
 of C_fix in the sizer's cost; the step and the settling differ, and were
 not separated. The 0.9 V reading is the `core` bench's, 2.24497 GHz. The
 per-unit gate swings that the old deck printed are no longer printed.
+
+**Temperature lost at each reset** (the `drift` bench). A scratch deck (a
+diode and a resistor) that set `option temp=100` and then ran `reset` was
+analysed at 27 C: ngspice's `reset` reloads the circuit and with it the
+netlist's `.temp` (signoff's header), or 27 C where there is none. Fix:
+benches/reading.inc sets the job's temperature after every `reset`, the
+job's own and each pass's. `option temp=$&tj` then failed with "no such
+variable" where tj was first made inside the job loop; it is made before
+the loop, where `rd_temp` is set.
 
 ### Clock buffer
 

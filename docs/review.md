@@ -85,3 +85,12 @@ attempt 4 `kvco` read 1.683 at ss_1v62_m20 with the block, against 1.671
 without (`signoff sim signoff/vco.toml kvco --corner ss_1v62_m20`). Not run
 by anyone: power-up with EN high during the ramp, IREF or VREF arriving
 late, mismatch of the replica against the pair, the header's noise.
+
+## Review of the release (findings D1-D5)
+
+A reviewer who had no part in the design read the landed release. Only D1
+is covered so far; D2-D5 are open and come with their own parts.
+
+| ID | Finding | Covered by | Result |
+|---|---|---|---|
+| D1 | A fixed code can't hold lock while the die warms: windows [f(1.5 V, -20 C), f(0.3 V, 100 C)] with gaps between them | bench `drift` (each code at -20 C and 100 C at the corner's process and supply; code 3's four ends check that frequency falls as the die warms), rows `lock_overlap` >= 0 MHz (the review's `lock_gap_mhz` <= 0, as an overlap), `lock_low` <= 2.1 GHz, `lock_high` >= 2.4 GHz, `drift_settled` <= 0.1 MHz | `signoff sim signoff/vco.toml drift --corner C --samples 0` on commit 9814d49 (runs/drift/README.md), tt / ss_1v62_100 / ss_1v62_m20 / ff_1v98_m20 / ff_1v62_100: `lock_overlap` **-11.36 / -8.62 / -8.62 / -13.08 / -8.93 MHz**, missed at every corner, always between codes 0 and 1 (`signoff/pending`); `lock_low` 2.010 / 1.949 / 1.949 / 2.070 / 2.061 GHz and `lock_high` 2.439 / 2.435 / 2.435 / 2.442 / 2.434 GHz, met; `drift_settled` 0.030-0.035 MHz, met. Code 3 falls 37-72 MHz from -20 to 100 C; windows 38-65 MHz wide. The circuit's fix (less drift, wider codes) is not made: open |

@@ -29,5 +29,6 @@ file), as `signoff` runs, except where a row says otherwise.
 | `crossings/README.md`, `crossings/corners.toml` | `signoff sim build/cross/vco.toml BENCH --corner C` (README) | every bench but stress and current at five corners outside the locked four |
 | `pex/compare.txt` | `make pexcheck` (first lines) | the core bench at tt on the project's extraction, on the same with the MIM plate overlap kept, and on Magic's own finger-by-finger extraction: frequency and CPU time (design review P3) |
 | `crossings/extracted.txt` | `signoff sim build/cross/vco.toml BENCH --corner C` (first lines) | the three missed crossings again, on the extracted core |
+| `drift/README.md` | `signoff sim signoff/vco.toml drift --corner C --samples 0` (the record names the commit) | lock over temperature at the five locked corners: each code's window, the sign check, CPU time, and the proof that the deck's temperature takes effect (finding D1) |
 | `pnoise/CORNER.txt` | `make pnoise CORNER=...` (benches/pnoise.sh; first line) | the phase-noise estimate and its terms at four corners (findings R9, T7) |
 | `pnoise/gate_pair.sp`, `pnoise/gate_pair.txt` | the deck in a folder of benches/command_dir.sh (the deck's opening) | a gate pair's differential against its common mode, five settled readings at tt |
