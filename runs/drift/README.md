@@ -80,6 +80,17 @@ The first two agree in every printed digit (the period's trigger and target
 times too); ngspice's log names 100 C for every analysis of both. The drift
 bench's own reading of the same point at tt (job 12) is 2.25725 GHz.
 
+## The failure values
+
+The deck's figure logic alone, its two reading.inc includes replaced by the
+tt readings above (scratch decks under build/tempcheck/, through `signoff
+sim build/tempcheck/vco.toml NAME --corner tt`; not committed): the tt
+readings as they are give lock_overlap_mhz -11.36, lock_low_ghz 2.00965,
+lock_high_ghz 2.43891, settle_err_mhz 0.03 (the readings rounded as
+printed); with code 5's cold reading unsettled (-1), with code 3 hot at
+1.5 V above its cold reading (a wrong sign) and with a repeat unsettled,
+each prints -999, 99, 0 and 99, failing all four rows.
+
 ## CPU
 
 The machine was shared with other sign-off runs during these (load 9-14 on
