@@ -17,10 +17,10 @@
 * array <= 3.1% of the tank's loss; ladder 1.41 um wide: 24 mV segments.
 .subckt vco_varactor_array OUTP OUTN VCTRL VREF VDD VSS
 * --- begin sized section: written by make size (sizer/size.tcl); do not edit by hand ---
-* sizes by make size CORNER=all (EB-PSO seed 1, cost 1.5977, n-well on VCTRL: units 0-1), rewritten by sizer/rewrite.tcl (shortest segment 0.51 um)
+* sizes by make size CORNER=all (EB-PSO seed 1, cost 1.6099, n-well on VCTRL: units 0-1)
 * 6 units a side on sky130_fd_pr__pfet_01v8_lvt, L = 0.35 um; Cc >= 5.0 x the unit's Cmax (2.93 fF/um of W);
 * n-well on VCTRL (body = source = drain): units 0-1 (Cmax 2.95 fF/um of W); the others' on VDD
-* R_b = 24998 Ohm (res_high_po 0.35 um, head counted); ladder 20001 Ohm from VREF = 1.20 V
+* R_b = 24998 Ohm (res_high_po 0.35 um, head counted); ladder 20000 Ohm from VREF = 1.20 V
 * unit 0: tap t0 = 0.000 V, W = 120 x 1.000 um, Cc = 1770.1 fF (29.600 um square), n-well on VCTRL
 XVP0 VCTRL gp0 VCTRL VCTRL sky130_fd_pr__pfet_01v8_lvt w=120.000 l=0.35 nf=120 ad=17.400 as=17.690 pd=154.800 ps=157.380
 XVN0 VCTRL gn0 VCTRL VCTRL sky130_fd_pr__pfet_01v8_lvt w=120.000 l=0.35 nf=120 ad=17.400 as=17.690 pd=154.800 ps=157.380
@@ -28,49 +28,49 @@ XCP0 gp0 OUTP sky130_fd_pr__cap_mim_m3_1 w=29.600 l=29.600
 XCN0 gn0 OUTN sky130_fd_pr__cap_mim_m3_1 w=29.600 l=29.600
 XRBP0 gp0 VSS VSS sky130_fd_pr__res_high_po_0p35 l=24.120
 XRBN0 gn0 VSS VSS sky130_fd_pr__res_high_po_0p35 l=24.120
-* unit 1: tap t1 = 0.024 V, W = 89 x 1.000 um, Cc = 1312.8 fF (25.470 um square), n-well on VCTRL
-XVP1 VCTRL gp1 VCTRL VCTRL sky130_fd_pr__pfet_01v8_lvt w=89.000 l=0.35 nf=89 ad=13.050 as=13.050 pd=116.100 ps=116.100
-XVN1 VCTRL gn1 VCTRL VCTRL sky130_fd_pr__pfet_01v8_lvt w=89.000 l=0.35 nf=89 ad=13.050 as=13.050 pd=116.100 ps=116.100
-XCP1 gp1 OUTP sky130_fd_pr__cap_mim_m3_1 w=25.470 l=25.470
-XCN1 gn1 OUTN sky130_fd_pr__cap_mim_m3_1 w=25.470 l=25.470
+* unit 1: tap t1 = 0.024 V, W = 98 x 1.000 um, Cc = 1445.6 fF (26.735 um square), n-well on VCTRL
+XVP1 VCTRL gp1 VCTRL VCTRL sky130_fd_pr__pfet_01v8_lvt w=98.000 l=0.35 nf=98 ad=14.210 as=14.500 pd=126.420 ps=129.000
+XVN1 VCTRL gn1 VCTRL VCTRL sky130_fd_pr__pfet_01v8_lvt w=98.000 l=0.35 nf=98 ad=14.210 as=14.500 pd=126.420 ps=129.000
+XCP1 gp1 OUTP sky130_fd_pr__cap_mim_m3_1 w=26.735 l=26.735
+XCN1 gn1 OUTN sky130_fd_pr__cap_mim_m3_1 w=26.735 l=26.735
 XRBP1 gp1 t1 VSS sky130_fd_pr__res_high_po_0p35 l=24.120
 XRBN1 gn1 t1 VSS sky130_fd_pr__res_high_po_0p35 l=24.120
-* unit 2: tap t2 = 0.624 V, W = 21 x 5.020 um, Cc = 1544.6 fF (27.640 um square), n-well on VDD
-XVP2 VCTRL gp2 VCTRL VDD sky130_fd_pr__pfet_01v8_lvt w=105.420 l=0.35 nf=21 ad=16.014 as=16.014 pd=116.820 ps=116.820
-XVN2 VCTRL gn2 VCTRL VDD sky130_fd_pr__pfet_01v8_lvt w=105.420 l=0.35 nf=21 ad=16.014 as=16.014 pd=116.820 ps=116.820
-XCP2 gp2 OUTP sky130_fd_pr__cap_mim_m3_1 w=27.640 l=27.640
-XCN2 gn2 OUTN sky130_fd_pr__cap_mim_m3_1 w=27.640 l=27.640
+* unit 2: tap t2 = 0.593 V, W = 24 x 4.995 um, Cc = 1756.5 fF (29.485 um square), n-well on VDD
+XVP2 VCTRL gp2 VCTRL VDD sky130_fd_pr__pfet_01v8_lvt w=119.880 l=0.35 nf=24 ad=17.383 as=18.831 pd=126.840 ps=137.410
+XVN2 VCTRL gn2 VCTRL VDD sky130_fd_pr__pfet_01v8_lvt w=119.880 l=0.35 nf=24 ad=17.383 as=18.831 pd=126.840 ps=137.410
+XCP2 gp2 OUTP sky130_fd_pr__cap_mim_m3_1 w=29.485 l=29.485
+XCN2 gn2 OUTN sky130_fd_pr__cap_mim_m3_1 w=29.485 l=29.485
 XRBP2 gp2 t2 VSS sky130_fd_pr__res_high_po_0p35 l=24.120
 XRBN2 gn2 t2 VSS sky130_fd_pr__res_high_po_0p35 l=24.120
-* unit 3: tap t3 = 0.648 V, W = 8 x 4.815 um, Cc = 564.5 fF (16.650 um square), n-well on VDD
-XVP3 VCTRL gp3 VCTRL VDD sky130_fd_pr__pfet_01v8_lvt w=38.520 l=0.35 nf=8 ad=5.585 as=6.982 pd=40.840 ps=51.050
-XVN3 VCTRL gn3 VCTRL VDD sky130_fd_pr__pfet_01v8_lvt w=38.520 l=0.35 nf=8 ad=5.585 as=6.982 pd=40.840 ps=51.050
-XCP3 gp3 OUTP sky130_fd_pr__cap_mim_m3_1 w=16.650 l=16.650
-XCN3 gn3 OUTN sky130_fd_pr__cap_mim_m3_1 w=16.650 l=16.650
+* unit 3: tap t3 = 1.086 V, W = 24 x 4.900 um, Cc = 1722.8 fF (29.200 um square), n-well on VDD
+XVP3 VCTRL gp3 VCTRL VDD sky130_fd_pr__pfet_01v8_lvt w=117.600 l=0.35 nf=24 ad=17.052 as=18.473 pd=124.560 ps=134.940
+XVN3 VCTRL gn3 VCTRL VDD sky130_fd_pr__pfet_01v8_lvt w=117.600 l=0.35 nf=24 ad=17.052 as=18.473 pd=124.560 ps=134.940
+XCP3 gp3 OUTP sky130_fd_pr__cap_mim_m3_1 w=29.200 l=29.200
+XCN3 gn3 OUTN sky130_fd_pr__cap_mim_m3_1 w=29.200 l=29.200
 XRBP3 gp3 t3 VSS sky130_fd_pr__res_high_po_0p35 l=24.120
 XRBN3 gn3 t3 VSS sky130_fd_pr__res_high_po_0p35 l=24.120
-* unit 4: tap t4 = 0.921 V, W = 6 x 5.010 um, Cc = 440.5 fF (14.690 um square), n-well on VDD
-XVP4 VCTRL gp4 VCTRL VDD sky130_fd_pr__pfet_01v8_lvt w=30.060 l=0.35 nf=6 ad=4.359 as=5.812 pd=31.800 ps=42.400
-XVN4 VCTRL gn4 VCTRL VDD sky130_fd_pr__pfet_01v8_lvt w=30.060 l=0.35 nf=6 ad=4.359 as=5.812 pd=31.800 ps=42.400
-XCP4 gp4 OUTP sky130_fd_pr__cap_mim_m3_1 w=14.690 l=14.690
-XCN4 gn4 OUTN sky130_fd_pr__cap_mim_m3_1 w=14.690 l=14.690
+* unit 4: tap t4 = 1.110 V, W = 2 x 1.120 um, Cc = 32.9 fF (3.905 um square), n-well on VDD
+XVP4 VCTRL gp4 VCTRL VDD sky130_fd_pr__pfet_01v8_lvt w=2.240 l=0.35 nf=2 ad=0.325 as=0.650 pd=2.820 ps=5.640
+XVN4 VCTRL gn4 VCTRL VDD sky130_fd_pr__pfet_01v8_lvt w=2.240 l=0.35 nf=2 ad=0.325 as=0.650 pd=2.820 ps=5.640
+XCP4 gp4 OUTP sky130_fd_pr__cap_mim_m3_1 w=3.905 l=3.905
+XCN4 gn4 OUTN sky130_fd_pr__cap_mim_m3_1 w=3.905 l=3.905
 XRBP4 gp4 t4 VSS sky130_fd_pr__res_high_po_0p35 l=24.120
 XRBN4 gn4 t4 VSS sky130_fd_pr__res_high_po_0p35 l=24.120
-* unit 5: tap t5 = 1.166 V, W = 4 x 5.555 um, Cc = 325.6 fF (12.610 um square), n-well on VDD
-XVP5 VCTRL gp5 VCTRL VDD sky130_fd_pr__pfet_01v8_lvt w=22.220 l=0.35 nf=4 ad=3.222 as=4.833 pd=23.380 ps=35.070
-XVN5 VCTRL gn5 VCTRL VDD sky130_fd_pr__pfet_01v8_lvt w=22.220 l=0.35 nf=4 ad=3.222 as=4.833 pd=23.380 ps=35.070
-XCP5 gp5 OUTP sky130_fd_pr__cap_mim_m3_1 w=12.610 l=12.610
-XCN5 gn5 OUTN sky130_fd_pr__cap_mim_m3_1 w=12.610 l=12.610
+* unit 5: tap t5 = 1.134 V, W = 2 x 1.020 um, Cc = 30.0 fF (3.720 um square), n-well on VDD
+XVP5 VCTRL gp5 VCTRL VDD sky130_fd_pr__pfet_01v8_lvt w=2.040 l=0.35 nf=2 ad=0.296 as=0.592 pd=2.620 ps=5.240
+XVN5 VCTRL gn5 VCTRL VDD sky130_fd_pr__pfet_01v8_lvt w=2.040 l=0.35 nf=2 ad=0.296 as=0.592 pd=2.620 ps=5.240
+XCP5 gp5 OUTP sky130_fd_pr__cap_mim_m3_1 w=3.720 l=3.720
+XCN5 gn5 OUTN sky130_fd_pr__cap_mim_m3_1 w=3.720 l=3.720
 XRBP5 gp5 t5 VSS sky130_fd_pr__res_high_po_0p35 l=24.120
 XRBN5 gn5 t5 VSS sky130_fd_pr__res_high_po_0p35 l=24.120
 * ladder: segment k from t(k-1) (VSS for the lowest) to t(k) (VREF for k = N)
 XRL1 VSS t1 VSS sky130_fd_pr__res_high_po_1p41 l=0.510
-XRL2 t1 t2 VSS sky130_fd_pr__res_high_po_1p41 l=42.135
-XRL3 t2 t3 VSS sky130_fd_pr__res_high_po_1p41 l=0.565
-XRL4 t3 t4 VSS sky130_fd_pr__res_high_po_1p41 l=18.505
-XRL5 t4 t5 VSS sky130_fd_pr__res_high_po_1p41 l=16.535
-XRL6 t5 VREF VSS sky130_fd_pr__res_high_po_1p41 l=1.230
-* ladder segments (Ohm, tt): 396 9997 408 4546 4092 562
+XRL2 t1 t2 VSS sky130_fd_pr__res_high_po_1p41 l=39.910
+XRL3 t2 t3 VSS sky130_fd_pr__res_high_po_1p41 l=34.440
+XRL4 t3 t4 VSS sky130_fd_pr__res_high_po_1p41 l=0.540
+XRL5 t4 t5 VSS sky130_fd_pr__res_high_po_1p41 l=0.510
+XRL6 t5 VREF VSS sky130_fd_pr__res_high_po_1p41 l=3.565
+* ladder segments (Ohm, tt): 396 9484 8222 403 396 1100
 * --- end sized section ---
 * VCTRL decoupling, c0 on VCTRL: RF ground for the units' 2f currents
 * 30 um square, 1.82 pF: pole 8.7 MHz with 10 kOhm, above the PLL's loop
