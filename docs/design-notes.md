@@ -71,7 +71,8 @@ turn-on over the control range. P and N units of one offset share a tap,
 so the ladder carries no differential current. Units 0-1, the bottom of
 the range, have their n-well on VCTRL (no body effect: reach 0.17-0.42 V
 against 0.40-0.63 V), 1 um fingers, and unit 0's R_b on VSS (tap 0 V)
-("KVCO ratio, attempt 4"). The array costs 2.8-3.1% of the tank's loss at
+("KVCO ratio, attempt 4"); the array is sized over the five locked corners
+("KVCO ratio, attempt 5"). The array of attempt 4 cost 2.8-3.1% of the tank's loss at
 VCTRL 0.3 V (budget 3% with the ladder; `make blocks`,
 runs/cv/cv_array_check.txt); R_b's own share, on the array before, was
 2.0-2.6%, and hardly moves with the sizes. VCTRL's 1.82 pF MIM makes a
@@ -1088,8 +1089,80 @@ slow, cold end. The taps span a fixed share of VREF while the threshold
 moves ~0.3 V over the specification's corners: a tap ladder that follows
 the threshold (a reference from a replica unit) would cover both ends; it is
 a new bias path, so a change of architecture to be reviewed before it is
-built, and was not tried here. Not mended in this issue; ff_1v62_100 goes on
-the list for a fifth locked corner (`signoff/pending`, kvco_ratio_crossing).
+built, and was not tried here. ff_1v62_100 became the fifth locked corner;
+attempt 5 below mends the row there.
+
+**KVCO ratio at five corners: where each unit turns on.** `make turnon`
+(sizer/turnon.tcl: each unit's series C against VCTRL by the sizer's law,
+with the C-V tables of `make cv` at five corners and each corner's tank
+swing from `make tank`) gives the control at which a unit has made 10, 50
+and 90% of its rise, depleted to inverted. On the array of attempt 4
+(runs/size/turnon_attempt4.txt), the 50% point of unit 2 (tap 0.624 V) and
+the 10% point of the top unit 5 (tap 1.166 V), with the threshold as
+`make cv`'s reach (an lvt unit on a 0 V tap, 0.25 V of swing;
+runs/cv/reach.csv) and the tank's swing a side at 0.9 V:
+
+| corner | lvt reach | pfet_01v8 reach | swing A | unit 2, 50% | unit 5, 10% |
+|---|---|---|---|---|---|
+| tt | 0.463 V | 0.774 V | 0.449 V | 1.206 V | 1.263 V |
+| ss_1v62_100 | 0.400 V | 0.627 V | 0.403 V | 1.160 V | 1.182 V |
+| ss_1v62_m20 | 0.627 V | 0.850 V | 0.442 V | 1.342 V | above 1.6 V |
+| ff_1v98_m20 | 0.471 V | 0.868 V | 0.478 V | 1.204 V | 1.292 V |
+| ff_1v62_100 | 0.217 V | 0.596 V | 0.390 V | 0.974 V | 1.051 V |
+
+At ff_1v62_100 the lvt threshold lies 0.25 V under tt's and 0.41 V under
+ss_1v62_m20's, and the swing is the smallest of the five (1.62 V), so every
+unit turns on ~0.23 V earlier than at tt: units 3-5 (taps 0.65-1.17 V) are
+past their midpoints by ~1.4 V, and the steps sag at the top (-55 and -39
+MHz/V on the schematic, runs/crossings/README.md). What each lever buys,
+by the sizer's model (its prediction of attempt 4 at ff_1v62_100 is 2.830,
+against 2.83 measured on the schematic and 2.93 on the extracted core):
+- A pfet_01v8 top unit: its reach falls from 0.774 V at tt to 0.596 V at
+  ff_1v62_100, but to 0.627 V at ss_1v62_100 too: it does not turn on at
+  fast and hot alone. Sized with the rest (`tclsh sizer/size.tcl -hvt 1
+  all` on a scratch copy, build/try/, not kept) it predicts a worst ratio
+  of 1.612 against 1.610 for six lvt units sized the same way: it buys
+  nothing, and is not taken.
+- Up to eight units: the five-corner sizing below puts two of its six
+  units on the width floor (2.04 and 2.24 um): more units buy nothing in
+  the model.
+- Taps referred to a replica threshold: the one lever that also lowers the
+  drift over temperature (D1, "Lock over temperature" below), but a new
+  block, reviewed before it is built; not needed for this row once the
+  array is sized over the five corners, and not built.
+- `make size CORNER=all` over the five corners: taken (attempt 5).
+
+**KVCO ratio, attempt 5: the array sized over five corners.** `make size
+CORNER=all` with ff_1v62_100 among the corners (its tank data from `make
+tank CORNER=ff_1v62_100`, runs/tank/ff_1v62_100.txt; EB-PSO seed 1, cost
+1.6099): taps 0 / 0.024 / 0.593 / 1.086 / 1.110 / 1.134 V, widths 120 / 98
+/ 119.9 / 117.6 / 2.24 / 2.04 um. The search moved the top of the array
+into one wide unit at 1.086 V (unit 3, 117.6 um, against 38.5 um at 0.648
+V before) and left units 4-5 at the floor: at tt unit 3's midpoint lies
+above the range (1.585 V) and its rising edge carries the top steps; at
+ff_1v62_100 its midpoint is at 1.353 V, inside the range, so the top steps
+no longer sag (runs/size/turnon_attempt5.txt). The writer now gives every
+unit at least two fingers, one a half of the layout's common-centroid row
+(units 4-5: 2 x 1.12 and 2 x 1.02 um). `signoff sim signoff/vco.toml kvco
+--corner C --samples 0` on the extracted core (runs/kvco/attempt5.txt),
+against the sizer's prediction at the bench's code (`tclsh sizer/predict.tcl
+-bench runs/kvco/attempt5.txt`, runs/size/predict_attempt5.txt):
+
+| corner | code | bench | predicted | error | smallest / largest step, bench (MHz/V) |
+|---|---|---|---|---|---|
+| tt | 3 | 1.668 | 1.566 | -6.1% | -65.5 / -109.3 |
+| ss_1v62_100 | 2 | 1.510 | 1.524 | +0.9% | -70.7 / -106.7 |
+| ss_1v62_m20 | 2 | 1.680 | 1.607 | -4.4% | -72.5 / -121.8 |
+| ff_1v98_m20 | 4 | 1.832 | 1.615 | -11.8% | -59.6 / -109.1 |
+| ff_1v62_100 | 2 | 1.639 | 1.604 | -2.1% | -64.5 / -105.7 |
+
+The row (at most 2.0) is met at all five corners; the stretch (1.5) at
+none (1.510 at ss_1v62_100). The array costs area: its MIMs grew with
+units 2-3, and the core's box from 130,430 to 139,200 um2 (`signoff run
+signoff/vco_core.toml`: DRC clean, LVS match). The prediction misses by
+more than 10% at ff_1v98_m20: the model's steps there run 7-21% above the
+bench's, most in the dip at 0.8-1.0 V, where unit 2 takes over from units
+0-1 (the same place as in attempt 4, -9.7% then).
 
 **Sizer cost read low at the bottom of the range (T2).** The cost predicted
 2.57 at ss_1v62_m20 where the `kvco` bench read 4.61 (first step -48 against
