@@ -1,11 +1,13 @@
 * ----------------------------------------------------------------------
 * kvco: gain linearity at the code nearest 2.25 GHz
 * ----------------------------------------------------------------------
-* Reads the 8 codes at VCTRL 0.9 V, takes the code nearest 2.25 GHz,
-* sweeps VCTRL 0.3-1.5 V in 0.1 V steps there (13 points, 12 steps).
-* Prints ratio (max over min |KVCO|; 99 when KVCO changes sign or a step
-* is zero), code, kvco_min_mhz_per_v and kvco_max_mhz_per_v (magnitudes),
-* f_pt0-12 (GHz), kvco_step0-11 (MHz/V), f09_cN (the codes at 0.9 V), and
+* Finds the code nearest 2.25 GHz at VCTRL 0.9 V by a walk from code 3
+* (frequency falls as the code rises: row band_order) until 2.25 GHz lies
+* between two read codes, then sweeps VCTRL 0.3-1.5 V in 0.1 V steps there
+* (13 points, 12 steps). Prints ratio (max over min |KVCO|; 99 when KVCO
+* changes sign or a step is zero), code, kvco_min_mhz_per_v and
+* kvco_max_mhz_per_v (magnitudes), f_pt0-12 (GHz), kvco_step0-11 (MHz/V),
+* f09_cN (each code read at 0.9 V), and
 * for the step of least |KVCO| (the ratio's denominator):
 *   settle_err_mhz  its two readings after twice the settling time, the
 *                   change of their difference (MHz)
@@ -27,8 +29,8 @@ let vn = 0
 op
 let const.vn = v(vdd)
 destroy all
-* ---- queue: jobs 0-7 the codes at 0.9 V
-let njob = 8
+* ---- queue: job 0 code 3 at 0.9 V, then one code a step of the walk
+let njob = 1
 let jnext = 0
 let cmguess = 0
 let jc = vector(32)
@@ -43,39 +45,222 @@ let jres = vector(32)*0
 let jsrc = vector(32)*0 - 1
 let icst = vector(352)
 let cmst = vector(32)
-let k = 0
-while k < 8
-  let jc[k] = k
-  let k = k + 1
+let jc[0] = 3
+let done = 0
+let dir = 0
+let jl = 0
+let cn = 0
+.endc
+.include $ROOT/benches/reading.inc
+.control
+* ---- walk: the last read code, and the next one's job if 2.25 GHz is
+* not yet between two read codes (none once done)
+if done = 0
+  let jl = njob - 1
+  if jfr[jl] <= 0
+    let done = 1
+  end
+end
+if done = 0
+  if jl = 0
+    let dir = 1
+    if jfr[0] < 2.25
+      let dir = -1
+    end
+  else
+    if (jfr[jl] - 2.25)*(jfr[jl - 1] - 2.25) <= 0
+      let done = 1
+    end
+  end
+end
+if done = 0
+  let cn = jc[jl] + dir
+  if cn < 0
+    let done = 1
+  end
+  if cn > 7
+    let done = 1
+  end
+end
+if done = 0
+  let jc[njob] = cn
+  let njob = njob + 1
 end
 .endc
 .include $ROOT/benches/reading.inc
 .control
-* ---- the code nearest 2.25 GHz; jobs 8-19 its other 12 points
-let code = 0
+* ---- walk: the last read code, and the next one's job if 2.25 GHz is
+* not yet between two read codes (none once done)
+if done = 0
+  let jl = njob - 1
+  if jfr[jl] <= 0
+    let done = 1
+  end
+end
+if done = 0
+  if jl = 0
+    let dir = 1
+    if jfr[0] < 2.25
+      let dir = -1
+    end
+  else
+    if (jfr[jl] - 2.25)*(jfr[jl - 1] - 2.25) <= 0
+      let done = 1
+    end
+  end
+end
+if done = 0
+  let cn = jc[jl] + dir
+  if cn < 0
+    let done = 1
+  end
+  if cn > 7
+    let done = 1
+  end
+end
+if done = 0
+  let jc[njob] = cn
+  let njob = njob + 1
+end
+.endc
+.include $ROOT/benches/reading.inc
+.control
+* ---- walk: the last read code, and the next one's job if 2.25 GHz is
+* not yet between two read codes (none once done)
+if done = 0
+  let jl = njob - 1
+  if jfr[jl] <= 0
+    let done = 1
+  end
+end
+if done = 0
+  if jl = 0
+    let dir = 1
+    if jfr[0] < 2.25
+      let dir = -1
+    end
+  else
+    if (jfr[jl] - 2.25)*(jfr[jl - 1] - 2.25) <= 0
+      let done = 1
+    end
+  end
+end
+if done = 0
+  let cn = jc[jl] + dir
+  if cn < 0
+    let done = 1
+  end
+  if cn > 7
+    let done = 1
+  end
+end
+if done = 0
+  let jc[njob] = cn
+  let njob = njob + 1
+end
+.endc
+.include $ROOT/benches/reading.inc
+.control
+* ---- walk: the last read code, and the next one's job if 2.25 GHz is
+* not yet between two read codes (none once done)
+if done = 0
+  let jl = njob - 1
+  if jfr[jl] <= 0
+    let done = 1
+  end
+end
+if done = 0
+  if jl = 0
+    let dir = 1
+    if jfr[0] < 2.25
+      let dir = -1
+    end
+  else
+    if (jfr[jl] - 2.25)*(jfr[jl - 1] - 2.25) <= 0
+      let done = 1
+    end
+  end
+end
+if done = 0
+  let cn = jc[jl] + dir
+  if cn < 0
+    let done = 1
+  end
+  if cn > 7
+    let done = 1
+  end
+end
+if done = 0
+  let jc[njob] = cn
+  let njob = njob + 1
+end
+.endc
+.include $ROOT/benches/reading.inc
+.control
+* ---- walk: the last read code, and the next one's job if 2.25 GHz is
+* not yet between two read codes (none once done)
+if done = 0
+  let jl = njob - 1
+  if jfr[jl] <= 0
+    let done = 1
+  end
+end
+if done = 0
+  if jl = 0
+    let dir = 1
+    if jfr[0] < 2.25
+      let dir = -1
+    end
+  else
+    if (jfr[jl] - 2.25)*(jfr[jl - 1] - 2.25) <= 0
+      let done = 1
+    end
+  end
+end
+if done = 0
+  let cn = jc[jl] + dir
+  if cn < 0
+    let done = 1
+  end
+  if cn > 7
+    let done = 1
+  end
+end
+if done = 0
+  let jc[njob] = cn
+  let njob = njob + 1
+end
+.endc
+.include $ROOT/benches/reading.inc
+.control
+* ---- the code nearest 2.25 GHz among those read (job jm); the jobs
+* after the walk's (nw of them) its other 12 points
+let nw = njob
+let jm = 0
 let k = 1
-while k < 8
-  if abs(jfr[k] - 2.25) < abs(jfr[code] - 2.25)
-    let code = k
+while k < nw
+  if abs(jfr[k] - 2.25) < abs(jfr[jm] - 2.25)
+    let jm = k
   end
   let k = k + 1
 end
+let code = jc[jm]
 * point p (VCTRL 0.3 + 0.1 p) is job ip[p]
 let ip = vector(13)
 let k = 0
 let p = 0
 while p < 13
   if p = 6
-    let ip[p] = code
+    let ip[p] = jm
   else
-    let ip[p] = 8 + k
-    let jc[8 + k] = code
-    let jv[8 + k] = 0.3 + 0.1*p
+    let ip[p] = nw + k
+    let jc[nw + k] = code
+    let jv[nw + k] = 0.3 + 0.1*p
     let k = k + 1
   end
   let p = p + 1
 end
-let njob = 20
+let njob = nw + 12
 .endc
 .include $ROOT/benches/reading.inc
 .control
@@ -100,28 +285,29 @@ while k < 12
   end
   let k = k + 1
 end
-* ---- jobs 20-21: that step settled twice as long; 22-23: finely
+* ---- jobs j0, j0+1: that step settled twice as long; j0+2, j0+3: finely
+let j0 = njob
 let k = 0
 while k < 4
-  let jc[20 + k] = code
-  let jv[20 + k] = 0.3 + 0.1*(kmin + k - 2*floor(k/2))
+  let jc[j0 + k] = code
+  let jv[j0 + k] = 0.3 + 0.1*(kmin + k - 2*floor(k/2))
   let k = k + 1
 end
-let jsrc[20] = ip[kmin]
-let jsrc[21] = ip[kmin + 1]
-let jsrc[22] = ip[kmin]
-let jsrc[23] = ip[kmin + 1]
-let jt[20] = 2*tset
-let jt[21] = 2*tset
-let jf[22] = 1
-let jf[23] = 1
-let njob = 24
+let jsrc[j0] = ip[kmin]
+let jsrc[j0 + 1] = ip[kmin + 1]
+let jsrc[j0 + 2] = ip[kmin]
+let jsrc[j0 + 3] = ip[kmin + 1]
+let jt[j0] = 2*tset
+let jt[j0 + 1] = 2*tset
+let jf[j0 + 2] = 1
+let jf[j0 + 3] = 1
+let njob = j0 + 4
 .endc
 .include $ROOT/benches/reading.inc
 .control
 let failed = 0
 let k = 0
-while k < 24
+while k < njob
   if jfr[k] <= 0
     let failed = 1
   end
@@ -139,17 +325,18 @@ end
 let kvmin = vecmin(kmag)
 let kvmax = vecmax(kmag)
 let dstep = fs[kmin + 1] - fs[kmin]
-let serr = 1000*abs((jfr[21] - jfr[20]) - dstep)
-let err = 1000*abs((jfr[23] - jfr[22]) - dstep)
+let serr = 1000*abs((jfr[j0 + 1] - jfr[j0]) - dstep)
+let err = 1000*abs((jfr[j0 + 3] - jfr[j0 + 2]) - dstep)
 if failed = 1
   let ratio = 99
   let serr = 99
   let err = 99
 end
 let k = 0
-while k < 8
+while k < nw
   let fshow = jfr[k]
-  echo "f09_c$&k = $&fshow"
+  let cshow = jc[k]
+  echo "f09_c$&cshow = $&fshow"
   let k = k + 1
 end
 let k = 0
@@ -165,7 +352,7 @@ while k < 12
   let k = k + 1
 end
 let k = 0
-while k < 24
+while k < njob
   let q1 = jc[k]
   let q2 = jv[k]
   let q3 = jt[k]

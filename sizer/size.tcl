@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------
 # sizer/size.tcl: make size: EB-PSO sizing of the array
 # ----------------------------------------------------------------------
-#   tclsh sizer/size.tcl ?-wellvc K? ?-hvt K? CORNER ?NETLIST?  (make size CORNER=...)
+#   tclsh sizer/size.tcl ?-wellvc K? ?-hvt K? ?-range R? CORNER ?NETLIST?
+#   (make size CORNER=...)
 # Sizes vco_varactor_array by EB-PSO on the varactor cost at CORNER (one of
 # settings::corners, or all: the worst of them) with settings::pso_options.
 # Prints the best cost, the predicted KVCO ratio and range at every corner,
@@ -9,8 +10,9 @@
 # window and Cc over Cmax; then writes NETLIST's sized section (default
 # spice/vco_varactor_array.spice).
 # -wellvc K: the lowest K units' n-well on VCTRL, -hvt K: the top K units
-# of pfet_01v8, for this run only (trials on a copy; the project's array
-# follows sizer/settings.tcl).
+# of pfet_01v8, -range R: each code's range at least R band steps, for
+# this run only (trials on a copy; the project's array follows
+# sizer/settings.tcl).
 # Exit 2: unknown corner or K; exit 1: a failed sweep, search or check.
 # C-V tables are kept under build/size/.
 
@@ -18,10 +20,19 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here settings.tcl]
 
-set usage "usage: tclsh sizer/size.tcl ?-wellvc K? ?-hvt K? CORNER ?NETLIST?  (CORNER: [join $settings::corners {, }] or all; K: 0..$settings::N)"
-while {[lindex $argv 0] in {-wellvc -hvt}} {
+set usage "usage: tclsh sizer/size.tcl ?-wellvc K? ?-hvt K? ?-range R? CORNER ?NETLIST?  (CORNER: [join $settings::corners {, }] or all; K: 0..$settings::N; R: band steps, above 0)"
+while {[lindex $argv 0] in {-wellvc -hvt -range}} {
     set opt [lindex $argv 0]
     set k [lindex $argv 1]
+    if {$opt eq "-range"} {
+        if {![string is double -strict $k] || !($k > 0 && $k < 10)} {
+            puts stderr "size.tcl: -range takes band steps from 0 to 10, not '$k'"
+            exit 2
+        }
+        set range_opt $k
+        set argv [lrange $argv 2 end]
+        continue
+    }
     if {![string is integer -strict $k] || $k < 0 || $k > $settings::N} {
         puts stderr "size.tcl: $opt takes 0..$settings::N units, not '$k'"
         exit 2
@@ -49,6 +60,7 @@ source [file join $here array_netlist.tcl]
 # override after the sources (each reloads settings.tcl)
 if {[info exists wellvc_opt]} { set settings::well_vctrl $wellvc_opt }
 if {[info exists hvt_opt]} { set settings::hvt_top $hvt_opt }
+if {[info exists range_opt]} { set settings::range_min [expr {$range_opt * $settings::step_hz}] }
 
 if {[catch {arraynet::markers $netlist} msg]} { puts stderr "size.tcl: $msg"; exit 2 }
 
@@ -164,6 +176,7 @@ if {$worst_cc < 4.0} { puts stderr "size.tcl: Cc is under 4 x Cmax ($worst_at)";
 set wnote [expr {$nv > 0 ? ", n-well on VCTRL: [expr {$nv == 1 ? {unit 0} : "units 0-[expr {$nv - 1}]"}]" : ""}]
 set nh $settings::hvt_top
 if {$nh > 0} { append wnote ", pfet_01v8: [expr {$nh == 1 ? "unit [expr {$N - 1}]" : "units [expr {$N - $nh}]-[expr {$N - 1}]"}]" }
+if {[info exists range_opt]} { append wnote [format ", range >= %.2f band steps" $range_opt] }
 set note [format "sizes by make size CORNER=%s (EB-PSO seed %s, cost %.4f%s)" $corner \
     [dict get $settings::pso_options -seed] [dict get $r cost] $wnote]
 if {[catch {arraynet::replace $netlist [arraynet::lines $taps $widths $note]} msg]} {
