@@ -55,9 +55,10 @@ model:
 	tclsh model/table.tcl model/params/vco_$(CORNER).params build/model/$(CORNER) > runs/model/table_$(CORNER).txt
 
 # The full sweep: 8 codes x 13 control points, frequency and KVCO, on
-# the extracted core.
+# the extracted core; JOBS workers (whole codes, one ngspice run each).
+JOBS ?= $(shell nproc)
 kvco: pex
-	sim/kvco_sweep.sh $(CORNER)
+	sim/kvco_sweep.sh $(CORNER) $(JOBS)
 
 # R1: unit varactor C-V at the four corners, pfet_01v8 and pfet_01v8_lvt.
 cv:
