@@ -160,7 +160,7 @@ ngspice in folders made by `sim/rundir.sh`, with the kit's own ngspice
 start-up file, as `signoff` does. Then:
 
 ```
-make kvco CORNER=tt     # the full sweep: 8 codes x 13 control points, frequency and KVCO
+make kvco CORNER=tt     # the full sweep: 8 codes x 13 control points, frequency and KVCO (JOBS=N workers, default nproc)
 make model CORNER=tt    # the model's fit and check at a corner, its parameter file
 make test               # the sizer's and the model's tests, then signoff run on every configuration in signoff/
 ```
@@ -193,7 +193,7 @@ is an equal copy of the shared lock, and `signoff run` compares the two.
 | `make test-model` | the model's self-checking Icarus bench (model/vco_model_tb.sv), then the same bench on each planted case of tests/cases/model_*.patch, each of which it must fail |
 | `make model CORNER=tt` | the model bench outside sign-off on the extracted core (builds nothing: run `make pex` first): 16 transients, the fit, the model in Icarus; writes model/params/vco_CORNER.params (the PLL designer's file), runs/model/CORNER.txt (transistors against model) and runs/model/table_CORNER.txt (the model's 8 codes x 13 points: model figures) |
 | `make size CORNER=tt` | EB-PSO sizing of the varactor array at a corner (`CORNER=all`: the worst of the four); rewrites only the marked lines of `spice/vco_varactor_array.spice` |
-| `make kvco CORNER=...` | the full sweep on the extracted core (builds `make pex`): 8 codes x 13 control points, one queue of 104 settled readings (benches/reading.inc) in one ngspice run, into `runs/kvco/CORNER.csv`: 1486 s wall, 1476 s CPU at tt in one ngspice process, on commit 222c497 |
+| `make kvco CORNER=... [JOBS=N]` | the full sweep on the extracted core (builds `make pex`): 8 codes x 13 control points, one queue of 104 settled readings (benches/reading.inc) split by whole codes over JOBS workers (default `nproc`, at most 8), one ngspice run each, into `runs/kvco/CORNER.csv`: 837 s wall, 3766 s CPU at tt with 8 workers, on commit 4c2881b, with the 8 cores shared (load average 9.3-18.9, 1-17 other ngspice runs); 1486 s wall, 1476 s CPU in one ngspice process on commit 222c497 |
 | `make cv` | the unit varactor's C-V at the four corners, both flavours (design review R1) |
 | `make headroom` | tail V_DS and current, pair gm and loop gain at the balanced point (R2) |
 | `make layout`, `make pex` | the core's GDS from layout/vco_core.tcl (build/layout/), then its extraction (build/pex/vco_core.spice), which sign-off simulates; `make test` runs both |

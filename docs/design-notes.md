@@ -684,6 +684,24 @@ reads code 3 at all 13 points as that `kvco` run does (2.29846 to 2.18964
 GHz), code 0 at VCTRL 0.3 V 2.49087 GHz and code 7 at 1.5 V 1.9998 GHz,
 the `tuning` ends of the whole CI run at tt (2.491 and 2.000 GHz).
 
+**`make kvco` in one process.** The sweep of commit 222c497 took 1486 s
+wall, 1476 s CPU at tt: too long for a daily target (5 minutes on the
+machine's 8 cores). Cause: all 104 readings in one queue, one ngspice run
+on one core. Fix: sim/kvco_sweep.sh splits the queue by whole codes over
+JOBS workers (default `nproc`, at most 8), one ngspice run each in
+build/kvco/CORNER/wN; jobs keep their numbers, and a failed worker or a
+reading printed other than once fails the command with no table. A job
+hands the next only the start of its tank's common mode in pass 0 (the
+last reading's; 0.7 VDD for a queue's first job), so a worker's first job,
+always VCTRL 0.3 V, starts there at 0.7 VDD. At tt on commit 4c2881b, JOBS=2
+and JOBS=8 gave all 104 readings equal to the one-process run of the deck
+of commit 003e1d9 (run again with its common modes also printed: 3715 s
+wall, 3617 s CPU, load average 6.7-14.6) and to runs/kvco/tt.csv of
+222c497, to the 6 printed digits: largest difference 0 GHz, 0 MHz/V.
+With 8 workers: 837 s wall, 3766 s CPU, the 8 cores shared with other
+runs (load average 9.3-18.9); 5 minutes not met there (each worker had
+about half a core).
+
 **`make cv` without a corner.** It called sim/cv.sh with no argument, which
 printed its usage and exited 2. Fix: no argument means all corners.
 
