@@ -815,15 +815,19 @@ proc pas::draw_band_bank {} {
         set xgo($side) $xo4
     }
 
-    # fixed pair on the trunks at x = -+30 (when the netlist has one)
+    # fixed pair under the trunks at x = -+30 (when the netlist has one)
     set yc [expr {$yB + 1.7}]
     set fl 0.0
     if {$fixed} {
         set cf [dict get $d XCFP]
         set fl [pas::p $cf l]
         set fpar [list w [pas::p $cf w] l $fl]
-        pas::dev sky130_fd_pr__cap_mim_m3_1 CFP -30.0 [expr {$yc + $fl/2.0}] $fpar
-        pas::dev sky130_fd_pr__cap_mim_m3_1 CFN 30.0 [expr {$yc + $fl/2.0}] $fpar h
+        # contact side at |x| = 27.55 whatever the size: the bottom plate's
+        # via3 column clear of the tank trunk, on the m3 tab at |x| 25-27
+        lassign [pas::size_of sky130_fd_pr__cap_mim_m3_1 $fpar] fw fh
+        set fx [expr {27.55 + $fw/2.0}]
+        pas::dev sky130_fd_pr__cap_mim_m3_1 CFP [expr {-$fx}] [expr {$yc + $fl/2.0}] $fpar
+        pas::dev sky130_fd_pr__cap_mim_m3_1 CFN $fx [expr {$yc + $fl/2.0}] $fpar h
         # XCFP bottom (OUTN): m3 tab down to yA, across to the OUTN trunk
         pas::rect m3 -27.0 [expr {$yA-0.3}] -25.0 [expr {$yc}]
         pas::wire m3 0.6 -27.0 $yA 32.3 $yA

@@ -64,7 +64,9 @@ namespace eval settings {
 
     # ---- goals ------------------------------------------------------------
     variable step_hz   65e6         ;# band step S at 2.25 GHz
-    variable range_min [expr {1.65 * 65e6}]  ;# code range R >= 1.65 S (R6)
+    # code range R >= 2.0 S: R - S covers a code's drift over -20..100 C
+    # (D1); 1.65 S (R6) left 5-10 MHz gaps ("Lock over temperature")
+    variable range_min [expr {2.0 * 65e6}]
     # control points, as the KVCO ratio row: 13 points, 12 steps
     variable vctrl_lo 0.3           ;# control range, low end
     variable vctrl_hi 1.5           ;# control range, high end

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------
-* vco_band_bank: 3-bit band bank and fixed tank capacitance
+* vco_band_bank: 3-bit band bank of the tank
 * ----------------------------------------------------------------------
 * Ports  OUTP OUTN tank; B0-B2 band code (static, rail level); VDD VSS
 * Bit k (weight 2^k): 2^k unit MIM pairs, OUTP-sa<k> and OUTN-sb<k>, and
@@ -59,9 +59,5 @@ XRT2 bb2 m2 VSS sky130_fd_pr__res_high_po_0p35 l=640.33
 XRD2 m2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=961.47
 XRA2 m2 sa2 VSS sky130_fd_pr__res_high_po_0p35 l=49.21
 XRB2 m2 sb2 VSS sky130_fd_pr__res_high_po_0p35 l=49.21
-* ---- fixed MIM pair (R6): completes the tank
-* opposite orientations: symmetric bottom plates
-* 4.50 um squares: code 3 at VCTRL 0.9 V at 2.245 GHz, tt, extracted core
-XCFP OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=4.50 l=4.50
-XCFN OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=4.50 l=4.50
+* ---- no fixed MIM pair: the array's range (D1) fills the tank (R6)
 .ends vco_band_bank

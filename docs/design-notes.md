@@ -1452,6 +1452,21 @@ res_high_po; the active group 24,881 um2. Not mended here: a second row of
 MIMs over the varactor row and the dividers in a narrower res_high_po
 would take most of it back.
 
+**Fixed MIM pair at 2 um: a lost plate, then a short.** With the fixed
+pair cut from 4.50 to 2.00 um squares (D1, "Lock over temperature"), LVS
+found 19 MIMs in the layout against 21 in the schematic, and every bench
+refused the extraction. Cause: the kit's cap_mim_m3_1 puts its bottom
+plate's m3, via3 and m4 contact column 1.46 um past its abutment box; the
+script centred each square at |x| = 30 um and met that column with an m3
+tab at |x| 25-27 um, which a 4.50 um square reaches and a 2.00 um one
+misses by 0.34 um (the generator's layers read from a GDS of both sizes).
+A first fix widened the tabs: `make pex` then read 868 fF on OUTP and 0 on
+OUTN, since the smaller square's contact column now lay under the OUTP
+trunk's met4 and shorted the plates. Fix: the square's contact side is
+placed at |x| = 27.55 um whatever its size (its box from `pas::size_of`),
+as the 4.50 um square had it; the tabs are as before. DRC clean, LVS
+match (`signoff run signoff/vco_core.toml`).
+
 **Drawn gm cell: drain-source metal beside each finger.** The first
 drawing of vco_gm (layout/part_active.tcl) strapped every source and drain
 strip with met1 over its whole 5 um; Magic's C-only extraction of the cell
