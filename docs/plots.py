@@ -25,7 +25,8 @@ CORNERS = ["tt", "ss_1v62_100", "ss_1v62_m20", "ff_1v98_m20", "ff_1v62_100"]
 VCTRL = [round(0.3 + 0.1 * i, 1) for i in range(13)]   # table grid (V)
 F_MID = 2.25                                           # kvco bench's target (GHz)
 V_MID = 0.9                                            # at this control (V)
-DPI = 100                                              # 900 x 700 px
+DPI = 100                                              # 900 x 1000 px
+ROWS, COLS = 3, 2                                      # five corners, a panel spare
 MAX_PNG = 120_000                                      # bytes: small PNGs only
 COLOURS = plt.get_cmap("tab10")                       # one a code
 
@@ -39,7 +40,7 @@ def read_table(corner):
     path = ROOT / "runs/model" / f"table_{corner}.txt"
     if not path.is_file():
         fail(f"missing {path.relative_to(ROOT)} (make model CORNER={corner})")
-    f, k = {}, {}
+    f, k, r = {}, {}, {}
     for n, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip() or line.startswith("#"):
             continue
@@ -56,11 +57,13 @@ def read_table(corner):
             f[code] = vals
         elif key == "kvco_mhz_per_v" and len(vals) == 12:
             k[code] = vals
-        elif key != "ratio":
+        elif key == "ratio" and len(vals) == 1:
+            r[code] = vals[0]
+        else:
             fail(f"{path.name}:{n}: can't read: {line}")
-    if sorted(f) != list(range(8)) or sorted(k) != list(range(8)):
-        fail(f"{path.name}: not 8 codes of f_ghz and kvco_mhz_per_v")
-    return f, k
+    if not sorted(f) == sorted(k) == sorted(r) == list(range(8)):
+        fail(f"{path.name}: not 8 codes of f_ghz, kvco_mhz_per_v and ratio")
+    return f, k, r
 
 
 # ---- transistor points: (kind, code, VCTRL, f) and err_pct
@@ -112,17 +115,35 @@ def footer(fig, what):
              fontsize=7, color="0.3", ha="left", va="bottom")
 
 
+# ---- panels: one a corner, the spare one off, x labels under each column
+def panels(sharey):
+    fig, axs = plt.subplots(ROWS, COLS, figsize=(9, 10), sharex=True, sharey=sharey)
+    if len(CORNERS) > ROWS * COLS:
+        fail(f"{len(CORNERS)} corners, {ROWS * COLS} panels")
+    used = list(axs.flat)[:len(CORNERS)]
+    for ax in list(axs.flat)[len(CORNERS):]:
+        ax.axis("off")
+    return fig, axs, used
+
+
+def xlabels(axs, text):
+    for col in range(COLS):
+        last = [axs[r, col] for r in range(ROWS) if axs[r, col].axison][-1]
+        last.set_xlabel(text)
+        last.tick_params(labelbottom=True)
+
+
 def legend(fig, axs):
     h, l = axs.flat[0].get_legend_handles_labels()
     fig.legend(h, l, fontsize=7, ncol=len(l), loc="upper center",
-               bbox_to_anchor=(0.5, 0.965), frameon=False)
+               bbox_to_anchor=(0.5, 0.975), frameon=False)
 
 
 # ---- tuning.png: f against VCTRL, 8 codes, transistor markers
 def plot_tuning(data):
-    fig, axs = plt.subplots(2, 2, figsize=(9, 7), sharex=True)
-    for ax, corner in zip(axs.flat, CORNERS):
-        (f, _), (pts, err) = data[corner]
+    fig, axs, used = panels(sharey=False)
+    for ax, corner in zip(used, CORNERS):
+        (f, _, _), (pts, err) = data[corner]
         for c in range(8):
             ax.plot(VCTRL, f[c], color=COLOURS(c), lw=1.2, label=f"code {c}")
         for kind, c, v, fr in pts:
@@ -132,24 +153,23 @@ def plot_tuning(data):
         ax.set_title(f"{corner}: model, largest check error {err:.2f}%", fontsize=9)
         ax.grid(alpha=0.3)
         ax.set_ylabel("f (GHz)")
-    for ax in axs[1]:
-        ax.set_xlabel("VCTRL (V)")
+    xlabels(axs, "VCTRL (V)")
     legend(fig, axs)
     fig.suptitle("arete-vco tuning: eight codes at five corners (lines model, "
                  "dots transistors: filled fit, open check; band 2.1-2.4 GHz shaded)",
                  fontsize=9)
     footer(fig, "; transistor points (extracted core) from runs/model/CORNER.txt")
-    fig.tight_layout(rect=(0, 0.04, 1, 0.93))
+    fig.tight_layout(rect=(0, 0.03, 1, 0.95))
     return save(fig, "tuning.png")
 
 
 # ---- kvco.png: |KVCO| against control, the mid code and the others
 def plot_kvco(data):
     vm = [round(v + 0.05, 2) for v in VCTRL[:-1]]      # step midpoints (V)
-    top = 1.1 * max(abs(x) for (_, k), _ in data.values() for c in k for x in k[c])
-    fig, axs = plt.subplots(2, 2, figsize=(9, 7), sharex=True, sharey=True)
-    for ax, corner in zip(axs.flat, CORNERS):
-        (f, k), _ = data[corner]
+    top = 1.1 * max(abs(x) for (_, k, _), _ in data.values() for c in k for x in k[c])
+    fig, axs, used = panels(sharey=True)
+    for ax, corner in zip(used, CORNERS):
+        (f, k, r), _ = data[corner]
         cm = mid_code(f)
         for c in range(8):
             if c != cm:
@@ -158,18 +178,17 @@ def plot_kvco(data):
         km = [abs(x) for x in k[cm]]
         ax.plot(vm, km, "k-o", lw=2, ms=3,
                 label=f"code {cm} (nearest 2.25 GHz)")
-        ax.set_title(f"{corner}: code {cm}, max/min {max(km) / min(km):.3f} (model)",
+        ax.set_title(f"{corner}: code {cm}, max/min {r[cm]:.3f} (model)",
                      fontsize=9)
         ax.grid(alpha=0.3)
         ax.set_ylabel("|KVCO| (MHz/V)")
         ax.set_ylim(0, top)
         ax.legend(fontsize=6, ncol=3, loc="lower center")
-    for ax in axs[1]:
-        ax.set_xlabel("VCTRL (V), middle of each 0.1 V step")
+    xlabels(axs, "VCTRL (V), middle of each 0.1 V step")
     fig.suptitle("arete-vco |KVCO| against control at five corners (KVCO < 0; "
                  "model figures, 0.1 V steps)", fontsize=9)
     footer(fig, "")
-    fig.tight_layout(rect=(0, 0.04, 1, 0.96))
+    fig.tight_layout(rect=(0, 0.03, 1, 0.97))
     return save(fig, "kvco.png")
 
 
