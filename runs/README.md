@@ -30,5 +30,7 @@ file), as `signoff` runs, except where a row says otherwise.
 | `pex/compare.txt` | `make pexcheck` (first lines) | the core bench at tt on the project's extraction, on the same with the MIM plate overlap kept, and on Magic's own finger-by-finger extraction: frequency and CPU time (design review P3) |
 | `crossings/extracted.txt` | `signoff sim build/cross/vco.toml BENCH --corner C` (first lines) | the three missed crossings again, on the extracted core |
 | `drift/README.md` | `signoff sim signoff/vco.toml drift --corner C --samples 0` (the record names the commit) | lock over temperature at the five locked corners: each code's window, the sign check, CPU time, and the proof that the deck's temperature takes effect (finding D1) |
-| `pnoise/CORNER.txt` | `make pnoise CORNER=...` (benches/pnoise.sh; first line) | the phase-noise estimate and its terms at four corners (findings R9, T7) |
+| `pnoise/CORNER.txt` | `make pnoise CORNER=...` (benches/pnoise.sh; first line, which names the commit) | the phase-noise estimate and its terms at the five locked corners, on the array of commit ba8a1d3 (findings R9, T7) |
+| `model/CORNER.txt`, `model/table_CORNER.txt` | `make model CORNER=...` (model/run.sh, model/table.tcl; first line), on commit ba8a1d3 | the model's fit and check points against the transistors, its parameters, and its 8 codes x 13 controls table, at the five locked corners; the parameter files are model/params/ |
+| `model/sweep_tt.txt` | `tclsh model/against_sweep.tcl runs/model/table_tt.txt runs/kvco/tt.csv`, before commit ba8a1d3 | the model of the earlier array against that array's full sweep at tt; not made again |
 | `pnoise/gate_pair.sp`, `pnoise/gate_pair.txt` | the deck in a folder of benches/command_dir.sh (the deck's opening) | a gate pair's differential against its common mode, five settled readings at tt |
