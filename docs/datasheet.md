@@ -27,7 +27,8 @@ lowest band, code 0 the highest.
 - Rail-to-rail clock at one sky130_fd_sc_hd flip-flop's clock pin, duty
   48.60-50.56%.
 - A real-number SystemVerilog model with a parameter file per corner,
-  within 0.43% of the transistors in frequency (Section 11).
+  within 0.48% of the transistors in frequency at the five locked
+  corners (Section 11; `make model` on commit ba8a1d3).
 
 Block diagram (vco_top; the core is drawn, the rest stays schematic):
 
@@ -38,7 +39,7 @@ Block diagram (vco_top; the core is drawn, the rest stays schematic):
                               +--[vco_gm: PMOS pair / NMOS pair]--+
                         OUTP  o====[ 2 nH, Q 10 (outside core) ]==o  OUTN
  VCTRL -[10k source]->--------+--[vco_varactor_array, 6 units/side]+<- VREF 1.2 V
- B2 B1 B0 (static) ---------->+--[vco_band_bank 4C 2C C + fixed C]-+
+ B2 B1 B0 (static) ---------->+--[vco_band_bank 4C 2C C]-----------+
                         [vco_buffer]->CLK->dfxtp_1 CLK   [replica]->equal load
  core = gm + tail + varactor array + band bank + enable, drawn in Magic (layout/);
  buffers, inductor, flop stay schematic
@@ -52,7 +53,7 @@ Its blocks and their functions are listed below.
 | vco_tail | 1:20 nfet_01v8 mirror, 100 uA in, 2.0 mA to the gm cell; output leg switched by EN |
 | vco_enable | supply header of the pfet pair; with EN low, holds the tank near its running common mode; sets the enable order |
 | vco_varactor_array | six pfet_01v8_lvt inversion-mode units a side, MIM-coupled, biased from a res_high_po ladder on VREF |
-| vco_band_bank | three binary MIM bits switched by nfet_01v8 (code on B0-B2) and a fixed MIM pair |
+| vco_band_bank | three binary MIM bits switched by nfet_01v8 (code on B0-B2); no fixed MIM pair |
 | vco_inductor | 2 nH, Q 10 at 2.25 GHz: the specification's lumped model, not drawn |
 | vco_buffer | AC-coupled self-biased inverter chain to the clock pin; a replica on OUTN loads the tank equally |
 
@@ -131,8 +132,9 @@ miss (Section 13).
 ## 4. Electrical characteristics
 
 The specification's rows are given first, each as the least, the
-typical (tt) and the largest figure over the four corners, with the
-corner of each extreme.
+typical (tt) and the largest figure over the four corners (over the five
+locked corners for row 7 and the phase-noise row), with the corner of
+each extreme.
 
 Source: **extracted**: the drawn core's extraction (`make pex`: the
 drawn devices and nets, Magic's wiring capacitance), with the inductor,
@@ -142,9 +144,13 @@ buffer (tuning, KVCO and pushing; design notes, "Settled readings").
 **model**: vco_model, against the same extracted core. Run: **CI**:
 the CI run of commit 761e161 (`.ci/run` on a clean clone: `signoff run`
 of both sign-off configurations at the four corners; the README,
-"Results"); **make model**: `make model CORNER=...` at each corner,
-recorded in runs/model/ (the same figures as CI's model bench). Every frequency is a settled
-reading (design notes, "Settled readings").
+"Results"); **make model**, **make pnoise**: `make model CORNER=...`
+and `make pnoise CORNER=...` at the five locked corners (the four of
+Section 3 and ff_1v62_100) on commit ba8a1d3, recorded in runs/model/
+and runs/pnoise/.
+The CI run of commit 761e161 was made on the varactor array and band bank
+before commit ba8a1d3; no CI run of ba8a1d3 is made yet. Every frequency
+is a settled reading (design notes, "Settled readings").
 
 | # | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
@@ -157,14 +163,16 @@ reading (design notes, "Settled readings").
 | 4 | Duty, 30 fixed-seed mismatch samples | tt | 48.89 | | 52.62 | 45-55 | % | extracted | CI |
 | 5 | Pushing, \|df/dVDD\|, worst code | VCTRL 0.9 V | 25.1 (ff_1v98_m20) | 31.3 | 41.0 (ss_1v62_m20) | <= 60 | MHz/V | extracted | CI |
 | 6 | Supply current, running | code 3, VCTRL 0.9 V | 2.52 (ss_1v62_m20) | 3.04 | 3.69 (ff_1v98_m20) | <= 6 at tt | mA | extracted | CI |
-| 7 | Model frequency error against the transistors | six check points never fitted | 0.235 (ff_1v98_m20) | 0.318 | 0.431 (ss_1v62_m20) | <= 1 | % | model | CI; make model |
+| 7 | Model frequency error against the transistors | six check points never fitted | 0.163 (ff_1v62_100) | 0.354 | 0.479 (ss_1v62_m20) | <= 1 | % | model | make model (ba8a1d3) |
 | | Buffer bias start-up | EN to within 1% of final | 4.83 (ff_1v98_m20) | 5.24 | 15.8 (ss_1v62_m20) | <= 50 | ns | extracted | CI |
 | | Buffer bias overshoot | same step | 0.14 (ff_1v98_m20) | 0.88 | 6.10 (ss_1v62_m20) | <= 10 | % | extracted | CI |
-| | Phase noise at 1 MHz, estimate (stretch) | Section 10 | -118.7 (ss_1v62_m20) | -104.3 | -101.8 (ff_1v98_m20) | <= -115 | dBc/Hz | estimate | CI |
+| | Phase noise at 1 MHz, estimate (stretch) | Section 10 | -116.5 (ss_1v62_m20) | -104.3 | -102.0 (ff_1v98_m20) | <= -115 | dBc/Hz | estimate | make pnoise (ba8a1d3) |
 | | Core mid-band frequency (drawn core's configuration) | code 3, VCTRL 0.9 V | 2.180 (ss_1v62_100) | 2.245 | 2.300 (ff_1v98_m20) | 2.1-2.4 | GHz | extracted | CI |
 
-Row 7 is the `model` bench of the same CI run; `make model` gave the
-same figures outside sign-off (runs/model/).
+Row 7 and the phase-noise row are from `make model` and `make pnoise`
+on commit ba8a1d3, not from CI: the `model` and `pnoise` benches of the
+CI run of 761e161 ran on the earlier array. Row 7 is met at all five
+corners; the phase-noise stretch row only at ss_1v62_m20.
 
 The project's own rows, from the same run, are given below.
 
@@ -187,36 +195,41 @@ The project's own rows, from the same run, are given below.
 ## 5. Tuning
 
 The curves below are model figures: vco_model, fitted at that corner
-(`make model CORNER=...`), run over the eight codes at thirteen controls.
+(`make model CORNER=...` on commit ba8a1d3, at the five locked corners),
+run over the eight codes at thirteen controls; `make plots` draws them.
 The dots are the transistors (the extracted core) at the model bench's
 sixteen points, filled where fitted and open where only checked. The
 model's largest error against the transistors at its check points is
-0.318% at tt, 0.316% at ss_1v62_100, 0.431% at ss_1v62_m20 and 0.235% at
-ff_1v98_m20 (at its fit points 0.217, 0.241, 0.274 and 0.124%).
+0.354% at tt, 0.341% at ss_1v62_100, 0.479% at ss_1v62_m20, 0.280% at
+ff_1v98_m20 and 0.163% at ff_1v62_100 (at its fit points 0.205, 0.226,
+0.265, 0.120 and 0.071%).
 
-![Tuning curves, eight codes at four corners (model)](tuning.png)
+![Tuning curves, eight codes at five corners (model; make model on commit ba8a1d3, make plots)](tuning.png)
 
-![|KVCO| against control at four corners (model)](kvco.png)
+![|KVCO| against control at five corners (model; make model on commit ba8a1d3, make plots)](kvco.png)
 
 The model's figures per corner are summarised below (code nearest
-2.25 GHz chosen as the `kvco` bench does, at VCTRL 0.9 V).
+2.25 GHz chosen as the `kvco` bench does, at VCTRL 0.9 V; runs/model/,
+`make model` on commit ba8a1d3).
 
 | Corner | f, 8 codes, 0.3-1.5 V (GHz) | Code nearest 2.25 GHz | Its \|KVCO\| (MHz/V) | Its ratio | Range of one code (MHz) | Step between codes at 0.9 V (MHz) |
 |---|---|---|---|---|---|---|
-| tt | 2.0042-2.4981 | 3 | 65.7-106.2 | 1.617 | 84-136 | 43.9-68.2 |
-| ss_1v62_100 | 1.9334-2.4424 | 2 | 71.2-105.8 | 1.485 | 75-129 | 45.6-73.7 |
-| ss_1v62_m20 | 1.9523-2.5204 | 3 | 68.9-111.7 | 1.622 | 86-149 | 49.8-84.2 |
-| ff_1v98_m20 | 2.0726-2.5347 | 4 | 60.0-104.7 | 1.745 | 90-137 | 40.8-60.3 |
+| tt | 1.9928-2.5171 | 3 | 96.3-127.7 | 1.326 | 106-174 | 43.9-68.4 |
+| ss_1v62_100 | 1.9246-2.4661 | 2 | 101.9-130.1 | 1.276 | 97-168 | 45.8-74.2 |
+| ss_1v62_m20 | 1.9476-2.5493 | 3 | 80.7-131.9 | 1.635 | 106-187 | 50.3-85.3 |
+| ff_1v98_m20 | 2.0570-2.5481 | 4 | 89.1-124.6 | 1.399 | 113-175 | 40.7-60.2 |
+| ff_1v62_100 | 2.0076-2.4428 | 2 | 88.4-129.9 | 1.471 | 99-150 | 36.9-52.9 |
 
-Against the transistors' full sweep of the extracted core at tt (`make
-kvco CORNER=tt` on commit 222c497, no netlist change since; `tclsh
-model/against_sweep.tcl runs/model/table_tt.txt runs/kvco/tt.csv`), the
-model's frequency is within 0.29% at all 104 points; its KVCO ratio rises
-with the code as the transistors' does (code 0: 1.447 transistors, 1.351
-model; code 3: 1.715, 1.617; code 7: 2.223, 2.132), reading 0.05-0.13
-low, and each of its KVCO steps lies within 8.3 MHz/V of the
-transistors'. The `kvco` bench (Section 4) gives the transistors' ratio
-at the code nearest 2.25 GHz at every corner.
+On the array before commit ba8a1d3 (not run again on this one), against
+the transistors' full sweep of the extracted core at tt (`make kvco
+CORNER=tt` on commit 222c497; `tclsh model/against_sweep.tcl
+runs/model/table_tt.txt runs/kvco/tt.csv` on the model of that array,
+runs/model/sweep_tt.txt), the model's frequency is within 0.29% at all
+104 points; its KVCO ratio rises with the code as the transistors' does
+(code 0: 1.447 transistors, 1.351 model; code 3: 1.715, 1.617; code 7:
+2.223, 2.132), reading 0.05-0.13 low, and each of its KVCO steps lies
+within 8.3 MHz/V of the transistors'. The `kvco` bench (Section 4) gives
+the transistors' ratio at the code nearest 2.25 GHz at every corner.
 
 ## 6. Start-up
 
@@ -307,22 +320,27 @@ IREF at 110 uA) split among the units by the sizer's law. The stretch row
 is -115 dBc/Hz and gates nothing.
 
 The estimate at 1 MHz offset and its main terms are below, in dBc/Hz
-(`make pnoise CORNER=...`, runs/pnoise/CORNER.txt; the CI run's `pnoise` bench gave the same estimates).
+(`make pnoise CORNER=...` on commit ba8a1d3 at the five locked corners,
+runs/pnoise/CORNER.txt; no CI run of that commit yet).
 
-| Term (estimate) | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 |
-|---|---|---|---|---|
-| Tank (Leeson) | -127.6 | -125.8 | -128.5 | -128.6 |
-| Tail mirror (IREF's mirror gate) | -104.4 | -106.4 | -123.3 | -101.9 |
-| Control source, 10 kOhm | -124.8 | -123.4 | -123.1 | -125.5 |
-| R_b, largest unit | -132.6 | -130.4 | -128.5 | -132.7 |
-| Ladder | -134.1 | -131.7 | -144.3 | -134.3 |
-| VREF, the bench's 100 Ohm / a 6.9 nV/rtHz reference | -157.1 / -142.5 | -155.2 / -141.5 | -182.7 / -167.4 | -156.5 / -141.2 |
-| **Estimate, l_1mhz_dbc** | **-104.3** | **-106.2** | **-118.7** | **-101.8** |
+| Term (estimate) | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 | ff_1v62_100 |
+|---|---|---|---|---|---|
+| f0 (GHz), KVCO (MHz/V): code 3, VCTRL 0.85-0.95 V | 2.245, 95.2 | 2.184, 98.3 | 2.230, 121.1 | 2.296, 93.9 | 2.222, 122.1 |
+| Tank (Leeson) | -127.5 | -125.8 | -128.4 | -128.6 | -125.2 |
+| Tail mirror (IREF's mirror gate) | -104.4 | -106.3 | -121.0 | -102.1 | -103.8 |
+| Control source, 10 kOhm | -121.6 | -120.4 | -120.3 | -122.4 | -118.5 |
+| R_b, largest unit (unit) | -127.5 (2) | -126.1 (2) | -127.8 (1) | -128.1 (2) | -125.0 (2) |
+| Ladder | -130.4 | -128.6 | -136.7 | -131.0 | -125.8 |
+| VREF, the bench's 100 Ohm / a 6.9 nV/rtHz reference | -155.5 / -141.0 | -154.0 / -140.4 | -172.7 / -157.4 | -155.0 / -139.7 | -147.6 / -134.0 |
+| **Estimate, l_1mhz_dbc** | **-104.3** | **-106.0** | **-116.5** | **-102.0** | **-103.6** |
 
-The stretch row is met only at ss_1v62_m20. The tail mirror's reference
-device dominates (98.8% of the FM noise at tt): its noise is mirrored
-twenty times into the tail current, the tank's swing follows the tail
-current, and the varactor units' effective capacitance follows the swing.
+The stretch row is met only at ss_1v62_m20; it is missed by 9.0-13.0 dB
+at the other four corners. There the tail mirror's reference device
+dominates (94.6-98.7% of the FM noise; 97.3% at tt): its noise is
+mirrored twenty times into the tail current, the tank's swing follows
+the tail current, and the varactor units' effective capacitance follows
+the swing. At ss_1v62_m20 the control source (44%) and the tail mirror
+(38%) share it.
 A reference current for this IP must therefore be quiet at 1 MHz (about
 1 pA/rtHz or less); an RC filter on the mirror gate would lower the term
 (design notes, "Phase-noise estimate").
@@ -347,10 +365,11 @@ Its parameter file is named by a parameter or, at run time, a plusarg.
 | `PARAMS` (string) | parameter file; default model/params/vco_tt.params |
 | `+vco_params=FILE` | parameter file at run time, over `PARAMS` |
 
-One parameter file per corner lies in model/params/:
-vco_tt.params, vco_ss_1v62_100.params, vco_ss_1v62_m20.params and
-vco_ff_1v98_m20.params, each written by `make model CORNER=...` from that
-corner's block simulations and not to be edited.
+One parameter file per locked corner lies in model/params/:
+vco_tt.params, vco_ss_1v62_100.params, vco_ss_1v62_m20.params,
+vco_ff_1v98_m20.params and vco_ff_1v62_100.params, each written by `make
+model CORNER=...` from that corner's block simulations and not to be
+edited.
 
 Behaviour:
 - EN low holds CLK low at once; each EN edge starts a new run.
@@ -379,19 +398,22 @@ and k by linear least squares, on ten transients of vco_top on the
 extracted core (the eight codes at 0.9 V, the code nearest 2.25 GHz at
 0.3 and 1.5 V).
 The fitted parameters and the largest frequency error against the
-transistors (`make model CORNER=...`) are below.
+transistors (`make model CORNER=...` on commit ba8a1d3, runs/model/) are
+below; the error is at most 1% (row 7) at all five corners.
 
 | Corner | C_fix (pF) | C_lsb (pF) | k | A (V) | Error at 6 check points (%) | Error at 10 fit points (%) |
 |---|---|---|---|---|---|---|
-| tt | 1.8548 | 0.1258 | 0.9326 | 0.5087 - 0.0154 code - 0.0182 VCTRL | 0.318 | 0.217 |
-| ss_1v62_100 | 1.9390 | 0.1458 | 0.9325 | 0.4712 - 0.0175 code - 0.0169 VCTRL | 0.316 | 0.241 |
-| ss_1v62_m20 | 1.8372 | 0.1524 | 0.9786 | 0.5274 - 0.0220 code - 0.0230 VCTRL | 0.431 | 0.274 |
-| ff_1v98_m20 | 1.7981 | 0.1060 | 0.9258 | 0.5270 - 0.0124 code - 0.0185 VCTRL | 0.235 | 0.124 |
+| tt | 1.7716 | 0.1261 | 0.9391 | 0.5122 - 0.0153 code - 0.0239 VCTRL | 0.354 | 0.205 |
+| ss_1v62_100 | 1.8432 | 0.1459 | 0.9388 | 0.4751 - 0.0174 code - 0.0224 VCTRL | 0.341 | 0.226 |
+| ss_1v62_m20 | 1.7383 | 0.1526 | 0.9821 | 0.5326 - 0.0218 code - 0.0288 VCTRL | 0.479 | 0.265 |
+| ff_1v98_m20 | 1.7263 | 0.1065 | 0.9326 | 0.5300 - 0.0124 code - 0.0245 VCTRL | 0.280 | 0.120 |
+| ff_1v62_100 | 1.8478 | 0.1044 | 0.9152 | 0.4387 - 0.0112 code - 0.0192 VCTRL | 0.163 | 0.071 |
 
 The residuals have
-one shape at every corner: codes 0 and 7 read 0.1-0.3% high, the middle
-codes 0.05-0.15% low, since one C_lsb stands for steps that move with
-the code; the largest error is code 0 at VCTRL 0.3 V, ss_1v62_m20. The
+one shape at every corner: codes 0 and 7 read 0.05-0.48% high, the
+middle codes up to 0.15% low, since one C_lsb stands for steps that move
+with the code; the largest error is code 0 at VCTRL 0.3 V, ss_1v62_m20
+(+0.479%). The
 model's KVCO against the transistors' full sweep is in Section 5.
 
 ## 12. Layout
@@ -432,7 +454,7 @@ rows gate nothing and are printed by sign-off as missed.
 | Lock over temperature: least overlap of adjacent codes' windows [f(1.5 V, -20 C), f(0.3 V, 100 C)] | >= 0 MHz | -8.62 MHz at ss_1v62_100 and ss_1v62_m20; -11.36 tt, -8.93 ff_1v62_100, -13.08 ff_1v98_m20 | every sign-off corner, always between codes 0 and 1: a code falls 37-72 MHz from -20 to 100 C against windows 38-65 MHz wide; `drift` bench, extracted core (`signoff sim`, runs/drift/README.md) |
 | Core area | <= 40,000 um2 (the architecture's budget) | 130,430 um2 | the varactor row with its MIMs, the band bank's MIM grids and 4,800 um of divider resistor |
 | KVCO ratio, stretch | <= 1.5 | 1.534 at ss_1v62_100 | met at no corner (CI) |
-| Phase noise at 1 MHz, estimate (stretch) | <= -115 dBc/Hz | -118.7 at ss_1v62_m20, met only there; -101.8 at ff_1v98_m20 | the tail mirror's reference device dominates (Section 10; CI) |
+| Phase noise at 1 MHz, estimate (stretch) | <= -115 dBc/Hz | -116.5 at ss_1v62_m20, met only there; -102.0 at ff_1v98_m20 | the tail mirror's reference device dominates (Section 10; `make pnoise` on commit ba8a1d3) |
 
 The three crossings were run on the extracted core outside CI, at
 corners that no sign-off corner holds (the README, "Results"); each is

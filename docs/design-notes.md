@@ -365,6 +365,14 @@ takes one C_lsb. The largest error, +0.43% at ss_1v62_m20, code 0,
 VCTRL 0.3 V, is that shape at its extreme. A C_lsb per bit would take it
 out, with five unknowns on ten points; not needed for the 1% row.
 
+**On the array of commit ba8a1d3** (`make model CORNER=...` at the five
+locked corners; the table above is of the earlier array): err_pct 0.354,
+0.341, 0.479, 0.280 and 0.163% (tt, ss_1v62_100, ss_1v62_m20, ff_1v98_m20,
+ff_1v62_100), err_fit_pct 0.205, 0.226, 0.265, 0.120 and 0.071%. The
+residuals keep their shape; the largest is again code 0 at VCTRL 0.3 V,
+ss_1v62_m20 (+0.479%). The parameters are in the datasheet, Section 11
+("The model").
+
 **Against the transistors' full sweep** (`tclsh model/against_sweep.tcl
 runs/model/table_tt.txt runs/kvco/tt.csv`, runs/model/sweep_tt.txt; the
 sweep is `make kvco CORNER=tt` on the extracted core of commit 222c497,
@@ -556,6 +564,18 @@ carry most of KVCO) give K_I one eighth of tt's. The R_b, ladder, VREF and
 control terms sit under the hand estimate of T7 (-118, -119) because KVCO at
 code 3 is 65-88 MHz/V, not 128, and each unit holds a share of it.
 
+**On the array of commit ba8a1d3** (`make pnoise CORNER=...` at the five
+locked corners; the table above is of the earlier array): l_1mhz_dbc
+-104.3, -106.0, -116.5, -102.0 and -103.6 dBc/Hz (tt, ss_1v62_100,
+ss_1v62_m20, ff_1v98_m20, ff_1v62_100). KVCO at code 3 is 94-122 MHz/V
+where it was 65-88, which raises the control, R_b and ladder terms by
+0.7-7.6 dB (the control term by 20 log of the KVCO ratio, ~3 dB); the
+tail term, which takes no share, moves by at most 2.3 dB. The stretch
+row is met at ss_1v62_m20 only, by 1.5 dB where it was 3.7, the control
+source (44%) and XMR (38%) sharing S_f there; at the other four corners
+XMR holds 94.6-98.7% of it. The terms are in the datasheet, Section 10
+("Phase noise").
+
 What would lower it: filtering the mirror gate, not the varactor bias. The
 output units' gates (~8.6 pF) behind ~190 kOhm of res_high_po (~200 um of
 0.35 um) from XMR's gate put a pole at 100 kHz, 20 dB at 1 MHz, which brings
@@ -744,6 +764,15 @@ about half a core).
 
 **`make cv` without a corner.** It called sim/cv.sh with no argument, which
 printed its usage and exited 2. Fix: no argument means all corners.
+
+**`make plots` drew four of five corners.** With ff_1v62_100 in its
+corner list, docs/plots.py still laid out a 2 x 2 grid, and zip() over
+its four panels dropped the fifth corner with no message (found drawing
+the plots at five corners on commit ba8a1d3). Its KVCO panels also took
+max/min from the table's rounded steps (1.469 at ff_1v62_100 against the
+table's 1.471). Fix: a 3 x 2 grid with the spare panel off, x labels
+under each column's last panel, a stop when the corners outnumber the
+panels, and the table's own ratio line in each KVCO title.
 
 **Sizer settings overwritten on source.** The first `size.tcl -wellvc` run
 changed nothing: each sourced file reloaded settings.tcl and reset the value.
