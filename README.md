@@ -194,12 +194,13 @@ it uses and runs it.
 
 `signoff` is a tool that the project needs: it is installed on this kind of
 machine and is not part of this repository. `signoff run signoff/vco.toml`
-runs the benches at the four locked corners (typical; slow at 1.62 V and
-100 C; slow at 1.62 V and -20 C; fast at 1.98 V and -20 C), the duty cycle
-over a 30-sample fixed-seed mismatch run, and the planted faults, and holds
+runs the benches at the five locked corners (typical; slow at 1.62 V and
+100 C; slow at 1.62 V and -20 C; fast at 1.98 V and -20 C; fast at 1.62 V
+and 100 C), the duty cycle over a 30-sample fixed-seed mismatch run at slow,
+1.62 V and -20 C, and the planted faults, and holds
 each figure to the specification. `signoff run signoff/vco_core.toml` checks
 the drawn core: DRC, LVS, the project's extraction against the schematic,
-the core row at the four corners and the layout fault. Its last line is
+the core row at the five corners and the layout fault. Its last line is
 the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`, each row with its reason and best
 figure; rows whose key has no colon are parts of the specification not
@@ -214,9 +215,10 @@ is an equal copy of the shared lock, and `signoff run` compares the two.
 | `make pnoise CORNER=tt` | the phase-noise estimate outside sign-off on the extracted core (benches/pnoise.sh; runs/pnoise/CORNER.txt): Leeson's tank term and the FM terms of the bias, control and tail sources, labelled an estimate |
 | `make test-model` | the model's self-checking Icarus bench (model/vco_model_tb.sv), then the same bench on each planted case of tests/cases/model_*.patch, each of which it must fail |
 | `make model CORNER=tt` | the model bench outside sign-off on the extracted core (builds nothing: run `make pex` first): 16 transients, the fit, the model in Icarus; writes model/params/vco_CORNER.params (the PLL designer's file), runs/model/CORNER.txt (transistors against model) and runs/model/table_CORNER.txt (the model's 8 codes x 13 points: model figures) |
-| `make size CORNER=tt` | EB-PSO sizing of the varactor array at a corner (`CORNER=all`: the worst of the four); rewrites only the marked lines of `spice/vco_varactor_array.spice` |
+| `make size CORNER=tt` | EB-PSO sizing of the varactor array at a corner (`CORNER=all`: the worst of the five); rewrites only the marked lines of `spice/vco_varactor_array.spice` |
+| `make turnon` | where each unit of the written array turns on against VCTRL at every corner, by the sizer's law (sizer/turnon.tcl; runs/size/turnon_*.txt) |
 | `make kvco CORNER=... [JOBS=N]` | the full sweep on the extracted core (builds `make pex`): 8 codes x 13 control points, one queue of 104 settled readings (benches/reading.inc) split by whole codes over JOBS workers (default `nproc`, at most 8), one ngspice run each, into `runs/kvco/CORNER.csv`: 837 s wall, 3766 s CPU at tt with 8 workers, on commit 4c2881b, with the 8 cores shared (load average 9.3-18.9, 1-17 other ngspice runs); 1486 s wall, 1476 s CPU in one ngspice process on commit 222c497 |
-| `make cv` | the unit varactor's C-V at the four corners, both flavours (design review R1) |
+| `make cv` | the unit varactor's C-V at the five corners, both flavours (design review R1) |
 | `make headroom` | tail V_DS and current, pair gm and loop gain at the balanced point (R2) |
 | `make layout`, `make pex` | the core's GDS from layout/vco_core.tcl (build/layout/), then its extraction (build/pex/vco_core.spice), which sign-off simulates; `make test` runs both |
 | `make pexcheck` | the core bench at tt on the project's extraction and on Magic's own (runs/pex/compare.txt, design review P3) |
@@ -225,7 +227,7 @@ is an equal copy of the shared lock, and `signoff run` compares the two.
 | `make rewrite` | the array's sized section written again with the same sizes under today's sizer settings (a drawing rule changed), no search |
 | `make tank CORNER=tt` | settled readings (benches/reading.inc) of the whole VCO on the extracted core at code 3 and three controls, from which the sizer takes each corner's C_fix and swing (`runs/tank/`) |
 | `make blocks CORNER=tt` | the varactor array's C and loss against VCTRL, the band bank's C and Q per code, its switches' voltages (design review R3, R6; build/blocks/) |
-| `make buffer` | the clock buffer alone at the four corners: duty, levels, current, input capacitance, then its bias start-up (build/buffer/) |
+| `make buffer` | the clock buffer alone at the five corners: duty, levels, current, input capacitance, then its bias start-up (build/buffer/) |
 | `make geometry` | the lvt unit's threshold against channel length and finger width, and the lowest unit's step ratio against finger count (runs/cv/vth_geometry.txt, runs/cv/fingers.txt) |
 
 `make kvco` and `make tank` simulate the extracted core, as sign-off's
@@ -255,7 +257,7 @@ blocks alone, from their schematics.
 - `model/`: the real-number model (`vco_model.sv`), its Icarus bench
   (`vco_model_tb.sv`), the model bench (`run.sh`: `transients.sp`,
   `fit.tcl`, `vco_model_points.sv`, `compare.tcl`), the linearity table
-  (`table.tcl`) and the parameter files of the four corners (`params/`,
+  (`table.tcl`) and the parameter files of the five corners (`params/`,
   written by `make model`).
 - `sizer/`: the EB-PSO algorithm (`ebpso.tcl`), the varactor cost, the
   netlist writer, `size.tcl`; `tests/`: its tests; `tests/faults/`: the

@@ -239,11 +239,43 @@ sets `.temp 100` (scratch configuration under build/, not committed): both
 2.25725 GHz, 20 periods 8.860331 ns, every printed digit equal; at the
 header's 27 C the same reading is 2.29846 GHz.
 
-**Not met.** `lock_overlap` misses at every locked corner (signoff/pending).
-The drift is the circuit's; its fix (less drift, a wider range per code,
-the review's D1) is not made in this part. CPU: 653-696 s a corner on the
-shared machine, about 1.1 times `tuning` run at the same time (18 readings
-and 2 repeats against 16 and 1).
+CPU: 653-696 s a corner on the shared machine, about 1.1 times `tuning`
+run at the same time (18 readings and 2 repeats against 16 and 1).
+
+**Where the drift comes from.** The two slow corners differ only in
+temperature, so the sizer's model splits the drift (C_fix of each from
+`make tank`, the array's C from the C-V tables of `make cv`; a scratch
+script over sizer/cost.tcl, not kept): from -20 to 100 C at code 3, C_fix
+(the gm pairs, the band bank, the wiring, the buffers' input) rises by 66
+fF differential, -26 to -30 MHz, and the array's C by 30-44 fF, -13 to -19
+MHz, the larger at the control's ends. Taps referred to a replica
+threshold would take at most the array's share, 40%; the rest lies in the
+gm cell, whose sizes set the start-up and headroom rows. A code's window is
+its range R less its drift, and two codes' windows overlap by R - S less
+the drift: the lever within the present architecture is R/S.
+
+**Three attempts.** `signoff sim signoff/vco.toml drift --corner C
+--samples 0` on the extracted core (ss_1v62_m20 reads as ss_1v62_100; its
+own run in the whole sign-off run), with `kvco` beside it:
+
+| attempt | array | lock_overlap (MHz) tt / ss / ff_1v98_m20 / ff_1v62_100 | lock_high, least (GHz) | KVCO ratio, worst |
+|---|---|---|---|---|
+| before | attempt 4 (range >= 1.65 S, four corners) | -11.36 / -8.62 / -13.08 / -8.93 | 2.4340 | 2.93 (ff_1v62_100) |
+| 1 | KVCO attempt 5 (range >= 1.65 S, five corners) | -9.52 / -7.03 / -10.44 / -4.72 | 2.4226 | 1.832 |
+| 2 | range >= 2.1 S; fixed pair 2.00 um | +25.39 / +28.03 / +22.96 / +30.39 | 2.4224 (ff_1v62_100) | 1.805 (ss_1v62_m20) |
+| 3 | range >= 2.0 S; no fixed pair | ATTEMPT3_OVERLAP | ATTEMPT3_HIGH | ATTEMPT3_RATIO |
+
+Attempt 1 (build/a5/, the commit of KVCO attempt 5) moved the overlaps by
+2-4 MHz: its range grew little (range_min, 1.65 S, bound at ss_1v62_100 and
+ff_1v62_100). Attempt 2 (`tclsh sizer/size.tcl -range 2.1 all`, then
+`make size` with settings::range_min at 2.1 S) fills units 1 and 5 to the
+120 um bound: each code's range grows by 27-30 MHz in the model, the
+overlaps by 30-35 MHz, and the KVCO ratio falls at four corners (1.256-1.403,
+under the stretch 1.5) and rises at ss_1v62_m20 to 1.805. Its extra
+capacitance took the top of the span at ff_1v62_100 to 2.4224 GHz, a
+margin of 0.93% against the 1.4% of the release. Attempt 3 gives 0.1 S of
+range back and removes the fixed MIM pair (the array fills the tank, R6)
+to re-centre.
 
 ### Floorplan loads and bias filtering (findings T9, T7)
 
