@@ -33,116 +33,92 @@ The datasheet (docs/datasheet.md) gives every figure below with its
 source and run, the pins, the operating conditions, the tuning curves
 and the model's use.
 
-Every row of the specification from the whole CI run of commit 761e161
+Every row of the specification from the whole CI run of commit b6f8a03
 (`.ci/run` on a clean clone with an empty HOME, 2026-12-26): `make test`,
-whose `signoff run signoff/vco.toml` ran every bench at the four locked
+whose `signoff run signoff/vco.toml` ran every bench at the five locked
 corners on the drawn core's extraction (`make pex`), with the inductor,
 clock buffers and flops from their SPICE (signoff's table says "met on the
 schematic" for these blocks, which have no layout). The locked corners: tt
-(1.8 V, 27 C), ss_1v62_100, ss_1v62_m20, ff_1v98_m20 (slow with res and
-cap high, fast with low). Source: "extracted" is a bench on the extracted
-core; "model" is vco_model in Icarus against the transistors on the
-extracted core; "estimate" is the phase-noise estimate.
+(1.8 V, 27 C), ss_1v62_100, ss_1v62_m20, ff_1v98_m20, ff_1v62_100 (slow
+with res and cap high, fast with low). Source: "extracted" is a bench on
+the extracted core; "model" is vco_model in Icarus against the
+transistors on the extracted core; "estimate" is the phase-noise estimate.
 
-| Row | Limit | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 | Bench | Source |
-|---|---|---|---|---|---|---|---|
-| 1 Lowest frequency, eight codes | <= 2.1 GHz | 2.000 | 1.929 | 1.949 | 2.070 | `tuning` | extracted |
-| 1 Highest frequency | >= 2.4 GHz | 2.491 | 2.435 | 2.510 | 2.530 | `tuning` | extracted |
-| 1 Least overlap of adjacent codes | >= 20% | 49.9 | 42.7 | 43.6 | 55.8 | `tuning` | extracted |
-| 2 KVCO ratio, code nearest 2.25 GHz | <= 2.0 (stretch 1.5) | 1.717 | 1.534 | 1.753 | 1.880 | `kvco` | extracted |
-| 3 Start-up to 90% | <= 50 ns at ss_1v62_100 | 6.57 | 10.00 | 17.2 | 4.39 | `startup` | extracted |
-| 4 Duty at the flop's clock pin | 45-55% | 50.56 | 49.37 | 48.60 | 49.87 | `duty` | extracted |
-| 4 Duty, 30 mismatch samples at tt | 45-55% | 48.89-52.62 | | | | `duty` | extracted |
-| 5 Pushing, worst code | <= 60 MHz/V | 31.3 | 37.6 | 41.0 | 25.1 | `pushing` | extracted |
-| 6 Supply current | <= 6 mA at tt | 3.04 | 2.71 | 2.52 | 3.69 | `current` | extracted |
-| 7 Model against transistors, check points (fit points) | <= 1% | 0.318 (0.217) | 0.316 (0.241) | 0.431 (0.274) | 0.235 (0.124) | `model` | model |
-| Buffer bias start-up | <= 50 ns | 5.24 | 7.90 | 15.8 | 4.83 | `bufstart` | extracted |
-| Buffer bias overshoot | <= 10% | 0.88 | 1.15 | 6.10 | 0.14 | `bufstart` | extracted |
-| Phase noise at 1 MHz (stretch) | <= -115 dBc/Hz | -104.3 | -106.2 | -118.7 | -101.8 | `pnoise` | estimate |
-| Core mid-band, code 3, VCTRL 0.9 V (`signoff/vco_core.toml`) | 2.1-2.4 GHz | 2.245 | 2.180 | 2.220 | 2.300 | `core` | extracted |
+| Row | Limit | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 | ff_1v62_100 | Bench | Source |
+|---|---|---|---|---|---|---|---|---|
+| 1 Lowest frequency, eight codes | <= 2.1 GHz | 1.988 | 1.919 | 1.944 | 2.053 | 2.005 | `tuning` | extracted |
+| 1 Highest frequency | >= 2.4 GHz | 2.509 | 2.458 | 2.537 | 2.542 | 2.440 | `tuning` | extracted |
+| 1 Least overlap of adjacent codes | >= 20% | 61.1 | 56.2 | 55.3 | 65.6 | 64.8 | `tuning` | extracted |
+| 2 KVCO ratio, code nearest 2.25 GHz | <= 2.0 (stretch 1.5) | 1.393 | 1.322 | 1.782 | 1.478 | 1.462 | `kvco` | extracted |
+| 3 Start-up to 90% | <= 50 ns at ss_1v62_100 | 6.62 | 10.04 | 17.3 | 4.42 | 8.01 | `startup` | extracted |
+| 4 Duty at the flop's clock pin | 45-55% | 50.57 | 49.35 | 48.56 | 49.88 | 50.58 | `duty` | extracted |
+| 4 Duty, 30 mismatch samples at ss_1v62_m20 | 45-55% | | | **43.02**-51.61 (1 of 30 outside) | | | `duty` | extracted |
+| 5 Pushing, worst code | <= 60 MHz/V | 38.9 | 46.2 | 50.3 | 31.8 | 42.1 | `pushing` | extracted |
+| 6 Supply current | <= 6 mA at tt | 3.05 | 2.72 | 2.54 | 3.70 | 3.08 | `current` | extracted |
+| 7 Model against transistors, check points (fit points) | <= 1% | 0.354 (0.205) | 0.341 (0.226) | 0.479 (0.265) | 0.280 (0.120) | 0.163 (0.071) | `model` | model |
+| Buffer bias start-up | <= 50 ns | 5.24 | 7.91 | 15.6 | 4.85 | 5.54 | `bufstart` | extracted |
+| Buffer bias overshoot | <= 10% | 0.82 | 1.17 | 6.14 | 0.15 | 0.36 | `bufstart` | extracted |
+| Phase noise at 1 MHz (stretch) | <= -115 dBc/Hz | -104.3 | -106.0 | -116.5 | -102.0 | -103.6 | `pnoise` | estimate |
+| Core mid-band, code 3, VCTRL 0.9 V (`signoff/vco_core.toml`) | 2.1-2.4 GHz | 2.245 | 2.185 | 2.230 | 2.296 | 2.223 | `core` | extracted |
 
 The project's own rows, same run:
 
-| Row | Limit | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 | Finding |
-|---|---|---|---|---|---|---|
-| `device_stress`: largest V_GS, V_GD, V_DS of a core MOS, enable included | <= 2.08 V | 1.867 | 1.851 | 1.895 | 2.043 | T1, P1 |
-| `junction_forward`: largest junction forward bias | <= 0.3 V | 0.067 | 0.076 | 0.065 | 0.063 | P2 |
-| `clk_overshoot` / `clk_undershoot` | <= 0.1 V | 0.069 / 0.038 | 0.023 / 0.017 | 0.007 / 0.041 | 0.072 / 0.044 | T4 |
-| `tuning_settled` (MHz) | <= 0.1 | 0.041 | 0.046 | 0.029 | 0 (equal readings) | T3, P5 |
-| `kvco_settled` (MHz) | <= 0.1 | 0.0016 | 0.0009 | 0.0049 | 0.0007 | T3, P5 |
-| `pushing_settled` (MHz) | <= 0.1 | 0.0027 | 0.0004 | 0.0041 | 0.0005 | T3, P5 |
-| `kvco_step_accuracy` / `pushing_step_accuracy` (MHz) | <= 0.1 | 0.0058 / 0.0035 | 0.0074 / 0.0035 | 0.0039 / 0.0023 | 0.0023 / 0.0013 | second review, case 2 |
-| `disabled_current` (EN low, worse of codes 0 and 3) | <= 10 uA | 5.03 | 4.15 | 3.86 | 6.43 | R10 |
-| `disabled_clock_low` | <= 0.1 V | 0.5 uV | 4.2 uV | 3 nV | 0.4 uV | R10 |
-| `band_order`, `startup_every_corner` | 1 | 1 | 1 | 1 | 1 | R3; second review, case 1 |
-
-Lock over temperature (finding D1), the `drift` bench, not in that run:
-`signoff sim signoff/vco.toml drift --corner C --samples 0` on commit
-9814d49 at the five locked corners (runs/drift/README.md). Each code at the
-corner's process and supply, read at -20 C and 100 C (the deck sets the
-temperature); a code picked cold holds lock while the die warms inside
-[f(1.5 V, -20 C), f(0.3 V, 100 C)].
-
 | Row | Limit | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 | ff_1v62_100 | Finding |
 |---|---|---|---|---|---|---|---|
-| `lock_overlap`: least overlap of adjacent codes' windows (MHz) | >= 0 | -11.36 | -8.62 | -8.62 | -13.08 | -8.93 | D1 |
-| `lock_low`: code 7's window low end (GHz) | <= 2.1 | 2.010 | 1.949 | 1.949 | 2.070 | 2.061 | D1 |
-| `lock_high`: code 0's window high end (GHz) | >= 2.4 | 2.439 | 2.435 | 2.435 | 2.442 | 2.434 | D1 |
-| `drift_settled` (MHz) | <= 0.1 | 0.030 | 0.033 | 0.033 | 0.034 | 0.035 | D1 |
-
-`lock_overlap` misses at every corner, always between codes 0 and 1, and
-stands in `signoff/pending`: a code falls 37-72 MHz from -20 to 100 C (code
-3) against windows 38-65 MHz wide. The two slow corners differ only in
-temperature, which the deck sets, and read alike. Each run took 653-696 s
-of CPU on a shared machine, about 1.1 times `tuning` at the same time. No
-whole `signoff run` was made with the bench; with this row pending, one can
-end no better than `SIGNOFF OPEN`.
+| `device_stress`: largest V_GS, V_GD, V_DS of a core MOS, enable included | <= 2.08 V | 1.866 | 1.843 | 1.895 | 2.042 | 1.834 | T1, P1 |
+| `junction_forward`: largest junction forward bias | <= 0.3 V | 0.066 | 0.076 | 0.065 | 0.062 | 0.075 | P2 |
+| `clk_overshoot` / `clk_undershoot` | <= 0.1 V | 0.068 / 0.038 | 0.020 / 0.016 | 0.003 / 0.041 | 0.072 / 0.044 | 0.059 / 0.028 | T4 |
+| `tuning_settled` (MHz) | <= 0.1 | 0.043 | 0.055 | 0.055 | 0.004 | 0.045 | T3, P5 |
+| `kvco_settled` (MHz) | <= 0.1 | 0.0011 | 0.0018 | 0.0023 | 0.0001 | 0.0008 | T3, P5 |
+| `pushing_settled` (MHz) | <= 0.1 | 0.0020 | 0.0031 | 0.0020 | 0.0013 | 0.0024 | T3, P5 |
+| `kvco_step_accuracy` / `pushing_step_accuracy` (MHz) | <= 0.1 | 0.0092 / 0.0031 | 0.0086 / 0.0041 | 0.0055 / 0.0053 | 0.0057 / 0.0027 | 0.0089 / 0.0046 | second review, case 2 |
+| `disabled_current` (EN low, worse of codes 0 and 3), uA | <= 10 uA | 5.02 | 4.14 | 3.86 | 6.43 | **11.32** | R10 |
+| `lock_overlap`: least overlap of adjacent codes' windows over -20..100 C (MHz) | >= 0 | 19.11 | 21.68 | 21.68 | 16.97 | 23.30 | D1 |
+| `lock_low`: code 7's window low end (GHz) | <= 2.1 | 1.9995 | 1.9439 | 1.9439 | 2.0535 | 2.0424 | D1 |
+| `lock_high`: code 0's window high end (GHz) | >= 2.4 | 2.4540 | 2.4581 | 2.4581 | 2.4495 | 2.4402 | D1 |
+| `drift_settled` (MHz) | <= 0.1 | 0.032 | 0.038 | 0.038 | 0.027 | 0.028 | D1 |
+| `band_order`, `startup_every_corner` | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | R3; second review, case 1 |
 
 Start-up runs at code 7 and VCTRL 1.5 V, the hardest start (the locked
 limit names ss_1v62_100; the other figures are the same bench's, from that
 run's logs); its amplitude is half the differential peak-to-peak over
 90-100 ns, so a latched tank fails. Duty runs at code 0 and VCTRL 0.3 V, the
 highest frequency, and reads 0 unless the clock goes below 0.1 VDD and above
-0.9 VDD in every cycle. `bufstart` times the buffer's bias from EN's edge in
-the real power-up order. Supply current is a limit at tt only; the others
-are the same bench's. Every frequency is a settled reading (design notes,
-"Settled readings"). The KVCO ratio meets the stretch 1.5 at none of the
-corners (1.534 at ss_1v62_100). The model's row is its largest error at
-six points never fitted; the model's own figures (the 8 codes x 13 points
-linearity table, the tuning and KVCO plots of the datasheet) come from
-`make model`, not from CI, and are labelled model figures.
+0.9 VDD in every cycle; its 30-sample mismatch run is locked at
+ss_1v62_m20. `bufstart` times the buffer's bias from EN's edge in the real
+power-up order. Supply current is a limit at tt only; the others are the
+same bench's. Every frequency is a settled reading (design notes, "Settled
+readings"). The KVCO ratio meets the stretch 1.5 at four corners, not at
+ss_1v62_m20 (1.782). `drift` runs each code at -20 C and 100 C at the
+corner's process and supply (the deck sets the temperature): a code picked
+cold holds lock while the die warms inside [f(1.5 V, -20 C), f(0.3 V, 100
+C)], and the two slow corners, which differ only in temperature, read
+alike. The model's row is its largest error at six points never fitted;
+the model's own figures (the 8 codes x 13 points linearity table, the
+tuning and KVCO plots of the datasheet) come from `make model`, not from
+CI, and are labelled model figures.
 
-The same CI run: the sizer's tests 22 passed, 0 failed; the model's
-Icarus bench passed (19 checks) and failed on both planted cases (bits
-swapped, a clock with no start value); `signoff run signoff/vco.toml` ended
-`SIGNOFF PASS vco` (25 of 25 specification items, the stretch rows printed
-as missed, both circuit faults caught: the tank inductor with both ends on
-OUTP by the start-up row, 100 ns; band bits B0 and B2 swapped where vco_top
-connects the core by the model's row, err_pct 5.28-6.10% at the four
-corners); `signoff run signoff/vco_core.toml` ended `SIGNOFF PASS vco_core`
-(DRC zero errors, LVS match, the extraction matched, the core row at four
-corners, the layout fault caught by lvs). Wall time 1388 s (23.1 min) on
-this 8-core machine, `make layout` and `make pex` included; CPU time of the
-whole run 8111.4 s user + 65.7 s sys = 136.3 core-minutes (`/usr/bin/time`
-around `.ci/run`), under the 150 core-minutes that a 2-core machine can
-carry in CI's 120 minutes. The run of commit 9723d70 (before the review's
-mends: one net map and one C-V step for the command benches, one reader
-of the array's sizes, comments) gave the same figures to the digits shown
-in 1387 s and 135.9 core-minutes. The run of commit 73d34f8 before it (the duty
-bench then read from 80 ns) gave the same figures but for duty (within
-0.02%) and took 151.5 core-minutes, over the budget (design notes, "Duty
-read from 40 ns"). The phase-noise estimate and the stretch KVCO ratio are
-open in `signoff/pending` with their figures; the tail mirror's reference
-device dominates the estimate (design notes, "Phase-noise estimate").
+What this run shows against the release: the varactor array is sized over
+the five corners with each code's range at least 2.0 band steps, and the
+band bank has no fixed MIM pair (design notes, "KVCO ratio, attempt 5" and
+"Lock over temperature"). The KVCO ratio at ff_1v62_100 fell from 2.928 to
+1.462 and `lock_overlap` rose from -13.08 to +16.97 MHz at its worst corner;
+pushing rose with the array's n-well area on VDD (worst 50.3 MHz/V at
+ss_1v62_m20, 41.0 at the release); each code's |KVCO| rose to ~95-130
+MHz/V. Open in `signoff/pending` with their figures: the disabled current at
+ff_1v62_100 (11.32 uA) and the duty mismatch run at ss_1v62_m20 (43.02%, 1
+of 30), both now at locked corners and mended in the next part of the plan,
+the core's area, the two stretch rows and CI's CPU.
+
+CI_PARAGRAPH
 
 Outside CI: every bench at five crossings of the specification's ranges, on
-the schematic (runs/crossings/README.md names each run's tree: commit
-40952a2, and c460e0c for the runs repeated after the enable change); the three rows
-missed there were run again on the extracted core (runs/crossings/extracted.txt)
-and stay open in `signoff/pending`, at corners that no locked corner holds:
-the KVCO ratio at ff_1v62_100 (2.928), the disabled current at ff_1v62_100
-(11.35 uA) and ff_1v98_100 with passives low (13.81 uA), and duty over 30
-mismatch samples at ss_1v62_m20 with passives low (44.63%, 2 samples).
+the schematic of the release (runs/crossings/README.md names each run's
+tree: commit 40952a2, and c460e0c for the runs repeated after the enable
+change); of the rows missed there, the disabled current at ff_1v98_100 with
+passives low (13.81 uA) and duty over 30 mismatch samples at ss_1v62_m20
+with passives low (44.63%, 2 samples) stay open in `signoff/pending`; they
+were not run again on this array.
 
 ## The drawn core
 
@@ -157,9 +133,9 @@ redraws the picture above.
 
 | Figure | Value | Source |
 |---|---|---|
-| Area | 130,430 um2 (over the architecture's budget of 40,000 um2: `signoff/pending`) | `signoff run signoff/vco_core.toml`, vco_core.area_um2 |
-| Extracted wiring capacitance | 4,316 fF in all; OUTP 544 fF, OUTN 551 fF, of which 127 fF between them | vco_core.wiring_fF; `make pex` |
-| MIM plate overlap left out | 775 fF | `make pex` |
+| Area | 153,540 um2 (over the architecture's budget of 40,000 um2: `signoff/pending`) | `signoff run signoff/vco_core.toml`, vco_core.area_um2, CI run of commit b6f8a03 |
+| Extracted wiring capacitance | 4,454 fF in all; OUTP 538 fF, OUTN 545 fF, of which 121 fF between them (commit b6f8a03) | vco_core.wiring_fF; `make pex` |
+| MIM plate overlap left out | 959 fF | `make pex` (commit b6f8a03) |
 | DRC, LVS | zero errors (KLayout and Magic rules), match | `signoff run signoff/vco_core.toml` |
 
 Every bench simulates the project's extraction (`make pex`,

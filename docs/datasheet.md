@@ -13,22 +13,23 @@ six inversion-mode units a side, each AC-coupled to the tank by a MIM
 capacitor and biased from its own tap of a resistor ladder on VREF, so
 that the units turn on one after another across the control range. At
 the code nearest 2.25 GHz, the largest over the smallest |KVCO| of the
-twelve 0.1 V steps from 0.3 to 1.5 V is at most 1.880 at the four
-sign-off corners (Section 4).
+twelve 0.1 V steps from 0.3 to 1.5 V is at most 1.782 at the five
+sign-off corners (Section 4), and a code chosen cold holds lock as the die
+warms to 100 C.
 
 KVCO is negative: the frequency falls as VCTRL rises. Code 7 is the
 lowest band, code 0 the highest.
 
-- Eight bands, 1.929-2.530 GHz over the four corners, adjacent bands
-  overlapping by at least 42.7% of their range.
-- |KVCO| ratio 1.534-1.880 at the code nearest 2.25 GHz.
-- 3.04 mA from 1.8 V at 27 C, running; 5.03 uA with EN low.
-- 90% of the final amplitude within 17.2 ns of EN at every corner.
+- Eight bands, 1.919-2.542 GHz over the five corners, adjacent bands
+  overlapping by at least 55.3% of their range, and by at least 17.0 MHz
+  between -20 and 100 C.
+- |KVCO| ratio 1.322-1.782 at the code nearest 2.25 GHz.
+- 3.05 mA from 1.8 V at 27 C, running; 5.02 uA with EN low.
+- 90% of the final amplitude within 17.3 ns of EN at every corner.
 - Rail-to-rail clock at one sky130_fd_sc_hd flip-flop's clock pin, duty
-  48.60-50.56%.
+  48.56-50.58%.
 - A real-number SystemVerilog model with a parameter file per corner,
-  within 0.48% of the transistors in frequency at the five locked
-  corners (Section 11; `make model` on commit ba8a1d3).
+  within 0.48% of the transistors in frequency (Section 11).
 
 Block diagram (vco_top; the core is drawn, the rest stays schematic):
 
@@ -98,7 +99,7 @@ The ports of vco_top, in its port order, are listed below.
 ## 3. Operating conditions
 
 The IP is specified for the conditions below; the figures of Section 4
-are taken at the four sign-off corners inside them.
+are taken at the five sign-off corners inside them.
 
 | Parameter | Min | Typ | Max | Unit | Note |
 |---|---|---|---|---|---|
@@ -116,79 +117,75 @@ stay 10 dB under the phase-noise stretch row at 1 MHz, VREF's noise must
 be at most 6.9 nV/rtHz there; the core has no filter of its own (design
 notes, "T7, the taps against VREF's noise").
 
-Sign-off runs every figure at four corners, which the table below gives;
+Sign-off runs every figure at five corners, which the table below gives;
 slow corners take resistors and capacitors high, fast ones low.
 
 | Corner | Process | VDD | Temperature | Resistors, capacitors | Chosen for |
 |---|---|---|---|---|---|
-| tt | typical | 1.8 V | 27 C | typical | typical figures; the supply current and mismatch rows |
+| tt | typical | 1.8 V | 27 C | typical | typical figures; the supply current row |
 | ss_1v62_100 | slow | 1.62 V | 100 C | high | the start-up row |
-| ss_1v62_m20 | slow | 1.62 V | -20 C | high | least headroom, highest threshold |
-| ff_1v98_m20 | fast | 1.98 V | -20 C | low | highest frequency |
+| ss_1v62_m20 | slow | 1.62 V | -20 C | high | least headroom, highest threshold; the duty mismatch run (the lowest duty) |
+| ff_1v98_m20 | fast | 1.98 V | -20 C | low | highest frequency, device stress |
+| ff_1v62_100 | fast | 1.62 V | 100 C | low | lowest threshold: the varactor units turn on earliest |
 
-At crossings of the ranges that no sign-off corner holds, three rows
-miss (Section 13).
+At crossings of the ranges that no sign-off corner holds, two rows miss
+on the release's array (Section 13).
 
 ## 4. Electrical characteristics
 
 The specification's rows are given first, each as the least, the
-typical (tt) and the largest figure over the four corners (over the five
-locked corners for row 7 and the phase-noise row), with the corner of
-each extreme.
+typical (tt) and the largest figure over the five locked corners, with the
+corner of each extreme.
 
 Source: **extracted**: the drawn core's extraction (`make pex`: the
 drawn devices and nets, Magic's wiring capacitance), with the inductor,
 clock buffers and flops from their schematics; the frequency benches
 load the tank with each buffer's input as a 16.2 fF MIM instead of the
-buffer (tuning, KVCO and pushing; design notes, "Settled readings").
-**model**: vco_model, against the same extracted core. Run: **CI**:
-the CI run of commit 761e161 (`.ci/run` on a clean clone: `signoff run`
-of both sign-off configurations at the four corners; the README,
-"Results"); **make model**, **make pnoise**: `make model CORNER=...`
-and `make pnoise CORNER=...` at the five locked corners (the four of
-Section 3 and ff_1v62_100) on commit ba8a1d3, recorded in runs/model/
-and runs/pnoise/.
-The CI run of commit 761e161 was made on the varactor array and band bank
-before commit ba8a1d3; no CI run of ba8a1d3 is made yet. Every frequency
-is a settled reading (design notes, "Settled readings").
+buffer (tuning, KVCO, pushing and drift; design notes, "Settled readings").
+**model**: vco_model, against the same extracted core. **estimate**: the
+phase-noise estimate. Run: **CI**: the whole CI run of commit b6f8a03
+(`.ci/run` on a clean clone: `signoff run` of both sign-off configurations
+at the five corners; the README, "Results"). Every frequency is a settled
+reading (design notes, "Settled readings").
 
 | # | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | Lowest frequency of the eight codes | code 7, VCTRL 1.5 V | 1.929 (ss_1v62_100) | 2.000 | 2.070 (ff_1v98_m20) | <= 2.1 | GHz | extracted | CI |
-| 1 | Highest frequency of the eight codes | code 0, VCTRL 0.3 V | 2.435 (ss_1v62_100) | 2.491 | 2.530 (ff_1v98_m20) | >= 2.4 | GHz | extracted | CI |
-| 1 | Least overlap of adjacent codes | share of the smaller range | 42.7 (ss_1v62_100) | 49.9 | 55.8 (ff_1v98_m20) | >= 20 | % | extracted | CI |
-| 2 | KVCO ratio, max / min \|KVCO\| | code nearest 2.25 GHz at 0.9 V; 0.3-1.5 V in 0.1 V steps | 1.534 (ss_1v62_100) | 1.717 | 1.880 (ff_1v98_m20) | <= 2.0 (stretch <= 1.5) | | extracted | CI |
-| 3 | Start-up: EN to 90% of final amplitude | code 7, VCTRL 1.5 V, 1 mV kick | 4.39 (ff_1v98_m20) | 6.57 | 17.2 (ss_1v62_m20) | <= 50 at ss_1v62_100 (10.00 there) | ns | extracted | CI |
-| 4 | Duty at the flop's clock pin | code 0, VCTRL 0.3 V | 48.60 (ss_1v62_m20) | 50.56 | 50.56 (tt) | 45-55 | % | extracted | CI |
-| 4 | Duty, 30 fixed-seed mismatch samples | tt | 48.89 | | 52.62 | 45-55 | % | extracted | CI |
-| 5 | Pushing, \|df/dVDD\|, worst code | VCTRL 0.9 V | 25.1 (ff_1v98_m20) | 31.3 | 41.0 (ss_1v62_m20) | <= 60 | MHz/V | extracted | CI |
-| 6 | Supply current, running | code 3, VCTRL 0.9 V | 2.52 (ss_1v62_m20) | 3.04 | 3.69 (ff_1v98_m20) | <= 6 at tt | mA | extracted | CI |
-| 7 | Model frequency error against the transistors | six check points never fitted | 0.163 (ff_1v62_100) | 0.354 | 0.479 (ss_1v62_m20) | <= 1 | % | model | make model (ba8a1d3) |
-| | Buffer bias start-up | EN to within 1% of final | 4.83 (ff_1v98_m20) | 5.24 | 15.8 (ss_1v62_m20) | <= 50 | ns | extracted | CI |
-| | Buffer bias overshoot | same step | 0.14 (ff_1v98_m20) | 0.88 | 6.10 (ss_1v62_m20) | <= 10 | % | extracted | CI |
-| | Phase noise at 1 MHz, estimate (stretch) | Section 10 | -116.5 (ss_1v62_m20) | -104.3 | -102.0 (ff_1v98_m20) | <= -115 | dBc/Hz | estimate | make pnoise (ba8a1d3) |
-| | Core mid-band frequency (drawn core's configuration) | code 3, VCTRL 0.9 V | 2.180 (ss_1v62_100) | 2.245 | 2.300 (ff_1v98_m20) | 2.1-2.4 | GHz | extracted | CI |
+| 1 | Lowest frequency of the eight codes | code 7, VCTRL 1.5 V | 1.919 (ss_1v62_100) | 1.988 | 2.053 (ff_1v98_m20) | <= 2.1 | GHz | extracted | CI |
+| 1 | Highest frequency of the eight codes | code 0, VCTRL 0.3 V | 2.440 (ff_1v62_100) | 2.509 | 2.542 (ff_1v98_m20) | >= 2.4 | GHz | extracted | CI |
+| 1 | Least overlap of adjacent codes | share of the smaller range | 55.3 (ss_1v62_m20) | 61.1 | 65.6 (ff_1v98_m20) | >= 20 | % | extracted | CI |
+| 2 | KVCO ratio, max / min \|KVCO\| | code nearest 2.25 GHz at 0.9 V; 0.3-1.5 V in 0.1 V steps | 1.322 (ss_1v62_100) | 1.393 | 1.782 (ss_1v62_m20) | <= 2.0 (stretch <= 1.5) |  | extracted | CI |
+| 3 | Start-up: EN to 90% of final amplitude | code 7, VCTRL 1.5 V, 1 mV kick | 4.42 (ff_1v98_m20) | 6.62 | 17.28 (ss_1v62_m20) | <= 50 at ss_1v62_100 | ns | extracted | CI |
+| 4 | Duty at the flop's clock pin | code 0, VCTRL 0.3 V | 48.56 (ss_1v62_m20) | 50.57 | 50.58 (ff_1v62_100) | 45-55 | % | extracted | CI |
+| 5 | Pushing, \|df/dVDD\|, worst code | VCTRL 0.9 V | 31.8 (ff_1v98_m20) | 38.9 | 50.3 (ss_1v62_m20) | <= 60 | MHz/V | extracted | CI |
+| 6 | Supply current, running | code 3, VCTRL 0.9 V | 2.54 (ss_1v62_m20) | 3.05 | 3.70 (ff_1v98_m20) | <= 6 at tt | mA | extracted | CI |
+| 7 | Model frequency error against the transistors | six check points never fitted | 0.163 (ff_1v62_100) | 0.354 | 0.479 (ss_1v62_m20) | <= 1 | % | model | CI |
+|  | Buffer bias start-up | EN to within 1% of final | 4.85 (ff_1v98_m20) | 5.24 | 15.63 (ss_1v62_m20) | <= 50 | ns | extracted | CI |
+|  | Buffer bias overshoot | same step | 0.15 (ff_1v98_m20) | 0.82 | 6.14 (ss_1v62_m20) | <= 10 | % | extracted | CI |
+|  | Phase noise at 1 MHz, estimate (stretch) | Section 10 | -116.5 (ss_1v62_m20) | -104.3 | -102.0 (ff_1v98_m20) | <= -115 | dBc/Hz | estimate | CI |
+| 4 | Duty, 30 fixed-seed mismatch samples | ss_1v62_m20 | **43.02** | | 51.61 | 45-55 | % | extracted | CI |
+| | Core mid-band frequency (drawn core's configuration) | code 3, VCTRL 0.9 V | 2.185 (ss_1v62_100) | 2.245 | 2.296 (ff_1v98_m20) | 2.1-2.4 | GHz | extracted | CI |
 
-Row 7 and the phase-noise row are from `make model` and `make pnoise`
-on commit ba8a1d3, not from CI: the `model` and `pnoise` benches of the
-CI run of 761e161 ran on the earlier array. Row 7 is met at all five
-corners; the phase-noise stretch row only at ss_1v62_m20.
+Row 4's mismatch run misses by one sample of 30 (Section 13); the
+phase-noise row is a stretch row and gates nothing.
 
 The project's own rows, from the same run, are given below.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Largest V_GS, V_GD or V_DS of a core MOS | enable included; codes 0 and 7, VCTRL 0.3 and 1.5 V | 1.851 (ss_1v62_100) | 1.867 | 2.043 (ff_1v98_m20) | <= 2.08 | V | extracted | CI |
-| Largest junction forward bias | same runs | 0.063 (ff_1v98_m20) | 0.067 | 0.076 (ss_1v62_100) | <= 0.3 | V | extracted | CI |
-| Clock pin above VDD | code 0, VCTRL 0.3 V | 0.007 (ss_1v62_m20) | 0.069 | 0.072 (ff_1v98_m20) | <= 0.1 | V | extracted | CI |
-| Clock pin below 0 V | same run | 0.017 (ss_1v62_100) | 0.038 | 0.044 (ff_1v98_m20) | <= 0.1 | V | extracted | CI |
-| Supply current, EN low | worse of codes 0 and 3 | 3.86 (ss_1v62_m20) | 5.03 | 6.43 (ff_1v98_m20) | <= 10 | uA | extracted | CI |
-| CLK level, EN low | same runs | 3 nV (ss_1v62_m20) | 0.5 uV | 4.2 uV (ss_1v62_100) | <= 0.1 V | | extracted | CI |
-| Tuning reading, change after twice the settling time | the frequency nearest its limit | 0 (ff_1v98_m20, equal readings) | 0.041 | 0.046 (ss_1v62_100) | <= 0.1 | MHz | extracted | CI |
-| KVCO reading, change after twice the settling time | the step of least \|KVCO\| | 0.0007 (ff_1v98_m20) | 0.0016 | 0.0049 (ss_1v62_m20) | <= 0.1 | MHz | extracted | CI |
-| Pushing reading, change after twice the settling time | the worst code | 0.0004 (ss_1v62_100) | 0.0027 | 0.0041 (ss_1v62_m20) | <= 0.1 | MHz | extracted | CI |
-| KVCO step, change at half the time step and a tenth of reltol | the step of least \|KVCO\| | 0.0023 (ff_1v98_m20) | 0.0058 | 0.0074 (ss_1v62_100) | <= 0.1 | MHz | extracted | CI |
-| Pushing difference, change at half the time step and a tenth of reltol | the worst code | 0.0013 (ff_1v98_m20) | 0.0035 | 0.0035 (tt, ss_1v62_100) | <= 0.1 | MHz | extracted | CI |
+| Largest V_GS, V_GD or V_DS of a core MOS | enable included; codes 0 and 7, VCTRL 0.3 and 1.5 V | 1.834 (ff_1v62_100) | 1.866 | 2.042 (ff_1v98_m20) | <= 2.08 | V | extracted | CI |
+| Largest junction forward bias | same runs | 0.062 (ff_1v98_m20) | 0.066 | 0.076 (ss_1v62_100) | <= 0.3 | V | extracted | CI |
+| Clock pin above VDD | code 0, VCTRL 0.3 V | 0.003 (ss_1v62_m20) | 0.068 | 0.072 (ff_1v98_m20) | <= 0.1 | V | extracted | CI |
+| Clock pin below 0 V | same run | 0.016 (ss_1v62_100) | 0.038 | 0.044 (ff_1v98_m20) | <= 0.1 | V | extracted | CI |
+| Supply current, EN low | worse of codes 0 and 3 | 3.86 (ss_1v62_m20) | 5.02 | 11.32 (ff_1v62_100) | <= 10 | uA | extracted | CI |
+| Tuning reading, change after twice the settling time | the frequency nearest its limit | 0.004 (ff_1v98_m20) | 0.043 | 0.055 (ss_1v62_m20) | <= 0.1 | MHz | extracted | CI |
+| KVCO reading, change after twice the settling time | the step of least \|KVCO\| | 0.0001 (ff_1v98_m20) | 0.0011 | 0.0023 (ss_1v62_m20) | <= 0.1 | MHz | extracted | CI |
+| Pushing reading, change after twice the settling time | the worst code | 0.0013 (ff_1v98_m20) | 0.0020 | 0.0031 (ss_1v62_100) | <= 0.1 | MHz | extracted | CI |
+| KVCO step, change at half the time step and a tenth of reltol | the step of least \|KVCO\| | 0.0055 (ss_1v62_m20) | 0.0092 | 0.0092 (tt) | <= 0.1 | MHz | extracted | CI |
+| Pushing difference, change at half the time step and a tenth of reltol | the worst code | 0.0027 (ff_1v98_m20) | 0.0031 | 0.0053 (ss_1v62_m20) | <= 0.1 | MHz | extracted | CI |
+| Lock over temperature: least overlap of adjacent codes' windows | each code at -20 and 100 C | 16.97 (ff_1v98_m20) | 19.11 | 23.30 (ff_1v62_100) | >= 0 | MHz | extracted | CI |
+| Lock over temperature: code 7's window low end | same runs | 1.9439 (ss_1v62_100) | 1.9995 | 2.0535 (ff_1v98_m20) | <= 2.1 | GHz | extracted | CI |
+| Lock over temperature: code 0's window high end | same runs | 2.4402 (ff_1v62_100) | 2.4540 | 2.4581 (ss_1v62_m20) | >= 2.4 | GHz | extracted | CI |
+| Drift readings, change after twice the settling time | the two deciding lock_overlap | 0.027 (ff_1v98_m20) | 0.032 | 0.038 (ss_1v62_m20) | <= 0.1 | MHz | extracted | CI |
 | Band order: eight distinct frequencies, falling with the code | VCTRL 0.3 and 1.5 V | 1 | 1 | 1 | 1 | | extracted | CI |
 | Start-up at every corner | code 7, VCTRL 1.5 V | 1 | 1 | 1 | 1 | | extracted | CI |
 
@@ -239,13 +236,13 @@ the least net gm. EN comes from a kit inverter whose input falls in
 is at 95% of its final value; the final amplitude is half the
 differential peak-to-peak over 90-100 ns (a latched tank reads ~0); the
 figure is the time from EN to the first crossing of 90% of it after the
-kick. The figures at the four corners are below (extracted, CI).
+kick. The figures at the five corners are below (extracted, CI).
 
-| | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 | Limit |
-|---|---|---|---|---|---|
-| EN to 90% of final amplitude (ns) | 6.57 | 10.00 | 17.2 | 4.39 | <= 50 at ss_1v62_100 |
-| Buffer bias, EN to within 1% of final (ns) | 5.24 | 7.90 | 15.8 | 4.83 | <= 50 |
-| Buffer bias overshoot (%) | 0.88 | 1.15 | 6.10 | 0.14 | <= 10 |
+| | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 | ff_1v62_100 | Limit |
+|---|---|---|---|---|---|---|
+| EN to 90% of final amplitude (ns) | 6.62 | 10.04 | 17.3 | 4.42 | 8.01 | <= 50 at ss_1v62_100 |
+| Buffer bias, EN to within 1% of final (ns) | 5.24 | 7.91 | 15.6 | 4.85 | 5.54 | <= 50 |
+| Buffer bias overshoot (%) | 0.82 | 1.17 | 6.14 | 0.15 | 0.36 | <= 10 |
 
 With EN low the header is off, the tail's output leg is off, the tank is
 held at a replica of its running common mode, and the mirror gate stays
@@ -259,15 +256,15 @@ supply long up.
 Duty is read at the flop's clock pin at code 0 and VCTRL 0.3 V, the
 highest frequency, as the share of 20 periods above VDD/2; it reads 0
 unless the clock passes below 0.1 VDD and above 0.9 VDD in every cycle.
-The mismatch run is sign-off's 30 fixed-seed samples at tt. The figures
-are below (extracted, CI).
+The mismatch run is sign-off's 30 fixed-seed samples at ss_1v62_m20, where
+duty is lowest. The figures are below (extracted, CI).
 
-| | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 | Limit |
-|---|---|---|---|---|---|
-| Duty (%) | 50.56 | 49.37 | 48.60 | 49.87 | 45-55 |
-| Duty, 30 mismatch samples (%) | 48.89-52.62 | | | | 45-55 |
-| Clock pin above VDD (V) | 0.069 | 0.023 | 0.007 | 0.072 | <= 0.1 |
-| Clock pin below 0 V (V) | 0.038 | 0.017 | 0.041 | 0.044 | <= 0.1 |
+| | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 | ff_1v62_100 | Limit |
+|---|---|---|---|---|---|---|
+| Duty (%) | 50.57 | 49.35 | 48.56 | 49.88 | 50.58 | 45-55 |
+| Duty, 30 mismatch samples (%) | | | **43.02**-51.61 | | | 45-55 |
+| Clock pin above VDD (V) | 0.068 | 0.020 | 0.003 | 0.072 | 0.059 | <= 0.1 |
+| Clock pin below 0 V (V) | 0.038 | 0.016 | 0.041 | 0.044 | 0.028 | <= 0.1 |
 
 The buffers are sized for one flop's clock pin and 8 fF of wire; the
 same wire shielded at minimum spacing (23 fF) slows the edges so that
@@ -284,9 +281,9 @@ operating point; EN and the code pins follow the supply, IREF, VREF and
 VCTRL keep their sources. The worst code's figure is below (extracted,
 CI).
 
-| | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 | Limit |
-|---|---|---|---|---|---|
-| Pushing, worst code (MHz/V) | 31.3 | 37.6 | 41.0 | 25.1 | <= 60 |
+| | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 | ff_1v62_100 | Limit |
+|---|---|---|---|---|---|---|
+| Pushing, worst code (MHz/V) | 38.9 | 46.2 | 50.3 | 31.8 | 42.1 | <= 60 |
 
 ## 9. Supply current
 
@@ -296,10 +293,10 @@ code 3 and VCTRL 0.9 V over 21-31 ns, disabled at codes 0 and 3 over
 bit's bias divider draws). IREF and VREF come from their own sources and
 are not counted. The figures are below (extracted, CI).
 
-| | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 | Limit |
-|---|---|---|---|---|---|
-| Running (mA) | 3.04 | 2.71 | 2.52 | 3.69 | <= 6 at tt |
-| EN low (uA) | 5.03 | 4.15 | 3.86 | 6.43 | <= 10 |
+| | tt | ss_1v62_100 | ss_1v62_m20 | ff_1v98_m20 | ff_1v62_100 | Limit |
+|---|---|---|---|---|---|---|
+| Running (mA) | 3.05 | 2.72 | 2.54 | 3.70 | 3.08 | <= 6 at tt |
+| EN low (uA) | 5.02 | 4.14 | 3.86 | 6.43 | **11.32** | <= 10 |
 
 Of the running current, the tail sinks 2.0 mA into the gm cell and each
 clock buffer takes 0.43-0.51 mA at tt (`make buffer`, the buffer alone
@@ -424,8 +421,8 @@ The drawn core's figures are below (the README, "The drawn core").
 
 | Figure | Value | Run |
 |---|---|---|
-| Core area | 130,430 um2 (the architecture's budget is 40,000 um2: Section 13) | `signoff run signoff/vco_core.toml` |
-| Extracted wiring capacitance | 4,316 fF in all; OUTP 544 fF, OUTN 551 fF, of which 127 fF between them | `make pex` |
+| Core area | 153,540 um2 (the architecture's budget is 40,000 um2: Section 13) | `signoff run signoff/vco_core.toml` (CI run of commit b6f8a03) |
+| Extracted wiring capacitance | 4,454 fF in all; OUTP 538 fF, OUTN 545 fF, of which 121 fF between them (commit b6f8a03) | `make pex` |
 | DRC, LVS | zero errors (KLayout and Magic rules), match | `signoff run signoff/vco_core.toml` |
 
 The core is drawn in Magic from the kit's generators
@@ -448,14 +445,11 @@ rows gate nothing and are printed by sign-off as missed.
 
 | Row | Limit | Best figure | Where |
 |---|---|---|---|
-| KVCO ratio at a crossing | <= 2.0 | 2.928 at ff_1v62_100 | fast, 1.62 V, 100 C, passives low: the top units are fully on before VCTRL 1.5 V and no tap can sit above VREF; extracted core |
-| Supply current, EN low, at crossings | <= 10 uA | 11.35 uA at ff_1v62_100; 13.81 uA at ff_1v98_100 with passives low | fast, hot corners: mostly the clock buffers' lvt devices, then the band bank and the enable block (a trace on the schematic); extracted core |
-| Duty over 30 mismatch samples at a crossing | 45-55% | 44.63% (2 of 30 samples outside; nominal 48.37%) | ss_1v62_m20 with passives low; extracted core |
-| Lock over temperature: least overlap of adjacent codes' windows [f(1.5 V, -20 C), f(0.3 V, 100 C)] | >= 0 MHz | -8.62 MHz at ss_1v62_100 and ss_1v62_m20; -11.36 tt, -8.93 ff_1v62_100, -13.08 ff_1v98_m20 | every sign-off corner, always between codes 0 and 1: a code falls 37-72 MHz from -20 to 100 C against windows 38-65 MHz wide; `drift` bench, extracted core (`signoff sim`, runs/drift/README.md) |
-| Core area | <= 40,000 um2 (the architecture's budget) | 130,430 um2 | the varactor row with its MIMs, the band bank's MIM grids and 4,800 um of divider resistor |
-| KVCO ratio, stretch | <= 1.5 | 1.534 at ss_1v62_100 | met at no corner (CI) |
-| Phase noise at 1 MHz, estimate (stretch) | <= -115 dBc/Hz | -116.5 at ss_1v62_m20, met only there; -102.0 at ff_1v98_m20 | the tail mirror's reference device dominates (Section 10; `make pnoise` on commit ba8a1d3) |
+| Supply current, EN low | <= 10 uA | 11.32 uA at ff_1v62_100 (CI); 13.81 uA at ff_1v98_100 with passives low (a crossing, the release's array) | fast, hot corners: mostly the clock buffers' lvt devices, then the band bank and the enable block (a trace on the schematic); extracted core |
+| Duty over 30 mismatch samples | 45-55% | DUTY_MM at ss_1v62_m20 (CI); 44.63% at ss_1v62_m20 with passives low (a crossing, the release's array) | slow and cold: the buffer's duty falls and its mismatch spread adds to it; extracted core |
+| Core area | <= 40,000 um2 (the architecture's budget) | 153,540 um2 | the varactor row with its MIMs (grown with the range per code that holds lock over temperature), the band bank's MIM grids and 4,800 um of divider resistor |
+| KVCO ratio, stretch | <= 1.5 | 1.782 at ss_1v62_m20 | met at the other four corners (CI) |
+| Phase noise at 1 MHz, estimate (stretch) | <= -115 dBc/Hz | -116.5 at ss_1v62_m20, met only there; -102.0 at ff_1v98_m20 | the tail mirror's reference device dominates (Section 10) |
 
-The three crossings were run on the extracted core outside CI, at
-corners that no sign-off corner holds (the README, "Results"); each is
-proposed as a fifth sign-off corner.
+The disabled current and the duty mismatch run are mended in the next
+part of the plan; the crossings were not run again on this array.

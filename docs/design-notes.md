@@ -263,7 +263,7 @@ own run in the whole sign-off run), with `kvco` beside it:
 | before | attempt 4 (range >= 1.65 S, four corners) | -11.36 / -8.62 / -13.08 / -8.93 | 2.4340 | 2.93 (ff_1v62_100) |
 | 1 | KVCO attempt 5 (range >= 1.65 S, five corners) | -9.52 / -7.03 / -10.44 / -4.72 | 2.4226 | 1.832 |
 | 2 | range >= 2.1 S; fixed pair 2.00 um | +25.39 / +28.03 / +22.96 / +30.39 | 2.4224 (ff_1v62_100) | 1.805 (ss_1v62_m20) |
-| 3 | range >= 2.0 S; no fixed pair | ATTEMPT3_OVERLAP | ATTEMPT3_HIGH | ATTEMPT3_RATIO |
+| 3 | range >= 2.0 S; no fixed pair | 19.11 / 21.68 / 16.97 / 23.30 | 2.4402 (ff_1v62_100) | 1.782 (ss_1v62_m20) |
 
 Attempt 1 (build/a5/, the commit of KVCO attempt 5) moved the overlaps by
 2-4 MHz: its range grew little (range_min, 1.65 S, bound at ss_1v62_100 and
@@ -275,7 +275,17 @@ under the stretch 1.5) and rises at ss_1v62_m20 to 1.805. Its extra
 capacitance took the top of the span at ff_1v62_100 to 2.4224 GHz, a
 margin of 0.93% against the 1.4% of the release. Attempt 3 gives 0.1 S of
 range back and removes the fixed MIM pair (the array fills the tank, R6)
-to re-centre.
+to re-centre. Its figures are those of the whole CI run of commit b6f8a03
+(README, "Results"): every drift row met at five corners, the span's ends
+2.4402 GHz at ff_1v62_100 and 2.0535 GHz at ff_1v98_m20 (`tuning`),
+margins of 1.7% and 2.2%, the KVCO ratio 1.393 / 1.322 / 1.782 /
+1.478 / 1.462 (the stretch 1.5 missed at ss_1v62_m20 alone, where the
+first step rests on the lowest units' threshold). The array is the one
+`make size CORNER=all` writes with settings::range_min at 2.0 S. What it
+costs: the core's box grew to 153,540 um2; each code's |KVCO| rose to
+~95-130 MHz/V (the PLL's loop gain; datasheet, "Tuning"), and with it the
+control, R_b and ladder terms of the phase-noise estimate (0.7-7.6 dB;
+"Phase-noise estimate").
 
 ### Floorplan loads and bias filtering (findings T9, T7)
 
@@ -363,6 +373,41 @@ run, the clock's excursions within 0.3 mV, and mismatch samples 1-3 at
 tt 49.388 / 50.834 / 50.310% against 49.380 / 50.825 / 50.300%: within
 0.02% of duty everywhere, against a margin of 3.6% to the nearest limit.
 The bench now reads from 40 ns and stops at 50 ns.
+
+### The code search of `kvco` (CI's CPU budget)
+
+With the fifth corner and the `drift` bench, CI's CPU grows by about a
+third (the issue's estimate), so each corner's benches must cost less.
+`kvco` read all eight codes at 0.9 V to pick the one nearest 2.25 GHz,
+then 12 control points and 4 repeats: 24 settled readings, each ~14 s of
+CPU on an idle machine (`make kvco`'s 1476 s for 104 readings on commit
+222c497). Frequency falls as the code rises (row `band_order`), so the
+bench now walks from code 3 towards 2.25 GHz until two read codes
+straddle it and takes the nearer: 2 readings at tt (codes 3 and 2), at
+most 5, so 18 jobs where 24 were. `signoff sim signoff/vco.toml kvco
+--corner tt` on the array of KVCO attempt 5 gave the same code, ratio
+(1.66769) and step error (0.00510182 MHz) to every printed digit, and a
+settled-check change of 0.00016 against 0.00009 MHz (build/walk/, against
+build/a5/). Each code's reading starts from its own operating point, as
+before, so the order of the walk does not enter a reading.
+
+### CI's CPU with five corners
+
+The whole CI run of commit b6f8a03 (README, "Results") took CIWALL s of wall
+time and CICPU core-minutes of CPU on this 8-core machine, CILOAD. Without a
+cut beyond the `kvco` walk, five corners and `drift` put CI over the budget
+of 150 core-minutes (`signoff/pending`, ci_cpu_budget). A cheaper settled
+reading was measured but not merged in this part, since no whole CI run
+could check it in time (measured on a copy of the tree, not landed; the
+next part takes it up): a warm start of each job from the nearest job already read at the
+same code and temperature (its settled offsets and starting common mode,
+no pass 0, at most five refining passes), refining passes at 20 ps and
+reltol 1e-3 (the reading stays at 5 ps and 1e-4), and passes of 23 ns. At
+tt and ss_1v62_m20 it cut the accepted time points of `tuning`, `kvco`,
+`pushing` and `drift` by 30-38%, moved no printed frequency by more than
+0.06 MHz, and kept every settled and step-accuracy row under 0.1 MHz
+(settled rows up to 0.051 MHz). A settling time of 25 ns instead of 35
+failed: code 0 at 0.3 V is still settling (`tuning_settled` 0.138 MHz).
 
 ### The real-number model (specification row 7)
 

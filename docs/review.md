@@ -88,9 +88,10 @@ late, mismatch of the replica against the pair, the header's noise.
 
 ## Review of the release (findings D1-D5)
 
-A reviewer who had no part in the design read the landed release. Only D1
-is covered so far; D2-D5 are open and come with their own parts.
+A reviewer who had no part in the design read the landed release. D1 is
+covered; D2-D5 are open and come with the next parts of the plan (enable
+before bias, D2; as the PLL sees it, D3-D5).
 
 | ID | Finding | Covered by | Result |
 |---|---|---|---|
-| D1 | A fixed code can't hold lock while the die warms: windows [f(1.5 V, -20 C), f(0.3 V, 100 C)] with gaps between them | bench `drift` (each code at -20 C and 100 C at the corner's process and supply; code 3's four ends check that frequency falls as the die warms), rows `lock_overlap` >= 0 MHz (the review's `lock_gap_mhz` <= 0, as an overlap), `lock_low` <= 2.1 GHz, `lock_high` >= 2.4 GHz, `drift_settled` <= 0.1 MHz | `signoff sim signoff/vco.toml drift --corner C --samples 0` on commit 9814d49 (runs/drift/README.md), tt / ss_1v62_100 / ss_1v62_m20 / ff_1v98_m20 / ff_1v62_100: `lock_overlap` **-11.36 / -8.62 / -8.62 / -13.08 / -8.93 MHz**, missed at every corner, always between codes 0 and 1 (`signoff/pending`); `lock_low` 2.010 / 1.949 / 1.949 / 2.070 / 2.061 GHz and `lock_high` 2.439 / 2.435 / 2.435 / 2.442 / 2.434 GHz, met; `drift_settled` 0.030-0.035 MHz, met. Code 3 falls 37-72 MHz from -20 to 100 C; windows 38-65 MHz wide. The circuit's fix (less drift, wider codes) is not made: open |
+| D1 | A fixed code can't hold lock while the die warms: windows [f(1.5 V, -20 C), f(0.3 V, 100 C)] with gaps between them | bench `drift` (each code at -20 C and 100 C at the corner's process and supply; code 3's four ends check that frequency falls as the die warms), rows `lock_overlap` >= 0 MHz (the review's `lock_gap_mhz` <= 0, as an overlap), `lock_low` <= 2.1 GHz, `lock_high` >= 2.4 GHz, `drift_settled` <= 0.1 MHz | On the release's array (commit 9814d49, runs/drift/README.md) `lock_overlap` read -11.36 / -8.62 / -8.62 / -13.08 / -8.93 MHz (tt / ss_1v62_100 / ss_1v62_m20 / ff_1v98_m20 / ff_1v62_100), always between codes 0 and 1. The drift splits ~60/40 between C_fix (gm pairs, bank, wiring) and the array (design notes, "Lock over temperature"); the mend is a wider range per code: `make size` with each code's range at least 2.0 band steps and no fixed MIM pair (three recorded attempts there). In the whole CI run of commit b6f8a03 (README): `lock_overlap` 19.11 / 21.68 / 21.68 / 16.97 / 23.30 MHz, `lock_low` at most 2.0535 GHz, `lock_high` at least 2.4402 GHz, `drift_settled` at most 0.038 MHz: met at five corners |
