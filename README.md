@@ -110,7 +110,29 @@ ff_1v62_100 (11.32 uA) and the duty mismatch run at ss_1v62_m20 (43.02%, 1
 of 30), both now at locked corners and mended in the next part of the plan,
 the core's area, the two stretch rows and CI's CPU.
 
-CI_PARAGRAPH
+The same CI run: the sizer's tests 22 passed, 0 failed; the model's
+Icarus bench passed (19 checks) and failed on both planted cases (bits
+swapped, 10 of 19 checks; a clock with no start value, 2 of 19);
+`signoff run signoff/vco.toml` ended `SIGNOFF OPEN vco` (27 of 29 specification
+and project items, the two open ones those of `signoff/pending`; the
+stretch rows printed as missed; both circuit faults caught: the tank inductor with both ends on OUTP by the start-up row; band bits B0 and B2 swapped where vco_top connects the core by the model's row, err_pct 4.31-6.24% at the five corners); `signoff run
+signoff/vco_core.toml` ended `SIGNOFF PASS vco_core` (DRC zero errors, LVS match,
+the extraction matched, the core row at five corners, the layout fault
+caught by lvs). Wall time 5240 s on this 8-core machine, `make layout`
+and `make pex` included; CPU time of the whole run 25182.5 s user + 187.9 s
+sys = 422.8 core-minutes (`/usr/bin/time` around `.ci/run`), far over the
+150 core-minutes that a 2-core machine can carry in CI's 120 minutes
+(`signoff/pending`, ci_cpu_budget). Another session's runs shared the machine
+for the first ~45 minutes (two to three ngspice runs beside CI's eight);
+on this machine a process's CPU time grows several-fold when the cores are
+oversubscribed (one `tuning` run read 592 s of CPU at a load of 10-15
+against ~140 s alone), so the figure overstates the run's own cost, but
+the budget is not met; the release's CI run
+(commit 761e161, four corners) took 1388 s and 136.3 core-minutes. The
+`kvco` walk (design notes, "The code search of `kvco`") is the only cut in
+it; a cheaper settled reading, measured on a copy of the tree at two
+corners (30-38% fewer time points), is not in it (design notes, "CI's CPU
+with five corners").
 
 Outside CI: every bench at five crossings of the specification's ranges, on
 the schematic of the release (runs/crossings/README.md names each run's

@@ -393,8 +393,11 @@ before, so the order of the walk does not enter a reading.
 
 ### CI's CPU with five corners
 
-The whole CI run of commit b6f8a03 (README, "Results") took CIWALL s of wall
-time and CICPU core-minutes of CPU on this 8-core machine, CILOAD. Without a
+The whole CI run of commit b6f8a03 (README, "Results") took 5240 s of wall
+time and 422.8 core-minutes of CPU on this 8-core machine, with another
+session's two to three ngspice runs beside it for its first ~45 minutes
+(per-process CPU time grows several-fold here when the cores are
+oversubscribed). Without a
 cut beyond the `kvco` walk, five corners and `drift` put CI over the budget
 of 150 core-minutes (`signoff/pending`, ci_cpu_budget). A cheaper settled
 reading was measured but not merged in this part, since no whole CI run

@@ -17,7 +17,7 @@ configuration (see the README for the last whole run).
 | R5 | Start-up bench: kick decays before the tail is on; a dead tank passes | `startup` bench; the planted fault `tests/faults/inductor_one_node.patch` | The kick fires at 95% of the idle supply current; a dead tank prints the run length. Moving the fault to vco_top (P4) showed that a latched tank passed (the largest differential voltage was read as the amplitude): `amp_final_v` is now half the differential peak-to-peak, and the fault reads 100 ns (design notes, "Start-up bench: a latched tank passed"). The fault is caught by `spec:startup` in the whole CI run (README) |
 | R6 | Tank budget: ~3 pF a side had no block; cap corners move frequency +-5.5% | `tuning` at every corner | Fixed MIM pair in the band bank, trimmed on the whole VCO at tt (design notes). `tuning` met at all four corners in the whole CI run of commit bafe7d5: 1.895-2.578 GHz over the corners, least overlap 38.7% (README); the pair re-centred on the array of attempt 4 (11.10 um) |
 | R7 | Pushing bench stepped the supply outside 1.62-1.98 V | `pushing` bench | Steps inside the range (+0.1 V at 1.62 V, -0.1 V at 1.98 V, -+50 mV at 1.8 V); each supply value its own run (second review, case 3) |
-| R8 | CI time | CI's wall and CPU time, in the README | Each frequency reading starts settled (benches/reading.inc: passes of 25 ns, a reading at 35 ns; the model's bench stops refining at 5 mV and reads at 25 ns) on the core with the buffers' input load (the buffers and flops stay in duty, current, start-up, bufstart, stress and the model's and pnoise's runs of vco_top); each deck loops in one ngspice process; duty reads from 40 ns (design notes, "Duty read from 40 ns"). The whole CI run of commit 761e161: 1388 s wall on 8 cores, 136.3 core-minutes of CPU (budget 150); the run of 73d34f8 before the duty change took 151.5 |
+| R8 | CI time | CI's wall and CPU time, in the README | Each frequency reading starts settled (benches/reading.inc: passes of 25 ns, a reading at 35 ns; the model's bench stops refining at 5 mV and reads at 25 ns) on the core with the buffers' input load (the buffers and flops stay in duty, current, start-up, bufstart, stress and the model's and pnoise's runs of vco_top); each deck loops in one ngspice process; duty reads from 40 ns (design notes, "Duty read from 40 ns"). The whole CI run of commit 761e161: 1388 s wall on 8 cores, 136.3 core-minutes of CPU (budget 150); the run of 73d34f8 before the duty change took 151.5. With five corners and `drift`, the whole CI run of commit b6f8a03: 5240 s wall, 422.8 core-minutes on a machine shared with another session's runs, over the budget (`signoff/pending`, ci_cpu_budget); the `kvco` walk is its one cut |
 | R9 | Phase-noise estimate misses FM noise of the bias resistors | `pnoise` bench (stretch row `phase_noise`, printed as an estimate) | Leeson's tank term plus the FM terms of R_b, ladder, VREF, the tail mirror and the control source, each K_i^2 S_v,i / (2 df^2) from one set of `.noise` runs with correlations kept, K_i from settled readings (KVCO, and IREF +10% for the tail) split by the sizer's law (design notes, "Phase-noise estimate"). `l_1mhz_dbc` -104.3 / -106.2 / -118.7 / -101.8 dBc/Hz at tt / ss_1v62_100 / ss_1v62_m20 / ff_1v98_m20 (`make pnoise CORNER=C`, runs/pnoise/CORNER.txt; `signoff sim signoff/vco.toml pnoise --corner C --samples 0` reads the same at each): the stretch row is met at ss_1v62_m20 only. The tank term is -125.8 to -128.6; the tail mirror's reference unit dominates the FM terms (AM to FM through the swing), the R_b, ladder and control terms lie at -123 to -134. A gate pair's differential part, left out, moves f to first order (runs/pnoise/gate_pair.txt): the R_b terms may read a few dB low |
 | R10 | Buffer idles mid-rail with EN low | `current` bench, rows `disabled_current` and `disabled_clock_low`; `bufstart` | With EN low: 2.3 uA from VDD and the clock pin at 7.5 uV at tt |
 | R11 | Layout fault invisible to LVS | the `lvs` check of `signoff/vco_core.toml`; `tests/faults/cross_strap.patch` (build `make layout`) | The planted strap (XM1Pa's gates on its own drain) leaves DRC clean and fails lvs; caught in the whole CI run (README) |
