@@ -1,21 +1,16 @@
 * ----------------------------------------------------------------------
 * kvco: gain linearity at the code nearest 2.25 GHz
 * ----------------------------------------------------------------------
-* Finds the code nearest 2.25 GHz at VCTRL 0.9 V by a walk from code 3
-* (frequency falls as the code rises: row band_order) until 2.25 GHz lies
-* between two read codes, then sweeps VCTRL 0.3-1.5 V in 0.1 V steps there
-* (13 points, 12 steps). Prints ratio (max over min |KVCO|; 99 when KVCO
-* changes sign or a step is zero), code, kvco_min_mhz_per_v and
-* kvco_max_mhz_per_v (magnitudes), f_pt0-12 (GHz), kvco_step0-11 (MHz/V),
-* f09_cN (each code read at 0.9 V), and
-* for the step of least |KVCO| (the ratio's denominator):
-*   settle_err_mhz  its two readings after twice the settling time, the
-*                   change of their difference (MHz)
-*   step_err_mhz    the same at half the time step and a tenth of
-*                   reltol, the change of their difference (MHz)
-* Each frequency: benches/reading.inc, settled for 35 ns. A reading that
-* does not settle makes ratio, settle_err_mhz and step_err_mhz 99.
-* Trapezoidal, maximum step 5 ps, reltol 1e-4 (fine: 2.5 ps, 1e-5).
+* The code nearest 2.25 GHz at 0.9 V, by a walk from code 3 until two
+* read codes straddle it (frequency falls as the code rises), then VCTRL
+* 0.3-1.5 V in 0.1 V steps there. Prints ratio (max over min |KVCO|; 99
+* if KVCO changes sign or a step is zero), code, kvco_min/max_mhz_per_v,
+* f_pt0-12 (GHz), kvco_step0-11 (MHz/V), f09_cN (codes read at 0.9 V);
+* for the step of least |KVCO|: settle_err_mhz (read again after twice
+* the settling time) and step_err_mhz (half step, tenth reltol), each the
+* change of the step's difference (MHz). Readings: benches/reading.inc,
+* 35 ns; one not settled makes ratio and both errors 99. Trapezoidal,
+* 5 ps, reltol 1e-4 (fine: 2.5 ps, 1e-5).
 
 .include $ROOT/spice/vco_core.spice
 .include $ROOT/benches/tank_dut.inc

@@ -3,16 +3,12 @@
 # ----------------------------------------------------------------------
 #   tclsh sizer/size.tcl ?-wellvc K? ?-hvt K? ?-range R? CORNER ?NETLIST?
 #   (make size CORNER=...)
-# Sizes vco_varactor_array by EB-PSO on the varactor cost at CORNER (one of
-# settings::corners, or all: the worst of them) with settings::pso_options.
-# Prints the best cost, the predicted KVCO ratio and range at every corner,
-# the wells, the accumulation check of the well-on-VCTRL units, the oxide
-# window and Cc over Cmax; then writes NETLIST's sized section (default
-# spice/vco_varactor_array.spice).
-# -wellvc K: the lowest K units' n-well on VCTRL, -hvt K: the top K units
-# of pfet_01v8, -range R: each code's range at least R band steps, for
-# this run only (trials on a copy; the project's array follows
-# sizer/settings.tcl).
+# EB-PSO sizing of vco_varactor_array at CORNER (settings::corners, or all:
+# the worst). Prints the cost, each corner's predicted ratio and range, the
+# wells, the accumulation and oxide checks, Cc over Cmax; writes NETLIST's
+# sized section (default spice/vco_varactor_array.spice). Trials on a copy
+# (the array follows sizer/settings.tcl): -wellvc K lowest K wells on
+# VCTRL, -hvt K top K units pfet_01v8, -range R ranges >= R band steps.
 # Exit 2: unknown corner or K; exit 1: a failed sweep, search or check.
 # C-V tables are kept under build/size/.
 

@@ -10,11 +10,9 @@
 * current. Units 0-1, the bottom of the range:
 *   n-well on VCTRL      no body effect: reach 0.17-0.42 V
 *   1 um fingers         |V_th| 24 mV lower than 5 um (ss, -20 C)
-*   unit 0's R_b on VSS  tap 0 V, the ladder's lowest
-*   oxide                V_SG <= 1.88 V steady (rule 2.08 V)
-* Sized section (written by `make size`, sizer/size.tcl; not by hand):
-* Cc >= 5 x the unit's C: gate swings 0.83-0.97 of the tank; R_b 25 kOhm:
-* array <= 3.1% of the tank's loss; ladder 1.41 um wide: 24 mV segments.
+*   unit 0's R_b on VSS  tap 0 V; oxide V_SG <= 1.88 V (rule 2.08)
+* Sized section (`make size`): Cc >= 5 x the unit's C, gate swings
+* 0.83-0.97 of the tank; R_b 25 kOhm; ladder 1.41 um, 24 mV segments.
 .subckt vco_varactor_array OUTP OUTN VCTRL VREF VDD VSS
 * --- begin sized section: written by make size (sizer/size.tcl); do not edit by hand ---
 * sizes by make size CORNER=all (EB-PSO seed 1, cost 1.6246, n-well on VCTRL: units 0-1)
