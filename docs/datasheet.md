@@ -446,7 +446,7 @@ rows gate nothing and are printed by sign-off as missed.
 | Row | Limit | Best figure | Where |
 |---|---|---|---|
 | Supply current, EN low | <= 10 uA | 11.32 uA at ff_1v62_100 (CI); 13.81 uA at ff_1v98_100 with passives low (a crossing, the release's array) | fast, hot corners: mostly the clock buffers' lvt devices, then the band bank and the enable block (a trace on the schematic); extracted core |
-| Duty over 30 mismatch samples | 45-55% | DUTY_MM at ss_1v62_m20 (CI); 44.63% at ss_1v62_m20 with passives low (a crossing, the release's array) | slow and cold: the buffer's duty falls and its mismatch spread adds to it; extracted core |
+| Duty over 30 mismatch samples | 45-55% | 43.02% at ss_1v62_m20, 1 of 30 samples outside (CI); 44.63% at ss_1v62_m20 with passives low (a crossing, the release's array) | slow and cold: the buffer's duty falls and its mismatch spread adds to it; extracted core |
 | Core area | <= 40,000 um2 (the architecture's budget) | 153,540 um2 | the varactor row with its MIMs (grown with the range per code that holds lock over temperature), the band bank's MIM grids and 4,800 um of divider resistor |
 | KVCO ratio, stretch | <= 1.5 | 1.782 at ss_1v62_m20 | met at the other four corners (CI) |
 | Phase noise at 1 MHz, estimate (stretch) | <= -115 dBc/Hz | -116.5 at ss_1v62_m20, met only there; -102.0 at ff_1v98_m20 | the tail mirror's reference device dominates (Section 10) |
